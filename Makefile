@@ -1,0 +1,34 @@
+# vielle-rail build and test
+
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all netlists check-netlists test signoff bench clean
+
+all: check-netlists
+
+# Regenerate the generated netlists in place
+netlists:
+	$(PYTHON) circuits/ldo_divider.py circuits/ldo_divider.spice
+
+# Fail where a committed netlist differs from its generator's output
+check-netlists:
+	mkdir -p $(BUILD)/netlists
+	$(PYTHON) circuits/ldo_divider.py $(BUILD)/netlists/ldo_divider.spice
+	diff -u circuits/ldo_divider.spice $(BUILD)/netlists/ldo_divider.spice
+	@echo "netlists: ldo_divider.spice matches its generator"
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	signoff run signoff/ldo.toml
+
+# One bench at one corner, e.g. make bench BENCH=loadstep CORNER=tt
+BENCH ?= function
+CORNER ?= tt
+bench:
+	signoff sim signoff/ldo.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf $(BUILD) spec

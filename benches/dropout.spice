@@ -1,0 +1,30 @@
+* dropout: input swept down at 2 mA
+
+.include circuits/ldo.spice
+
+.param vdd_dig=1.2
+
+* Supplies and reference
+vin VIN 0 3.3
+vref REFSRC 0 1.2
+rref REFSRC VREF 1k
+vdig VDD_DIG 0 {vdd_dig}
+vcode4 TRIM4 0 {vdd_dig}
+vcode0 LOW 0 0
+vtrim TRIMSRC 0 1.8
+rvtrim TRIMSRC VTRIM 1k
+
+* Regulator at 2 mA
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+iload VOUT 0 2m
+
+.dc vin 3.3 1.8 -5m
+.control
+run
+let vout_ref = v(vout)[0]
+let vout_limit = vout_ref - 0.018
+meas dc vin_drop find v(vin) when v(vout)=$&vout_limit fall=1
+let dropout_mv = 1000 * (vin_drop - vout_limit)
+print vout_ref dropout_mv
+.endc
+.end

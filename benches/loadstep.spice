@@ -1,0 +1,34 @@
+* loadstep: 10 uA to 2 mA and back with 1 us edges
+
+.include circuits/ldo.spice
+
+.param vdd_dig=1.2
+
+* Supplies and reference, ramped together from 0
+vsupply VSUPPLY 0 pwl(0 0 10u {vdd})
+rsupply VSUPPLY VIN 0.5
+vref REFSRC 0 pwl(0 0 10u 1.2)
+rref REFSRC VREF 1k
+vdig VDD_DIG 0 pwl(0 0 10u {vdd_dig})
+vcode4 CODE4 0 pwl(0 0 10u {vdd_dig})
+rtrim4 CODE4 TRIM4 1k
+vcode0 LOW 0 0
+vtrim TRIMSRC 0 pwl(0 0 10u 1.8)
+rvtrim TRIMSRC VTRIM 1k
+
+* Regulator and stepped load
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+iload VOUT 0 pwl(0 10u 60u 10u 61u 2m 100u 2m 101u 10u)
+
+.tran 20n 140u
+.control
+save v(vout)
+run
+meas tran vout_before avg v(vout) from=55u to=60u
+meas tran vout_low min v(vout) from=60u to=100u
+meas tran vout_high max v(vout) from=100u to=140u
+let undershoot_mv = 1000 * (vout_before - vout_low)
+let overshoot_mv = 1000 * (vout_high - vout_before)
+print undershoot_mv overshoot_mv
+.endc
+.end

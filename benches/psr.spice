@@ -1,0 +1,29 @@
+* psr: supply rejection at 2 mA
+
+.include circuits/ldo.spice
+
+.param vdd_dig=1.2
+
+* Supplies and reference
+vin VIN 0 {vdd} ac 1
+vref REFSRC 0 1.2
+rref REFSRC VREF 1k
+vdig VDD_DIG 0 {vdd_dig}
+vcode4 TRIM4 0 {vdd_dig}
+vcode0 LOW 0 0
+vtrim TRIMSRC 0 1.8
+rvtrim TRIMSRC VTRIM 1k
+
+* Regulator at 2 mA
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+iload VOUT 0 2m
+
+.ac dec 20 1k 10meg
+.control
+run
+let rejection = -db(v(vout))
+meas ac psr_10k_db find rejection at=10k
+meas ac psr_100k_db find rejection at=100k
+meas ac psr_1meg_db find rejection at=1meg
+.endc
+.end

@@ -1,0 +1,43 @@
+* supply_order: VIN up before VDD_DIG
+
+.include circuits/ldo.spice
+
+.param vdd_dig=1.2
+
+* VIN ramps in 10 us, VDD_DIG follows at 60 us
+vsupply VSUPPLY 0 pwl(0 0 10u {vdd})
+rsupply VSUPPLY VIN 0.5
+vref REFSRC 0 pwl(0 0 10u 1.2)
+rref REFSRC VREF 1k
+vdig DIGSRC 0 pwl(0 0 60u 0 70u {vdd_dig})
+rdig DIGSRC VDD_DIG 10
+
+* Code 01000 arrives with VDD_DIG
+vcode3 CODE3 0 pwl(0 0 60u 0 70u {vdd_dig})
+vcode0 CODE0 0 0
+rtrim4 CODE0 TRIM4 1k
+rtrim3 CODE3 TRIM3 1k
+rtrim2 CODE0 TRIM2 1k
+rtrim1 CODE0 TRIM1 1k
+rtrim0 CODE0 TRIM0 1k
+rhalf CODE0 TRIM_HALF 1k
+rclk CODE0 CLK 1k
+vtrim TRIMSRC 0 pwl(0 0 10u 1.8)
+rvtrim TRIMSRC VTRIM 1k
+
+* Regulator and 200 uA load
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
+iload VOUT 0 200u
+ccmp CMP 0 10f
+
+.tran 20n 120u
+.control
+save v(vout)
+run
+meas tran vout_max_v max v(vout) from=10u to=120u
+meas tran vout_nodig_v avg v(vout) from=50u to=60u
+meas tran vout_code8_v avg v(vout) from=110u to=120u
+let code_step_mv = 1000 * (vout_nodig_v - vout_code8_v)
+print code_step_mv
+.endc
+.end

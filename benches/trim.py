@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+# trim: production trim search and held-code error
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET_V = 1.8
+TRIM_POINT = {"vin": 3.3, "temp": 27.0, "iload": 200e-6}
+HELD_VIN = [2.1, 2.4, 3.3, 3.6]
+HELD_TEMP = [-20.0, 27.0, 85.0]
+HELD_LOAD = [10e-6, 200e-6, 2e-3]
+BITS = 5
+NOMINAL_CODE = 16
+
+# Timing of one decision, in seconds: code edge, settling, clock pulse
+EDGE_AT = 0.5e-6
+EDGE = 5e-9
+SETTLE = 5e-6
+CLOCK_WIDTH = 0.4e-6
+DECISION_AT = EDGE_AT + SETTLE + CLOCK_WIDTH + 0.3e-6
+
+POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
+DECISION_LINE = re.compile(r"^decision (\d) (\S+) (\S+)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def number(text):
+    if not NUMBER.match(text):
+        raise MeasureError(f"not a number: {text!r}")
+    return float(text)
+
+
+def parse_log(text):
+    """Read the decisions and held-code points that the deck prints."""
+    decisions, points = [], []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("decision"):
+            found = DECISION_LINE.match(line)
+            if not found:
+                raise MeasureError(f"garbled decision line: {line!r}")
+            decisions.append((int(found[1]), int(number(found[2])), number(found[3])))
+        elif line.startswith("point"):
+            found = POINT_LINE.match(line)
+            if not found:
+                raise MeasureError(f"garbled point line: {line!r}")
+            points.append(tuple(number(value) for value in found.groups()))
+    return decisions, points
+
+
+def error_pct(vout):
+    return 100.0 * (vout - TARGET_V) / TARGET_V
+
+
+def worst_point(points):
+    """The held-code point farthest from the target, by absolute error."""
+    if not points:
+        raise MeasureError("no held-code points")
+    return max(points, key=lambda point: abs(error_pct(point[3])))
+
+
+def check_grid(points):
+    """Every point of the held-code grid is present exactly once."""
+    wanted = sorted((vin, temp, load) for vin in HELD_VIN for temp in HELD_TEMP for load in HELD_LOAD)
+    got = sorted((round(vin, 6), round(temp, 6), round(load, 9)) for vin, temp, load, _ in points)
+    if got != sorted((round(vin, 6), round(temp, 6), round(load, 9)) for vin, temp, load in wanted):
+        raise MeasureError(f"held-code grid incomplete: {len(points)} of {len(wanted)} points")
+
+
+def search_code(decisions):
+    """Replay the rounding search: a bit stays set unless its decision read VOUT above VTRIM."""
+    if [bit for bit, _, _ in decisions] != list(range(BITS - 1, -1, -1)):
+        raise MeasureError(f"decisions out of order or missing: {decisions}")
+    code = 0
+    for bit, tried, cmp_level in decisions:
+        if tried != code | (1 << bit):
+            raise MeasureError(f"bit {bit} tried code {tried}, expected {code | (1 << bit)}")
+        if cmp_level < 0.5:
+            code |= 1 << bit
+    return code
+
+
+def top_level(root):
+    """The ldo subcircuit alone, without the includes of its cells."""
+    text = (root / "circuits" / "ldo.spice").read_text()
+    found = re.search(r"(?ims)^\.subckt ldo .*?^\.ends ldo\b", text)
+    if not found:
+        raise MeasureError("no .subckt ldo in circuits/ldo.spice")
+    return found[0]
+
+
+def code_sources(vdd_dig):
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"vcode{bit} CODE{bit} 0 pwl(0 {{before{bit}*{vdd_dig}}} {EDGE_AT} {{before{bit}*{vdd_dig}}} "
+                     f"{EDGE_AT + EDGE} {{after{bit}*{vdd_dig}}})")
+        lines.append(f"rcode{bit} CODE{bit} TRIM{bit} 1k")
+    lines.append(f"vhalf HALFSRC 0 pwl(0 {{half_before*{vdd_dig}}} {EDGE_AT} {{half_before*{vdd_dig}}} "
+                 f"{EDGE_AT + EDGE} {{half_after*{vdd_dig}}})")
+    lines.append("rhalf HALFSRC TRIM_HALF 1k")
+    return "\n".join(lines)
+
+
+def set_levels(prefix, variable):
+    """Control lines that put each bit of a code variable on its source parameter."""
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"let level = floor(${variable} / {2 ** bit}) - 2 * floor(${variable} / {2 ** (bit + 1)})")
+        lines.append(f"alterparam {prefix}{bit}=$&level")
+    return "\n".join(lines)
+
+
+def deck(header, netlist, ldo, vdd_dig):
+    clock_at = EDGE_AT + SETTLE
+    params = " ".join(f"before{bit}=0 after{bit}=0" for bit in range(BITS))
+    decide = []
+    for bit in range(BITS - 1, -1, -1):
+        decide.append(f"""
+* Decide bit {bit}
+let tried = $code + {1 << bit}
+set tried = "$&tried"
+{set_levels("before", "applied")}
+{set_levels("after", "tried")}
+set applied = $tried
+alterparam half_before=$half_state
+alterparam half_after=1
+reset
+tran 10n {DECISION_AT}
+let cmp_level = v(cmp)[length(v(cmp)) - 1] / {vdd_dig}
+echo decision {bit} $tried $&cmp_level
+set half_state = 1
+if cmp_level < 0.5
+  set code = $tried
+end
+""")
+    held = []
+    for temp in HELD_TEMP:
+        held.append(f"option temp={temp}")
+        for vin in HELD_VIN:
+            for load in HELD_LOAD:
+                held.append(f"alter vin dc={vin}\nalter iload dc={load}\nop\nlet held = v(vout)\necho point {vin} {temp} {load} $&held")
+    return f"""* trim search and held-code sweep
+.include {header}
+.include {netlist}
+{ldo}
+
+.param {params} half_before=0 half_after=0
+
+* Supplies and reference
+vin VIN 0 {TRIM_POINT['vin']}
+vref REFSRC 0 1.2
+rref REFSRC VREF 1k
+vdig VDD_DIG 0 {vdd_dig}
+vtrim TRIMSRC 0 {TARGET_V}
+rvtrim TRIMSRC VTRIM 1k
+ctrim VTRIM 0 10p
+
+* Code and comparator clock
+{code_sources(vdd_dig)}
+vclock CLKSRC 0 pulse(0 {vdd_dig} {clock_at} 5n 5n {CLOCK_WIDTH} 1)
+rclock CLKSRC CLK 1k
+
+* Regulator at the trim point
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
+iload VOUT 0 {TRIM_POINT['iload']}
+ccmp CMP 0 10f
+
+.control
+option temp={TRIM_POINT['temp']}
+
+* Untrimmed output at the nominal code
+set code = {NOMINAL_CODE}
+{set_levels("before", "code")}
+{set_levels("after", "code")}
+reset
+op
+let untrimmed = v(vout)
+echo untrimmed $&untrimmed
+
+* Rounding search from the nominal code, TRIM_HALF low
+set applied = {NOMINAL_CODE}
+set code = 0
+set half_state = 0
+{''.join(decide)}
+
+* Hold the code, release TRIM_HALF
+echo final $code
+{set_levels("before", "code")}
+{set_levels("after", "code")}
+alterparam half_before=0
+alterparam half_after=0
+reset
+
+* Sweep supply, temperature and load
+{chr(10).join(held)}
+quit
+.endc
+.end
+"""
+
+
+def main():
+    root = Path.cwd()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd_dig = float(os.environ.get("SIGNOFF_VDD_DIG", "1.2"))
+    except KeyError as missing:
+        print(f"trim: {missing} is not set; run through signoff", file=sys.stderr)
+        return 2
+
+    print("trim: writing the search deck", flush=True)
+    path = folder / "trim_search.spice"
+    path.write_text(deck(header, netlist, top_level(root), vdd_dig))
+
+    print("trim: running ngspice", flush=True)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / "trim_search.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
+        print(f"trim: ngspice failed (exit {done.returncode}), see trim_search.log", file=sys.stderr)
+        return 1
+
+    decisions, points = parse_log(done.stdout)
+    untrimmed = re.findall(r"(?m)^untrimmed (\S+)$", done.stdout)
+    if len(untrimmed) != 1:
+        raise MeasureError("no untrimmed output in the log")
+    code = search_code(decisions)
+    check_grid(points)
+    worst = worst_point(points)
+
+    print(f"trim: code {code}, worst at VIN {worst[0]} V, {worst[1]} C, {worst[2] * 1e6:g} uA", flush=True)
+    print(f"trim_code = {code}")
+    print(f"untrimmed_pct = {error_pct(number(untrimmed[0])):.4f}")
+    print(f"error_pct = {abs(error_pct(worst[3])):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as problem:
+        print(f"trim: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,58 @@
+* ldo_ea: two-stage error amplifier with load-tracking tail
+
+.subckt ldo_ea VIN VSS VREF VFB GATE VOUT ISNS NBIAS NCASC PCASC
+
+* Input pair, weak inversion
+* 20u/1u keeps gm/Id near 20 up to 2.5 uA per side, and 20 um2 each for offset
+xm1 OUT1 VREF TAIL VSS sg13_hv_nmos w=20u l=1u
+xm2 OUT2 VFB TAIL VSS sg13_hv_nmos w=20u l=1u
+
+* Diode loads
+* 4u/2u, strong enough that A1 = gm1/gm3 stays near 1
+xm3 OUT1 OUT1 VIN VIN sg13_hv_pmos w=4u l=2u
+xm4 OUT2 OUT2 VIN VIN sg13_hv_pmos w=4u l=2u
+
+* Fixed tail
+* 0.7 of the bias unit, 0.35 uA at tt, sets f_u near 265 kHz at 10 uA
+xtail TAIL NBIAS VSS VSS sg13_hv_nmos w=1.4u l=4u
+
+* Load-tracking tail
+* eight fingers take the sense current, one finger's worth mirrors 1/8 into the tail
+xsd ISNS ISNS VSS VSS sg13_hv_nmos w=32u l=1u ng=8
+xst TAIL ISNS VSS VSS sg13_hv_nmos w=4u l=1u
+
+* Second stage, source side, K = 2
+* two units of M4, cascoded from PCASC
+xm5a PSRC OUT2 VIN VIN sg13_hv_pmos w=4u l=2u
+xm5b PSRC OUT2 VIN VIN sg13_hv_pmos w=4u l=2u
+xm5c GATE PCASC PSRC VIN sg13_hv_pmos w=8u l=1u
+
+* Second stage, sink side, K = 2
+* M7 copies M3 into the M8 diode
+xm7 OUT3 OUT1 VIN VIN sg13_hv_pmos w=4u l=2u
+xm8 OUT3 OUT3 VSS VSS sg13_hv_nmos w=4u l=2u
+* two units of M8, cascoded from NCASC
+xm6a NSRC OUT3 VSS VSS sg13_hv_nmos w=4u l=2u
+xm6b NSRC OUT3 VSS VSS sg13_hv_nmos w=4u l=2u
+xm6c GATE NCASC NSRC VSS sg13_hv_nmos w=8u l=1u
+
+* Transient pull-down
+* A fast fall of VOUT pulls the detector's source down through the coupling capacitor, and
+* ten times the detector current joins the tail, so the M6 side pulls the gate down. The rest
+* current only adds to the tail, which keeps it out of the gate node's offset.
+xcc VOUT DSRC cap_cmim w=36.5u l=36.5u
+* 10 nA leak sets the detector's rest current
+xleak DSRC NBIAS VSS VSS sg13_hv_nmos w=0.5u l=48u
+* Clamp the detector's source from above. Without it a rise of VOUT, at start-up or after a
+* load release, leaves DSRC near 2.4 V for hundreds of microseconds and the pull-down dead.
+xclamp DSRC DSRC VSS VSS sg13_hv_nmos w=1u l=2u
+* detector, common gate on the NCASC level
+xdet DDRN NCASC DSRC VSS sg13_hv_nmos w=4u l=1u
+* PMOS mirror, times 10
+xpa DDRN DDRN VIN VIN sg13_hv_pmos w=1u l=1u
+xpb0 PDRN DDRN VIN VIN sg13_hv_pmos w=5u l=1u
+xpb1 PDRN DDRN VIN VIN sg13_hv_pmos w=5u l=1u
+* NMOS mirror into the tail
+xna PDRN PDRN VSS VSS sg13_hv_nmos w=4u l=1u
+xnb TAIL PDRN VSS VSS sg13_hv_nmos w=4u l=1u
+.ends ldo_ea

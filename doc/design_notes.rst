@@ -1,0 +1,130 @@
+Design notes
+============
+
+Every design failure met while building the first cut is kept here as symptom, cause and fix.
+Figures come from ngspice runs of the schematic on the kit's models. The development decks lived
+outside the repository, and the benches in ``benches/`` now cover the same ground.
+
+Error amplifier and pass device
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - Phase margin of 25 degrees at 2 mA with f_u at 12 MHz, far above the 2.4 MHz predicted
+       from Gm/Cm (tt, ideal bias and divider).
+     - With R_Z at 40 kOhm the Miller network flattens the loop gain at beta Gm R_Z, which
+       exceeds 1 once the load-tracking tail raises Gm, so f_u moves out to p2 and p3.
+     - R_Z reduced to 15 kOhm; the zero now sits near 2 MHz and f_u follows Gm/Cm.
+   * - Phase margin of 41 to 46 degrees at 10 uA with f_u near 500 kHz.
+     - The fixed tail of 0.5 uA plus the pull-down detector's rest current set a light-load Gm
+       too high for p2 at 30 uA of pass current.
+     - Fixed tail cut to 0.35 uA, detector rest current to 10 nA, Cm raised to 5 pF. The sense
+       ratio went from 1/20 to 1/8 to keep f_u, and so PSR, at 2 mA.
+   * - PSR at 2 mA of 39.5 dB at 10 kHz and 19.6 dB at 100 kHz at ss, 2.1 V, 85 C.
+     - f_u at 2 mA only 1.06 MHz at that corner.
+     - Sense ratio 1/8, which gives 42.4 and 22.7 dB there with the phase margin above 95 degrees.
+   * - A transient pull-down that sinks directly from the gate node carries its rest current
+       there, which the second stage must cancel as a systematic offset.
+     - Any rest current on the gate node unbalances the input pair by that current over K.
+     - The detector's mirror feeds the tail instead. Its rest current only adds to the tail, and
+       during a fall of VOUT the extra tail current goes to the M1 side, so M6 pulls the gate down.
+
+Divider
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The DC operating point of the closed loop failed at every step (gmin and source stepping)
+       and settled with VOUT at VIN.
+     - The VFB hold fed VFB back to its own sense inverter, a latch with a second solution that
+       the solver could not leave.
+     - Hold removed. The 37.5 fF capacitor keeps VFB low until the tree connects the tap, and
+       the operating point now converges directly.
+   * - A 110 us start-up transient took 124 s, and a 1 ms ramp would have taken tens of minutes.
+     - 1545 series rppd units, each an r3_cmc instance with internal nodes.
+     - Each tap step is four units in parallel and the outer sections are the same unit in
+       series, four steps each. The string has 625 units and the same ratios.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The loop-gain bench's operating point never settled when the solver fell back to a
+       transient operating point.
+     - A 1 GH inductor and 1 F capacitor probe hold VFB at the amplifier for seconds.
+     - Voltage injection by a series source between the divider and the amplifier's gate. The
+       gate draws no current, so this alone gives the loop gain.
+   * - Start-up time and overshoot were not computed.
+     - Results of ``.meas`` cards are not vectors in the control block.
+     - Every measure that a later line uses is made by ``meas`` inside the control block.
+   * - The start-up transient could not find its first point at the slow corner.
+     - VREF, VDD_DIG and VTRIM were at full value while VIN was 0 V, which forward-biases junctions
+       of the VOUT-supplied blocks.
+     - The function bench ramps every bench source with VIN.
+
+Comparator
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - VTRIM kicked by 25 mV, offset of -2.9 mV without mismatch.
+     - The input pair's gate charge meets 10 pF on VTRIM against 200 pF on VOUT.
+     - Equal RC filter (PMOS resistor, MOS capacitor) on both inputs, now 0.02 mV.
+   * - Drain nodes overshot to 3.2 V.
+     - Channel charge of a large, long pair switched on fast.
+     - Pair at L = 1 um with a weak tail, now under VOUT plus 0.1 V.
+   * - Offset sigma of 8.2 mV in the first mismatch run.
+     - The latch NMOS offset reached the input almost unscaled, because at 1.8 V common mode the
+       pair leaves saturation as the latch turns on.
+     - Integration capacitors on the pair's drains, sigma 1.39 mV over 30 samples.
+   * - The offset search read 13 mV for a 10 mV test shift.
+     - The operating point left the SR latch midway, drawing current that pulled VOUT down.
+     - ``.ic`` on the latch, and the bench fails any decision that draws current before the edge.
+   * - Back-to-back decisions at 1 MHz were wrong at tt.
+     - A 100 kOhm input filter lagged behind the VOUT dip of each decision.
+     - Filter cut to 20 kOhm. Back-to-back decisions at the fast corner are still wrong, so the
+       trim search settles 5 us before every decision.
+
+Bias
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - A low-voltage cascode in the core left saturation at 85 C.
+     - NCASC is set for the amplifier's 10 uA devices, too high for the weak-inversion core.
+     - Simple diodes in the core, cascodes on the output branches only.
+   * - The start-up gate fell before the loop ran.
+     - Start-up current was mirrored into the PCASC sink through the NCASC replica.
+     - The sink has its own reference diode fed from the PMOS gate line.
+   * - At ss and -20 C the 1 ms ramp started only at VIN of 2.07 V.
+     - The start-up device's nA current was outrun by the gate line following VIN.
+     - Start-up device widened to 10u/1u, a 0.5 pF capacitor on the gate line, resistor RQ added.
+   * - The start-up device's margin in operation was thin at ff, 3.6 V, -20 C.
+     - Too little separation between PSHIFT and NSHIFT.
+     - RQ of 0.15 V and a longer R3.

@@ -1,0 +1,113 @@
+Loop design
+===========
+
+The regulator's loop has three gain stages and one Miller network. The error amplifier's input
+pair (M1, M2) runs in weak inversion on diode loads (M3, M4), so its first stage has a gain near 1
+and adds no low-frequency pole. The second stage mirrors M4 into M5 and M3 into M6 (through M7 and
+M8), both times K = 2, and drives the gate of the pass array. Cm in series with R_Z runs from VOUT to
+the gate, so the gate is the dominant node and the output pole is split away from it. The divider
+gives beta = VREF/VOUT = 2/3.
+
+The tail has three parts. A fixed 0.35 uA comes from the bias unit. A load-tracking part is 1/8 of
+the sense unit's current, which is 1/50 of the pass current, so Gm and f_u rise with load. A
+transient part comes from the pull-down detector, which is coupled to VOUT through 2 pF and adds ten
+times its current to the tail while VOUT falls fast. At rest the detector adds about 0.1 uA.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Reason
+   * - Pass array
+     - 50 units of 4u/0.4u, W/L 500
+     - About 2.6 mA at 200 mV of VSD with the gate at 0.5 V (ss, 85 C, VIN 2.0 V)
+   * - Sense unit
+     - One pass unit, 1/50
+     - Tail current that tracks the load
+   * - K
+     - 2
+     - Sets Gm = K gm1 with a small input pair current
+   * - Cm
+     - 5 pF cap_cmim
+     - About ten times the pass gate capacitance (0.35 pF)
+   * - R_Z
+     - 15 kOhm rppd
+     - beta Gm R_Z stays near 1 at 2 mA, and R_Z Cg is about 5 ns
+   * - Output capacitor
+     - 200 pF cap_cmim
+     - Specification
+
+Equations and figures
+---------------------
+
+The predictions below use the equations of the architecture with the operating point read from the
+tt schematic (pass current, tail current and gm of the pass array), n = 1.3 and U_T = 25.7 mV:
+
+* f_u = beta K gm1 / (2 pi Cm), gm1 = I_tail / (2 n U_T)
+* p2 = gm_p / (2 pi Cout (1 + Cg/Cm))
+* z = 1 / (2 pi Cm (R_Z - 1/gm_p))
+* p3 = 1 / (2 pi R_Z Cg)
+* PM = 90 - atan(f_u/p2) - atan(f_u/p3) + atan(f_u/z)
+
+The simulated figures come from ``signoff sim signoff/ldo.toml loopgain --corner tt`` on the
+schematic of the whole regulator (all blocks as transistors, the loop opened at VFB by a series
+source).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Tail (uA)
+     - gm_p (mS)
+     - f_u predicted (kHz)
+     - p2 (kHz)
+     - z (MHz)
+     - p3 (MHz)
+     - PM predicted (deg)
+     - f_u simulated (kHz)
+     - PM simulated (deg)
+   * - 10 uA
+     - 0.55
+     - 0.95
+     - 225
+     - 720
+     - 2.3
+     - 30
+     - 76
+     - 229
+     - 63.2
+   * - 200 uA
+     - 1.0
+     - 6.0
+     - 410
+     - 4500
+     - 2.2
+     - 30
+     - 90
+     - 569
+     - 78.9
+   * - 2 mA
+     - 5.7
+     - 30
+     - 2300
+     - 23000
+     - 2.1
+     - 30
+     - 122
+     - 3583
+     - 90.8
+
+The equations miss the simulated phase margin by up to 30 degrees at 2 mA. The pass array there
+leaves weak inversion, the first stage's pole moves in with the larger tail, and the zero's phase
+saturates, none of which the single-pole terms hold. At 10 uA the prediction is 13 degrees high, and
+the difference is mostly the divider's and the sense mirror's poles, which the equations leave out.
+
+Sensitivity
+-----------
+
+The sensitivity table of phase margin and undershoot for +/-30% in the tail current, the sense ratio,
+pass width, input pair width, Cm and R_Z has not been run yet. It stays in the pending list.
