@@ -30,7 +30,9 @@ xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM C
 iload VOUT 0 200u
 ccmp CMP 0 10f
 
-.tran 20n 120u
+* Keep the step at 10 ns, since the VDD_DIG edge at the slow corner once stopped with
+* "timestep too small" at 20 ns.
+.tran 10n 120u
 .control
 save v(vout)
 run

@@ -41,11 +41,12 @@ xm6c GATE NCASC NSRC VSS sg13_hv_nmos w=8u l=1u
 * ten times the detector current joins the tail, so the M6 side pulls the gate down. The rest
 * current only adds to the tail, which keeps it out of the gate node's offset.
 xcc VOUT DSRC cap_cmim w=36.5u l=36.5u
-* 10 nA leak sets the detector's rest current
+* 10 nA leak
 xleak DSRC NBIAS VSS VSS sg13_hv_nmos w=0.5u l=48u
-* Clamp the detector's source from above. Without it a rise of VOUT, at start-up or after a
-* load release, leaves DSRC near 2.4 V for hundreds of microseconds and the pull-down dead.
-xclamp DSRC DSRC VSS VSS sg13_hv_nmos w=1u l=2u
+* Clamp the detector's source from above. Without it a rise of VOUT, at start-up or after
+* a load release, leaves DSRC near 2.4 V for hundreds of microseconds and the pull-down dead.
+* 1u/4u balances undershoot at the slow corner against phase margin at 10 uA on the fast one.
+xclamp DSRC DSRC VSS VSS sg13_hv_nmos w=1u l=4u
 * detector, common gate on the NCASC level
 xdet DDRN NCASC DSRC VSS sg13_hv_nmos w=4u l=1u
 * PMOS mirror, times 10

@@ -28,6 +28,15 @@ Error amplifier and pass device
    * - PSR at 2 mA of 39.5 dB at 10 kHz and 19.6 dB at 100 kHz at ss, 2.1 V, 85 C.
      - f_u at 2 mA only 1.06 MHz at that corner.
      - Sense ratio 1/8, which gives 42.4 and 22.7 dB there with the phase margin above 95 degrees.
+   * - Undershoot of 177 mV at tt in the whole regulator, against 115 mV from a bench that
+       started at its operating point.
+     - The rise of VOUT at start-up pushed the detector's source to about 2.4 V through the
+       coupling capacitor, and the 10 nA leak needs hundreds of microseconds to bring it back, so
+       the pull-down was dead during the step. A load release does the same.
+     - A diode-connected NMOS clamps the detector's source. With 1u/2u the undershoot fell to
+       96 mV at tt, but its rest current raised f_u at 10 uA on the fast corner to 965 kHz and the
+       phase margin to 45.1 degrees. 0.5u/20u gave 49.8 degrees at fast but 172 mV at slow.
+       1u/4u gives 124.5 mV at slow and 48.2 degrees at fast, and is the one kept.
    * - A transient pull-down that sinks directly from the gate node carries its rest current
        there, which the second stage must cancel as a systematic offset.
      - Any rest current on the gate node unbalances the input pair by that current over K.
@@ -73,6 +82,16 @@ Benches
    * - Start-up time and overshoot were not computed.
      - Results of ``.meas`` cards are not vectors in the control block.
      - Every measure that a later line uses is made by ``meas`` inside the control block.
+   * - The 1 ms VIN ramp stopped with "timestep too small" at VIN near 1.4 V (tt).
+     - The largest step was 220 ns, a five-thousandth of the run, too coarse where the bias and
+       the tree switch on.
+     - The step is a twenty-thousandth of the run, 55 ns on the 1 ms ramp, which completes.
+   * - The operating point of the whole regulator failed with singular matrices on the string's
+       nodes, and the solver fell back to slow transient operating points.
+     - Hundreds of series rppd units whose internal nodes have almost no conductance to ground
+       while the iteration is far from the solution.
+     - ``rshunt=1e14`` in the sign-off options. It moves a tap by about 1 uV. Transient benches
+       also ramp every source from 0 V, so their first point is trivial.
    * - The start-up transient could not find its first point at the slow corner.
      - VREF, VDD_DIG and VTRIM were at full value while VIN was 0 V, which forward-biases junctions
        of the VOUT-supplied blocks.

@@ -11,7 +11,8 @@ gives beta = VREF/VOUT = 2/3.
 The tail has three parts. A fixed 0.35 uA comes from the bias unit. A load-tracking part is 1/8 of
 the sense unit's current, which is 1/50 of the pass current, so Gm and f_u rise with load. A
 transient part comes from the pull-down detector, which is coupled to VOUT through 2 pF and adds ten
-times its current to the tail while VOUT falls fast. At rest the detector adds about 0.1 uA.
+times its current to the tail while VOUT falls fast. At rest it adds a small current set by its leak
+and clamp.
 
 Sizes
 -----
@@ -44,8 +45,10 @@ Sizes
 Equations and figures
 ---------------------
 
-The predictions below use the equations of the architecture with the operating point read from the
-tt schematic (pass current, tail current and gm of the pass array), n = 1.3 and U_T = 25.7 mV:
+``tools/loop_prediction.py`` evaluates the equations of the architecture with the sizes above, the
+pass array's gm from an EKV interpolation (k' of 30 uA/V2, n of 1.3), a gate capacitance of 0.35 pF,
+and a tail of 0.35 uA fixed, an assumed 0.1 uA of detector rest current and 1/400 of the pass
+current:
 
 * f_u = beta K gm1 / (2 pi Cm), gm1 = I_tail / (2 n U_T)
 * p2 = gm_p / (2 pi Cout (1 + Cg/Cm))
@@ -54,8 +57,8 @@ tt schematic (pass current, tail current and gm of the pass array), n = 1.3 and 
 * PM = 90 - atan(f_u/p2) - atan(f_u/p3) + atan(f_u/z)
 
 The simulated figures come from ``signoff sim signoff/ldo.toml loopgain --corner tt`` on the
-schematic of the whole regulator (all blocks as transistors, the loop opened at VFB by a series
-source).
+schematic of the whole regulator, with every block as transistors and the loop opened at VFB by a
+series source.
 
 .. list-table::
    :header-rows: 1
@@ -63,48 +66,48 @@ source).
    * - Load
      - Tail (uA)
      - gm_p (mS)
-     - f_u predicted (kHz)
      - p2 (kHz)
      - z (MHz)
      - p3 (MHz)
+     - f_u predicted (kHz)
      - PM predicted (deg)
      - f_u simulated (kHz)
      - PM simulated (deg)
    * - 10 uA
-     - 0.55
-     - 0.95
-     - 225
-     - 720
-     - 2.3
-     - 30
-     - 76
-     - 229
-     - 63.2
+     - 0.52
+     - 0.53
+     - 386
+     - 2.43
+     - 30.3
+     - 333
+     - 56.3
+     - 269
+     - 59.6
    * - 200 uA
-     - 1.0
-     - 6.0
-     - 410
-     - 4500
-     - 2.2
-     - 30
-     - 90
-     - 569
-     - 78.9
+     - 1.00
+     - 1.90
+     - 1379
+     - 2.20
+     - 30.3
+     - 635
+     - 80.2
+     - 531
+     - 79.5
    * - 2 mA
-     - 5.7
-     - 30
-     - 2300
-     - 23000
-     - 2.1
-     - 30
-     - 122
-     - 3583
-     - 90.8
+     - 5.50
+     - 6.45
+     - 4682
+     - 2.14
+     - 30.3
+     - 3493
+     - 105.2
+     - 3602
+     - 90.7
 
-The equations miss the simulated phase margin by up to 30 degrees at 2 mA. The pass array there
-leaves weak inversion, the first stage's pole moves in with the larger tail, and the zero's phase
-saturates, none of which the single-pole terms hold. At 10 uA the prediction is 13 degrees high, and
-the difference is mostly the divider's and the sense mirror's poles, which the equations leave out.
+The equations place f_u within 25% of the simulation at every load, and high at light load, where
+the assumed rest current of the detector is likely too large. At 2 mA they overestimate the phase
+margin by 15 degrees, because the first stage's pole and the sense mirror's pole come closer to f_u as the
+tail grows, and the equations leave both out.
 
 Sensitivity
 -----------
