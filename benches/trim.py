@@ -87,6 +87,15 @@ def search_code(decisions):
     return code
 
 
+def check_final(text, code):
+    """The code that the deck held is the code that the decisions give."""
+    final = re.findall(r"(?m)^final (\S+)$", text)
+    if len(final) != 1:
+        raise MeasureError("no final code in the log")
+    if int(number(final[0])) != code:
+        raise MeasureError(f"the deck held code {final[0]}, the decisions give {code}")
+
+
 def top_level(root):
     """The ldo subcircuit alone, without the includes of its cells."""
     text = (root / "circuits" / "ldo.spice").read_text()
@@ -233,6 +242,7 @@ def main():
     if len(untrimmed) != 1:
         raise MeasureError("no untrimmed output in the log")
     code = search_code(decisions)
+    check_final(done.stdout, code)
     check_grid(points)
     worst = worst_point(points)
 

@@ -23,14 +23,14 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Misses psr_10k, psr_100k
      - Load-tracking tail fed from a sense unit of the pass array, so f_u rises with load.
      - psr_10k, psr_100k at every corner; loopgain prints f_u
-     - Built; see the results table
+     - Built; met at every corner on the schematic
    * - R2
      - A 10 uA to 2 mA step in 1 us with a class-A gate drive and 275 kHz needs at least 178 mV of
        undershoot.
      - Misses undershoot
      - Load-tracking tail, plus a transient pull-down driven from VOUT through a small capacitor.
      - undershoot at every corner
-     - Built; see the results table
+     - Built; met on the schematic, the drawn core is not built yet
    * - R3
      - A strong-inversion input pair at the slow corner needs 0.5 to 1.1 V of overdrive and leaves
        the tail no headroom at a 1.2 V input.
@@ -71,25 +71,26 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Degrades robustness
      - Overshoot bounded to 90 mV on both ramps.
      - function prints overshoot_mv
-     - Printed; see the results table
+     - Printed by every function run (schematic), not judged against a limit
    * - R9
      - At VIN 3.6 V, full-swing logic on VIN and a grounded pass gate put 3.6 V across 3.3 V oxide.
      - Degrades reliability
      - Tap tree, shifters and comparator on VOUT; the pass gate's low end set by the cascoded sink.
      - function prints pass_vsg_max_v at the fast corner
-     - Printed; see the results table
+     - Printed by every function run (schematic), not judged against a limit
    * - R10
      - With the tap tree on VOUT, VFB floats until VOUT is about 1 V and can hold the pass off.
      - Blocks start-up
-     - Weak pull-down of VFB that holds until VOUT is up.
+     - A 37.5 fF capacitor holds VFB low until the tree conducts. An active pull-down was tried and
+       removed, because its latch stopped the operating point from converging.
      - function on both ramps, startup
-     - Built
+     - Built; met at every corner on the schematic
    * - R11
      - p3 falls inside the raised f_u at 2 mA while the zero at 10 uA needs a large R_Z.
      - Misses phase_margin at 2 mA
-     - R_Z chosen with beta Gm R_Z below 1 at 2 mA and R_Z Cg well under 35 ns.
+     - R_Z of 15 kOhm, so R_Z Cg is about 5 ns and the zero sits near 2 MHz.
      - phase_margin at 10 uA, 200 uA and 2 mA at every corner
-     - Built; see the results table
+     - Built; met on the schematic, the drawn core is not built yet
    * - R12
      - 30 trim transients of 100 us each cost 8 to 30 minutes on 8 cores.
      - Degrades the 30-minute target
@@ -109,7 +110,8 @@ it, and its status in the design as it stands. A row that is not built yet says 
        VIN to 3.6 V.
      - Damages the load
      - The divider's shifters default to code 10000 with TRIM_HALF low while VDD_DIG is absent.
-     - supply_order row of the project's own configuration
+     - supply_order_peak, supply_order_default and supply_order_handover, rows of the project's own
+       configuration
      - Built; see the results table
    * - S3
      - No trim clock frequency is given, so a wait counted in cycles can be 0.5 us at 10 MHz and the

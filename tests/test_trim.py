@@ -87,3 +87,12 @@ def test_missing_decision_fails():
     print("checking that a search with a missing step fails")
     with pytest.raises(trim.MeasureError):
         trim.search_code([(4, 16, 1.0), (3, 8, 0.0), (1, 10, 1.0), (0, 9, 0.0)])
+
+
+def test_final_code_must_agree():
+    print("checking that the held code agrees with the decisions")
+    trim.check_final("final 9", 9)
+    with pytest.raises(trim.MeasureError):
+        trim.check_final("final 16", 9)
+    with pytest.raises(trim.MeasureError):
+        trim.check_final("no such line", 9)
