@@ -95,3 +95,4 @@ CI_TIME
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the project's own measurement code |
 | `doc/` | Loop design, design review and design notes |
+| `tools/` | `loop_prediction.py`, the loop equations evaluated for the sizes in `doc/loop_design.rst` |
