@@ -22,7 +22,16 @@ SETTLE = 5e-6
 CLOCK_WIDTH = 0.4e-6
 DECISION_AT = EDGE_AT + SETTLE + CLOCK_WIDTH + 0.3e-6
 
-POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
+# Held-code transient, in seconds: supply ramp, first settling, one grid point
+RAMP = 10e-6
+FIRST_SETTLE = 60e-6
+SEGMENT = 40e-6
+STEP_EDGE = 1e-6
+WINDOW = 2e-6
+DRIFT_LAG = 10e-6
+SETTLED_V = 1e-3
+
+POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
 DECISION_LINE = re.compile(r"^decision (\d) (\S+) (\S+)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -59,6 +68,14 @@ def error_pct(vout):
     return 100.0 * (vout - TARGET_V) / TARGET_V
 
 
+def check_settled(points):
+    """Every held-code point moved less than SETTLED_V over the last DRIFT_LAG."""
+    for vin, temp, load, vout, drift in points:
+        if abs(drift) > SETTLED_V:
+            raise MeasureError(f"VOUT not settled at VIN {vin} V, {temp} C, {load * 1e6:g} uA: "
+                               f"{drift * 1e3:.3f} mV over the last {DRIFT_LAG * 1e6:g} us")
+
+
 def worst_point(points):
     """The held-code point farthest from the target, by absolute error."""
     if not points:
@@ -69,7 +86,7 @@ def worst_point(points):
 def check_grid(points):
     """Every point of the held-code grid is present exactly once."""
     wanted = sorted((vin, temp, load) for vin in HELD_VIN for temp in HELD_TEMP for load in HELD_LOAD)
-    got = sorted((round(vin, 6), round(temp, 6), round(load, 9)) for vin, temp, load, _ in points)
+    got = sorted((round(vin, 6), round(temp, 6), round(load, 9)) for vin, temp, load, *_ in points)
     if got != sorted((round(vin, 6), round(temp, 6), round(load, 9)) for vin, temp, load in wanted):
         raise MeasureError(f"held-code grid incomplete: {len(points)} of {len(wanted)} points")
 
@@ -149,13 +166,7 @@ if cmp_level < 0.5
   set code = $tried
 end
 """)
-    held = []
-    for temp in HELD_TEMP:
-        held.append(f"option temp={temp}")
-        for vin in HELD_VIN:
-            for load in HELD_LOAD:
-                held.append(f"alter vin dc={vin}\nalter iload dc={load}\nop\nlet held = v(vout)\necho point {vin} {temp} {load} $&held")
-    return f"""* trim search and held-code sweep
+    return f"""* trim search
 .include {header}
 .include {netlist}
 {ldo}
@@ -166,6 +177,9 @@ end
 vin VIN 0 {TRIM_POINT['vin']}
 vref REFSRC 0 1.2
 rref REFSRC VREF 1k
+* The reference's output capacitance. With only a gate on VREF behind 1 kOhm, transients
+* stopped with "timestep too small" at VREF.
+cref VREF 0 1p
 vdig VDD_DIG 0 {vdd_dig}
 vtrim TRIMSRC 0 {TARGET_V}
 rvtrim TRIMSRC VTRIM 1k
@@ -182,6 +196,7 @@ iload VOUT 0 {TRIM_POINT['iload']}
 ccmp CMP 0 10f
 
 .control
+set num_threads=1
 option temp={TRIM_POINT['temp']}
 
 * Untrimmed output at the nominal code
@@ -199,20 +214,103 @@ set code = 0
 set half_state = 0
 {''.join(decide)}
 
-* Hold the code, release TRIM_HALF
+* Report the held code
 echo final $code
-{set_levels("before", "code")}
-{set_levels("after", "code")}
-alterparam half_before=0
-alterparam half_after=0
-reset
-
-* Sweep supply, temperature and load
-{chr(10).join(held)}
 quit
 .endc
 .end
 """
+
+
+def held_schedule():
+    """Grid points in the order the held-code transient visits them, with each end time.
+
+    Loads run up and down in turn, so that only VIN changes between two supplies.
+    """
+    order = []
+    for index, vin in enumerate(HELD_VIN):
+        loads = HELD_LOAD if index % 2 == 0 else list(reversed(HELD_LOAD))
+        order += [(vin, load) for load in loads]
+    return [(vin, load, RAMP + FIRST_SETTLE + index * SEGMENT) for index, (vin, load) in enumerate(order)]
+
+
+def stepped_pwl(schedule, column, start):
+    """PWL text that ramps from 0 to the first value, then steps at each segment's start."""
+    values = [row[column] for row in schedule]
+    corners = [(0.0, 0.0), (start, values[0])]
+    for (_, _, end), value, following in zip(schedule, values, values[1:]):
+        corners += [(end, value), (end + STEP_EDGE, following)]
+    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
+
+
+def held_deck(header, netlist, ldo, vdd_dig, code, temp):
+    """Transient from 0 V at one temperature, code held, through every VIN and load."""
+    schedule = held_schedule()
+    sources = []
+    for bit in range(BITS):
+        level = vdd_dig * ((code >> bit) & 1)
+        sources.append(f"vcode{bit} CODE{bit} 0 pwl(0 0 {RAMP} {level})")
+        sources.append(f"rcode{bit} CODE{bit} TRIM{bit} 1k")
+    measures = []
+    for index, (vin, load, end) in enumerate(schedule):
+        measures.append(f"meas tran held{index} avg v(vout) from={end - WINDOW:.9g} to={end:.9g}")
+        measures.append(f"meas tran early{index} avg v(vout) from={end - DRIFT_LAG - WINDOW:.9g} "
+                        f"to={end - DRIFT_LAG:.9g}")
+        measures.append(f"let drift = held{index} - early{index}")
+        measures.append(f"echo point {vin} {temp} {load} $&held{index} $&drift")
+    return f"""* held-code sweep at {temp} C, code {code}
+.include {header}
+.include {netlist}
+{ldo}
+
+* Supplies and reference, ramped from 0 V
+vin VIN 0 {stepped_pwl(schedule, 0, RAMP)}
+vref REFSRC 0 pwl(0 0 {RAMP} 1.2)
+rref REFSRC VREF 1k
+* The reference's output capacitance, as in the search deck
+cref VREF 0 1p
+vdig VDD_DIG 0 pwl(0 0 {RAMP} {vdd_dig})
+vtrim TRIMSRC 0 pwl(0 0 {RAMP} {TARGET_V})
+rvtrim TRIMSRC VTRIM 1k
+ctrim VTRIM 0 10p
+
+* Held code, TRIM_HALF and clock low
+{chr(10).join(sources)}
+vlow LOW 0 0
+rhalf LOW TRIM_HALF 1k
+rclock LOW CLK 1k
+
+* Regulator through the supply and load grid
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
+iload VOUT 0 {stepped_pwl(schedule, 1, RAMP)}
+ccmp CMP 0 10f
+
+.control
+set num_threads=1
+option temp={temp}
+save v(vout)
+tran 100n {schedule[-1][2]:.9g}
+{chr(10).join(measures)}
+quit
+.endc
+.end
+"""
+
+
+def check_run(returncode, text, name):
+    """Fail on a non-zero exit, an error line or an analysis that stopped early."""
+    stopped = re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", text)
+    if returncode != 0 or stopped:
+        reason = f": {stopped[0].strip()}" if stopped else ""
+        raise MeasureError(f"ngspice failed (exit {returncode}){reason}, see {name}")
+
+
+def run_ngspice(path, log):
+    """Run one deck and check its log."""
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    check_run(done.returncode, done.stdout + done.stderr, log.name)
+    return done.stdout
 
 
 def main():
@@ -226,24 +324,31 @@ def main():
         print(f"trim: {missing} is not set; run through signoff", file=sys.stderr)
         return 2
 
+    ldo = top_level(root)
     print("trim: writing the search deck", flush=True)
     path = folder / "trim_search.spice"
-    path.write_text(deck(header, netlist, top_level(root), vdd_dig))
+    path.write_text(deck(header, netlist, ldo, vdd_dig))
 
-    print("trim: running ngspice", flush=True)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "trim_search.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
-        print(f"trim: ngspice failed (exit {done.returncode}), see trim_search.log", file=sys.stderr)
-        return 1
-
-    decisions, points = parse_log(done.stdout)
-    untrimmed = re.findall(r"(?m)^untrimmed (\S+)$", done.stdout)
+    print("trim: running the search", flush=True)
+    text = run_ngspice(path, folder / "trim_search.log")
+    decisions, _ = parse_log(text)
+    untrimmed = re.findall(r"(?m)^untrimmed (\S+)$", text)
     if len(untrimmed) != 1:
         raise MeasureError("no untrimmed output in the log")
     code = search_code(decisions)
-    check_final(done.stdout, code)
+    check_final(text, code)
+
+    # Settle each held point in a transient, since operating points at light load and -20 C
+    # converged to false solutions that a transient from 0 V does not reach.
+    points = []
+    for temp in HELD_TEMP:
+        print(f"trim: holding code {code} at {temp} C", flush=True)
+        path = folder / f"trim_held_{temp:g}.spice"
+        path.write_text(held_deck(header, netlist, ldo, vdd_dig, code, temp))
+        _, found = parse_log(run_ngspice(path, folder / f"trim_held_{temp:g}.log"))
+        points += found
     check_grid(points)
+    check_settled(points)
     worst = worst_point(points)
 
     print(f"trim: code {code}, worst at VIN {worst[0]} V, {worst[1]} C, {worst[2] * 1e6:g} uA", flush=True)

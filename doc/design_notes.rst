@@ -96,6 +96,28 @@ Benches
      - VREF, VDD_DIG and VTRIM were at full value while VIN was 0 V, which forward-biases junctions
        of the VOUT-supplied blocks.
      - The function bench ramps every bench source with VIN.
+   * - The first whole CI run stopped the trim bench at two of 30 samples (tt), where an operating
+       point of the held-code sweep at -20 C failed. Where operating points converged they were
+       not always right either. At 10 uA with mismatch they read 1.707 to 2.197 V on slow samples
+       and 1.805 V on tt sample 8. Transients from 0 V at four of those points settle at 1.796 to
+       1.801 V.
+     - At light load and -20 C the solver finds operating points that the regulator does not reach
+       from power-up, both from scratch and after the previous point. Which node holds them is
+       not traced yet. The loop-gain bench's operating points at 10 uA (tt, slow, fast without
+       mismatch) agree with a transient within 0.1 mV on VOUT.
+     - The held-code check runs one transient from 0 V per temperature, which steps VIN and load
+       through the grid at 40 us a point, and fails a point that moved more than 1 mV over its
+       last 10 us. A sample takes about 3 minutes instead of 4 to 8. The untrimmed output and the
+       search still start from the operating point at the trim point, which matched a transient
+       to 10 uV on tt sample 8.
+   * - In the same run two decisions of the search (tt sample 8, slow sample 4) and, after the
+       change above, three held-code transients at tt stopped with "timestep too small" at VREF
+       between 5.6 and 6.4 us. The bench read the stopped waveform as a result, so a decision
+       came from a half-run clock and a held point from a run that never started.
+     - VREF had only the input pair's gate behind 1 kOhm, a node the solver could not step through
+       the fast edges. The bench's error check looked only for lines that begin with "Error".
+     - 1 pF on VREF in both trim decks, as the reference's own output capacitance, and the bench
+       fails a run whose log says an analysis stopped.
 
 Comparator
 ----------

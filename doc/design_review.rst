@@ -94,7 +94,7 @@ it, and its status in the design as it stands. A row that is not built yet says 
    * - R12
      - 30 trim transients of 100 us each cost 8 to 30 minutes on 8 cores.
      - Degrades the 30-minute target
-     - 5 us of settling per bit, operating points for the held-code check.
+     - 5 us of settling per bit, one transient a temperature for the held-code check.
      - CI wall time in the README
      - Built
    * - S1

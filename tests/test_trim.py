@@ -9,15 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import trim  # noqa: E402
 
 
-def grid(vout_of):
-    return [(vin, temp, load, vout_of(vin, temp, load))
+def grid(vout_of, drift=0.0):
+    return [(vin, temp, load, vout_of(vin, temp, load), drift)
             for vin in trim.HELD_VIN for temp in trim.HELD_TEMP for load in trim.HELD_LOAD]
 
 
 def log_text(decisions, points):
     lines = ["some ngspice chatter"]
     lines += [f"decision {bit} {tried} {level}" for bit, tried, level in decisions]
-    lines += [f"point {vin} {temp} {load} {vout}" for vin, temp, load, vout in points]
+    lines += [f"point {vin} {temp} {load} {vout} {drift}" for vin, temp, load, vout, drift in points]
     return "\n".join(lines)
 
 
@@ -30,11 +30,11 @@ def test_error_of_known_output():
 def test_worst_point_either_order_and_sign():
     print("checking that the worst point wins from either end of the list")
     points = grid(lambda vin, temp, load: 1.8)
-    high = (2.1, -20.0, 2e-3, 1.809)
-    low = (3.6, 85.0, 10e-6, 1.7982)
+    high = (2.1, -20.0, 2e-3, 1.809, 0.0)
+    low = (3.6, 85.0, 10e-6, 1.7982, 0.0)
     for order in ([high, low], [low, high]):
         assert trim.worst_point(points[2:] + order) == high
-    below = (3.6, 85.0, 10e-6, 1.785)
+    below = (3.6, 85.0, 10e-6, 1.785, 0.0)
     assert trim.worst_point([high, below]) == below
     assert trim.worst_point([below, high]) == below
 
@@ -76,7 +76,9 @@ def test_missing_point_fails():
 def test_garbled_lines_fail():
     print("checking that garbled lines fail")
     with pytest.raises(trim.MeasureError):
-        trim.parse_log("point 3.3 27 2e-4 nan-ish")
+        trim.parse_log("point 3.3 27 2e-4 nan-ish 0")
+    with pytest.raises(trim.MeasureError):
+        trim.parse_log("point 3.3 27 2e-4 1.8")
     with pytest.raises(trim.MeasureError):
         trim.parse_log("decision four 16 1.0")
     with pytest.raises(trim.MeasureError):
@@ -96,3 +98,57 @@ def test_final_code_must_agree():
         trim.check_final("final 16", 9)
     with pytest.raises(trim.MeasureError):
         trim.check_final("no such line", 9)
+
+
+def test_unsettled_point_fails_either_sign():
+    print("checking that a held point still moving fails, rising or falling")
+    trim.check_settled(grid(lambda vin, temp, load: 1.8, drift=0.2e-3))
+    for drift in (2e-3, -2e-3):
+        points = grid(lambda vin, temp, load: 1.8)
+        points[5] = points[5][:4] + (drift,)
+        with pytest.raises(trim.MeasureError):
+            trim.check_settled(points)
+
+
+def test_schedule_visits_each_supply_and_load_once():
+    print("checking the order and timing of the held-code transient")
+    schedule = trim.held_schedule()
+    pairs = [(vin, load) for vin, load, _ in schedule]
+    assert sorted(pairs) == sorted((vin, load) for vin in trim.HELD_VIN for load in trim.HELD_LOAD)
+    assert pairs[:4] == [(2.1, 10e-6), (2.1, 200e-6), (2.1, 2e-3), (2.4, 2e-3)]
+    ends = [end for _, _, end in schedule]
+    assert ends[0] == pytest.approx(70e-6)
+    assert ends[-1] == pytest.approx(510e-6)
+    assert all(later - earlier == pytest.approx(40e-6) for earlier, later in zip(ends, ends[1:]))
+
+
+def test_stepped_pwl_known_text():
+    print("checking the PWL of a two-step schedule")
+    schedule = [(2.1, 10e-6, 70e-6), (2.4, 10e-6, 110e-6)]
+    assert trim.stepped_pwl(schedule, 0, 10e-6) == "pwl(0 0 1e-05 2.1 7e-05 2.1 7.1e-05 2.4)"
+    assert trim.stepped_pwl(schedule, 1, 10e-6) == "pwl(0 0 1e-05 1e-05 7e-05 1e-05 7.1e-05 1e-05)"
+
+
+def test_held_deck_holds_the_code():
+    print("checking that the held-code deck drives code 9 with TRIM_HALF low")
+    text = trim.held_deck("header.spice", "cells.spice", "* ldo", 1.2, 9, -20.0)
+    assert "vcode0 CODE0 0 pwl(0 0 1e-05 1.2)" in text
+    assert "vcode1 CODE1 0 pwl(0 0 1e-05 0.0)" in text
+    assert "vcode3 CODE3 0 pwl(0 0 1e-05 1.2)" in text
+    assert "rhalf LOW TRIM_HALF 1k" in text
+    assert "option temp=-20.0" in text
+    assert text.count("echo point ") == len(trim.HELD_VIN) * len(trim.HELD_LOAD)
+
+
+def test_stopped_analysis_fails():
+    print("checking that an aborted or failed ngspice run fails the bench")
+    trim.check_run(0, "Note: Starting dynamic gmin stepping\npoint 2.1 27.0 1e-05 1.8 0", "held.log")
+    stopped = [
+        (0, "doAnalyses: TRAN:  Timestep too small; time = 6.4e-06: trouble with node \"vref\""),
+        (0, "tran simulation(s) aborted"),
+        (0, "Error: RHS \"v(vout)\" invalid"),
+        (1, "point 2.1 27.0 1e-05 1.8 0"),
+    ]
+    for returncode, text in stopped:
+        with pytest.raises(trim.MeasureError):
+            trim.check_run(returncode, text, "held.log")

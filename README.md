@@ -60,7 +60,9 @@ You trim the part once at VIN 3.3 V, 200 uA and 27 C with VTRIM at 1.8 V. The se
 from the top, raises TRIM_HALF, waits 5 us, clocks the comparator and clears the bit when CMP is
 high. Since each decision looks at the tap half a step below the code under test, the search rounds
 to the nearest code. TRIM_HALF then falls and the code stays fixed over supply, temperature and
-load. Until the trim logic exists, the `trim` bench runs this search itself in ngspice.
+load. Until the trim logic exists, the `trim` bench runs this search itself in ngspice. It then
+holds the code and starts the regulator from 0 V once for each temperature, stepping it through
+every supply and load of the grid.
 
 ## Setting up and testing
 
