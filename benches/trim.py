@@ -31,6 +31,12 @@ WINDOW = 2e-6
 DRIFT_LAG = 10e-6
 SETTLED_V = 1e-3
 
+# Largest transient steps, in seconds, for the first run of a deck and its one retry.
+# At the default steps a few mismatch samples stopped with "timestep too small" during the
+# supply ramp or at a comparator decision.
+SEARCH_STEPS = [5e-9, 2.5e-9]
+HELD_STEPS = [50e-9, 25e-9]
+
 POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
 DECISION_LINE = re.compile(r"^decision (\d) (\S+) (\S+)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -143,7 +149,7 @@ def set_levels(prefix, variable):
     return "\n".join(lines)
 
 
-def deck(header, netlist, ldo, vdd_dig):
+def deck(header, netlist, ldo, vdd_dig, max_step):
     clock_at = EDGE_AT + SETTLE
     params = " ".join(f"before{bit}=0 after{bit}=0" for bit in range(BITS))
     decide = []
@@ -158,7 +164,7 @@ set applied = $tried
 alterparam half_before=$half_state
 alterparam half_after=1
 reset
-tran 10n {DECISION_AT}
+tran 10n {DECISION_AT:.9g} 0 {max_step:.9g}
 let cmp_level = v(cmp)[length(v(cmp)) - 1] / {vdd_dig}
 echo decision {bit} $tried $&cmp_level
 set half_state = 1
@@ -177,8 +183,7 @@ end
 vin VIN 0 {TRIM_POINT['vin']}
 vref REFSRC 0 1.2
 rref REFSRC VREF 1k
-* The reference's output capacitance. With only a gate on VREF behind 1 kOhm, transients
-* stopped with "timestep too small" at VREF.
+* Model the reference's output capacitance
 cref VREF 0 1p
 vdig VDD_DIG 0 {vdd_dig}
 vtrim TRIMSRC 0 {TARGET_V}
@@ -243,7 +248,7 @@ def stepped_pwl(schedule, column, start):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
 
 
-def held_deck(header, netlist, ldo, vdd_dig, code, temp):
+def held_deck(header, netlist, ldo, vdd_dig, code, temp, max_step):
     """Transient from 0 V at one temperature, code held, through every VIN and load."""
     schedule = held_schedule()
     sources = []
@@ -267,7 +272,7 @@ def held_deck(header, netlist, ldo, vdd_dig, code, temp):
 vin VIN 0 {stepped_pwl(schedule, 0, RAMP)}
 vref REFSRC 0 pwl(0 0 {RAMP} 1.2)
 rref REFSRC VREF 1k
-* The reference's output capacitance, as in the search deck
+* Model the reference's output capacitance
 cref VREF 0 1p
 vdig VDD_DIG 0 pwl(0 0 {RAMP} {vdd_dig})
 vtrim TRIMSRC 0 pwl(0 0 {RAMP} {TARGET_V})
@@ -289,7 +294,7 @@ ccmp CMP 0 10f
 set num_threads=1
 option temp={temp}
 save v(vout)
-tran 100n {schedule[-1][2]:.9g}
+tran 100n {schedule[-1][2]:.9g} 0 {max_step:.9g}
 {chr(10).join(measures)}
 quit
 .endc
@@ -305,12 +310,27 @@ def check_run(returncode, text, name):
         raise MeasureError(f"ngspice failed (exit {returncode}){reason}, see {name}")
 
 
-def run_ngspice(path, log):
-    """Run one deck and check its log."""
+def run_ngspice(path):
+    """Run one deck, returning its exit code, output and log text."""
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    check_run(done.returncode, done.stdout + done.stderr, log.name)
-    return done.stdout
+    return done.returncode, done.stdout, done.stdout + done.stderr
+
+
+def run_deck(write, path, max_steps, runner=run_ngspice):
+    """Run a deck at each maximum step in turn until one run ends, retrying only a stopped timestep."""
+    for attempt, max_step in enumerate(max_steps):
+        path.write_text(write(max_step))
+        returncode, output, text = runner(path)
+        log = path.with_name(f"{path.stem}_{attempt}.log")
+        log.write_text(text)
+        stopped = re.search(r"(?i)timestep too small", text)
+        if stopped and attempt + 1 < len(max_steps):
+            print(f"trim: {path.name} stopped at a maximum step of {max_step:g} s, "
+                  f"retrying at {max_steps[attempt + 1]:g} s", flush=True)
+            continue
+        check_run(returncode, text, log.name)
+        return output
+    raise MeasureError(f"no maximum step given for {path.name}")
 
 
 def main():
@@ -325,12 +345,9 @@ def main():
         return 2
 
     ldo = top_level(root)
-    print("trim: writing the search deck", flush=True)
-    path = folder / "trim_search.spice"
-    path.write_text(deck(header, netlist, ldo, vdd_dig))
-
     print("trim: running the search", flush=True)
-    text = run_ngspice(path, folder / "trim_search.log")
+    path = folder / "trim_search.spice"
+    text = run_deck(lambda step: deck(header, netlist, ldo, vdd_dig, step), path, SEARCH_STEPS)
     decisions, _ = parse_log(text)
     untrimmed = re.findall(r"(?m)^untrimmed (\S+)$", text)
     if len(untrimmed) != 1:
@@ -344,8 +361,8 @@ def main():
     for temp in HELD_TEMP:
         print(f"trim: holding code {code} at {temp} C", flush=True)
         path = folder / f"trim_held_{temp:g}.spice"
-        path.write_text(held_deck(header, netlist, ldo, vdd_dig, code, temp))
-        _, found = parse_log(run_ngspice(path, folder / f"trim_held_{temp:g}.log"))
+        write = lambda step, temp=temp: held_deck(header, netlist, ldo, vdd_dig, code, temp, step)
+        _, found = parse_log(run_deck(write, path, HELD_STEPS))
         points += found
     check_grid(points)
     check_settled(points)

@@ -114,10 +114,23 @@ Benches
        change above, three held-code transients at tt stopped with "timestep too small" at VREF
        between 5.6 and 6.4 us. The bench read the stopped waveform as a result, so a decision
        came from a half-run clock and a held point from a run that never started.
-     - VREF had only the input pair's gate behind 1 kOhm, a node the solver could not step through
-       the fast edges. The bench's error check looked only for lines that begin with "Error".
-     - 1 pF on VREF in both trim decks, as the reference's own output capacitance, and the bench
-       fails a run whose log says an analysis stopped.
+     - The bench's error check looked only for lines that begin with "Error". VREF was first taken
+       for the cause, but the next row shows that the node ngspice names is only the first node
+       without a source on it.
+     - The bench fails a run whose log says an analysis stopped. Both trim decks also model the
+       reference's output capacitance with 1 pF on VREF, which did not stop the failures.
+   * - The next CI run failed trim_accuracy with no value from 3 of 30 samples. The search of slow
+       sample 3 stopped at 5.56 us of a decision, and the held transients at -20 C of fast samples
+       3 and 10 stopped near 5.23 us of the supply ramp, each with "timestep too small" at VREF.
+     - A 7 us run of fast sample 3 with VREF driven straight from its source stopped at 5.24 us
+       and named VTRIM, so the named node is not the cause. With 1 Ohm ahead of VREF the run
+       stopped at 5.24 us at the default step and ran through at a 10 ns step. Around 5.2 us VOUT
+       is near 0.5 V and the comparator's latch nodes move fastest. The failure moves with the
+       time points and is not traced to one device yet.
+     - The trim decks bound the step at 5 ns in decisions and 50 ns in held transients, and a run
+       that still stops is retried once at half that step. At the bounded steps all three failing
+       runs end without a retry. The held run of fast sample 3 at -20 C took 75 s and the search
+       of slow sample 3 took 187 s.
 
 Comparator
 ----------

@@ -131,13 +131,61 @@ def test_stepped_pwl_known_text():
 
 def test_held_deck_holds_the_code():
     print("checking that the held-code deck drives code 9 with TRIM_HALF low")
-    text = trim.held_deck("header.spice", "cells.spice", "* ldo", 1.2, 9, -20.0)
+    text = trim.held_deck("header.spice", "cells.spice", "* ldo", 1.2, 9, -20.0, 50e-9)
     assert "vcode0 CODE0 0 pwl(0 0 1e-05 1.2)" in text
     assert "vcode1 CODE1 0 pwl(0 0 1e-05 0.0)" in text
     assert "vcode3 CODE3 0 pwl(0 0 1e-05 1.2)" in text
     assert "rhalf LOW TRIM_HALF 1k" in text
     assert "option temp=-20.0" in text
     assert text.count("echo point ") == len(trim.HELD_VIN) * len(trim.HELD_LOAD)
+    assert "tran 100n 0.00051 0 5e-08" in text
+
+
+def test_search_deck_bounds_the_step():
+    print("checking that every decision transient carries the maximum step")
+    text = trim.deck("header.spice", "cells.spice", "* ldo", 1.2, 5e-9)
+    assert text.count("tran 10n 6.2e-06 0 5e-09") == trim.BITS
+
+
+def fake_runner(results):
+    """Return the given (exit code, log) pairs in turn and count the calls."""
+    calls = []
+
+    def runner(path):
+        returncode, text = results[len(calls)]
+        calls.append(path.read_text())
+        return returncode, text, text
+    return runner, calls
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 5.2e-06\ntran simulation(s) aborted"
+ENDED = "point 2.1 27.0 1e-05 1.8 0"
+
+
+def test_stopped_timestep_is_retried_once(tmp_path):
+    print("checking that a stopped timestep reruns the deck at the smaller step")
+    runner, calls = fake_runner([(0, STOPPED), (0, ENDED)])
+    output = trim.run_deck(lambda step: f"tran 1n 1u 0 {step:g}", tmp_path / "held.spice", [50e-9, 25e-9], runner)
+    assert output == ENDED
+    assert calls == ["tran 1n 1u 0 5e-08", "tran 1n 1u 0 2.5e-08"]
+    assert (tmp_path / "held_0.log").read_text() == STOPPED
+    assert (tmp_path / "held_1.log").read_text() == ENDED
+
+
+def test_stopped_retry_fails(tmp_path):
+    print("checking that a deck stopped at every step fails the bench")
+    runner, calls = fake_runner([(0, STOPPED), (0, STOPPED)])
+    with pytest.raises(trim.MeasureError):
+        trim.run_deck(lambda step: "deck", tmp_path / "held.spice", [50e-9, 25e-9], runner)
+    assert len(calls) == 2
+
+
+def test_other_failure_is_not_retried(tmp_path):
+    print("checking that an error other than the timestep fails at once")
+    runner, calls = fake_runner([(1, "Error: unknown subckt: ldo"), (0, ENDED)])
+    with pytest.raises(trim.MeasureError):
+        trim.run_deck(lambda step: "deck", tmp_path / "held.spice", [50e-9, 25e-9], runner)
+    assert len(calls) == 1
 
 
 def test_stopped_analysis_fails():
