@@ -130,7 +130,9 @@ Benches
      - The trim decks bound the step at 5 ns in decisions and 50 ns in held transients, and a run
        that still stops is retried once at half that step. At the bounded steps all three failing
        runs end without a retry. The held run of fast sample 3 at -20 C took 75 s and the search
-       of slow sample 3 took 187 s.
+       of slow sample 3 took 187 s. In the CI sign-off run of 2026-12-25 the search of one sample
+       and the held runs at -20 C of two others stopped at the bounded step and ended on the
+       retry, so the failure is rarer but not gone.
 
 Comparator
 ----------

@@ -56,7 +56,7 @@ current:
 * p3 = 1 / (2 pi R_Z Cg)
 * PM = 90 - atan(f_u/p2) - atan(f_u/p3) + atan(f_u/z)
 
-The simulated figures come from ``signoff sim signoff/ldo.toml loopgain --corner tt`` on the
+The simulated figures come from the loopgain bench at tt in the CI sign-off run of 2026-12-25, on the
 schematic of the whole regulator, with every block as transistors and the loop opened at VFB by a
 series source.
 
@@ -81,8 +81,8 @@ series source.
      - 30.3
      - 333
      - 56.3
-     - 269
-     - 59.6
+     - 313
+     - 56.2
    * - 200 uA
      - 1.00
      - 1.90
@@ -91,8 +91,8 @@ series source.
      - 30.3
      - 635
      - 80.2
-     - 531
-     - 79.5
+     - 640
+     - 77.9
    * - 2 mA
      - 5.50
      - 6.45
@@ -101,12 +101,12 @@ series source.
      - 30.3
      - 3493
      - 105.2
-     - 3602
-     - 90.7
+     - 3716
+     - 90.0
 
-The equations place f_u within 25% of the simulation at every load, and high at light load, where
-the assumed rest current of the detector is likely too large. At 2 mA they overestimate the phase
-margin by 15 degrees, because the first stage's pole and the sense mirror's pole come closer to f_u as the
+The equations place f_u within 7% of the simulation at every load, 6% high at 10 uA and 6% low at
+2 mA. They match the phase margin at 10 uA and 200 uA within 3 degrees. At 2 mA they overestimate it
+by 15 degrees, because the first stage's pole and the sense mirror's pole come closer to f_u as the
 tail grows, and the equations leave both out.
 
 Sensitivity

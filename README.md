@@ -30,10 +30,34 @@ rises and during a fast fall of VOUT. `doc/loop_design.rst` gives the loop equat
 
 ## Results
 
-The table below is `spec/table.md` as the sign-off run of the CI wrote it, for the schematic (no
-block is drawn yet). Rows still open are listed in `signoff/pending`, each with its reason.
+The table below is `spec/table.md` as the CI sign-off run of 2026-12-25 wrote it, for the
+schematic (no block is drawn yet). Rows still open are listed in `signoff/pending`, each with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase margin at 10 uA, 200 uA and 2 mA load (extracted core) | at least 45 | 48.153 | deg | fast iload=10u | 48.153 | 97.979 | met on the schematic |
+| Undershoot for a 10 uA to 2 mA step with a 1 us edge (extracted core) | at most 150 | 124.51 | mV | slow | 77.958 | 124.51 | met on the schematic |
+| Dropout at 2 mA, output 18 mV below its value at 3.3 V (transistors) | at most 250 | 112.24 | mV | slow temp=85 | 90.437 | 112.24 | met on the schematic |
+| PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 40 | 45.461 | dB | slow temp=85 vdd=2.4 | 45.461 | 49.392 | met on the schematic |
+| PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 20 | 25.57 | dB | slow temp=85 vdd=2.4 | 25.57 | 29.473 | met on the schematic |
+| PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 30 | 7.9155 | dB | slow temp=85 vdd=2.4 | 7.9155 | 10.718 | missed on the schematic (stretch) |
+| Output error after trim, worst over VIN 2.1 to 3.6 V, -20 to 85 C and 10 uA to 2 mA (transistors) | at most 1 | 0.2706 | % | fast sample 8 | 0.0778 | 0.2706 | met on the schematic |
+| Output error before trim, at 3.3 V, 200 uA and 27 C (transistors) | no limit | 0.0744 | % | tt sample 1 | -0.4667 | 0.34 | measured on the schematic (stretch) |
+| Trim comparator input offset, sigma of 30 samples at 1.8 V common mode (transistors) | at most 3 | 1.3905 | mV | tt, sigma of 30 samples | 1.3905 | 1.3905 | met on the schematic |
+| Quiescent current from VIN with no external load (transistors) | at most 120 | 26.206 | uA | tt | 26.206 | 26.206 | met on the schematic |
+| Quiescent current, stretch goal (transistors) | at most 60 | 26.206 | uA | tt | 26.206 | 26.206 | met on the schematic (stretch) |
+| Output at 200 uA with the default trim code, whole regulator (transistors) | at least 1.782, at most 1.818 | 1.7997 | V | tt | 1.7997 | 1.7997 | met on the schematic |
+| Output at 200 uA with the default trim code after a fast and a slow VIN ramp, inside the trim span (transistors) | at least 1.746, at most 1.854 | 1.7987 | V | slow tramp=1m | 1.7987 | 1.8004 | met on the schematic |
+| Start-up: from the end of a 10 us VIN ramp until the output stays within 1% (transistors) | at most 100 | 3.5676 | us | slow | 0.09075 | 3.5676 | met on the schematic |
+| Model load-step undershoot against the transistors' (model) | at most 15 |  | % |  |  |  | not measured |
+| Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Trim logic through the kit's OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Highest output while VIN is up and VDD_DIG is still 0 V, then while VDD_DIG rises (transistors) | at most 1.854 | 1.8414 | V | tt | 1.8007 | 1.8414 | met on the schematic |
+| Output with VDD_DIG at 0 V, held at the default code 10000 (transistors) | at least 1.746, at most 1.854 | 1.7987 | V | slow | 1.7987 | 1.8004 | met on the schematic |
+| Output step from the default code to code 01000 once VDD_DIG rises, eight trim steps (transistors) | at least 20, at most 35 | 27.531 | mV | slow | 27.524 | 27.531 | met on the schematic |
 
 ## Ports
 
@@ -62,7 +86,8 @@ high. Since each decision looks at the tap half a step below the code under test
 to the nearest code. TRIM_HALF then falls and the code stays fixed over supply, temperature and
 load. Until the trim logic exists, the `trim` bench runs this search itself in ngspice. It then
 holds the code and starts the regulator from 0 V once for each temperature, stepping it through
-every supply and load of the grid.
+every supply and load of the grid. A deck whose analysis stops on its timestep runs once more at
+half the step, and a second stop fails the bench.
 
 ## Setting up and testing
 
@@ -86,7 +111,7 @@ make test
 While you work, run one bench at one corner, for example
 `signoff sim signoff/ldo.toml loadstep --corner tt`.
 
-CI_TIME
+A whole CI run took 33 minutes on 8 cores (run of 2026-12-25).
 
 ## Files
 
