@@ -128,6 +128,18 @@ def top_level(root):
     return found[0]
 
 
+def reference_sources(vdd_dig, level):
+    """Reference, logic supply and tester reference, each value written by level()."""
+    return f"""vref REFSRC 0 {level(1.2)}
+rref REFSRC VREF 1k
+* Model the reference's output capacitance
+cref VREF 0 1p
+vdig VDD_DIG 0 {level(vdd_dig)}
+vtrim TRIMSRC 0 {level(TARGET_V)}
+rvtrim TRIMSRC VTRIM 1k
+ctrim VTRIM 0 10p"""
+
+
 def code_sources(vdd_dig):
     lines = []
     for bit in range(BITS):
@@ -181,14 +193,7 @@ end
 
 * Supplies and reference
 vin VIN 0 {TRIM_POINT['vin']}
-vref REFSRC 0 1.2
-rref REFSRC VREF 1k
-* Model the reference's output capacitance
-cref VREF 0 1p
-vdig VDD_DIG 0 {vdd_dig}
-vtrim TRIMSRC 0 {TARGET_V}
-rvtrim TRIMSRC VTRIM 1k
-ctrim VTRIM 0 10p
+{reference_sources(vdd_dig, str)}
 
 * Code and comparator clock
 {code_sources(vdd_dig)}
@@ -270,14 +275,7 @@ def held_deck(header, netlist, ldo, vdd_dig, code, temp, max_step):
 
 * Supplies and reference, ramped from 0 V
 vin VIN 0 {stepped_pwl(schedule, 0, RAMP)}
-vref REFSRC 0 pwl(0 0 {RAMP} 1.2)
-rref REFSRC VREF 1k
-* Model the reference's output capacitance
-cref VREF 0 1p
-vdig VDD_DIG 0 pwl(0 0 {RAMP} {vdd_dig})
-vtrim TRIMSRC 0 pwl(0 0 {RAMP} {TARGET_V})
-rvtrim TRIMSRC VTRIM 1k
-ctrim VTRIM 0 10p
+{reference_sources(vdd_dig, lambda value: f"pwl(0 0 {RAMP} {value})")}
 
 * Held code, TRIM_HALF and clock low
 {chr(10).join(sources)}
