@@ -124,9 +124,9 @@ Benches
        3 and 10 stopped near 5.23 us of the supply ramp, each with "timestep too small" at VREF.
      - A 7 us run of fast sample 3 with VREF driven straight from its source stopped at 5.24 us
        and named VTRIM, so the named node is not the cause. With 1 Ohm ahead of VREF the run
-       stopped at 5.24 us at the default step and ran through at a 10 ns step. Around 5.2 us VOUT
-       is near 0.5 V and the comparator's latch nodes move fastest. The failure moves with the
-       time points and is not traced to one device yet.
+       stopped at 5.24 us at the default step and ran to its end at 6 us at a 10 ns step. Around
+       5.2 us VOUT is near 0.5 V and the comparator's latch nodes move fastest. The failure moves
+       with the time points and is not traced to one device yet.
      - The trim decks bound the step at 5 ns in decisions and 50 ns in held transients, and a run
        that still stops is retried once at half that step. At the bounded steps all three failing
        runs end without a retry. The held run of fast sample 3 at -20 C took 75 s and the search
