@@ -24,6 +24,13 @@ iload VOUT 0 pwl(0 10u 60u 10u 61u 2m 100u 2m 101u 10u)
 .control
 save v(vout)
 run
+
+* Fail a run that ends before the release window, since meas then reads zero without an error
+if time[length(time) - 1] < 139.9e-6
+  echo Error: the run ended before the release window
+  quit 1
+end
+
 meas tran vout_before avg v(vout) from=55u to=60u
 meas tran vout_low min v(vout) from=60u to=100u
 meas tran vout_high max v(vout) from=100u to=140u

@@ -38,6 +38,10 @@ iload VOUT 0 {iload}
 
 .ac dec 40 100 100meg
 .control
+* Print the operating point first, since a false state gives a dead loop
+op
+let vout_op_v = v(vout)
+print vout_op_v
 run
 let loop = -v(vfb) / v(vfb_ea)
 let loop_db = db(loop)

@@ -20,6 +20,10 @@ iload VOUT 0 2m
 
 .ac dec 20 1k 10meg
 .control
+* Print the operating point first, since a false state gives a dead loop
+op
+let vout_op_v = v(vout)
+print vout_op_v
 run
 let rejection = -db(v(vout))
 meas ac psr_10k_db find rejection at=10k

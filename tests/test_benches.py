@@ -1,0 +1,183 @@
+# bench measure tests
+
+import cmath
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+FIGURE = re.compile(r"(?m)^(\w+)\s+=\s+(\S+)")
+ERROR = re.compile(r"(?m)^Error.*$")
+
+
+def control_block(bench):
+    """The .control block of a bench deck, as the bench runs it."""
+    text = (BENCHES / f"{bench}.spice").read_text()
+    found = re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)
+    if not found:
+        raise AssertionError(f"no .control block in benches/{bench}.spice")
+    return found[0]
+
+
+def simulate(folder, bench, circuit):
+    """Run a bench's own measures on a circuit with a known answer."""
+    deck = folder / f"{bench}.spice"
+    deck.write_text(f"* {bench} measure test\n{circuit}\n{control_block(bench)}.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    errors = ERROR.findall(done.stdout + done.stderr)
+    if done.returncode:
+        errors.append(f"exit {done.returncode}")
+    print(f"{bench}: {figures}, {len(errors)} errors")
+    return figures, errors
+
+
+# Start-up and overshoot
+def function_circuit(vout_pwl, tstop="110u"):
+    return f"""vin VIN 0 pwl(0 0 10u 3.3)
+vout VOUT 0 pwl({vout_pwl})
+vgate xdut.xcore.gate 0 pwl(0 0 10u 2.0)
+.tran 10n {tstop}"""
+
+
+def test_function_overshoot_and_startup(tmp_path):
+    print("checking a start-up that overshoots by 100 mV and settles 8.56 us after the ramp")
+    figures, errors = simulate(tmp_path, "function", function_circuit("0 0 5u 1.0 12u 1.9 20u 1.8 110u 1.8"))
+    assert not errors
+    assert figures["overshoot_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["startup_us"] == pytest.approx(8.56, abs=0.05)
+    assert figures["pass_vsg_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_function_slow_start_without_overshoot(tmp_path):
+    print("checking a slow start that enters the 1% band at 49.5 us and never overshoots")
+    figures, errors = simulate(tmp_path, "function", function_circuit("0 0 50u 1.8 110u 1.8"))
+    assert not errors
+    assert figures["overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["startup_us"] == pytest.approx(39.5, abs=0.05)
+
+
+def test_function_missing_gate_fails(tmp_path):
+    print("checking that a missing gate node prints no figure")
+    circuit = function_circuit("0 0 12u 1.8 110u 1.8").replace("vgate xdut.xcore.gate", "vgate other")
+    figures, errors = simulate(tmp_path, "function", circuit)
+    assert errors
+    assert "pass_vsg_max_v" not in figures
+
+
+# Undershoot and load-release overshoot
+LOADSTEP = "0 1.8 60u 1.8 62u 1.68 70u 1.8 100u 1.8 102u 1.95 110u 1.8 140u 1.8"
+
+
+def test_loadstep_undershoot_and_overshoot(tmp_path):
+    print("checking a 120 mV dip on the step and a 150 mV peak on the release")
+    figures, errors = simulate(tmp_path, "loadstep", f"vout VOUT 0 pwl({LOADSTEP})\n.tran 20n 140u")
+    assert not errors
+    assert figures["undershoot_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["overshoot_mv"] == pytest.approx(150, abs=0.5)
+
+
+def test_loadstep_short_run_fails(tmp_path):
+    print("checking that a run which ends before the release prints no overshoot")
+    figures, errors = simulate(tmp_path, "loadstep", f"vout VOUT 0 pwl({LOADSTEP})\n.tran 20n 90u")
+    assert errors
+    assert "overshoot_mv" not in figures
+
+
+# Loop gain and phase margin
+def two_pole_circuit(gain, pole1, pole2):
+    """An inverting two-pole loop opened by the bench's own series probe."""
+    return f"""vout VOUT 0 1.8
+vprobe VFB_EA VFB dc 0 ac 1
+egain N1 0 VFB_EA 0 {-gain}
+r1 N1 N2 1k
+c1 N2 0 {1 / (2 * math.pi * 1e3 * pole1)}
+ebuffer N3 0 N2 0 1
+r2 N3 VFB 1k
+c2 VFB 0 {1 / (2 * math.pi * 1e3 * pole2)}
+.ac dec 40 100 100meg"""
+
+
+def two_pole_answer(gain, pole1, pole2):
+    """Unity-gain frequency and phase margin of gain / ((1 + s/p1)(1 + s/p2))."""
+    def magnitude(f):
+        return gain / math.hypot(1, f / pole1) / math.hypot(1, f / pole2)
+    low, high = 100.0, 100e6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    unity = math.sqrt(low * high)
+    loop = gain / ((1 + 1j * unity / pole1) * (1 + 1j * unity / pole2))
+    return unity, 180 + math.degrees(cmath.phase(loop))
+
+
+@pytest.mark.parametrize("pole2", [3e6, 300e3])
+def test_loopgain_two_pole(tmp_path, pole2):
+    unity, margin = two_pole_answer(1000, 1e3, pole2)
+    print(f"checking a 60 dB two-pole loop with p2 at {pole2:g} Hz: f_u {unity:.4g} Hz, PM {margin:.2f} deg")
+    figures, errors = simulate(tmp_path, "loopgain", two_pole_circuit(1000, 1e3, pole2))
+    assert not errors
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["fu_khz"] == pytest.approx(unity / 1e3, rel=0.01)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(1000 / math.hypot(1, 0.1)), abs=0.05)
+    assert figures["vout_op_v"] == pytest.approx(1.8)
+
+
+def test_loopgain_without_crossing_fails(tmp_path):
+    print("checking that a loop below unity gain prints no phase margin")
+    figures, errors = simulate(tmp_path, "loopgain", two_pole_circuit(0.5, 1e3, 3e6))
+    assert errors
+    assert "pm_deg" not in figures
+
+
+# Dropout
+def dropout_circuit(knee):
+    return f"""vin VIN 0 3.3
+bout VOUT 0 v = min(1.8, v(vin) - {knee})
+.dc vin 3.3 1.8 -5m"""
+
+
+@pytest.mark.parametrize("knee", [0.1, 0.2])
+def test_dropout_of_known_knee(tmp_path, knee):
+    print(f"checking an output that follows VIN less {knee * 1000:g} mV below its knee")
+    figures, errors = simulate(tmp_path, "dropout", dropout_circuit(knee))
+    assert not errors
+    assert figures["vout_ref"] == pytest.approx(1.8)
+    assert figures["dropout_mv"] == pytest.approx(1000 * knee, abs=0.5)
+
+
+def test_dropout_without_knee_fails(tmp_path):
+    print("checking that an output which never falls prints no dropout")
+    figures, errors = simulate(tmp_path, "dropout", "vin VIN 0 3.3\nbout VOUT 0 v = 1.8\n.dc vin 3.3 1.8 -5m")
+    assert errors
+    assert "dropout_mv" not in figures
+
+
+# Supply rejection
+def test_psr_of_first_order_filter(tmp_path):
+    print("checking a 1 kHz low-pass from VIN to VOUT: 20, 40 and 60 dB a decade apart")
+    circuit = f"vin VIN 0 dc 3.3 ac 1\nr1 VIN VOUT 1k\nc1 VOUT 0 {1 / (2 * math.pi * 1e6)}\n.ac dec 20 1k 10meg"
+    figures, errors = simulate(tmp_path, "psr", circuit)
+    assert not errors
+    for name, frequency in (("psr_10k_db", 1e4), ("psr_100k_db", 1e5), ("psr_1meg_db", 1e6)):
+        assert figures[name] == pytest.approx(10 * math.log10(1 + (frequency / 1e3) ** 2), abs=0.1)
+    assert figures["vout_op_v"] == pytest.approx(3.3)
+
+
+def test_psr_missing_output_fails(tmp_path):
+    print("checking that a deck without VOUT prints no rejection")
+    figures, errors = simulate(tmp_path, "psr", "vin VIN 0 dc 3.3 ac 1\nr1 VIN OTHER 1k\nr2 OTHER 0 1k\n.ac dec 20 1k 10meg")
+    assert errors
+    assert "psr_10k_db" not in figures
+
+
+# Quiescent current
+def test_iq_of_known_resistor(tmp_path):
+    print("checking 33 uA drawn by 100 kOhm from 3.3 V")
+    circuit = "vsupply VIN 0 3.3\nr1 VIN 0 100k\nvout VOUT 0 1.8\n.tran 50n 100u"
+    figures, errors = simulate(tmp_path, "iq", circuit)
+    assert not errors
+    assert figures["iq_ua"] == pytest.approx(33, rel=1e-3)
