@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all netlists check-netlists test signoff bench clean
+.PHONY: all netlists check-netlists test signoff bench sensitivity transients clean
 
 all: check-netlists
 
@@ -29,6 +29,16 @@ BENCH ?= function
 CORNER ?= tt
 bench:
 	signoff sim signoff/ldo.toml $(BENCH) --corner $(CORNER)
+
+# Loop sensitivity table at tt, outside CI
+sensitivity:
+	$(PYTHON) tools/sensitivity.py
+
+# Load release and line transients at the corners, outside CI
+transients:
+	signoff sim studies/studies.toml loadstep --corner tt,slow,fast -j 2 --out $(BUILD)/studies/loadstep
+	signoff sim studies/studies.toml loadstep --corner slow --at temp=85 -j 2 --out $(BUILD)/studies/loadstep_hot
+	signoff sim studies/studies.toml linestep --corner tt,slow,fast --at iload=10u,2m -j 2 --out $(BUILD)/studies/linestep
 
 clean:
 	rm -rf $(BUILD) spec

@@ -181,3 +181,20 @@ def test_iq_of_known_resistor(tmp_path):
     figures, errors = simulate(tmp_path, "iq", circuit)
     assert not errors
     assert figures["iq_ua"] == pytest.approx(33, rel=1e-3)
+
+
+# Line transient
+def test_linestep_dip_and_rise(tmp_path):
+    print("checking a 300 mV dip on the falling supply and a 75 mV rise on the rising one")
+    signal = "0 1.8 60u 1.8 62u 1.5 70u 1.8 100u 1.8 102u 1.875 110u 1.8 140u 1.8"
+    figures, errors = simulate(tmp_path, "linestep", f"vout VOUT 0 pwl({signal})\n.tran 20n 140u")
+    assert not errors
+    assert figures["dip_mv"] == pytest.approx(300, abs=0.5)
+    assert figures["rise_mv"] == pytest.approx(75, abs=0.5)
+
+
+def test_linestep_short_run_fails(tmp_path):
+    print("checking that a run which ends before the rising supply prints no rise")
+    figures, errors = simulate(tmp_path, "linestep", "vout VOUT 0 1.8\n.tran 20n 90u")
+    assert errors
+    assert "rise_mv" not in figures
