@@ -32,3 +32,19 @@ bench:
 
 clean:
 	rm -rf $(BUILD) spec
+
+# Drawn core: layout, own rule checks and its picture
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout rules layout-plot
+
+layout:
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/ldo_core.py -rd output=$(BUILD)/layout/ldo_core.gds
+
+rules:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/rules.py -rd gds=$(BUILD)/layout/ldo_core.gds -rd cell=ldo_core
+
+layout-plot:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$(BUILD)/layout/ldo_core.gds -rd png=doc/ldo_core_layout.png

@@ -6,8 +6,4 @@
 .subckt ldo_core VIN VSS VREF VFB VOUT NBIAS NCASC PCASC
 xea VIN VSS VREF VFB GATE VOUT ISNS NBIAS NCASC PCASC ldo_ea
 xpass VIN VSS GATE VOUT ISNS ldo_pass
-
-* Estimated wire loads
-cgate GATE VSS 60f
-cisns ISNS VSS 20f
 .ends ldo_core

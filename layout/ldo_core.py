@@ -1,0 +1,396 @@
+# ldo_core layout
+
+import os
+import pya
+
+output = globals().get("output", "build/layout/ldo_core.gds")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ldo_core")
+kit = pya.Library.library_by_name("SG13_dev")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# Every drawn conductor keeps its net, so that a short shows before LVS
+nets = {}
+
+
+def box(name, x1, y1, x2, y2, net=None):
+    shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layer[name]).insert(shape)
+    if net is not None:
+        nets.setdefault((name, net), pya.Region()).insert(shape.to_itype(layout.dbu))
+    return shape
+
+
+def via(name, x, y, net):
+    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    index = VIAS.index(name)
+    for metal in METALS[index:index + 2]:
+        box(metal, x - 0.145, y - 0.145, x + 0.145, y + 0.145, net)
+
+
+def stack(x1, y1, x2, y2, lowest, highest, net):
+    # Fill a rectangle with metal and via arrays from one metal to another
+    first, last = METALS.index(lowest), METALS.index(highest)
+    for metal in METALS[first:last + 1]:
+        box(metal, x1, y1, x2, y2, net)
+    for index in range(first, last):
+        # Arrays of more than three by three need wider via spacing (V1.b1 to V4.b1)
+        size, pitch, margin = (0.42, 0.84, 0.45) if VIAS[index] == "TopVia1" else (0.19, 0.5, 0.12)
+        columns = int((x2 - x1 - 2 * margin - size) / pitch) + 1
+        rows = int((y2 - y1 - 2 * margin - size) / pitch) + 1
+        left = (x1 + x2 - (columns - 1) * pitch - size) / 2
+        bottom = (y1 + y2 - (rows - 1) * pitch - size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                box(VIAS[index], left + i * pitch, bottom + j * pitch,
+                    left + i * pitch + size, bottom + j * pitch + size)
+
+
+def place(pcell, x, y, flip=False, **parameters):
+    cell = layout.cell(layout.add_pcell_variant(kit, kit.layout().pcell_id(pcell), parameters))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, flip, x, y)))
+    return cell
+
+
+def label(metal, x, y, text):
+    number, _ = LAYERS[metal]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, x, y))
+
+
+# Place one transistor with its gate bar, drain bar and source bar
+def mos(kind, x, w, l, ng, drain, gate, source, row):
+    y, flip = row["y"], row["flip"]
+    sign = -1 if flip else 1
+    finger = w / ng
+    pitch = l + 0.38
+    place("pmosHV" if kind == "p" else "nmosHV", x, y, flip,
+          w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+
+    def local(name, x1, y1, x2, y2, net):
+        box(name, x + x1, y + sign * y1, x + x2, y + sign * y2, net)
+
+    gate_end = 0.34 + (ng - 1) * pitch + l
+    local("GatPoly", 0.34, finger + 0.1, gate_end, finger + 0.6, None)
+    for k in range(ng):
+        centre = 0.34 + k * pitch + l / 2
+        local("Cont", centre - 0.08, finger + 0.3, centre + 0.08, finger + 0.46, None)
+    local("Metal1", 0.34, finger + 0.23, gate_end, finger + 0.53, gate)
+
+    odd = [0.15 + k * pitch for k in range(1, ng + 1, 2)]
+    even = [0.15 + k * pitch for k in range(0, ng + 1, 2)]
+    for centre in odd:
+        local("Metal1", centre - 0.145, 0, centre + 0.145, finger, drain)
+        via("Via1", x + centre, y + sign * finger / 2, drain)
+    local("Metal2", odd[0] - 0.15, finger / 2 - 0.15, odd[-1] + 0.15, finger / 2 + 0.15, drain)
+    for centre in even:
+        local("Metal1", centre - 0.08, -0.62, centre + 0.08, 0, source)
+    local("Metal1", -0.05, -0.92, max(even[-1] + 0.08, 0.35), -0.62, source)
+    via("Via1", x + 0.15, y - sign * 0.77, source)
+    via("Via1", x + 0.49, y + sign * (finger + 0.38), gate)
+
+    row["pins"] += [(gate, x + 0.49, y + sign * (finger + 0.38), sign),
+                    (drain, x + odd[0], y + sign * finger / 2, sign),
+                    (source, x + 0.15, y - sign * 0.77, -sign)]
+    row["height"] = max(row["height"], finger + 0.6)
+    return 0.68 + ng * pitch - 0.38
+
+
+# Place a well or substrate tie that rises to its net's track
+def tap(kind, x, net, row):
+    y, flip = row["y"], row["flip"]
+    sign = -1 if flip else 1
+    place("ntap1" if kind == "ntap" else "ptap1", x, y if not flip else y - 1, w="1u", l="1u")
+    via("Via1", x + 0.5, y + sign * 0.5, net)
+    row["pins"].append((net, x + 0.5, y + sign * 0.5, -sign))
+    return 1.0
+
+
+def place_row(row, entries):
+    x = row["x"]
+    for entry in entries:
+        if entry[0] == "gap":
+            x += entry[1]
+            continue
+        if entry[0] in ("ptap", "ntap"):
+            width = tap(entry[0], x, entry[1], row)
+        else:
+            kind, _, w, l, ng, drain, gate, source = entry
+            width = mos(kind, x, w, l, ng, drain, gate, source, row)
+        row.setdefault("spans", []).append((entry[0], x, x + width))
+        x += width + 1.2
+    row["right"] = x - 1.2
+
+
+# Rows of the error amplifier, left to right
+# Row P: PMOS mirrors of K and the detector's PMOS mirror; sources face channel B
+UPPER = [
+    ("ntap", "VIN"),
+    ("p", "dummy", 4, 2, 1, "VIN", "VIN", "VIN"),
+    ("p", "xm5a", 4, 2, 1, "PSRC", "OUT2", "VIN"),
+    ("p", "xm3", 4, 2, 1, "OUT1", "OUT1", "VIN"),
+    ("p", "xm4", 4, 2, 1, "OUT2", "OUT2", "VIN"),
+    ("p", "xm7", 4, 2, 1, "OUT3", "OUT1", "VIN"),
+    ("p", "xm5b", 4, 2, 1, "PSRC", "OUT2", "VIN"),
+    ("p", "dummy", 4, 2, 1, "VIN", "VIN", "VIN"),
+    ("p", "xm5c", 8, 1, 1, "GATE", "PCASC", "PSRC"),
+    ("ntap", "VIN"),
+    ("gap", 2.0),
+    # detector group, PMOS side
+    ("ntap", "VIN"),
+    ("p", "xpa", 1, 1, 1, "DDRN", "DDRN", "VIN"),
+    ("p", "xpb0", 5, 1, 1, "PDRN", "DDRN", "VIN"),
+    ("p", "xpb1", 5, 1, 1, "PDRN", "DDRN", "VIN"),
+    ("ntap", "VIN"),
+    ("gap", 3.0),
+    ("n", "xleak", 0.5, 48, 1, "DSRC", "NBIAS", "VSS"),
+]
+
+# Row N, mirrored: NMOS pair, tails and sink mirror; sources face channel B
+LOWER = [
+    ("n", "dummy", 5, 1, 1, "VSS", "VSS", "VSS"),
+    ("n", "xm1", 5, 1, 1, "OUT1", "VREF", "TAIL"),
+    ("n", "xm2", 5, 1, 1, "OUT2", "VFB", "TAIL"),
+    ("n", "xm2", 5, 1, 1, "OUT2", "VFB", "TAIL"),
+    ("n", "xm1", 5, 1, 1, "OUT1", "VREF", "TAIL"),
+    ("n", "xm1", 5, 1, 1, "OUT1", "VREF", "TAIL"),
+    ("n", "xm2", 5, 1, 1, "OUT2", "VFB", "TAIL"),
+    ("n", "xm2", 5, 1, 1, "OUT2", "VFB", "TAIL"),
+    ("n", "xm1", 5, 1, 1, "OUT1", "VREF", "TAIL"),
+    ("n", "dummy", 5, 1, 1, "VSS", "VSS", "VSS"),
+    ("n", "xtail", 1.4, 4, 1, "TAIL", "NBIAS", "VSS"),
+    ("n", "dummy", 4, 1, 1, "VSS", "VSS", "VSS"),
+    ("n", "xsd", 16, 1, 4, "ISNS", "ISNS", "VSS"),
+    ("n", "xst", 4, 1, 1, "TAIL", "ISNS", "VSS"),
+    ("n", "xsd", 16, 1, 4, "ISNS", "ISNS", "VSS"),
+    ("n", "dummy", 4, 1, 1, "VSS", "VSS", "VSS"),
+    ("n", "dummy", 4, 2, 1, "VSS", "VSS", "VSS"),
+    ("n", "xm6a", 4, 2, 1, "NSRC", "OUT3", "VSS"),
+    ("n", "xm8", 4, 2, 1, "OUT3", "OUT3", "VSS"),
+    ("n", "xm6b", 4, 2, 1, "NSRC", "OUT3", "VSS"),
+    ("n", "dummy", 4, 2, 1, "VSS", "VSS", "VSS"),
+    ("n", "xm6c", 8, 1, 1, "GATE", "NCASC", "NSRC"),
+    ("gap", 2.0),
+    # detector group, NMOS side
+    ("n", "xclamp", 1, 4, 1, "DSRC", "DSRC", "VSS"),
+    ("n", "xdet", 4, 1, 1, "DDRN", "NCASC", "DSRC"),
+    ("n", "xna", 4, 1, 1, "PDRN", "PDRN", "VSS"),
+    ("n", "xnb", 4, 1, 1, "TAIL", "PDRN", "VSS"),
+]
+
+# Channels of Metal3 tracks, bottom to top, 1 um apart
+CHANNEL_C = ["GATE", "ISNS", "VIN", "DSRC", "VSS", "TAIL", "NSRC", "OUT1", "OUT2", "VREF", "VFB",
+             "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN"]
+CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN"]
+CHANNEL_A = ["VIN", "OUT1", "OUT2", "OUT3", "GATE", "PSRC", "PCASC", "DDRN", "PDRN", "DSRC", "NBIAS"]
+TRACK = 1.0
+
+channel_c_bottom = 0.0
+channel_c_top = channel_c_bottom + len(CHANNEL_C) * TRACK
+lower = {"x": 2.0, "y": channel_c_top + 9.5, "flip": True, "pins": [], "height": 0}
+place_row(lower, LOWER)
+channel_b_bottom = lower["y"] + 3.2
+channel_b_top = channel_b_bottom + len(CHANNEL_B) * TRACK
+upper = {"x": 2.0, "y": channel_b_top + 3.2, "flip": False, "pins": [], "height": 0}
+place_row(upper, UPPER)
+channel_a_bottom = upper["y"] + 9.5
+channel_a_top = channel_a_bottom + len(CHANNEL_A) * TRACK
+
+
+def track_y(channel, bottom, net):
+    return bottom + (channel.index(net) + 0.5) * TRACK
+
+
+# Tie the substrate along each run of NMOS, so that no N+ lies far from a tie (LU.b)
+for row in (lower, upper):
+    runs = [(x1, x2) for kind, x1, x2 in row["spans"] if kind == "n"]
+    sign = -1 if row["flip"] else 1
+    x1, x2 = min(x for x, _ in runs) - 1.8, max(x for _, x in runs)
+    centre = row["y"] - sign * 2.1
+    place("ptap1", x1, centre - 0.5, w=f"{x2 - x1:.2f}u", l="1u")
+    via("Via1", x1 + 0.5, centre, "VSS")
+    row["pins"].append(("VSS", x1 + 0.5, centre, -sign))
+
+# Wells and thick oxide over each row
+width_lower = lower["right"] - lower["x"]
+box("ThickGateOx", lower["x"] - 0.8, lower["y"] + 3.0, lower["right"] + 0.8,
+    lower["y"] - lower["height"] - 0.8)
+box("ThickGateOx", upper["x"] - 0.8, upper["y"] - 3.0, upper["right"] + 0.8,
+    upper["y"] + upper["height"] + 0.8)
+pmos_right = max(x2 for kind, x1, x2 in upper["spans"] if kind in ("p", "ntap"))
+box("NWell", upper["x"] - 0.8, upper["y"] - 1.4, pmos_right + 0.8, upper["y"] + upper["height"] + 0.8)
+
+# Risers on Metal2 from each pin to its track
+ends = {}
+for row, above, below in ((lower, (CHANNEL_B, channel_b_bottom), (CHANNEL_C, channel_c_bottom)),
+                          (upper, (CHANNEL_A, channel_a_bottom), (CHANNEL_B, channel_b_bottom))):
+    for net, x, y, direction in row["pins"]:
+        channel, bottom = above if direction > 0 else below
+        y_track = track_y(channel, bottom, net)
+        box("Metal2", x - 0.15, y - direction * 0.15, x + 0.15, y_track + direction * 0.15, net)
+        via("Via2", x, y_track, net)
+        ends.setdefault((id(channel), net), []).append(x)
+
+# Pass device: 50 units in five rows, sense unit in the middle, dummies at the row ends
+PASS_X = 68.0
+PASS_PITCH = 2.86
+PASS_ROW = 5.0
+pass_top = channel_c_bottom - 3.0
+pass_bottom = pass_top - 5 * PASS_ROW + 1.0
+units = {"unit": 0, "sense": 0, "dummy": 0}
+right_edge = PASS_X + 12 * PASS_PITCH + 3.9
+for r in range(5):
+    y = pass_bottom + r * PASS_ROW
+    count = 13 if r == 2 else 12
+    start = PASS_X + (0 if r == 2 else PASS_PITCH / 2)
+    for c in range(count):
+        x = start + c * PASS_PITCH
+        role = "dummy" if c in (0, count - 1) else ("sense" if (r, c) == (2, 6) else "unit")
+        units[role] += 1
+        place("pmosHV", x, y, w="4u", l="0.4u", ng=2)
+        for centre in (0.15, 1.71) if role != "dummy" else (0.15, 0.93, 1.71):
+            box("Metal1", x + centre - 0.08, y - 0.6, x + centre + 0.08, y, "VIN")
+        if role == "dummy":
+            box("GatPoly", x + 0.34, y - 1.4, x + 1.52, y - 0.9)
+            for centre in (0.54, 1.32):
+                box("GatPoly", x + centre - 0.2, y - 0.9, x + centre + 0.2, y - 0.18)
+                box("Cont", x + centre - 0.08, y - 1.23, x + centre + 0.08, y - 1.07)
+            continue
+        box("GatPoly", x + 0.34, y + 2.1, x + 1.52, y + 2.6)
+        for centre in (0.54, 1.32):
+            box("Cont", x + centre - 0.08, y + 2.3, x + centre + 0.08, y + 2.46)
+        box("Metal1", x + 0.8, y, x + 1.06, y + 2.0, "ISNS" if role == "sense" else "VOUT")
+        if role == "sense":
+            via("Via1", x + 0.93, y + 0.25, "ISNS")
+            box("Metal2", x + 0.73, y - 0.2, x + 1.13, y + 0.4, "ISNS")
+            via("Via2", x + 0.93, y + 0.1, "ISNS")
+            box("Metal3", x + 0.73, y - 0.1, x + 1.13, y + 0.3, "ISNS")
+            via("Via3", x + 0.93, y + 0.1, "ISNS")
+            sense_x = x + 0.93
+            sense_y = y
+        else:
+            via("Via1", x + 0.93, y + 1.0, "VOUT")
+    last = start + (count - 1) * PASS_PITCH
+    place("ntap1", last + 2.9, y + 0.5, w="1u", l="1u")
+    box("Metal1", last + 2.98, y - 1.6, last + 3.82, y + 1.47, "VIN")
+    # row rails: gate on Metal1, VIN on Metal1 below, VOUT on Metal2 across
+    box("Metal1", PASS_X - 1.2, y + 2.23, last - PASS_PITCH + 1.52, y + 2.53, "GATE")
+    box("Metal1", start - 0.2, y - 1.6, right_edge + 3.6, y - 0.6, "VIN")
+    box("Metal2", PASS_X - 4.0, y + 0.7, last - PASS_PITCH + 1.13, y + 1.3, "VOUT")
+    stack(PASS_X - 4.0, y + 0.7, PASS_X - 1.5, y + 1.3, "Metal2", "Metal3", "VOUT")
+    stack(right_edge + 1.1, y - 1.6, right_edge + 3.6, y - 0.6, "Metal1", "Metal3", "VIN")
+assert units == {"unit": 50, "sense": 1, "dummy": 10}, units
+
+# Pass device straps: gate on the left, VOUT beside it, VIN on the right
+# Well ties along the top and bottom, so that every unit lies within 20 um of one (LU.a)
+tie_width = f"{right_edge - PASS_X - 0.2:.2f}u"
+place("ntap1", PASS_X + 0.2, pass_bottom - 3.0, w=tie_width, l="1u")
+box("Metal1", PASS_X + 0.28, pass_bottom - 2.82, right_edge - 0.08, pass_bottom - 1.6, "VIN")
+place("ntap1", PASS_X + 0.2, pass_top - 0.5, w=tie_width, l="1u")
+box("Metal1", PASS_X + 0.28, pass_top - 0.32, right_edge + 3.6, pass_top + 0.32, "VIN")
+stack(right_edge + 1.1, pass_top - 0.32, right_edge + 3.6, pass_top + 0.32, "Metal1", "Metal3", "VIN")
+box("NWell", PASS_X - 0.8, pass_bottom - 3.7, right_edge + 0.8, pass_top + 1.2)
+box("ThickGateOx", PASS_X - 0.8, pass_bottom - 3.5, right_edge + 0.6, pass_top + 0.9)
+box("Metal1", PASS_X - 1.2, pass_bottom + 2.23, PASS_X - 0.7, pass_top - 0.47, "GATE")
+gate_x = PASS_X - 0.95
+stack(gate_x - 0.3, pass_top - 1.5, gate_x + 0.3, pass_top - 0.47, "Metal1", "Metal4", "GATE")
+vin_x = right_edge + 2.35
+box("Metal3", right_edge + 1.1, pass_bottom - 1.6, right_edge + 3.6, pass_top + 0.32, "VIN")
+stack(right_edge + 1.1, pass_top - 1.2, right_edge + 3.6, pass_top, "Metal3", "Metal4", "VIN")
+for net, x, y in (("GATE", gate_x, pass_top - 1.5), ("ISNS", sense_x, sense_y - 0.1),
+                  ("VIN", vin_x, pass_top - 1.2)):
+    y_track = track_y(CHANNEL_C, channel_c_bottom, net)
+    half = 1.0 if net == "VIN" else 0.25
+    box("Metal4", x - half, y, x + half, y_track + 0.25, net)
+    via("Via3", x, y_track, net)
+    ends.setdefault((id(CHANNEL_C), net), []).append(x)
+
+# Miller network: Cm with its top plate to R_Z, bottom plate to VOUT
+caps_top = channel_c_bottom - 3.0
+place("cmim", 0.0, caps_top - 58.3, w="57.7u", l="57.7u")
+miller_bottom = caps_top - 58.3
+rz_x = 59.7
+rz_y = caps_top - 54.37
+place("rppd", rz_x, rz_y, w="1u", l="57u", b=0)
+via("Via1", rz_x + 0.5, rz_y + 57.28, "GATE")
+y_track = track_y(CHANNEL_C, channel_c_bottom, "GATE")
+box("Metal2", rz_x + 0.35, rz_y + 57.13, rz_x + 0.65, y_track + 0.15, "GATE")
+via("Via2", rz_x + 0.5, y_track, "GATE")
+ends[(id(CHANNEL_C), "GATE")].append(rz_x + 0.5)
+stack(rz_x - 0.3, caps_top - 57.5, rz_x + 2.7, rz_y - 0.13, "Metal1", "TopMetal1", "MILLER")
+box("TopMetal1", 50.0, caps_top - 57.5, rz_x + 2.7, caps_top - 54.5, "MILLER")
+
+
+# Detector coupling capacitor below the pass device: top plate VOUT, bottom plate DSRC
+CC_X = 70.0
+cc_top = pass_bottom - 4.0
+place("cmim", CC_X, cc_top - 37.1, w="36.5u", l="36.5u")
+y_track = track_y(CHANNEL_C, channel_c_bottom, "DSRC")
+box("Metal5", CC_X + 33.0, cc_top - 1.0, CC_X + 36.0, y_track + 0.4, "DSRC")
+stack(CC_X + 33.0, y_track - 0.4, CC_X + 36.0, y_track + 0.4, "Metal3", "Metal5", "DSRC")
+ends.setdefault((id(CHANNEL_C), "DSRC"), []).extend([CC_X + 33.0, CC_X + 36.0])
+cc_bottom = cc_top - 37.7
+vout_y = cc_bottom - 1.5
+box("TopMetal1", CC_X + 10.0, cc_top - 36.0, CC_X + 14.0, vout_y + 0.1, "VOUT")
+stack(CC_X + 10.0, vout_y - 3.0, CC_X + 14.0, vout_y + 0.1, "Metal4", "TopMetal1", "VOUT")
+
+# VOUT bus on Metal4 under the capacitors, joined to the pass device's VOUT strap
+box("Metal4", 5.0, vout_y - 3.0, CC_X + 14.0, vout_y, "VOUT")
+box("Metal5", 5.0, vout_y - 3.0, 53.0, miller_bottom + 0.1, "VOUT")
+stack(5.0, vout_y - 3.0, 53.0, vout_y, "Metal4", "Metal5", "VOUT")
+box("Metal3", PASS_X - 4.0, vout_y - 3.0, PASS_X - 1.5, pass_top, "VOUT")
+stack(PASS_X - 4.0, vout_y - 3.0, PASS_X - 1.5, vout_y, "Metal3", "Metal4", "VOUT")
+
+# Tracks, and Metal4 columns for nets in more than one channel
+channels = ((CHANNEL_A, channel_a_bottom), (CHANNEL_B, channel_b_bottom), (CHANNEL_C, channel_c_bottom))
+core_right = max(lower["right"], upper["right"], right_edge + 3.6)
+shared = [net for net in dict.fromkeys(CHANNEL_A + CHANNEL_B + CHANNEL_C)
+          if sum(net in channel for channel, _ in channels) > 1]
+columns = {net: core_right + 2.0 + i * 1.2 for i, net in enumerate(shared)}
+for channel, bottom in channels:
+    for net in channel:
+        xs = ends.get((id(channel), net), [])
+        assert xs, f"track {net} has no pin"
+        y_track = track_y(channel, bottom, net)
+        right = columns.get(net, max(xs)) + 0.3
+        box("Metal3", min(xs) - 0.4, y_track - 0.25, right, y_track + 0.25, net)
+        if net in columns:
+            via("Via3", columns[net], y_track, net)
+for net, x in columns.items():
+    ys = [track_y(channel, bottom, net) for channel, bottom in channels if net in channel]
+    box("Metal4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25, net)
+
+# Ports in the schematic's order
+for net, metal, x, y in (
+        ("VIN", "Metal3", vin_x, pass_bottom),
+        ("VSS", "Metal3", min(ends[(id(CHANNEL_B), "VSS")]), track_y(CHANNEL_B, channel_b_bottom, "VSS")),
+        ("VREF", "Metal3", min(ends[(id(CHANNEL_C), "VREF")]), track_y(CHANNEL_C, channel_c_bottom, "VREF")),
+        ("VFB", "Metal3", min(ends[(id(CHANNEL_C), "VFB")]), track_y(CHANNEL_C, channel_c_bottom, "VFB")),
+        ("VOUT", "Metal4", 10.0, vout_y - 1.5),
+        ("NBIAS", "Metal3", min(ends[(id(CHANNEL_C), "NBIAS")]), track_y(CHANNEL_C, channel_c_bottom, "NBIAS")),
+        ("NCASC", "Metal3", min(ends[(id(CHANNEL_C), "NCASC")]), track_y(CHANNEL_C, channel_c_bottom, "NCASC")),
+        ("PCASC", "Metal3", min(ends[(id(CHANNEL_A), "PCASC")]), track_y(CHANNEL_A, channel_a_bottom, "PCASC"))):
+    label(metal, x, y, net)
+
+# Check that no two nets touch on one layer
+for metal in METALS:
+    drawn = [(net, region.merged()) for (name, net), region in nets.items() if name == metal]
+    for i, (net, region) in enumerate(drawn):
+        for other, region_other in drawn[i + 1:]:
+            touching = region.interacting(region_other)
+            assert touching.is_empty(), f"{net} touches {other} on {metal} at {touching.bbox().to_dtype(layout.dbu)}"
+
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
+bbox = top.dbbox()
+print(f"ldo_core: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.area():.0f} um2, written to {output}")
