@@ -337,7 +337,7 @@ cc_top = pass_bottom - 4.0
 place("cmim", CC_X, cc_top - 37.1, w="36.5u", l="36.5u")
 y_track = track_y(CHANNEL_C, channel_c_bottom, "DSRC")
 box("Metal5", CC_X + 33.0, cc_top - 1.0, CC_X + 36.0, y_track + 0.4, "DSRC")
-stack(CC_X + 33.0, y_track - 0.4, CC_X + 36.0, y_track + 0.4, "Metal3", "Metal5", "DSRC")
+stack(CC_X + 33.0, y_track - 0.4, CC_X + 36.0, y_track + 0.4, "Metal4", "Metal5", "DSRC")
 ends.setdefault((id(CHANNEL_C), "DSRC"), []).extend([CC_X + 33.0, CC_X + 36.0])
 cc_bottom = cc_top - 37.7
 vout_y = cc_bottom - 1.5
@@ -353,17 +353,29 @@ stack(PASS_X - 4.0, vout_y - 3.0, PASS_X - 1.5, vout_y, "Metal3", "Metal4", "VOU
 
 # Tracks, and Metal4 columns for nets in more than one channel
 channels = ((CHANNEL_A, channel_a_bottom), (CHANNEL_B, channel_b_bottom), (CHANNEL_C, channel_c_bottom))
-core_right = max(lower["right"], upper["right"], right_edge + 3.6)
 shared = [net for net in dict.fromkeys(CHANNEL_A + CHANNEL_B + CHANNEL_C)
           if sum(net in channel for channel, _ in channels) > 1]
-columns = {net: core_right + 2.0 + i * 1.2 for i, net in enumerate(shared)}
+
+# Put each column near its pins to keep the amplifier's inner nets short. GATE and VIN
+# continue the pass device's own verticals, and DSRC lands on the coupling capacitor's tab.
+columns = {"GATE": gate_x, "VIN": vin_x, "DSRC": CC_X + 34.5}
+for net in sorted((net for net in shared if net not in columns),
+                  key=lambda net: sorted(x for (_, name), xs in ends.items() if name == net for x in xs)):
+    xs = sorted(x for (_, name), pins in ends.items() if name == net for x in pins)
+    wanted = round(xs[len(xs) // 2], 1)
+    for step in range(2000):
+        x = wanted + (step // 2 + 1) * 0.1 * (1 if step % 2 else -1) if step else wanted
+        if all(abs(x - other) >= 1.2 for other in columns.values()):
+            break
+    columns[net] = x
 for channel, bottom in channels:
     for net in channel:
         xs = ends.get((id(channel), net), [])
         assert xs, f"track {net} has no pin"
         y_track = track_y(channel, bottom, net)
-        right = columns.get(net, max(xs)) + 0.3
-        box("Metal3", min(xs) - 0.4, y_track - 0.25, right, y_track + 0.25, net)
+        left = min(xs + [columns.get(net, min(xs))]) - 0.4
+        right = max(xs + [columns.get(net, max(xs))]) + 0.4
+        box("Metal3", left, y_track - 0.25, right, y_track + 0.25, net)
         if net in columns:
             via("Via3", columns[net], y_track, net)
 for net, x in columns.items():
