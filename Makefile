@@ -44,7 +44,7 @@ layout:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/ldo_core.py -rd output=$(BUILD)/layout/ldo_core.gds
 
 rules:
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/rules.py -rd gds=$(BUILD)/layout/ldo_core.gds -rd cell=ldo_core
+	$(PYTHON) layout/rules.py $(BUILD)/layout/ldo_core.gds --cell ldo_core
 
 layout-plot:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$(BUILD)/layout/ldo_core.gds -rd png=doc/ldo_core_layout.png
