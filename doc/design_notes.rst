@@ -184,3 +184,86 @@ Bias
    * - The start-up device's margin in operation was thin at ff, 3.6 V, -20 C.
      - Too little separation between PSHIFT and NSHIFT.
      - RQ of 0.15 V and a longer R3.
+
+Layout
+------
+
+The drawn core comes from ``layout/ldo_core.py``, which places the kit's PCells from the
+SG13_dev library and wires them with straight lines. The error amplifier sits in two rows, PMOS
+above and NMOS below, with a channel of Metal3 tracks above, between and below them. Every
+source, gate and drain rises on Metal2 to its net's track, and a net that has tracks in more
+than one channel joins them with a Metal4 column beside its pins. The pull-down detector's
+devices (xpa, xpb0, xpb1 and xleak above, xclamp, xdet, xna and xnb below) close both rows on the
+right, each placed by one line with its size. Below the amplifier lie Cm with R_Z beside it, the
+pass device and, under it, the detector's coupling capacitor. A VOUT bus on Metal4 runs under the
+capacitors to the pass device's VOUT strap.
+
+.. figure:: ldo_core_layout.png
+   :width: 90%
+
+   The core as ``layout/ldo_core.py`` draws it, pictured by ``layout/plot.py`` (``make layout
+   layout-plot``). The picture is generated and committed with its two scripts.
+
+.. list-table:: Contents of the drawn core
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Group
+     - Drawn as
+   * - Pass device
+     - 50 units of 4u/0.4u with two fingers in five rows, the sense unit in the middle of the
+       middle row, two dummies at the ends of every row (10 in all), NWell ties along the top,
+       bottom and row ends
+   * - Input pair M1/M2
+     - four 5u/1u units each in the order ABBAABBA, one dummy at each end
+   * - K mirrors
+     - M5a, M3, M4, M7, M5b in one row of 4u/2u units between two dummies, and M6a, M8, M6b
+       likewise
+   * - Sense mirror
+     - xsd as two halves of four fingers with xst between them, one dummy at each end
+   * - Cm and R_Z
+     - 57.7 um square cap_cmim, MILLER on its top plate, and a straight 1u/57u rppd beside it from
+       the gate track
+   * - Coupling capacitor xcc
+     - 36.5 um square cap_cmim, VOUT on its top plate, DSRC on its bottom plate
+   * - Substrate ties
+     - a ptap strip along the source side of every NMOS row
+
+You measure the two rules that the kit's deck does not spell out with ``make rules``, which runs
+``layout/rules.py`` on the built GDS. It checks that every N+ area outside NWell lies within
+20 um of a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and
+TopMetal2. It reads the layer numbers from the kit's layer properties.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The kit's deck reported V1.b1 to V4.b1 at every via stack larger than three by three.
+     - Such arrays need 0.29 um between vias, where the stacks had 0.26 um.
+     - Stacks use a via pitch of 0.5 um.
+   * - LU.a at 30 places in the pass device.
+     - NWell ties stood only at the row ends, up to 36 um from the units at the far end.
+     - NWell tie strips along the top and bottom of the array.
+   * - NW.e1 and TGO.a at the new tie strips.
+     - Inside ThickGateOx, NWell must enclose a tie by 0.62 um, and ThickGateOx must extend
+       0.27 um past Activ.
+     - NWell and ThickGateOx grown around the strips.
+   * - V3.b at the coupling capacitor's tab.
+     - The DSRC column's via landed closer than 0.22 um to the tab's via array.
+     - The column lands on the tab, whose stack now starts at Metal4.
+   * - Phase margin of 36.5 degrees at fast and 10 uA in the first extraction, against 39.0 on
+       the schematic (core loop-gain bench).
+     - With every Metal4 column at the right edge, the tracks of OUT1 and OUT2 ran across the
+       whole amplifier and carried 55 fF each, which lowers the first stage's pole.
+     - Columns beside their pins. OUT1 and OUT2 now carry 21 and 24 fF, and the margin is 37.9
+       degrees extracted against 38.7 on the schematic.
+   * - The core's bench read 38.7 degrees at fast and 10 uA where the regulator's loop-gain bench
+       reads 48.5 degrees on the same schematic.
+     - At the regulator's operating point the comparator's hold latch rests midway (held and
+       held_n at 0.92 V). The supply current rises by 22.6 uA, drawn through VOUT, which adds to
+       the 10 uA load. Without the comparator the regulator's loop reads 38.7 degrees too.
+     - The core's bench leaves the comparator out. The margin at fast and 10 uA misses 45 degrees
+       on the schematic as well as on the extracted core, and stays open.

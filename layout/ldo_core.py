@@ -9,6 +9,8 @@ layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("ldo_core")
 kit = pya.Library.library_by_name("SG13_dev")
+if kit is None:
+    raise RuntimeError("no SG13_dev library; set KLAYOUT_PATH to the kit's klayout folder")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -74,6 +76,8 @@ def mos(kind, x, w, l, ng, drain, gate, source, row):
     sign = -1 if flip else 1
     finger = w / ng
     pitch = l + 0.38
+    # The kit's PCell drops the contacts of a finger off the 10 nm grid
+    assert abs(finger * 100 - round(finger * 100)) < 1e-6, f"finger {finger} um is off the 10 nm grid"
     place("pmosHV" if kind == "p" else "nmosHV", x, y, flip,
           w=f"{w:g}u", l=f"{l:g}u", ng=ng)
 

@@ -8,7 +8,7 @@ png = globals().get("png", "doc/ldo_core_layout.png")
 pixels = int(globals().get("pixels", "900"))
 
 if not os.path.isfile(gds):
-    raise SystemExit(f"plot: no layout at {gds}; run make layout first")
+    raise RuntimeError(f"no layout at {gds}; run make layout first")
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
