@@ -136,7 +136,7 @@ def place_row(row, entries):
     row["right"] = x - 1.2
 
 
-# Rows of the error amplifier, left to right
+# List the amplifier's rows, left to right
 # Row P: PMOS mirrors of K and the detector's PMOS mirror; sources face channel B
 UPPER = [
     ("ntap", "VIN"),
@@ -192,7 +192,7 @@ LOWER = [
     ("n", "xnb", 4, 1, 1, "TAIL", "PDRN", "VSS"),
 ]
 
-# Channels of Metal3 tracks, bottom to top, 1 um apart
+# Order the Metal3 tracks of each channel, bottom to top
 CHANNEL_C = ["GATE", "ISNS", "VIN", "DSRC", "VSS", "TAIL", "NSRC", "OUT1", "OUT2", "VREF", "VFB",
              "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN"]
 CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN"]
@@ -225,8 +225,7 @@ for row in (lower, upper):
     via("Via1", x1 + 0.5, centre, "VSS")
     row["pins"].append(("VSS", x1 + 0.5, centre, -sign))
 
-# Wells and thick oxide over each row
-width_lower = lower["right"] - lower["x"]
+# Cover the rows with well and thick oxide
 box("ThickGateOx", lower["x"] - 0.8, lower["y"] + 3.0, lower["right"] + 0.8,
     lower["y"] - lower["height"] - 0.8)
 box("ThickGateOx", upper["x"] - 0.8, upper["y"] - 3.0, upper["right"] + 0.8,
@@ -234,7 +233,7 @@ box("ThickGateOx", upper["x"] - 0.8, upper["y"] - 3.0, upper["right"] + 0.8,
 pmos_right = max(x2 for kind, x1, x2 in upper["spans"] if kind in ("p", "ntap"))
 box("NWell", upper["x"] - 0.8, upper["y"] - 1.4, pmos_right + 0.8, upper["y"] + upper["height"] + 0.8)
 
-# Risers on Metal2 from each pin to its track
+# Raise each pin to its track on Metal2
 ends = {}
 for row, above, below in ((lower, (CHANNEL_B, channel_b_bottom), (CHANNEL_C, channel_c_bottom)),
                           (upper, (CHANNEL_A, channel_a_bottom), (CHANNEL_B, channel_b_bottom))):
@@ -245,7 +244,7 @@ for row, above, below in ((lower, (CHANNEL_B, channel_b_bottom), (CHANNEL_C, cha
         via("Via2", x, y_track, net)
         ends.setdefault((id(channel), net), []).append(x)
 
-# Pass device: 50 units in five rows, sense unit in the middle, dummies at the row ends
+# Draw the pass device: 50 units in five rows, the sense unit central, dummies at row ends
 PASS_X = 68.0
 PASS_PITCH = 2.86
 PASS_ROW = 5.0
@@ -287,7 +286,7 @@ for r in range(5):
     last = start + (count - 1) * PASS_PITCH
     place("ntap1", last + 2.9, y + 0.5, w="1u", l="1u")
     box("Metal1", last + 2.98, y - 1.6, last + 3.82, y + 1.47, "VIN")
-    # row rails: gate on Metal1, VIN on Metal1 below, VOUT on Metal2 across
+    # Draw the row rails: gate and VIN on Metal1, VOUT on Metal2
     box("Metal1", PASS_X - 1.2, y + 2.23, last - PASS_PITCH + 1.52, y + 2.53, "GATE")
     box("Metal1", start - 0.2, y - 1.6, right_edge + 3.6, y - 0.6, "VIN")
     box("Metal2", PASS_X - 4.0, y + 0.7, last - PASS_PITCH + 1.13, y + 1.3, "VOUT")
@@ -295,8 +294,7 @@ for r in range(5):
     stack(right_edge + 1.1, y - 1.6, right_edge + 3.6, y - 0.6, "Metal1", "Metal3", "VIN")
 assert units == {"unit": 50, "sense": 1, "dummy": 10}, units
 
-# Pass device straps: gate on the left, VOUT beside it, VIN on the right
-# Well ties along the top and bottom, so that every unit lies within 20 um of one (LU.a)
+# Tie the well along the top and bottom, so that every unit lies within 20 um of a tie (LU.a)
 tie_width = f"{right_edge - PASS_X - 0.2:.2f}u"
 place("ntap1", PASS_X + 0.2, pass_bottom - 3.0, w=tie_width, l="1u")
 box("Metal1", PASS_X + 0.28, pass_bottom - 2.82, right_edge - 0.08, pass_bottom - 1.6, "VIN")
@@ -305,6 +303,8 @@ box("Metal1", PASS_X + 0.28, pass_top - 0.32, right_edge + 3.6, pass_top + 0.32,
 stack(right_edge + 1.1, pass_top - 0.32, right_edge + 3.6, pass_top + 0.32, "Metal1", "Metal3", "VIN")
 box("NWell", PASS_X - 0.8, pass_bottom - 3.7, right_edge + 0.8, pass_top + 1.2)
 box("ThickGateOx", PASS_X - 0.8, pass_bottom - 3.5, right_edge + 0.6, pass_top + 0.9)
+
+# Strap the pass device: gate on the left, VOUT beside it, VIN on the right
 box("Metal1", PASS_X - 1.2, pass_bottom + 2.23, PASS_X - 0.7, pass_top - 0.47, "GATE")
 gate_x = PASS_X - 0.95
 stack(gate_x - 0.3, pass_top - 1.5, gate_x + 0.3, pass_top - 0.47, "Metal1", "Metal4", "GATE")
@@ -319,7 +319,7 @@ for net, x, y in (("GATE", gate_x, pass_top - 1.5), ("ISNS", sense_x, sense_y - 
     via("Via3", x, y_track, net)
     ends.setdefault((id(CHANNEL_C), net), []).append(x)
 
-# Miller network: Cm with its top plate to R_Z, bottom plate to VOUT
+# Draw the Miller network: Cm's top plate to R_Z, its bottom plate to VOUT
 caps_top = channel_c_bottom - 3.0
 place("cmim", 0.0, caps_top - 58.3, w="57.7u", l="57.7u")
 miller_bottom = caps_top - 58.3
@@ -335,7 +335,7 @@ stack(rz_x - 0.3, caps_top - 57.5, rz_x + 2.7, rz_y - 0.13, "Metal1", "TopMetal1
 box("TopMetal1", 50.0, caps_top - 57.5, rz_x + 2.7, caps_top - 54.5, "MILLER")
 
 
-# Detector coupling capacitor below the pass device: top plate VOUT, bottom plate DSRC
+# Draw the detector's coupling capacitor: top plate VOUT, bottom plate DSRC
 CC_X = 70.0
 cc_top = pass_bottom - 4.0
 place("cmim", CC_X, cc_top - 37.1, w="36.5u", l="36.5u")
@@ -348,30 +348,30 @@ vout_y = cc_bottom - 1.5
 box("TopMetal1", CC_X + 10.0, cc_top - 36.0, CC_X + 14.0, vout_y + 0.1, "VOUT")
 stack(CC_X + 10.0, vout_y - 3.0, CC_X + 14.0, vout_y + 0.1, "Metal4", "TopMetal1", "VOUT")
 
-# VOUT bus on Metal4 under the capacitors, joined to the pass device's VOUT strap
+# Run the VOUT bus under the capacitors to the pass device's strap
 box("Metal4", 5.0, vout_y - 3.0, CC_X + 14.0, vout_y, "VOUT")
 box("Metal5", 5.0, vout_y - 3.0, 53.0, miller_bottom + 0.1, "VOUT")
 stack(5.0, vout_y - 3.0, 53.0, vout_y, "Metal4", "Metal5", "VOUT")
 box("Metal3", PASS_X - 4.0, vout_y - 3.0, PASS_X - 1.5, pass_top, "VOUT")
 stack(PASS_X - 4.0, vout_y - 3.0, PASS_X - 1.5, vout_y, "Metal3", "Metal4", "VOUT")
 
-# Tracks, and Metal4 columns for nets in more than one channel
-channels = ((CHANNEL_A, channel_a_bottom), (CHANNEL_B, channel_b_bottom), (CHANNEL_C, channel_c_bottom))
+# Draw the tracks, and Metal4 columns for nets in more than one channel
+channels = ((CHANNEL_A, channel_a_bottom), (CHANNEL_B, channel_b_bottom),
+            (CHANNEL_C, channel_c_bottom))
 shared = [net for net in dict.fromkeys(CHANNEL_A + CHANNEL_B + CHANNEL_C)
           if sum(net in channel for channel, _ in channels) > 1]
 
 # Put each column near its pins to keep the amplifier's inner nets short. GATE and VIN
 # continue the pass device's own verticals, and DSRC lands on the coupling capacitor's tab.
 columns = {"GATE": gate_x, "VIN": vin_x, "DSRC": CC_X + 34.5}
-for net in sorted((net for net in shared if net not in columns),
-                  key=lambda net: sorted(x for (_, name), xs in ends.items() if name == net for x in xs)):
+middle = {}
+for net in shared:
     xs = sorted(x for (_, name), pins in ends.items() if name == net for x in pins)
-    wanted = round(xs[len(xs) // 2], 1)
-    for step in range(2000):
-        x = wanted + (step // 2 + 1) * 0.1 * (1 if step % 2 else -1) if step else wanted
-        if all(abs(x - other) >= 1.2 for other in columns.values()):
-            break
-    columns[net] = x
+    middle[net] = round(xs[len(xs) // 2], 1)
+for net in sorted((net for net in shared if net not in columns), key=middle.get):
+    offsets = [0.0] + [sign * 0.1 * k for k in range(1, 1000) for sign in (1, -1)]
+    columns[net] = next(middle[net] + offset for offset in offsets
+                        if all(abs(middle[net] + offset - x) >= 1.2 for x in columns.values()))
 for channel, bottom in channels:
     for net in channel:
         xs = ends.get((id(channel), net), [])
@@ -386,17 +386,19 @@ for net, x in columns.items():
     ys = [track_y(channel, bottom, net) for channel, bottom in channels if net in channel]
     box("Metal4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25, net)
 
-# Ports in the schematic's order
-for net, metal, x, y in (
-        ("VIN", "Metal3", vin_x, pass_bottom),
-        ("VSS", "Metal3", min(ends[(id(CHANNEL_B), "VSS")]), track_y(CHANNEL_B, channel_b_bottom, "VSS")),
-        ("VREF", "Metal3", min(ends[(id(CHANNEL_C), "VREF")]), track_y(CHANNEL_C, channel_c_bottom, "VREF")),
-        ("VFB", "Metal3", min(ends[(id(CHANNEL_C), "VFB")]), track_y(CHANNEL_C, channel_c_bottom, "VFB")),
-        ("VOUT", "Metal4", 10.0, vout_y - 1.5),
-        ("NBIAS", "Metal3", min(ends[(id(CHANNEL_C), "NBIAS")]), track_y(CHANNEL_C, channel_c_bottom, "NBIAS")),
-        ("NCASC", "Metal3", min(ends[(id(CHANNEL_C), "NCASC")]), track_y(CHANNEL_C, channel_c_bottom, "NCASC")),
-        ("PCASC", "Metal3", min(ends[(id(CHANNEL_A), "PCASC")]), track_y(CHANNEL_A, channel_a_bottom, "PCASC"))):
-    label(metal, x, y, net)
+# Label the ports in the schematic's order
+def track_start(channel, bottom, net):
+    return min(ends[(id(channel), net)]), track_y(channel, bottom, net)
+
+
+label("Metal3", vin_x, pass_bottom, "VIN")
+label("Metal3", *track_start(CHANNEL_B, channel_b_bottom, "VSS"), "VSS")
+label("Metal3", *track_start(CHANNEL_C, channel_c_bottom, "VREF"), "VREF")
+label("Metal3", *track_start(CHANNEL_C, channel_c_bottom, "VFB"), "VFB")
+label("Metal4", 10.0, vout_y - 1.5, "VOUT")
+label("Metal3", *track_start(CHANNEL_C, channel_c_bottom, "NBIAS"), "NBIAS")
+label("Metal3", *track_start(CHANNEL_C, channel_c_bottom, "NCASC"), "NCASC")
+label("Metal3", *track_start(CHANNEL_A, channel_a_bottom, "PCASC"), "PCASC")
 
 # Check that no two nets touch on one layer
 for metal in METALS:
@@ -404,7 +406,8 @@ for metal in METALS:
     for i, (net, region) in enumerate(drawn):
         for other, region_other in drawn[i + 1:]:
             touching = region.interacting(region_other)
-            assert touching.is_empty(), f"{net} touches {other} on {metal} at {touching.bbox().to_dtype(layout.dbu)}"
+            where = touching.bbox().to_dtype(layout.dbu)
+            assert touching.is_empty(), f"{net} touches {other} on {metal} at {where}"
 
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 layout.write(output)
