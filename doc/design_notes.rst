@@ -267,3 +267,9 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
        the 10 uA load. Without the comparator the regulator's loop reads 38.7 degrees too.
      - The core's bench leaves the comparator out. The margin at fast and 10 uA misses 45 degrees
        on the schematic as well as on the extracted core, and stays open.
+   * - Without its estimated wire loads the schematic core stops the regulator's load-step bench
+       at tt with a timestep too small at 5.0 us, during the supply ramp.
+     - Not found. With the 60 fF on GATE and 20 fF on ISNS back in place the same bench reads an
+       undershoot of 99.9 mV.
+     - The extracted core, which LVS requires without ideal capacitors, runs the bench and reads
+       101.8 mV. The regulator's benches therefore take the drawn core together with this change.
