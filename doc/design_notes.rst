@@ -192,9 +192,9 @@ The drawn core comes from ``layout/ldo_core.py``, which places the kit's PCells 
 SG13_dev library and wires them with straight lines. The error amplifier sits in two rows, PMOS
 above and NMOS below, with a channel of Metal3 tracks above, between and below them. Every
 source, gate and drain rises on Metal2 to its net's track, and a net that has tracks in more
-than one channel joins them with a Metal4 column beside its pins. The pull-down detector's
-devices (xpa, xpb0, xpb1 and xleak above, xclamp, xdet, xna and xnb below) close both rows on the
-right, each placed by one line with its size. Below the amplifier lie Cm with R_Z beside it, the
+than one channel joins them with a Metal4 column beside its pins. The fixed tail and the
+pull-down detector's devices (xpa, xpb0, xpb1 and xleak above, xtail, xclamp, xdet, xna and xnb
+below) close both rows on the right, each placed by one line with its size. Below the amplifier lie Cm with R_Z beside it, the
 pass device and, under it, the detector's coupling capacitor. A VOUT bus on Metal4 runs under the
 capacitors to the pass device's VOUT strap.
 
@@ -254,6 +254,10 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
    * - V3.b at the coupling capacitor's tab.
      - The DSRC column's via landed closer than 0.22 um to the tab's via array.
      - The column lands on the tab, whose stack now starts at Metal4.
+   * - M2.b after xtail moved to the detector group.
+     - Two VSS risers, one from each row, met the same track 0.15 um apart.
+     - The script closes every gap under the minimum space between pieces of one net before
+       it checks the nets for shorts.
    * - Phase margin of 36.5 degrees at fast and 10 uA in the first extraction, against 39.0 on
        the schematic (core loop-gain bench).
      - With every Metal4 column at the right edge, the tracks of OUT1 and OUT2 ran across the

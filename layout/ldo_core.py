@@ -137,7 +137,7 @@ def place_row(row, entries):
 
 
 # List the amplifier's rows, left to right
-# Row P: PMOS mirrors of K and the detector's PMOS mirror; sources face channel B
+# Row P: PMOS mirrors of K, the detector's PMOS mirror and leak; sources face channel B
 UPPER = [
     ("ntap", "VIN"),
     ("p", "dummy", 4, 2, 1, "VIN", "VIN", "VIN"),
@@ -160,7 +160,7 @@ UPPER = [
     ("n", "xleak", 0.5, 48, 1, "DSRC", "NBIAS", "VSS"),
 ]
 
-# Row N, mirrored: NMOS pair, tails and sink mirror; sources face channel B
+# Row N, mirrored: NMOS pair, sense mirror, sink mirror and tails; sources face channel B
 LOWER = [
     ("n", "dummy", 5, 1, 1, "VSS", "VSS", "VSS"),
     ("n", "xm1", 5, 1, 1, "OUT1", "VREF", "TAIL"),
@@ -172,7 +172,6 @@ LOWER = [
     ("n", "xm2", 5, 1, 1, "OUT2", "VFB", "TAIL"),
     ("n", "xm1", 5, 1, 1, "OUT1", "VREF", "TAIL"),
     ("n", "dummy", 5, 1, 1, "VSS", "VSS", "VSS"),
-    ("n", "xtail", 1.4, 4, 1, "TAIL", "NBIAS", "VSS"),
     ("n", "dummy", 4, 1, 1, "VSS", "VSS", "VSS"),
     ("n", "xsd", 16, 1, 4, "ISNS", "ISNS", "VSS"),
     ("n", "xst", 4, 1, 1, "TAIL", "ISNS", "VSS"),
@@ -185,7 +184,8 @@ LOWER = [
     ("n", "dummy", 4, 2, 1, "VSS", "VSS", "VSS"),
     ("n", "xm6c", 8, 1, 1, "GATE", "NCASC", "NSRC"),
     ("gap", 2.0),
-    # detector group, NMOS side
+    # fixed tail and detector group, NMOS side
+    ("n", "xtail", 1.4, 4, 1, "TAIL", "NBIAS", "VSS"),
     ("n", "xclamp", 1, 4, 1, "DSRC", "DSRC", "VSS"),
     ("n", "xdet", 4, 1, 1, "DDRN", "NCASC", "DSRC"),
     ("n", "xna", 4, 1, 1, "PDRN", "PDRN", "VSS"),
@@ -399,6 +399,16 @@ label("Metal4", 10.0, vout_y - 1.5, "VOUT")
 label("Metal3", *track_start(CHANNEL_C, channel_c_bottom, "NBIAS"), "NBIAS")
 label("Metal3", *track_start(CHANNEL_C, channel_c_bottom, "NCASC"), "NCASC")
 label("Metal3", *track_start(CHANNEL_A, channel_a_bottom, "PCASC"), "PCASC")
+
+# Close gaps under the minimum space between pieces of one net, such as two risers that meet
+# one track from both sides (M1.b, M2.b)
+for (name, net), region in nets.items():
+    if name in METALS[:5]:
+        half = 90 if name == "Metal1" else 105
+        merged = region.merged()
+        for gap in (merged.sized(half).sized(-half) - merged).each():
+            top.shapes(layer[name]).insert(gap)
+            region.insert(gap)
 
 # Check that no two nets touch on one layer
 for metal in METALS:
