@@ -262,7 +262,7 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
        the schematic (core loop-gain bench).
      - With every Metal4 column at the right edge, the tracks of OUT1 and OUT2 ran across the
        whole amplifier and carried 55 fF each, which lowers the first stage's pole.
-     - Columns beside their pins. OUT1 and OUT2 now carry 21 and 24 fF, and the margin is 37.9
+     - Columns beside their pins. OUT1 and OUT2 now carry 21 and 24 fF, and the margin is 38.0
        degrees extracted against 38.7 on the schematic.
    * - The core's bench read 38.7 degrees at fast and 10 uA where the regulator's loop-gain bench
        reads 48.5 degrees on the same schematic.
