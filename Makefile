@@ -42,3 +42,19 @@ transients:
 
 clean:
 	rm -rf $(BUILD) spec
+
+# Drawn core: layout, own rule checks and its picture
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout rules layout-plot
+
+layout:
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/ldo_core.py -rd output=$(BUILD)/layout/ldo_core.gds
+
+rules:
+	$(PYTHON) layout/rules.py $(BUILD)/layout/ldo_core.gds --cell ldo_core
+
+layout-plot:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$(BUILD)/layout/ldo_core.gds -rd png=doc/ldo_core_layout.png
