@@ -66,6 +66,13 @@ XSP4 held held_n reset_mid VOUT sg13_hv_pmos w=2u l=0.4u $ NOR pull-up stack, mi
 XSN3 held reset_in VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum NOR pull-down
 XSN4 held held_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum NOR pull-down
 
+* set power-up state
+* While VOUT ramps, the StrongARM's outputs sit at mid-rail and the NOR latch resolved from
+* near balance as VOUT crossed 0.6 V, which stopped transients with "timestep too small".
+* Coupling held_n to VOUT and held to VSS starts the latch with CMP low.
+XHC held VSS cap_cmim w=6u l=6u $ 54 fF, several times the node's own capacitance
+XHNC held_n VOUT cap_cmim w=6u l=6u $ 54 fF, pulls held_n up with VOUT
+
 * drive output on VDD_DIG
 XOP CMP held_n VDD_DIG VDD_DIG sg13_hv_pmos w=2u l=0.4u $ gate at VOUT turns it fully off
 XON CMP held_n VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives the logic input
