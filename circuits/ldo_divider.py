@@ -7,9 +7,10 @@ from pathlib import Path
 STEPS_BELOW_LOWEST_TAP = 1000
 STEPS_ABOVE_HIGHEST_TAP = 482
 TAPS = 64
-PARALLEL = 4
+SERIES = 4
 STEPS_TOTAL = STEPS_BELOW_LOWEST_TAP + TAPS - 1 + STEPS_ABOVE_HIGHEST_TAP
-UNIT = "rppd w=2.5u l=2u"
+UNIT_WIDTH = 2.5
+UNIT_LENGTH = 2
 SWITCH = "sg13_hv_pmos w=2u l=0.4u"
 BITS = ["TRIM_HALF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 DEFAULT_HIGH = {"TRIM4"}
@@ -47,22 +48,27 @@ def node(step):
     return "VOUT" if step == STEPS_TOTAL else f"STR{step}"
 
 
+def unit(steps):
+    """An rppd of the unit's length spanning the given steps, as wide as SERIES / steps units in parallel."""
+    width = UNIT_WIDTH * SERIES / steps
+    return f"rppd w={width:g}u l={UNIT_LENGTH:g}u"
+
+
 def string_lines():
-    # Each tap step is four units in parallel, and the sections below and above the
-    # taps are the same unit in series, four steps each. Two units in parallel make
-    # the two odd steps just above the taps, so that code 10000 sits at two thirds.
+    # The sections below and above the taps are units in series, four steps each. Each
+    # tap step is one unit four times as wide, and the two odd steps just above the taps
+    # one unit twice as wide, so that code 10000 sits at two thirds.
     lines = []
     lowest, highest = STEPS_BELOW_LOWEST_TAP, STEPS_BELOW_LOWEST_TAP + TAPS - 1
-    for step in range(0, lowest, PARALLEL):
-        lines.append(f"xr{step} {node(step + PARALLEL)} {node(step)} VSS {UNIT}")
+    for step in range(0, lowest, SERIES):
+        lines.append(f"xr{step} {node(step + SERIES)} {node(step)} VSS {unit(SERIES)}")
     for step in range(lowest, highest):
-        for copy in range(PARALLEL):
-            lines.append(f"xr{step}_{copy} {node(step + 1)} {node(step)} VSS {UNIT}")
-    odd = STEPS_ABOVE_HIGHEST_TAP % PARALLEL
-    for copy in range(PARALLEL // odd if odd else 0):
-        lines.append(f"xr{highest}_{copy} {node(highest + odd)} {node(highest)} VSS {UNIT}")
-    for step in range(highest + odd, STEPS_TOTAL, PARALLEL):
-        lines.append(f"xr{step} {node(step + PARALLEL)} {node(step)} VSS {UNIT}")
+        lines.append(f"xr{step} {node(step + 1)} {node(step)} VSS {unit(1)}")
+    odd = STEPS_ABOVE_HIGHEST_TAP % SERIES
+    if odd:
+        lines.append(f"xr{highest} {node(highest + odd)} {node(highest)} VSS {unit(odd)}")
+    for step in range(highest + odd, STEPS_TOTAL, SERIES):
+        lines.append(f"xr{step} {node(step + SERIES)} {node(step)} VSS {unit(SERIES)}")
     return lines
 
 
@@ -118,7 +124,7 @@ def netlist():
     text.extend(tree_lines())
     text.append("")
 
-    text.append(f"* Unit string, {STEPS_TOTAL} steps of 59 Ohm, each a quarter of a 236 Ohm unit")
+    text.append(f"* Unit string, {STEPS_TOTAL} steps of 59 Ohm, a quarter of the 236 Ohm unit")
     text.append(f"* Taps are STR{STEPS_BELOW_LOWEST_TAP} to STR{STEPS_BELOW_LOWEST_TAP + TAPS - 1}, "
                 f"code 10000 with TRIM_HALF low is STR1031, two thirds of the string.")
     text.append("* 2.5u/2u puts about 12% of the unit in its heads, where the head and body")
