@@ -23,10 +23,12 @@ XB2N clk_h clk_hn VSS VSS sg13_hv_nmos w=1.5u l=0.45u $ drives the tail and four
 * isolate inputs from kickback
 * The pair's gate charge would kick VTRIM (10 pF) twenty times harder than VOUT (200 pF),
 * about 3 mV of offset. Equal local RC on both inputs makes the kick common mode.
-XFRP sense_p VSS VOUT VOUT sg13_hv_pmos w=1u l=1u $ about 20 kOhm, 60 ns with the 3 pF
-XFRN sense_n VSS VTRIM VTRIM sg13_hv_pmos w=1u l=1u $ about 20 kOhm, own well on VTRIM
-XFCP VSS sense_p VSS VSS sg13_hv_nmos w=140u l=5u ng=14 $ 3 pF holds the gate while the pair turns on
-XFCN VSS sense_n VSS VSS sg13_hv_nmos w=140u l=5u ng=14 $ 3 pF holds the gate while the pair turns on
+* When the reset recharges the drains and the tail, the pair's channel charge lifts both
+* gates. With 3 pF they rose 0.11 V above VOUT at fast, with 9 pF they rise 0.04 V.
+XFRP sense_p VSS VOUT VOUT sg13_hv_pmos w=3u l=1u $ about 7 kOhm, 60 ns with the 9 pF
+XFRN sense_n VSS VTRIM VTRIM sg13_hv_pmos w=3u l=1u $ about 7 kOhm, own well on VTRIM
+XFCP VSS sense_p VSS VSS sg13_hv_nmos w=420u l=5u ng=42 $ 9 pF holds the gate while the pair turns on
+XFCN VSS sense_n VSS VSS sg13_hv_nmos w=420u l=5u ng=42 $ 9 pF holds the gate while the pair turns on
 
 * sense inputs
 XTAIL tail clk_h VSS VSS sg13_hv_nmos w=1u l=2u $ weak tail, slow integration for gain
