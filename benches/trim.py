@@ -31,11 +31,10 @@ WINDOW = 2e-6
 DRIFT_LAG = 10e-6
 SETTLED_V = 1e-3
 
-# Largest transient steps, in seconds, for the first run of a deck and its one retry.
-# At the default steps a few mismatch samples stopped with "timestep too small" during the
-# supply ramp or at a comparator decision.
-SEARCH_STEPS = [5e-9, 2.5e-9]
-HELD_STEPS = [50e-9, 25e-9]
+# Largest transient steps, in seconds. A decision at 20 ns read the same levels as at 5 ns,
+# and the held points at 500 ns the same output to 10 uV as at 50 ns, in a sixth of the time.
+SEARCH_STEP = 20e-9
+HELD_STEP = 500e-9
 
 POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
 DECISION_LINE = re.compile(r"^decision (\d) (\S+) (\S+)$")
@@ -140,42 +139,54 @@ rvtrim TRIMSRC VTRIM 1k
 ctrim VTRIM 0 10p"""
 
 
+def code_level(bit, code):
+    return (code >> bit) & 1
+
+
 def code_sources(vdd_dig):
+    """Code and TRIM_HALF sources at the nominal code, TRIM_HALF low, before and after the edge."""
     lines = []
     for bit in range(BITS):
-        lines.append(f"vcode{bit} CODE{bit} 0 pwl(0 {{before{bit}*{vdd_dig}}} {EDGE_AT} {{before{bit}*{vdd_dig}}} "
-                     f"{EDGE_AT + EDGE} {{after{bit}*{vdd_dig}}})")
+        level = vdd_dig * code_level(bit, NOMINAL_CODE)
+        lines.append(f"vcode{bit} CODE{bit} 0 pwl(0 {level:g} {EDGE_AT:g} {level:g} {EDGE_AT + EDGE:g} {level:g})")
         lines.append(f"rcode{bit} CODE{bit} TRIM{bit} 1k")
-    lines.append(f"vhalf HALFSRC 0 pwl(0 {{half_before*{vdd_dig}}} {EDGE_AT} {{half_before*{vdd_dig}}} "
-                 f"{EDGE_AT + EDGE} {{half_after*{vdd_dig}}})")
+    lines.append(f"vhalf HALFSRC 0 pwl(0 0 {EDGE_AT:g} 0 {EDGE_AT + EDGE:g} 0)")
     lines.append("rhalf HALFSRC TRIM_HALF 1k")
     return "\n".join(lines)
 
 
-def set_levels(prefix, variable):
-    """Control lines that put each bit of a code variable on its source parameter."""
+def edge_lines(source, before, after):
+    """Control lines that give a code source a new level before and after the edge.
+
+    Altering the PWL in place avoids a reset, which reloads the kit's models.
+    """
+    return (f"alter @{source}[pwl] = [ 0 $&{before} {EDGE_AT:g} $&{before} {EDGE_AT + EDGE:g} $&{after} ]")
+
+
+def set_edges(before, after, vdd_dig):
+    """Control lines that put each bit of two code variables on its source, before and after the edge."""
     lines = []
     for bit in range(BITS):
-        lines.append(f"let level = floor(${variable} / {2 ** bit}) - 2 * floor(${variable} / {2 ** (bit + 1)})")
-        lines.append(f"alterparam {prefix}{bit}=$&level")
+        for name, variable in (("level_before", before), ("level_after", after)):
+            lines.append(f"let {name} = {vdd_dig} * (floor(${variable} / {2 ** bit}) "
+                         f"- 2 * floor(${variable} / {2 ** (bit + 1)}))")
+        lines.append(edge_lines(f"vcode{bit}", "level_before", "level_after"))
     return "\n".join(lines)
 
 
 def deck(header, netlist, ldo, vdd_dig, max_step):
     clock_at = EDGE_AT + SETTLE
-    params = " ".join(f"before{bit}=0 after{bit}=0" for bit in range(BITS))
     decide = []
     for bit in range(BITS - 1, -1, -1):
         decide.append(f"""
 * Decide bit {bit}
 let tried = $code + {1 << bit}
 set tried = "$&tried"
-{set_levels("before", "applied")}
-{set_levels("after", "tried")}
+{set_edges("applied", "tried", vdd_dig)}
 set applied = $tried
-alterparam half_before=$half_state
-alterparam half_after=1
-reset
+let level_before = $half_state * {vdd_dig}
+let level_after = {vdd_dig}
+{edge_lines("vhalf", "level_before", "level_after")}
 tran 10n {DECISION_AT:.9g} 0 {max_step:.9g}
 let cmp_level = v(cmp)[length(v(cmp)) - 1] / {vdd_dig}
 echo decision {bit} $tried $&cmp_level
@@ -188,8 +199,6 @@ end
 .include {header}
 .include {netlist}
 {ldo}
-
-.param {params} half_before=0 half_after=0
 
 * Supplies and reference
 vin VIN 0 {TRIM_POINT['vin']}
@@ -210,10 +219,6 @@ set num_threads=1
 option temp={TRIM_POINT['temp']}
 
 * Untrimmed output at the nominal code
-set code = {NOMINAL_CODE}
-{set_levels("before", "code")}
-{set_levels("after", "code")}
-reset
 op
 let untrimmed = v(vout)
 echo untrimmed $&untrimmed
@@ -301,8 +306,9 @@ quit
 
 
 def check_run(returncode, text, name):
-    """Fail on a non-zero exit, an error line or an analysis that stopped early."""
-    stopped = re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", text)
+    """Fail on a non-zero exit, an error line, an analysis that stopped early or an
+    operating point that only the transient fallback reached."""
+    stopped = re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small|transient op started", text)
     if returncode != 0 or stopped:
         reason = f": {stopped[0].strip()}" if stopped else ""
         raise MeasureError(f"ngspice failed (exit {returncode}){reason}, see {name}")
@@ -314,21 +320,14 @@ def run_ngspice(path):
     return done.returncode, done.stdout, done.stdout + done.stderr
 
 
-def run_deck(write, path, max_steps, runner=run_ngspice):
-    """Run a deck at each maximum step in turn until one run ends, retrying only a stopped timestep."""
-    for attempt, max_step in enumerate(max_steps):
-        path.write_text(write(max_step))
-        returncode, output, text = runner(path)
-        log = path.with_name(f"{path.stem}_{attempt}.log")
-        log.write_text(text)
-        stopped = re.search(r"(?i)timestep too small", text)
-        if stopped and attempt + 1 < len(max_steps):
-            print(f"trim: {path.name} stopped at a maximum step of {max_step:g} s, "
-                  f"retrying at {max_steps[attempt + 1]:g} s", flush=True)
-            continue
-        check_run(returncode, text, log.name)
-        return output
-    raise MeasureError(f"no maximum step given for {path.name}")
+def run_deck(text, path, runner=run_ngspice):
+    """Write and run one deck once, keeping its log beside it."""
+    path.write_text(text)
+    returncode, output, log_text = runner(path)
+    log = path.with_suffix(".log")
+    log.write_text(log_text)
+    check_run(returncode, log_text, log.name)
+    return output
 
 
 def main():
@@ -345,7 +344,7 @@ def main():
     ldo = top_level(root)
     print("trim: running the search", flush=True)
     path = folder / "trim_search.spice"
-    text = run_deck(lambda step: deck(header, netlist, ldo, vdd_dig, step), path, SEARCH_STEPS)
+    text = run_deck(deck(header, netlist, ldo, vdd_dig, SEARCH_STEP), path)
     decisions, _ = parse_log(text)
     untrimmed = re.findall(r"(?m)^untrimmed (\S+)$", text)
     if len(untrimmed) != 1:
@@ -359,8 +358,7 @@ def main():
     for temp in HELD_TEMP:
         print(f"trim: holding code {code} at {temp} C", flush=True)
         path = folder / f"trim_held_{temp:g}.spice"
-        write = lambda step, temp=temp: held_deck(header, netlist, ldo, vdd_dig, code, temp, step)
-        _, found = parse_log(run_deck(write, path, HELD_STEPS))
+        _, found = parse_log(run_deck(held_deck(header, netlist, ldo, vdd_dig, code, temp, HELD_STEP), path))
         points += found
     check_grid(points)
     check_settled(points)

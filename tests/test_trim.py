@@ -131,24 +131,43 @@ def test_stepped_pwl_known_text():
 
 def test_held_deck_holds_the_code():
     print("checking that the held-code deck drives code 9 with TRIM_HALF low")
-    text = trim.held_deck("header.spice", "cells.spice", "* ldo", 1.2, 9, -20.0, 50e-9)
+    text = trim.held_deck("header.spice", "cells.spice", "* ldo", 1.2, 9, -20.0, trim.HELD_STEP)
     assert "vcode0 CODE0 0 pwl(0 0 1e-05 1.2)" in text
     assert "vcode1 CODE1 0 pwl(0 0 1e-05 0.0)" in text
     assert "vcode3 CODE3 0 pwl(0 0 1e-05 1.2)" in text
     assert "rhalf LOW TRIM_HALF 1k" in text
     assert "option temp=-20.0" in text
     assert text.count("echo point ") == len(trim.HELD_VIN) * len(trim.HELD_LOAD)
-    assert "tran 100n 0.00051 0 5e-08" in text
+    assert "tran 100n 0.00051 0 5e-07" in text
 
 
 def test_search_deck_bounds_the_step():
     print("checking that every decision transient carries the maximum step")
-    text = trim.deck("header.spice", "cells.spice", "* ldo", 1.2, 5e-9)
-    assert text.count("tran 10n 6.2e-06 0 5e-09") == trim.BITS
+    text = trim.deck("header.spice", "cells.spice", "* ldo", 1.2, trim.SEARCH_STEP)
+    assert text.count("tran 10n 6.2e-06 0 2e-08") == trim.BITS
+    assert "reset" not in text
+
+
+def test_search_deck_starts_at_the_nominal_code():
+    print("checking that the code sources start at 10000 with TRIM_HALF low")
+    text = trim.deck("header.spice", "cells.spice", "* ldo", 1.2, trim.SEARCH_STEP)
+    assert "vcode4 CODE4 0 pwl(0 1.2 5e-07 1.2 5.05e-07 1.2)" in text
+    for bit in range(4):
+        assert f"vcode{bit} CODE{bit} 0 pwl(0 0 5e-07 0 5.05e-07 0)" in text
+    assert "vhalf HALFSRC 0 pwl(0 0 5e-07 0 5.05e-07 0)" in text
+
+
+def test_code_edges_known_text():
+    print("checking the control lines that move bit 3 from the applied to the tried code")
+    lines = trim.set_edges("applied", "tried", 1.2).splitlines()
+    assert len(lines) == 3 * trim.BITS
+    assert lines[9] == "let level_before = 1.2 * (floor($applied / 8) - 2 * floor($applied / 16))"
+    assert lines[10] == "let level_after = 1.2 * (floor($tried / 8) - 2 * floor($tried / 16))"
+    assert lines[11] == "alter @vcode3[pwl] = [ 0 $&level_before 5e-07 $&level_before 5.05e-07 $&level_after ]"
 
 
 def fake_runner(results):
-    """Return the given (exit code, log) pairs in turn and count the calls."""
+    """Return the given (exit code, log) pairs in turn and keep each deck that was run."""
     calls = []
 
     def runner(path):
@@ -159,33 +178,41 @@ def fake_runner(results):
 
 
 STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 5.2e-06\ntran simulation(s) aborted"
+FALLBACK = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"
 ENDED = "point 2.1 27.0 1e-05 1.8 0"
 
 
-def test_stopped_timestep_is_retried_once(tmp_path):
-    print("checking that a stopped timestep reruns the deck at the smaller step")
+def test_ended_run_is_read_once(tmp_path):
+    print("checking that a deck runs once and its log is kept")
+    runner, calls = fake_runner([(0, ENDED)])
+    assert trim.run_deck("tran 1n 1u 0 5e-07", tmp_path / "held.spice", runner) == ENDED
+    assert calls == ["tran 1n 1u 0 5e-07"]
+    assert (tmp_path / "held.log").read_text() == ENDED
+
+
+def test_stopped_run_fails_without_retry(tmp_path):
+    print("checking that a stopped timestep fails the bench at once")
     runner, calls = fake_runner([(0, STOPPED), (0, ENDED)])
-    output = trim.run_deck(lambda step: f"tran 1n 1u 0 {step:g}", tmp_path / "held.spice", [50e-9, 25e-9], runner)
-    assert output == ENDED
-    assert calls == ["tran 1n 1u 0 5e-08", "tran 1n 1u 0 2.5e-08"]
-    assert (tmp_path / "held_0.log").read_text() == STOPPED
-    assert (tmp_path / "held_1.log").read_text() == ENDED
-
-
-def test_stopped_retry_fails(tmp_path):
-    print("checking that a deck stopped at every step fails the bench")
-    runner, calls = fake_runner([(0, STOPPED), (0, STOPPED)])
     with pytest.raises(trim.MeasureError):
-        trim.run_deck(lambda step: "deck", tmp_path / "held.spice", [50e-9, 25e-9], runner)
-    assert len(calls) == 2
+        trim.run_deck("deck", tmp_path / "held.spice", runner)
+    assert len(calls) == 1
+    assert (tmp_path / "held.log").read_text() == STOPPED
 
 
-def test_other_failure_is_not_retried(tmp_path):
-    print("checking that an error other than the timestep fails at once")
+def test_other_failure_fails(tmp_path):
+    print("checking that an ngspice error fails at once")
     runner, calls = fake_runner([(1, "Error: unknown subckt: ldo"), (0, ENDED)])
     with pytest.raises(trim.MeasureError):
-        trim.run_deck(lambda step: "deck", tmp_path / "held.spice", [50e-9, 25e-9], runner)
+        trim.run_deck("deck", tmp_path / "held.spice", runner)
     assert len(calls) == 1
+
+
+def test_transient_fallback_fails(tmp_path):
+    print("checking that an operating point reached only by the transient fallback fails")
+    runner, _ = fake_runner([(0, FALLBACK + "\n" + ENDED)])
+    with pytest.raises(trim.MeasureError):
+        trim.run_deck("deck", tmp_path / "search.spice", runner)
+    trim.check_run(0, "Note: Starting source stepping\nNote: Source stepping completed\n" + ENDED, "search.log")
 
 
 def test_stopped_analysis_fails():
