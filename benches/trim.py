@@ -353,7 +353,7 @@ def main():
     check_final(text, code)
 
     # Settle each held point in a transient, since operating points at light load and -20 C
-    # converged to false solutions that a transient from 0 V does not reach.
+    # often converge only through ngspice's transient fallback, whose last state is not settled.
     points = []
     for temp in HELD_TEMP:
         print(f"trim: holding code {code} at {temp} C", flush=True)

@@ -61,8 +61,28 @@ Divider
        the operating point now converges directly.
    * - A 110 us start-up transient took 124 s, and a 1 ms ramp would have taken tens of minutes.
      - 1545 series rppd units, each an r3_cmc instance with internal nodes.
-     - Each tap step is four units in parallel and the outer sections are the same unit in
-       series, four steps each. The string has 625 units and the same ratios.
+     - The outer sections are the 2.5u/2u unit in series, four steps each, and each tap step is
+       one unit four times as wide (10u/2u), which has the area of four units in parallel. The
+       string has 435 instances. At tt without mismatch the step is 0.130% of the string
+       (0.129% with four units in parallel), code 10000 with TRIM_HALF low sits 0.004% below two
+       thirds, and eight steps are 1.039% of the string, at -20, 27 and 85 C alike.
+   * - Replacing the string's 435 rppd instances by ideal resistors cut a trim search from 68 s
+       to 43 s (tt sample 1), but the wide tap units alone left a held-code transient at 63 s
+       against 65 s.
+     - Series units of the same length are needed for equal temperature coefficients, so the
+       outer sections cannot be merged without losing area.
+     - None. The bench time was cut at the transient steps instead (section Benches).
+   * - Operating points of the whole regulator at -20 C fail Newton, gmin and source stepping and
+       end in ngspice's transient fallback (slow, 10 uA, one to four of six runs; see Benches).
+     - Traced to the tree and its level shifters. With the tap tied to VFB by a 1 kOhm resistor
+       instead of the tree and shifters, six of six runs converged directly. With the shifters
+       replaced by ideal levels on the tree's gates one of six fell back, with the real shifters
+       up to four. Removing the comparator, holding the NODIG detector's output at 0 V, an ideal
+       bias, a 10 MOhm bleed from the code 10000 tap or a 1 GOhm pull-down on VFB did not cure it.
+       Which runs fall back changes with any small change of the netlist (mismatch draw, a
+       capacitor in the comparator, rshunt), so convergence is marginal rather than held by one
+       node.
+     - Not fixed. The trim bench fails any run whose operating point fell back.
 
 Benches
 -------
@@ -96,43 +116,43 @@ Benches
      - VREF, VDD_DIG and VTRIM were at full value while VIN was 0 V, which forward-biases junctions
        of the VOUT-supplied blocks.
      - The function bench ramps every bench source with VIN.
-   * - The first whole CI run stopped the trim bench at two of 30 samples (tt), where an operating
-       point of the held-code sweep at -20 C failed. Where operating points converged they were
-       not always right either. At 10 uA with mismatch they read 1.707 to 2.197 V on slow samples
-       and 1.805 V on tt sample 8. Transients from 0 V at four of those points settle at 1.796 to
-       1.801 V.
-     - At light load and -20 C the solver finds operating points that the regulator does not reach
-       from power-up, both from scratch and after the previous point. Which node holds them is
-       not traced yet. The loop-gain bench's operating points at 10 uA (tt, slow, fast without
-       mismatch) agree with a transient within 0.1 mV on VOUT.
-     - The held-code check runs one transient from 0 V per temperature, which steps VIN and load
-       through the grid at 40 us a point, and fails a point that moved more than 1 mV over its
-       last 10 us. A sample takes about 3 minutes instead of 4 to 8. The untrimmed output and the
-       search still start from the operating point at the trim point, which matched a transient
-       to 10 uV on tt sample 8.
-   * - In the same run two decisions of the search (tt sample 8, slow sample 4) and, after the
-       change above, three held-code transients at tt stopped with "timestep too small" at VREF
-       between 5.6 and 6.4 us. The bench read the stopped waveform as a result, so a decision
-       came from a half-run clock and a held point from a run that never started.
-     - The bench's error check looked only for lines that begin with "Error". VREF was first taken
-       for the cause, but the next row shows that the node ngspice names is only the first node
-       without a source on it.
-     - The bench fails a run whose log says an analysis stopped. Both trim decks also model the
-       reference's output capacitance with 1 pF on VREF, which did not stop the failures.
-   * - The next CI run failed trim_accuracy with no value from 3 of 30 samples. The search of slow
-       sample 3 stopped at 5.56 us of a decision, and the held transients at -20 C of fast samples
-       3 and 10 stopped near 5.23 us of the supply ramp, each with "timestep too small" at VREF.
-     - A 7 us run of fast sample 3 with VREF driven straight from its source stopped at 5.24 us
-       and named VTRIM, so the named node is not the cause. With 1 Ohm ahead of VREF the run
-       stopped at 5.24 us at the default step and ran to its end at 6 us at a 10 ns step. Around
-       5.2 us VOUT is near 0.5 V and the comparator's latch nodes move fastest. The failure moves
-       with the time points and is not traced to one device yet.
-     - The trim decks bound the step at 5 ns in decisions and 50 ns in held transients, and a run
-       that still stops is retried once at half that step. At the bounded steps all three failing
-       runs end without a retry. The held run of fast sample 3 at -20 C took 75 s and the search
-       of slow sample 3 took 187 s. In the CI sign-off run of 2026-12-25 the search of one sample
-       and the held runs at -20 C of two others stopped at the bounded step and ended on the
-       retry, so the failure is rarer but not gone.
+   * - Operating points of the whole regulator looked wrong. At ff, 3.6 V, -20 C without load the
+       loop-gain bench's read VOUT of 1.819 V and a loop gain of -92 dB at 10 Hz. At 10 uA with
+       mismatch they read 1.707 to 2.197 V on slow samples, where transients from 0 V settle at
+       1.796 to 1.801 V.
+     - These are not DC solutions but the last state of ngspice's transient fallback, which ran
+       after Newton, gmin and source stepping failed. At ff, -20 C and no load the fallback ended
+       with the pass gate at 3.53 V (3.05 V in a settled transient), VFB at 1.2117 V and 11 uA from
+       VIN against 20 uA into the divider, so the output capacitor was still discharging. The
+       solver fails with the divider's tree and shifters in the loop (section Divider).
+     - Not fixed at its cause. After the divider and comparator changes, which did not aim at it,
+       the loop-gain bench at ff, -20 C and no load converges by dynamic gmin stepping, with
+       53.7 degrees and 71.9 dB at 100 Hz. At slow and 10 uA four of six loop-gain runs (nominal
+       and five samples) still end in the fallback. Operating points of the whole regulator at
+       the same seven points (ff without load, slow at 10 uA, nominal and five samples) converge
+       directly at six and agree with a transient from 0 V, settled to 0.05 mV over its last
+       10 us, within 0.15 mV. The trim bench keeps its held-code transients and fails a run whose
+       log shows the fallback.
+   * - Transients of the whole regulator stopped with "timestep too small" during the supply
+       ramp or at a decision, naming VREF, VTRIM, VIN or PGATE. The trim bench retried such a run
+       at half the step. A sweep of 18 ramps (slow and fast at -20 C, nominal and mismatch,
+       largest step 50 and 100 ns) stopped 6 times, and 4 more of 18 at 25 and 200 ns.
+     - The comparator's NOR latch. While VOUT ramps through 0.6 V the shifted clock, the
+       StrongARM's outputs and both latch inputs sit at mid-rail, and the latch resolved from near
+       balance there (held 0.34 V, held_n 0.30 V at the stop). The named node is only the first
+       node without a source. Without the NOR latch, or with an ideal low clock inside the
+       comparator, the same 18 ramps all ran to the end.
+     - 54 fF from held to VSS and from held_n to VOUT start the latch with CMP low. All 36 ramps
+       run to the end, the retry is gone, and a stopped run fails the trim bench.
+   * - One trim sample took about 5 minutes: 90 s for the search and 60 s for each held-code
+       transient (tt, two samples at two at a time, 5 min 1 s).
+     - Largest steps of 5 ns in the decisions and 50 ns in the held transients, both set for the
+       stopped runs above.
+     - 20 ns in the decisions, which read the same levels as at 5 ns, and 500 ns in the held
+       transients, which read the same output as 50 ns to 10 uV at every point (tt sample 1,
+       -20 C). The search alters its code sources in place instead of resetting for each
+       decision. The same two samples take 1 min 23 s, about 45 s of search and 11 s for each
+       temperature.
 
 Comparator
 ----------
@@ -161,6 +181,20 @@ Comparator
      - A 100 kOhm input filter lagged behind the VOUT dip of each decision.
      - Filter cut to 20 kOhm. Back-to-back decisions at the fast corner are still wrong, so the
        trim search settles 5 us before every decision.
+   * - Supply-ramp transients of the whole regulator stopped with "timestep too small" near
+       VOUT of 0.6 V.
+     - The NOR latch that holds the decision resolved from near balance while its inputs sat at
+       mid-rail (section Benches).
+     - 54 fF cap_cmim from held to VSS and from held_n to VOUT, so the latch powers up with CMP
+       low, the state that the offset bench set with ``.ic``.
+   * - Both inputs of the pair rose 0.11 V above VOUT for about 50 ns after each decision (ff,
+       85 C, comparator alone), and to 1.94 V in the trim search at ff with VOUT at 1.83 V.
+     - When the reset recharges the drains and the tail, the pair's channel charge lifts both
+       gates through the input filter's 3 pF. Recharging the drains three times slower only took
+       the peak from 1.912 to 1.889 V.
+     - Filter capacitors of 9 pF with a third of the resistance, so the time constant stays at
+       60 ns. The peak is now 1.838 V, 0.04 V above VOUT, alone and 1.865 V in the search at ff
+       with VOUT at 1.831 V. The offset sigma over 30 samples at tt is 1.391 mV (1.390 mV before).
 
 Bias
 ----
