@@ -117,7 +117,7 @@ Benches
        of the VOUT-supplied blocks.
      - The function bench ramps every bench source with VIN.
    * - Operating points of the whole regulator looked wrong. At ff, 3.6 V, -20 C without load the
-       loop-gain bench's read VOUT of 1.819 V and a loop gain of -92 dB at 10 Hz. At 10 uA with
+       loop-gain bench read VOUT of 1.819 V and a loop gain of -92 dB at 10 Hz. At 10 uA with
        mismatch they read 1.707 to 2.197 V on slow samples, where transients from 0 V settle at
        1.796 to 1.801 V.
      - These are not DC solutions but the last state of ngspice's transient fallback, which ran
@@ -139,8 +139,8 @@ Benches
        largest step 50 and 100 ns) stopped 6 times, and 4 more of 18 at 25 and 200 ns.
      - The comparator's NOR latch. While VOUT ramps through 0.6 V the shifted clock, the
        StrongARM's outputs and both latch inputs sit at mid-rail, and the latch resolved from near
-       balance there (held 0.34 V, held_n 0.30 V at the stop). The named node is only the first
-       node without a source. Without the NOR latch, or with an ideal low clock inside the
+       balance there (held 0.34 V, held_n 0.30 V at the stop). The node that ngspice names is not
+       the cause. Without the NOR latch, or with an ideal low clock inside the
        comparator, the same 18 ramps all ran to the end.
      - 54 fF from held to VSS and from held_n to VOUT start the latch with CMP low. All 36 ramps
        run to the end, the retry is gone, and a stopped run fails the trim bench.
@@ -151,8 +151,8 @@ Benches
      - 20 ns in the decisions, which read the same levels as at 5 ns, and 500 ns in the held
        transients, which read the same output as 50 ns to 10 uV at every point (tt sample 1,
        -20 C). The search alters its code sources in place instead of resetting for each
-       decision. The same two samples take 1 min 23 s, about 45 s of search and 11 s for each
-       temperature.
+       decision. The same two samples take 1 min 23 s, about 48 s of search and 10 to 14 s for
+       each temperature. Ten samples at slow take 5 min 32 s at three at a time.
 
 Comparator
 ----------
@@ -187,14 +187,16 @@ Comparator
        mid-rail (section Benches).
      - 54 fF cap_cmim from held to VSS and from held_n to VOUT, so the latch powers up with CMP
        low, the state that the offset bench set with ``.ic``.
-   * - Both inputs of the pair rose 0.11 V above VOUT for about 50 ns after each decision (ff,
-       85 C, comparator alone), and to 1.94 V in the trim search at ff with VOUT at 1.83 V.
+   * - Both inputs of the pair rose 0.11 V above VOUT for tens of nanoseconds after each
+       decision (ff, 85 C, comparator alone), and to 1.94 V in the trim search at ff with VOUT at
+       1.83 V.
      - When the reset recharges the drains and the tail, the pair's channel charge lifts both
-       gates through the input filter's 3 pF. Recharging the drains three times slower only took
+       gates through the input filter's 3 pF. Recharging the drains about three times slower took
        the peak from 1.912 to 1.889 V.
      - Filter capacitors of 9 pF with a third of the resistance, so the time constant stays at
-       60 ns. The peak is now 1.838 V, 0.04 V above VOUT, alone and 1.865 V in the search at ff
-       with VOUT at 1.831 V. The offset sigma over 30 samples at tt is 1.391 mV (1.390 mV before).
+       60 ns. The peak is now 1.838 V (0.04 V above VOUT) with the comparator alone, and 1.865 V
+       in the search at ff with VOUT at 1.831 V. The offset sigma over 30 samples at tt is
+       1.391 mV (1.390 mV before).
 
 Bias
 ----
