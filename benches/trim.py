@@ -156,11 +156,11 @@ def code_sources(vdd_dig):
 
 
 def edge_lines(source, before, after):
-    """Control lines that give a code source a new level before and after the edge.
+    """Control line that gives a code source new levels before and after the edge.
 
-    Altering the PWL in place avoids a reset, which reloads the kit's models.
+    Altering the PWL in place keeps the circuit loaded, where a reset would parse it again.
     """
-    return (f"alter @{source}[pwl] = [ 0 $&{before} {EDGE_AT:g} $&{before} {EDGE_AT + EDGE:g} $&{after} ]")
+    return f"alter @{source}[pwl] = [ 0 $&{before} {EDGE_AT:g} $&{before} {EDGE_AT + EDGE:g} $&{after} ]"
 
 
 def set_edges(before, after, vdd_dig):
