@@ -23,10 +23,12 @@ XB2N clk_h clk_hn VSS VSS sg13_hv_nmos w=1.5u l=0.45u $ drives the tail and four
 * isolate inputs from kickback
 * The pair's gate charge would kick VTRIM (10 pF) twenty times harder than VOUT (200 pF),
 * about 3 mV of offset. Equal local RC on both inputs makes the kick common mode.
-XFRP sense_p VSS VOUT VOUT sg13_hv_pmos w=1u l=1u $ about 20 kOhm, 60 ns with the 3 pF
-XFRN sense_n VSS VTRIM VTRIM sg13_hv_pmos w=1u l=1u $ about 20 kOhm, own well on VTRIM
-XFCP VSS sense_p VSS VSS sg13_hv_nmos w=140u l=5u ng=14 $ 3 pF holds the gate while the pair turns on
-XFCN VSS sense_n VSS VSS sg13_hv_nmos w=140u l=5u ng=14 $ 3 pF holds the gate while the pair turns on
+* When the reset recharges the drains and the tail, the pair's channel charge lifts both
+* gates. With 3 pF they rose 0.11 V above VOUT at fast, with 9 pF they rise 0.04 V.
+XFRP sense_p VSS VOUT VOUT sg13_hv_pmos w=3u l=1u $ about 7 kOhm, 60 ns with the 9 pF
+XFRN sense_n VSS VTRIM VTRIM sg13_hv_pmos w=3u l=1u $ about 7 kOhm, own well on VTRIM
+XFCP VSS sense_p VSS VSS sg13_hv_nmos w=420u l=5u ng=42 $ 9 pF holds the gate while the pair turns on
+XFCN VSS sense_n VSS VSS sg13_hv_nmos w=420u l=5u ng=42 $ 9 pF holds the gate while the pair turns on
 
 * sense inputs
 XTAIL tail clk_h VSS VSS sg13_hv_nmos w=1u l=2u $ weak tail, slow integration for gain
@@ -65,6 +67,13 @@ XSP3 reset_mid reset_in VOUT VOUT sg13_hv_pmos w=2u l=0.4u $ NOR pull-up stack, 
 XSP4 held held_n reset_mid VOUT sg13_hv_pmos w=2u l=0.4u $ NOR pull-up stack, minimum L
 XSN3 held reset_in VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum NOR pull-down
 XSN4 held held_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum NOR pull-down
+
+* set power-up state
+* While VOUT ramps, the StrongARM's outputs sit at mid-rail and the NOR latch resolved from
+* near balance as VOUT crossed 0.6 V, which stopped transients with "timestep too small".
+* Coupling held_n to VOUT and held to VSS starts the latch with CMP low.
+XHC held VSS cap_cmim w=6u l=6u $ 54 fF, several times the node's own capacitance
+XHNC held_n VOUT cap_cmim w=6u l=6u $ 54 fF, pulls held_n up with VOUT
 
 * drive output on VDD_DIG
 XOP CMP held_n VDD_DIG VDD_DIG sg13_hv_pmos w=2u l=0.4u $ gate at VOUT turns it fully off
