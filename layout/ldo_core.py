@@ -155,9 +155,12 @@ UPPER = [
     ("p", "xpa", 1, 1, 1, "DDRN", "DDRN", "VIN"),
     ("p", "xpb0", 5, 1, 1, "PDRN", "DDRN", "VIN"),
     ("p", "xpb1", 5, 1, 1, "PDRN", "DDRN", "VIN"),
+    ("p", "xdpa", 1, 4, 1, "DREF", "DREF", "VIN"),
+    ("p", "xdpb", 1, 4, 1, "DGATE", "DREF", "VIN"),
     ("ntap", "VIN"),
-    ("gap", 3.0),
+    ("gap", 4.0),
     ("n", "xleak", 0.5, 48, 1, "DSRC", "NBIAS", "VSS"),
+    ("n", "xdref", 0.5, 24, 1, "DREF", "NBIAS", "VSS"),
 ]
 
 # Row N, mirrored: NMOS pair, sense mirror, sink mirror and tails; sources face channel B
@@ -185,18 +188,21 @@ LOWER = [
     ("n", "xm6c", 8, 1, 1, "GATE", "NCASC", "NSRC"),
     ("gap", 2.0),
     # fixed tail and detector group, NMOS side
-    ("n", "xtail", 1.4, 4, 1, "TAIL", "NBIAS", "VSS"),
+    ("n", "xtail", 1.2, 4, 1, "TAIL", "NBIAS", "VSS"),
     ("n", "xclamp", 1, 4, 1, "DSRC", "DSRC", "VSS"),
-    ("n", "xdet", 4, 1, 1, "DDRN", "NCASC", "DSRC"),
+    ("n", "xdet", 4, 1, 1, "DDRN", "DGATE", "DSRC"),
+    ("n", "xrdet", 4, 1, 1, "DGATE", "DGATE", "RSRC"),
+    ("n", "xrclamp", 1, 4, 1, "RSRC", "RSRC", "VSS"),
     ("n", "xna", 4, 1, 1, "PDRN", "PDRN", "VSS"),
     ("n", "xnb", 4, 1, 1, "TAIL", "PDRN", "VSS"),
 ]
 
 # Order the Metal3 tracks of each channel, bottom to top
 CHANNEL_C = ["GATE", "ISNS", "VIN", "DSRC", "VSS", "TAIL", "NSRC", "OUT1", "OUT2", "VREF", "VFB",
-             "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN"]
-CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN"]
-CHANNEL_A = ["VIN", "OUT1", "OUT2", "OUT3", "GATE", "PSRC", "PCASC", "DDRN", "PDRN", "DSRC", "NBIAS"]
+             "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN", "DGATE", "RSRC"]
+CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN", "RSRC"]
+CHANNEL_A = ["VIN", "OUT1", "OUT2", "OUT3", "GATE", "PSRC", "PCASC", "DDRN", "PDRN", "DSRC", "NBIAS",
+             "DREF", "DGATE"]
 TRACK = 1.0
 
 channel_c_bottom = 0.0
