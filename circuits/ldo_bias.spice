@@ -49,8 +49,8 @@ xmnr NREPLICA NREPLICA VSS VSS sg13_hv_nmos w=1u l=5u
 * Generate PCASC
 * replica of 4u/2u at 8 uA, scaled to 1 uA
 xmpr PREPLICA PREPLICA VIN VIN sg13_hv_pmos w=1u l=4u
-* 0.25 V below the replica at tt
-xrp PREPLICA PCASC VSS rppd w=0.5u l=480u
+* 0.18 V below the replica at tt, so that M5C keeps its VSD with the pass gate at VIN - 0.65 V
+xrp PREPLICA PCASC VSS rppd w=0.5u l=340u
 * 0.15 V at tt, lowers the gate of the start-up device in operation
 xrq PCASC PSHIFT VSS rppd w=0.5u l=290u
 * The sink has its own reference diode fed from PGATE. Mirrored from NREPLICA, it would

@@ -13,8 +13,8 @@ xm3 OUT1 OUT1 VIN VIN sg13_hv_pmos w=4u l=2u
 xm4 OUT2 OUT2 VIN VIN sg13_hv_pmos w=4u l=2u
 
 * Fixed tail
-* 0.7 of the bias unit, 0.35 uA at tt, sets f_u near 265 kHz at 10 uA
-xtail TAIL NBIAS VSS VSS sg13_hv_nmos w=1.4u l=4u
+* 0.6 of the bias unit, 0.3 uA at tt, keeps the light-load f_u under p2 at ff and 85 C
+xtail TAIL NBIAS VSS VSS sg13_hv_nmos w=1.2u l=4u
 
 * Load-tracking tail
 * eight fingers take the sense current, one finger's worth mirrors 1/8 into the tail
@@ -45,10 +45,10 @@ xcc VOUT DSRC cap_cmim w=36.5u l=36.5u
 xleak DSRC NBIAS VSS VSS sg13_hv_nmos w=0.5u l=48u
 * Clamp the detector's source from above. Without it a rise of VOUT, at start-up or after
 * a load release, leaves DSRC near 2.4 V for hundreds of microseconds and the pull-down dead.
-* 1u/4u balances undershoot at the slow corner against phase margin at 10 uA on the fast one.
+* 1u/4u, a copy of the replica's clamp below, so that its rest current follows the bias.
 xclamp DSRC DSRC VSS VSS sg13_hv_nmos w=1u l=4u
-* detector, common gate on the NCASC level
-xdet DDRN NCASC DSRC VSS sg13_hv_nmos w=4u l=1u
+* detector, common gate on the replica's level
+xdet DDRN DGATE DSRC VSS sg13_hv_nmos w=4u l=1u
 * PMOS mirror, times 10
 xpa DDRN DDRN VIN VIN sg13_hv_pmos w=1u l=1u
 xpb0 PDRN DDRN VIN VIN sg13_hv_pmos w=5u l=1u
@@ -56,4 +56,16 @@ xpb1 PDRN DDRN VIN VIN sg13_hv_pmos w=5u l=1u
 * NMOS mirror into the tail
 xna PDRN PDRN VSS VSS sg13_hv_nmos w=4u l=1u
 xnb TAIL PDRN VSS VSS sg13_hv_nmos w=4u l=1u
+
+* Detector gate from a replica stack
+* With its gate on NCASC the stack's rest current rose fivefold from 27 to 85 C, and ten times
+* it went into the tail. The replica sets the rest current from the bias current instead.
+* 1/40 of the bias unit, about 15 nA
+xdref DREF NBIAS VSS VSS sg13_hv_nmos w=0.5u l=32u
+* unity mirror into the replica
+xdpa DREF DREF VIN VIN sg13_hv_pmos w=1u l=4u
+xdpb DGATE DREF VIN VIN sg13_hv_pmos w=1u l=4u
+* replicas of the detector and the clamp
+xrdet DGATE DGATE RSRC VSS sg13_hv_nmos w=4u l=1u
+xrclamp RSRC RSRC VSS VSS sg13_hv_nmos w=1u l=4u
 .ends ldo_ea
