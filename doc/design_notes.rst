@@ -42,6 +42,38 @@ Error amplifier and pass device
      - Any rest current on the gate node unbalances the input pair by that current over K.
      - The detector's mirror feeds the tail instead. Its rest current only adds to the tail, and
        during a fall of VOUT the extra tail current goes to the M1 side, so M6 pulls the gate down.
+   * - Phase margin of 39.0 degrees at 10 uA and 33.6 degrees at no external load at ff, VIN
+       2.1 V and 85 C, with f_u at 638 and 553 kHz. The slow corner at 85 C gave 49.1 and 42.1
+       degrees.
+     - The detector's rest current was set by the xdet and xclamp stack on NCASC, two gate-source
+       voltages in weak inversion against one. It rose from 23 nA at 27 C to 113 nA at 85 C (tt,
+       2.1 V, no load) and 193 nA at ff, and ten times it went into the tail, 1.74 uA of a 2.3 uA
+       tail at ff.
+     - The detector's gate comes from a replica of the xdet and xclamp stack fed with 1/40 of the
+       bias unit, so the rest current follows the bias current. It is 23 nA at ss, -20 C and 29 nA
+       at ff, 2.1 V, 85 C. The fixed tail went from 1.4u/4u to 1.2u/4u. Without the comparator
+       (see the next row) the loop has 49.0 and 54.6 degrees there, and 51.2 and 57.9 degrees at
+       ss, 2.1 V, 85 C. The undershoot at slow fell from 124.5 to 106.6 mV.
+   * - Phase margin at light load jumped by up to 15 degrees between runs with almost the same
+       circuit, and the supply current of the loop-gain bench's operating point read 52 to 63 uA
+       at no load and 10 uA, where 30 and 40 uA were expected (ff, 2.1 V, 85 C).
+     - The DC solver falls back to a transient operating point, which leaves the comparator's
+       holding latch midway at 0.92 V. It then draws about 22 uA from VOUT, a load that the bench
+       does not set, and the margin is that of a heavier load.
+     - Not mended in the loop. ``.nodeset`` on the latch did not hold it. The crossings run the
+       loop-gain deck twice more, once printing the supply current and the latch voltage of the
+       operating point and once without the comparator, and the design figures at light load
+       come from the run without it. The comparator or the bench needs a defined latch state in
+       the operating point.
+   * - The DC loop gain at 2 mA fell from 84 to 88 dB at 3.3 and 3.6 V to 58 to 64 dB at 2.1 V (ss
+       and ff, -20 and 85 C).
+     - The pass array leaves saturation, not the sink cascode. With 0.30 V across it at 2 mA its
+       VSD is 27 to 101 mV below its saturation voltage, and its gm/gds falls to about 3. The sink
+       cascode M6C keeps 0.32 to 0.61 V of headroom and M6A 0.12 to 0.24 V (PSP saturation
+       voltage, slow and fast, both temperatures).
+     - Left as it is, because it is harmless to load regulation and trim. At 2.1 V the output
+       moves by LOADREG from 10 uA to 2 mA, and the trimmed error over the whole grid, which holds
+       2.1 V and 2 mA, stays within the 1% row. More headroom would need a wider pass array.
 
 Divider
 -------
@@ -184,3 +216,15 @@ Bias
    * - The start-up device's margin in operation was thin at ff, 3.6 V, -20 C.
      - Too little separation between PSHIFT and NSHIFT.
      - RQ of 0.15 V and a longer R3.
+   * - The PCASC cascode M5C of the amplifier's source side had little VSD at light load, 255 mV
+       at ss, 2.1 V, -20 C and 8 to 90 mV (triode) at 85 C and at ff, with no external load.
+     - At light load the pass gate sits at VIN - 0.43 V (ff, 85 C) to VIN - 0.69 V (ss, -20 C),
+       and M5A, M5B and M5C must share that. PCASC sits a fixed 1.4 V below VIN, set by a PMOS
+       replica in strong inversion, so it cannot follow the pass device's gate-source voltage at
+       20 uA over temperature.
+     - RP shortened from 480 um to 340 um, which raises PCASC by about 70 mV. M5C then keeps
+       292 mV at ss, -20 C and M5A 52 mV of headroom at 2 mA there. At 85 C M5C stays in triode
+       at no load. There the loop gain is still 71.7 dB at ff, 2.1 V, and the loop is stable, so
+       it is left. A PCASC that follows the pass gate would need a stack of a pass replica and an
+       M5C replica. By hand estimate that lifts PSHIFT by about 0.6 V at ff, 85 C and turns the
+       start-up device on in operation, so it was not simulated.
