@@ -60,8 +60,8 @@ xnb TAIL PDRN VSS VSS sg13_hv_nmos w=4u l=1u
 * Detector gate from a replica stack
 * With its gate on NCASC the stack's rest current rose fivefold from 27 to 85 C, and ten times
 * it went into the tail. The replica sets the rest current from the bias current instead.
-* 1/40 of the bias unit, about 15 nA
-xdref DREF NBIAS VSS VSS sg13_hv_nmos w=0.5u l=32u
+* 1/24 of the bias unit, about 20 nA
+xdref DREF NBIAS VSS VSS sg13_hv_nmos w=0.5u l=24u
 * unity mirror into the replica
 xdpa DREF DREF VIN VIN sg13_hv_pmos w=1u l=4u
 xdpb DGATE DREF VIN VIN sg13_hv_pmos w=1u l=4u
