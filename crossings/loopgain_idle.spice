@@ -39,7 +39,8 @@ iload VOUT 0 {iload}
 .control
 * Print the supply current of the operating point first
 * The comparator's latch can land midway in it and draw about 22 uA from VOUT, a load
-* that the bench does not set. The same netlist gives the same point in the AC analysis.
+* that the bench does not set. The AC analysis solves its own operating point, which lands on
+* the printed state in most runs but not in every one.
 op
 let iq_ua = -1e6*i(vin)
 let latch_v = v(xcomparator.held)

@@ -44,16 +44,17 @@ Error amplifier and pass device
        during a fall of VOUT the extra tail current goes to the M1 side, so M6 pulls the gate down.
    * - Phase margin of 39.0 degrees at 10 uA and 33.6 degrees at no external load at ff, VIN
        2.1 V and 85 C, with f_u at 638 and 553 kHz. The slow corner at 85 C gave 49.1 and 42.1
-       degrees.
+       degrees. Whether the comparator's latch loaded those runs was not checked.
      - The detector's rest current was set by the xdet and xclamp stack on NCASC, two gate-source
        voltages in weak inversion against one. It rose from 23 nA at 27 C to 113 nA at 85 C (tt,
        2.1 V, no load) and 193 nA at ff, and ten times it went into the tail, 1.74 uA of a 2.3 uA
        tail at ff.
-     - The detector's gate comes from a replica of the xdet and xclamp stack fed with 1/40 of the
-       bias unit, so the rest current follows the bias current. It is 23 nA at ss, -20 C and 29 nA
-       at ff, 2.1 V, 85 C. The fixed tail went from 1.4u/4u to 1.2u/4u. Without the comparator
-       (see the next row) the loop has 49.0 and 54.6 degrees there, and 51.2 and 57.9 degrees at
-       ss, 2.1 V, 85 C. The undershoot at slow fell from 124.5 to 106.6 mV.
+     - The detector's gate comes from a replica of the xdet and xclamp stack fed with 1/24 of the
+       bias unit, so the rest current follows the bias current. It is 12 nA at ss, 2.1 V, -20 C,
+       26 nA at tt and 35 nA at ff, 2.1 V, 85 C. The fixed tail went from 1.4u/4u to 1.2u/4u.
+       Without the comparator (see the next row) the loop has 47.6 degrees at no external load
+       and 53.3 degrees at 10 uA at ff, 2.1 V, 85 C, and 49.8 and 56.7 degrees at ss, 2.1 V, 85 C.
+       The undershoot is at most 125.8 mV (ss, 2.1 V, 85 C) over the corners and crossings.
    * - Phase margin at light load jumped by up to 15 degrees between runs with almost the same
        circuit, and the supply current of the loop-gain bench's operating point read 52 to 63 uA
        at no load and 10 uA, where 30 and 40 uA were expected (ff, 2.1 V, 85 C).
@@ -71,9 +72,13 @@ Error amplifier and pass device
        VSD is 27 to 101 mV below its saturation voltage, and its gm/gds falls to about 3. The sink
        cascode M6C keeps 0.32 to 0.61 V of headroom and M6A 0.12 to 0.24 V (PSP saturation
        voltage, slow and fast, both temperatures).
-     - Left as it is, because it is harmless to load regulation and trim. At 2.1 V the output
-       moves by LOADREG from 10 uA to 2 mA, and the trimmed error over the whole grid, which holds
-       2.1 V and 2 mA, stays within the 1% row. More headroom would need a wider pass array.
+     - Left as it is, because it is harmless to load regulation and trim. In operating points of
+       the whole regulator (ss and ff, -20 and 85 C) the output falls by 1.2 to 1.4 mV from 10 uA
+       to 2 mA at 2.1 V, against 1.2 mV at 3.3 V where the points are sound, about 0.08% of
+       1.8 V. At 2 mA it moves by 0.3 to 0.5 mV from 2.1 to 3.3 V. The trim row covers 2.1 V and
+       2 mA on its grid. More headroom would need a wider pass array. With the PCASC change
+       under Bias the DC loop gain at 2.1 V and 2 mA reads 62.0 to 69.7 dB (slow and the crossings). One of those points, ss,
+       3.3 V, -20 C at 10 uA, read 1.8051 V, a solver state of the kind listed under Benches.
 
 Divider
 -------

@@ -38,6 +38,16 @@ Sizes
    * - R_Z
      - 15 kOhm rppd
      - beta Gm R_Z stays near 1 at 2 mA, and R_Z Cg is about 5 ns
+   * - Fixed tail
+     - 1.2u/4u on NBIAS, 0.29 uA at tt
+     - Keeps f_u below p2 at no external load at ff, 2.1 V and 85 C
+   * - Detector rest current
+     - 26 nA at tt, times 10 into the tail
+     - Set by a replica of the detector and clamp fed 1/24 of the bias unit (0.5u/24u), so it
+       follows the bias current instead of rising fivefold from 27 to 85 C
+   * - Detector coupling
+     - 2 pF cap_cmim
+     - Undershoot at most 130 mV at every corner and crossing
    * - Output capacitor
      - 200 pF cap_cmim
      - Specification
@@ -47,8 +57,9 @@ Equations and figures
 
 ``tools/loop_prediction.py`` evaluates the equations of the architecture with the sizes above, the
 pass array's gm from an EKV interpolation (k' of 30 uA/V2, n of 1.3), a gate capacitance of 0.35 pF,
-and a tail of 0.35 uA fixed, an assumed 0.1 uA of detector rest current and 1/400 of the pass
-current:
+and a tail of 0.29 uA fixed, 0.23 uA of detector rest current and 1/400 of the pass current. The
+fixed tail and the rest current are the ones that an operating point of the whole regulator gives
+at tt, 3.3 V, 27 C (0.294 uA through xtail and 0.233 uA through xnb).
 
 * f_u = beta K gm1 / (2 pi Cm), gm1 = I_tail / (2 n U_T)
 * p2 = gm_p / (2 pi Cout (1 + Cg/Cm))
@@ -56,9 +67,12 @@ current:
 * p3 = 1 / (2 pi R_Z Cg)
 * PM = 90 - atan(f_u/p2) - atan(f_u/p3) + atan(f_u/z)
 
-The simulated figures come from the loopgain bench at tt in the CI sign-off run of 2026-12-25, on the
-schematic of the whole regulator, with every block as transistors and the loop opened at VFB by a
-series source.
+The simulated figures come from ``signoff sim crossings/crossings.toml loopgain_idle loopgain_open
+--corner tt,slow,fast --at iload=0,10u,200u,2m -j 3``, started on 2026-12-25 at 08:29, on the schematic
+of the whole regulator with every block as transistors and the loop opened at VFB by a series
+source. The table gives the tt figures of ``loopgain_open``, which leaves the comparator out. In
+the sign-off bench the comparator's latch can sit midway in the operating point and load VOUT with
+about 22 uA, and at 10 uA the sign-off bench read 64.5 degrees at 325 kHz in that state.
 
 .. list-table::
    :header-rows: 1
@@ -74,40 +88,44 @@ series source.
      - f_u simulated (kHz)
      - PM simulated (deg)
    * - 10 uA
-     - 0.52
+     - 0.59
      - 0.53
      - 386
      - 2.43
      - 30.3
-     - 333
-     - 56.3
-     - 313
-     - 56.2
+     - 378
+     - 53.7
+     - 301
+     - 57.7
    * - 200 uA
-     - 1.00
+     - 1.07
      - 1.90
      - 1379
      - 2.20
      - 30.3
-     - 635
-     - 80.2
-     - 640
-     - 77.9
+     - 680
+     - 79.7
+     - 623
+     - 78.6
    * - 2 mA
-     - 5.50
+     - 5.57
      - 6.45
      - 4682
      - 2.14
      - 30.3
-     - 3493
-     - 105.2
-     - 3716
-     - 90.0
+     - 3538
+     - 105.0
+     - 3718
+     - 90.2
 
-The equations place f_u within 7% of the simulation at every load, 6% high at 10 uA and 6% low at
-2 mA. They match the phase margin at 10 uA and 200 uA within 3 degrees. At 2 mA they overestimate it
-by 15 degrees, because the first stage's pole and the sense mirror's pole come closer to f_u as the
-tail grows, and the equations leave both out.
+With the measured tail the equations place f_u 26% high at 10 uA, 9% high at 200 uA and 5% low at
+2 mA. The earlier agreement at 10 uA rested on an assumed rest current of 0.1 uA, about half of the
+one that the operating point gives. The simulated f_u per microampere of tail is about 500 kHz at
+light load against the 640 kHz of the equation. A pair short of weak inversion or a first-stage
+gain gm1/gm3 below 1 would each do that, and neither is traced yet, so take the equation's f_u as
+an upper bound at light load. At
+2 mA the equations overestimate the phase margin by 15 degrees, because the first stage's pole and
+the sense mirror's pole come closer to f_u as the tail grows, and the equations leave both out.
 
 Sensitivity
 -----------
