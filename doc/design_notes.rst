@@ -278,8 +278,8 @@ SG13_dev library and wires them with straight lines. The error amplifier sits in
 above and NMOS below, with a channel of Metal3 tracks above, between and below them. Every
 source, gate and drain rises on Metal2 to its net's track, and a net that has tracks in more
 than one channel joins them with a Metal4 column beside its pins. The fixed tail and the
-pull-down detector's devices (xpa, xpb0, xpb1 and xleak above, xtail, xclamp, xdet, xna and xnb
-below) close both rows on the right, each placed by one line with its size. Below the amplifier lie Cm with R_Z beside it, the
+pull-down detector's devices (xpa, xpb0, xpb1, xdpa, xdpb, xleak and xdref above, xtail,
+xclamp, xdet, xrdet, xrclamp, xna and xnb below) close both rows on the right, each placed by one line with its size. Below the amplifier lie Cm with R_Z beside it, the
 pass device and, under it, the detector's coupling capacitor. A VOUT bus on Metal4 runs under the
 capacitors to the pass device's VOUT strap.
 
@@ -354,8 +354,10 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
      - At the regulator's operating point the comparator's hold latch rests midway (held and
        held_n at 0.92 V). The supply current rises by 22.6 uA, drawn through VOUT, which adds to
        the 10 uA load. Without the comparator the regulator's loop reads 38.7 degrees too.
-     - The core's bench leaves the comparator out. The margin at fast and 10 uA misses 45 degrees
-       on the schematic as well as on the extracted core, and stays open.
+     - The core's bench leaves the comparator out, and the comparator's holding latch now starts
+       low (Comparator). After the detector's rest current was set from the bias (Error amplifier
+       and pass device) the extracted core reads 51.8 degrees at fast and 10 uA in its own bench
+       (``signoff run signoff/ldo_core.toml``, 2026-12-25).
    * - Without its estimated wire loads the schematic core stops the regulator's load-step bench
        at tt with a timestep too small at 5.0 us, during the supply ramp.
      - Not found. With the 60 fF on GATE and 20 fF on ISNS back in place the same bench reads an
