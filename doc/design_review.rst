@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through the plan's equations by hand and by small numerical solves, and reported only faults
-that they could show with a failing case. A second review of the plan later added the cases S1 to S3.
+that they could show with a failing case. A second review of the plan later added the cases S1 to S3,
+and a review of the first landed design added V1 to V10, each seen in a simulation of the landed
+netlists.
 The table keeps each case, its severity, the fix that the design carries, the row or run that covers
 it, and its status in the design as it stands. A row that is not built yet says so.
 
@@ -30,7 +32,7 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Misses undershoot
      - Load-tracking tail, plus a transient pull-down driven from VOUT through a small capacitor.
      - undershoot at every corner
-     - Built; met on the schematic, the drawn core is not built yet
+     - Built; met on the extracted core
    * - R3
      - A strong-inversion input pair at the slow corner needs 0.5 to 1.1 V of overdrive and leaves
        the tail no headroom at a 1.2 V input.
@@ -90,7 +92,7 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Misses phase_margin at 2 mA
      - R_Z of 15 kOhm, so R_Z Cg is about 5 ns and the zero sits near 2 MHz.
      - phase_margin at 10 uA, 200 uA and 2 mA at every corner
-     - Built; met on the schematic, the drawn core is not built yet
+     - Built; met on the extracted core
    * - R12
      - 30 trim transients of 100 us each cost 8 to 30 minutes on 8 cores.
      - Degrades the 30-minute target
@@ -120,3 +122,84 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - The trim clock is 1 MHz at most and the wait is five cycles, one period in every bench.
      - trim bench (5 us settling, 1 us decision)
      - Port table states the limit; trim_sar not built yet
+   * - V1
+     - The loop-gain bench at ff, VIN 2.1 V, 85 C gave 39.0 degrees at 10 uA and 33.6 degrees with no
+       external load, a point inside the specification's ranges. The pull-down detector's rest
+       current, set by a stack on NCASC, rose fivefold from 27 to 85 C and went ten times into the
+       tail.
+     - Misses phase_margin
+     - The detector's gate comes from a replica stack fed from the bias, so its rest current follows
+       the bias current. The fixed tail went from 1.4u/4u to 1.2u/4u.
+     - phase_margin_hot_low, a project row at fast and slow, VIN 2.1 V, 85 C, no load and 10 uA
+     - Built; met on the extracted core
+   * - V2
+     - At ff, 3.6 V, -20 C with no load the loop-gain bench's operating point came from ngspice's
+       transient fallback with VOUT at 1.819 V and no loop gain. At tt with no load a fallback
+       state at 1.789 V gave no unity-gain crossing.
+     - Voids phase_margin, psr and dropout figures
+     - loopgain and psr print their operating point's VOUT, dropout its first point. The
+       comparator's holding latch now starts low, so the fallback no longer leaves it midway. The
+       divider's tree and shifters keep Newton from converging, and no circuit fix is found yet.
+     - loopgain_operating_point, psr_operating_point, dropout_operating_point, project rows within
+       1% of 1.8 V
+     - Rows built and met; the fallback itself is open (dc_states in signoff/pending)
+   * - V3
+     - A transient of the whole regulator at slow with a 10 us VIN ramp stopped at 8.56 us with
+       "timestep too small". The trim bench retried such runs.
+     - Voids trim_accuracy samples
+     - Traced to the comparator's NOR holding latch resolving from near balance while VOUT ramps
+       through 0.6 V. Two 54 fF capacitors start it low. The trim bench's retry is removed, and a
+       stopped run fails.
+     - trim_accuracy, 30 samples in CI
+     - Built; 0 of 36 ramp runs stopped against 6 of 18 before
+   * - V4
+     - The trim bench took about 25 of the 27.9 minutes of a CI run.
+     - Degrades the 30-minute target
+     - Each tap step is one 10u/2u rppd (435 units instead of 625), each trim deck runs once at
+       larger bounded steps, and the search changes its sources in place instead of resetting.
+     - CI wall time in the README
+     - Built; a sample takes about 80 s instead of 300 s
+   * - V5
+     - A release from 2 mA to 10 uA in 1 us overshoots by 185 to 227 mV and decays at the 30 uA
+       that the load and divider draw. No row judges it.
+     - Degrades the load's supply
+     - Recorded per corner in the loop design, not mended.
+     - loadstep prints overshoot_mv; ``make transients``
+     - Recorded
+   * - V6
+     - VIN falling from 3.6 to 2.4 V in 1 us at 10 uA dips VOUT by about 300 mV.
+     - Degrades the load's supply
+     - Recorded in the loop design with its run, not mended.
+     - linestep bench in ``studies/studies.toml``; ``make transients``
+     - Recorded
+   * - V7
+     - The DC loop gain at 2 mA falls from about 90 dB at 3.3 V to 59 to 63 dB at 2.1 V.
+     - Degrades load regulation
+     - The pass array, not the sink cascode, leaves saturation there. VOUT falls 1.2 to 1.4 mV from
+       10 uA to 2 mA at 2.1 V against 1.2 mV at 3.3 V, so it is harmless to load regulation and
+       trim, and left.
+     - trim_accuracy holds 2.1 V and 2 mA on its grid
+     - Recorded in the design notes
+   * - V8
+     - The PCASC cascode of ldo_bias left too little headroom at slow, 2.1 V, -20 C, and the
+       comparator's inputs reached 1.99 V at fast.
+     - Degrades reliability
+     - RP shortened so that PCASC rises by about 70 mV. The comparator's input filter capacitors
+       grew to 9 pF with three times wider resistors, and its inputs now peak at 1.865 V in the trim
+       search at fast.
+     - crossings; design notes (Bias, Comparator)
+     - Built; M5C stays in triode at no load and 85 C, where the loop is stable
+   * - V9
+     - A flat core netlist at the top of the tree was used by nothing.
+     - Confuses the sources
+     - Removed.
+     - None needed
+     - Done
+   * - V10
+     - Once the core is drawn, a fault patched into its schematic changes nothing that the benches
+       simulate.
+     - Leaves a planted fault blind
+     - fault_circuit halves RS of ldo_bias, a block that stays schematic. It doubles the fixed tail
+       and drops the margin at fast and 10 uA to 41.4 degrees.
+     - phase_margin through the [[fault]] of the sign-off configuration
+     - Built
