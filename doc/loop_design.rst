@@ -8,11 +8,12 @@ M8), both times K = 2, and drives the gate of the pass array. Cm in series with 
 the gate, so the gate is the dominant node and the output pole is split away from it. The divider
 gives beta = VREF/VOUT = 2/3.
 
-The tail has three parts. A fixed 0.35 uA comes from the bias unit. A load-tracking part is 1/8 of
+The tail has three parts. A fixed 0.29 uA comes from the bias unit. A load-tracking part is 1/8 of
 the sense unit's current, which is 1/50 of the pass current, so Gm and f_u rise with load. A
 transient part comes from the pull-down detector, which is coupled to VOUT through 2 pF and adds ten
-times its current to the tail while VOUT falls fast. At rest it adds a small current set by its leak
-and clamp.
+times its current to the tail while VOUT falls fast. At rest it adds ten times the detector's rest
+current, which a replica stack sets from the bias current (26 nA at tt), so it follows the bias over
+temperature.
 
 Sizes
 -----
@@ -123,8 +124,7 @@ With the measured tail the equations place f_u 26% high at 10 uA, 9% high at 200
 one that the operating point gives. The simulated f_u per microampere of tail is about 500 kHz at
 light load against the 640 kHz of the equation. A pair short of weak inversion or a first-stage
 gain gm1/gm3 below 1 would each do that, and neither is traced yet, so take the equation's f_u as
-an upper bound at light load. At
-2 mA the equations overestimate the phase margin by 15 degrees, because the first stage's pole and
+an upper bound at light load. At 2 mA the equations overestimate the phase margin by 15 degrees, because the first stage's pole and
 the sense mirror's pole come closer to f_u as the tail grows, and the equations leave both out.
 
 Sensitivity
