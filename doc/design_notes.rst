@@ -72,17 +72,25 @@ Divider
      - Series units of the same length are needed for equal temperature coefficients, so the
        outer sections cannot be merged without losing area.
      - None. The bench time was cut at the transient steps instead (section Benches).
-   * - Operating points of the whole regulator at -20 C fail Newton, gmin and source stepping and
-       end in ngspice's transient fallback (slow, 10 uA, one to four of six runs; see Benches).
-     - Traced to the tree and its level shifters. With the tap tied to VFB by a 1 kOhm resistor
-       instead of the tree and shifters, six of six runs converged directly. With the shifters
-       replaced by ideal levels on the tree's gates one of six fell back, with the real shifters
-       up to four. Removing the comparator, holding the NODIG detector's output at 0 V, an ideal
-       bias, a 10 MOhm bleed from the code 10000 tap or a 1 GOhm pull-down on VFB did not cure it.
-       Which runs fall back changes with any small change of the netlist (mismatch draw, a
-       capacitor in the comparator, rshunt), so convergence is marginal rather than held by one
-       node.
-     - Not fixed. The trim bench fails any run whose operating point fell back.
+   * - Operating points of the whole regulator at slow and -20 C fail Newton, gmin and source
+       stepping and end in ngspice's transient fallback. The loop-gain bench falls back at 10 uA
+       on the nominal corner and on one of five mismatch samples at 200 uA. An operating-point
+       deck at slow over five samples and four loads (0, 10 uA, 200 uA, 2 mA) falls back at 3 of
+       20 points, all at 200 uA. The same deck with one more ``.param`` line failed at 6 of 20,
+       two of them at no load and one at 10 uA.
+     - Not one latch. With the tree and shifters replaced by a 1 kOhm resistor from the code
+       10000 tap, 0 of the 20 points fell back. Each other change left 1 to 4 of 20: ideal
+       shifters (2), the tree's switches as fixed resistors (1), switches four times as wide (3),
+       the switches' wells on the string node above the top tap (4), no comparator (1), no
+       comparator and ideal shifters (2). The linear solver moves the failures too: a pivot
+       threshold of 0.1 or KLU leaves 1 of the 5 points at 200 uA. At one point (sample 4,
+       200 uA) Newton fails even from a nodeset of every circuit node at the fallback's final
+       state. The solver's convergence is marginal near the solution, and only taking the tree's
+       63 nodes out of the matrix cleared all 20 points.
+     - Not fixed. No change to the tree or shifters brought the count to zero, so none was kept.
+       The fallback's final VOUT agrees with a direct solution within 0.08 mV at the points
+       checked, and the rows on each bench's operating point hold VOUT within 1%. The trim bench
+       fails any run whose operating point fell back.
 
 Benches
 -------
@@ -120,19 +128,23 @@ Benches
        loop-gain bench read VOUT of 1.819 V and a loop gain of -92 dB at 10 Hz. At 10 uA with
        mismatch they read 1.707 to 2.197 V on slow samples, where transients from 0 V settle at
        1.796 to 1.801 V.
-     - These are not DC solutions but the last state of ngspice's transient fallback, which ran
-       after Newton, gmin and source stepping failed. At ff, -20 C and no load the fallback ended
-       with the pass gate at 3.53 V (3.05 V in a settled transient), VFB at 1.2117 V and 11 uA from
-       VIN against 20 uA into the divider, so the output capacitor was still discharging. The
-       solver fails with the divider's tree and shifters in the loop (section Divider).
-     - Not fixed at its cause. After the divider and comparator changes, which did not aim at it,
-       the loop-gain bench at ff, -20 C and no load converges by dynamic gmin stepping, with
-       53.7 degrees and 71.9 dB at 100 Hz. At slow and 10 uA four of six loop-gain runs (nominal
-       and five samples) still end in the fallback. Operating points of the whole regulator at
-       the same seven points (ff without load, slow at 10 uA, nominal and five samples) converge
-       directly at six and agree with a transient from 0 V, settled to 0.05 mV over its last
-       10 us, within 0.15 mV. The trim bench keeps its held-code transients and fails a run whose
-       log shows the fallback.
+     - These were not DC solutions but the last state of ngspice's transient fallback, which ran
+       after Newton, gmin and source stepping failed, with the output capacitor still
+       discharging (at ff, -20 C and no load the pass gate stood at 3.53 V against 3.05 V in a
+       settled transient).
+     - The fallback remains (section Divider). The loop-gain bench at tt, slow
+       and fast with 0, 10 uA, 200 uA and 2 mA falls back in 1 of 12 runs (slow, 10 uA), and at
+       slow with five samples in 1 of 5. Every run reads VOUT of 1.7906 to 1.8025 V. The PSR
+       bench (tt, slow and fast, 18 runs) and the dropout bench (slow, 2 runs) converge
+       directly. Where a fallback and a direct solution of the same deck were both found they
+       agree within 0.08 mV.
+   * - A DC sweep of VIN from 0 V with the 200 uA bench load held VOUT at -1.44 V up to VIN of
+       0.5 V, and below 0 V up to about 1 V (slow sample 4).
+     - The load is an ideal current source, which forward-biases the junctions on VOUT when the
+       regulator cannot supply it. Source stepping scales it with VIN, so the stepping starts
+       from such states.
+     - Not adopted. A load that falls to zero below 0.1 V left 1 of 5 slow points at 200 uA in
+       the fallback against 3 of 5, no better than a change of pivot threshold.
    * - Transients of the whole regulator stopped with "timestep too small" during the supply
        ramp or at a decision, naming VREF, VTRIM, VIN or PGATE. The trim bench retried such a run
        at half the step. A sweep of 18 ramps (slow and fast at -20 C, nominal and mismatch,
@@ -197,6 +209,17 @@ Comparator
        60 ns. The peak is now 1.838 V (0.04 V above VOUT) with the comparator alone, and 1.865 V
        in the search at ff with VOUT at 1.831 V. The offset sigma over 30 samples at tt is
        1.391 mV (1.390 mV before).
+
+   * - Operating points of the whole regulator fall back to ngspice's transient operating point
+       (section Divider). With CLK low the SR latch is bistable, and its midway state draws about
+       22 uA from VOUT.
+     - Not the latch. Without the NOR latch the slow operating-point deck fell back at 3 of 29
+       points against 6 of 29 with it, and without the whole comparator at 1 of 20 against 3 of 20.
+       At the point where Newton fails from a nodeset of the solution (slow sample 4, 200 uA),
+       removing the StrongARM's latch, the clock shifter's cross-coupled loads or the input
+       filter's capacitors each let Newton converge, and removing the NOR latch did not.
+     - None in the comparator. The direct solution checked (slow, 10 uA) holds the latch with
+       CMP low.
 
 Bias
 ----
