@@ -78,19 +78,20 @@ Divider
        deck at slow over five samples and four loads (0, 10 uA, 200 uA, 2 mA) falls back at 3 of
        20 points, all at 200 uA. The same deck with one more ``.param`` line failed at 6 of 20,
        two of them at no load and one at 10 uA.
-     - Not one latch. With the tree and shifters replaced by a 1 kOhm resistor from the code
-       10000 tap, 0 of the 20 points fell back. Each other change left 1 to 4 of 20: ideal
-       shifters (2), the tree's switches as fixed resistors (1), switches four times as wide (3),
+     - Not one latch. With the tree and shifters replaced by a 1 kOhm or a 60 kOhm resistor
+       from the code 10000 tap, or the tree's switches by fixed resistors of 170 Ohm (on) and
+       1 TOhm (off), 0 of the 20 points fell back. Each other change left 1 to 4 of 20: ideal
+       shifters (2), fixed switch resistors of 10 kOhm (1), switches four times as wide (3),
        the switches' wells on the string node above the top tap (4), no comparator (1), no
        comparator and ideal shifters (2). The linear solver moves the failures too: a pivot
        threshold of 0.1 or KLU leaves 1 of the 5 points at 200 uA. At one point (sample 4,
        200 uA) Newton fails even from a nodeset of every circuit node at the fallback's final
-       state. The solver's convergence is marginal near the solution, and only taking the tree's
-       63 nodes out of the matrix cleared all 20 points.
-     - Not fixed. No change to the tree or shifters brought the count to zero, so none was kept.
-       The fallback's final VOUT agrees with a direct solution within 0.08 mV at the points
-       checked, and the rows on each bench's operating point hold VOUT within 1%. The trim bench
-       fails any run whose operating point fell back.
+       state. The solver's convergence is marginal near the solution, and a difference of one
+       point in 20 between two changes means little.
+     - Not fixed. No change that keeps PMOS switches and shifters brought the count to zero, so
+       none was kept. The fallback's final VOUT agrees with a direct solution within 0.08 mV at
+       the points checked, and the rows on each bench's operating point hold VOUT within 1%.
+       The trim bench fails any run whose operating point fell back.
 
 Benches
 -------
