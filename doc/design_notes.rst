@@ -222,11 +222,11 @@ Comparator
      - None in the comparator. The direct solution checked (slow, 10 uA) holds the latch with
        CMP low.
 
-   * - The trim bench at tt failed sample 1 of 2: the search's sixth decision transient, for
-       TRIM_HALF after code 25, stopped with "Timestep too small" 29 ns after the clock edge,
-       naming VREF. Sample 2 completed with code 17 and an error of 0.136%.
-     - Not traced. The operating points of every decision converged directly, so the fallback
-       is not the cause.
+   * - The trim bench at tt failed sample 1 of 2: one of the search's five decision transients
+       stopped with "Timestep too small" 29 ns after the clock edge, naming VREF. Sample 2
+       completed with code 17 and an error of 0.136%.
+     - Not traced. The search's operating points converged by dynamic gmin stepping without the
+       fallback, so the fallback is not the cause.
      - None yet. The run fails the trim bench as it should.
 
 Bias
