@@ -31,6 +31,13 @@ WINDOW = 2e-6
 DRIFT_LAG = 10e-6
 SETTLED_V = 1e-3
 
+# Settling of the search's transients, in volts and seconds: the drift allowed between two
+# windows before the comparator's clock, a fifth of a half step, and the untrimmed run's length,
+# which ends before the first clock edge
+DECISION_DRIFT_V = 0.25e-3
+DRIFT_WINDOW = 0.5e-6
+UNTRIMMED_RUN = 5e-6
+
 # Largest transient steps, in seconds. A decision at 20 ns read the same levels as at 5 ns,
 # and the held points at 500 ns the same output to 10 uV as at 50 ns, in a sixth of the time.
 SEARCH_STEP = 20e-9
@@ -174,6 +181,29 @@ def set_edges(before, after, vdd_dig):
     return "\n".join(lines)
 
 
+def drift_lines(name, end):
+    """Control lines that print how far VOUT moved between two windows before end."""
+    early, late = end - 3 * DRIFT_WINDOW, end - DRIFT_WINDOW
+    return f"""meas tran late_{name} avg v(vout) from={late:.9g} to={end:.9g}
+meas tran early_{name} avg v(vout) from={early - DRIFT_WINDOW:.9g} to={early:.9g}
+let drift = late_{name} - early_{name}
+echo settling {name} $&drift"""
+
+
+def check_search_settled(text):
+    """The untrimmed run and every decision settled before it was read."""
+    found = dict(re.findall(r"(?m)^settling (\S+) (\S+)$", text))
+    wanted = ["nominal"] + [str(bit) for bit in range(BITS - 1, -1, -1)]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise MeasureError(f"no settling line for {', '.join(missing)}")
+    for name in wanted:
+        drift = number(found[name])
+        if abs(drift) > DECISION_DRIFT_V:
+            raise MeasureError(f"VOUT not settled before the search read it ({name}): "
+                               f"{drift * 1e3:.3f} mV over {2 * DRIFT_WINDOW * 1e6:g} us")
+
+
 def deck(header, netlist, ldo, vdd_dig, max_step):
     clock_at = EDGE_AT + SETTLE
     decide = []
@@ -190,6 +220,7 @@ let level_after = {vdd_dig}
 tran 10n {DECISION_AT:.9g} 0 {max_step:.9g}
 let cmp_level = v(cmp)[length(v(cmp)) - 1] / {vdd_dig}
 echo decision {bit} $tried $&cmp_level
+{drift_lines(bit, clock_at)}
 set half_state = 1
 if cmp_level < 0.5
   set code = $tried
@@ -218,9 +249,10 @@ ccmp CMP 0 10f
 set num_threads=1
 option temp={TRIM_POINT['temp']}
 
-* Untrimmed output at the nominal code
-op
-let untrimmed = v(vout)
+* Untrimmed output at the nominal code, settled in a transient
+tran 10n {UNTRIMMED_RUN:.9g} 0 {max_step:.9g}
+{drift_lines("nominal", UNTRIMMED_RUN)}
+meas tran untrimmed avg v(vout) from={UNTRIMMED_RUN - DRIFT_WINDOW:.9g} to={UNTRIMMED_RUN:.9g}
 echo untrimmed $&untrimmed
 
 * Rounding search from the nominal code, TRIM_HALF low
@@ -305,10 +337,13 @@ quit
 """
 
 
-def check_run(returncode, text, name):
-    """Fail on a non-zero exit, an error line, an analysis that stopped early or an
-    operating point that only the transient fallback reached."""
-    stopped = re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small|transient op started", text)
+def check_run(returncode, text, name, allow_fallback=False):
+    """Fail on a non-zero exit, an error line, an analysis that stopped early or, unless
+    allowed, an operating point that only the transient fallback reached."""
+    failures = r"(?im)^\s*error|simulation\(s\) aborted|timestep too small"
+    if not allow_fallback:
+        failures += "|transient op started"
+    stopped = re.search(failures, text)
     if returncode != 0 or stopped:
         reason = f": {stopped[0].strip()}" if stopped else ""
         raise MeasureError(f"ngspice failed (exit {returncode}){reason}, see {name}")
@@ -320,13 +355,13 @@ def run_ngspice(path):
     return done.returncode, done.stdout, done.stdout + done.stderr
 
 
-def run_deck(text, path, runner=run_ngspice):
+def run_deck(text, path, runner=run_ngspice, allow_fallback=False):
     """Write and run one deck once, keeping its log beside it."""
     path.write_text(text)
     returncode, output, log_text = runner(path)
     log = path.with_suffix(".log")
     log.write_text(log_text)
-    check_run(returncode, log_text, log.name)
+    check_run(returncode, log_text, log.name, allow_fallback)
     return output
 
 
@@ -344,7 +379,10 @@ def main():
     ldo = top_level(root)
     print("trim: running the search", flush=True)
     path = folder / "trim_search.spice"
-    text = run_deck(deck(header, netlist, ldo, vdd_dig, SEARCH_STEP), path)
+    # The search's transients start from operating points that may come from ngspice's
+    # transient fallback, so each is read only after it settled instead.
+    text = run_deck(deck(header, netlist, ldo, vdd_dig, SEARCH_STEP), path, allow_fallback=True)
+    check_search_settled(text)
     decisions, _ = parse_log(text)
     untrimmed = re.findall(r"(?m)^untrimmed (\S+)$", text)
     if len(untrimmed) != 1:

@@ -203,6 +203,16 @@ Benches
        -20 C). The search alters its code sources in place instead of resetting for each
        decision. The same two samples take 1 min 23 s, about 48 s of search and 10 to 14 s for
        each temperature. Ten samples at slow take 5 min 32 s at three at a time.
+   * - With the extracted core, the trim bench failed tt sample 2 because the search deck's first
+       operating point came from ngspice's transient fallback, which the bench then refused.
+     - The DC solver of the whole regulator is marginal (dc_states), so any operating point of the
+       search can fall back, and refusing every fallback fails samples at random.
+     - The search deck accepts a fallback operating point but reads nothing before it settles. The
+       untrimmed output comes from a 5 us transient at the nominal code instead of an operating
+       point, and every read (the untrimmed output and each decision) fails when VOUT moved more
+       than 0.25 mV, a fifth of a half step, between two windows 1 us apart just before it. The
+       held-code decks start from 0 V and still refuse a fallback. Both tt samples then ran
+       (``signoff sim signoff/ldo.toml trim --corner tt --samples 2``, drifts under 0.01 mV).
 
 Comparator
 ----------

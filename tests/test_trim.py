@@ -227,3 +227,36 @@ def test_stopped_analysis_fails():
     for returncode, text in stopped:
         with pytest.raises(trim.MeasureError):
             trim.check_run(returncode, text, "held.log")
+
+
+def test_search_accepts_fallback_only_when_asked(tmp_path):
+    print("checking that the search deck may start from the transient fallback, the held decks not")
+    runner, _ = fake_runner([(0, FALLBACK + "\n" + ENDED)])
+    trim.run_deck("deck", tmp_path / "search.spice", runner, allow_fallback=True)
+    stopped, _ = fake_runner([(0, FALLBACK + "\ndoAnalyses: TRAN:  Timestep too small")])
+    with pytest.raises(trim.MeasureError):
+        trim.run_deck("deck", tmp_path / "search.spice", stopped, allow_fallback=True)
+
+
+def settling_text(drifts):
+    return "\n".join(f"settling {name} {drift}" for name, drift in drifts.items())
+
+
+def test_search_settling_known_drifts():
+    print("checking the settling lines of the untrimmed run and the five decisions")
+    drifts = {"nominal": 1e-5, "4": -2e-5, "3": 0.0, "2": 2.4e-4, "1": -2.4e-4, "0": 1e-6}
+    trim.check_search_settled(settling_text(drifts))
+    for name, drift in (("2", 5e-4), ("nominal", -5e-4), ("0", 3e-4)):
+        print(f"checking that {drift * 1e3:g} mV at {name} fails")
+        with pytest.raises(trim.MeasureError):
+            trim.check_search_settled(settling_text({**drifts, name: drift}))
+
+
+def test_search_settling_missing_or_garbled_fails():
+    print("checking that a missing or garbled settling line fails")
+    drifts = {"nominal": 1e-5, "4": 0.0, "3": 0.0, "2": 0.0, "1": 0.0, "0": 0.0}
+    del drifts["3"]
+    with pytest.raises(trim.MeasureError):
+        trim.check_search_settled(settling_text(drifts))
+    with pytest.raises(trim.MeasureError):
+        trim.check_search_settled(settling_text({**drifts, "3": "nan(x)"}))
