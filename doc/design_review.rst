@@ -163,15 +163,18 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - A release from 2 mA to 10 uA in 1 us overshoots by 185 to 227 mV and decays at the 30 uA
        that the load and divider draw. No row judges it.
      - Degrades the load's supply
-     - Recorded per corner in the loop design, not mended.
+     - Recorded per corner in the loop design (186 to 194 mV at the locked corners, 232 mV at slow
+       and 85 C), not mended.
      - loadstep prints overshoot_mv; ``make transients``
      - Recorded
    * - V6
      - VIN falling from 3.6 to 2.4 V in 1 us at 10 uA dips VOUT by about 300 mV.
      - Degrades the load's supply
-     - Recorded in the loop design with its run, not mended.
+     - Recorded in the loop design with its run, not mended. The detector's replica gate of V1 raised
+       the rise at 10 uA from 69 mV to 627 to 707 mV, because the detector no longer fires on a VIN
+       rise. A capacitor from VIN to the detector's gate was tried and doubled the dip.
      - linestep bench in ``studies/studies.toml``; ``make transients``
-     - Recorded
+     - Recorded; the rise at 10 uA is open (line_transient in signoff/pending)
    * - V7
      - The DC loop gain at 2 mA falls from about 90 dB at 3.3 V to 59 to 63 dB at 2.1 V.
      - Degrades load regulation

@@ -130,5 +130,190 @@ the sense mirror's pole come closer to f_u as the tail grows, and the equations 
 Sensitivity
 -----------
 
-The sensitivity table of phase margin and undershoot for +/-30% in the tail current, the sense ratio,
-pass width, input pair width, Cm and R_Z has not been run yet. It stays in the pending list.
+``make sensitivity`` (``tools/sensitivity.py``) copies the schematics, scales one size by 0.7 or 1.3,
+and runs the loopgain bench at 10 uA and 2 mA and the loadstep bench at tt through
+``studies/studies.toml``. Beside each simulated figure stands the one that ``tools/loop_prediction.py``
+gives for the same change. The tail current is the fixed tail alone (xtail), the sense ratio scales
+xst, the pass width scales every pass unit with the sense unit (so N stays 50), Cm scales the plate
+area and R_Z the resistor's length. The undershoot column on the right is the class-A bound
+dVg / (1 + 2 pi f_u T) with f_u at 10 uA and the gate travel from the EKV interpolation. It leaves
+out the transient pull-down, so it lies 45 to 90% above the simulation. The table comes from the run
+of 2026-12-25 on the schematic (all blocks as transistors, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Factor
+     - PM 10 uA sim
+     - PM 10 uA eq
+     - PM 2 mA sim
+     - PM 2 mA eq
+     - Undershoot sim (mV)
+     - Undershoot bound (mV)
+   * - nominal
+     - 1
+     - 59.4
+     - 53.7
+     - 91.9
+     - 105.0
+     - 101.9
+     - 162.2
+   * - tail current
+     - 0.7
+     - 62.8
+     - 57.0
+     - 92.3
+     - 105.2
+     - 102.8
+     - 180.8
+   * - tail current
+     - 1.3
+     - 54.9
+     - 51.0
+     - 91.5
+     - 104.9
+     - 100.9
+     - 147.1
+   * - sense ratio
+     - 0.7
+     - 57.7
+     - 54.5
+     - 97.1
+     - 106.6
+     - 103.2
+     - 166.6
+   * - sense ratio
+     - 1.3
+     - 58.7
+     - 53.0
+     - 85.1
+     - 102.2
+     - 100.4
+     - 158.0
+   * - pass width
+     - 0.7
+     - 62.8
+     - 51.2
+     - 90.2
+     - 102.8
+     - 107.7
+     - 190.4
+   * - pass width
+     - 1.3
+     - 60.3
+     - 55.1
+     - 92.6
+     - 105.9
+     - 98.5
+     - 144.8
+   * - input pair width
+     - 0.7
+     - 57.5
+     - 53.7
+     - 94.4
+     - 105.0
+     - 102.9
+     - 162.2
+   * - input pair width
+     - 1.3
+     - 56.7
+     - 53.7
+     - 90.4
+     - 105.0
+     - 101.4
+     - 162.2
+   * - Cm
+     - 0.7
+     - 50.0
+     - 42.8
+     - 76.9
+     - 91.5
+     - 99.1
+     - 124.6
+   * - Cm
+     - 1.3
+     - 67.8
+     - 61.5
+     - 101.5
+     - 113.7
+     - 103.4
+     - 193.6
+   * - R_Z
+     - 0.7
+     - 57.4
+     - 50.9
+     - 87.4
+     - 97.2
+     - 108.0
+     - 162.2
+   * - R_Z
+     - 1.3
+     - 59.2
+     - 56.5
+     - 81.9
+     - 109.4
+     - 97.3
+     - 162.2
+
+Cm is the strongest lever. At 10 uA it moves the phase margin by about 9 degrees for 30% in either
+direction, and the equations follow it with a constant offset of about 6 degrees. The fixed tail
+comes next, 4 to 8 degrees at 10 uA for 30%, with the expected sign. The pass width moves the margin
+at 10 uA less than the equations predict, because the pass array sits in weak inversion there and
+its gm follows the current, not the width. At 2 mA the sense ratio and R_Z matter most, and both
+lower the margin when raised by 30% (85.1 and 81.9 degrees), which the equations do not show
+because they leave out the first stage's pole and the sense mirror's pole. The undershoot hardly
+moves with any of these sizes (97 to 108 mV), because the pull-down, not the linear loop, carries
+the load step. The input pair width and the sense ratio at 0.7 give margins 1 to 2 degrees below
+nominal in both directions, which is the size of the scatter between operating points that the
+solver reaches (dc_states), so changes under 2 degrees here are not significant.
+
+The sizes stay as they are. Cm of 5 pF keeps 50 degrees at 10 uA even at -30%, and a larger Cm
+would cost f_u, and with it PSR at 2 mA, in proportion.
+
+Load release and line transients
+--------------------------------
+
+No row judges these, and you should know them when you place the regulator. ``make transients``
+runs the loadstep bench and the linestep bench (``benches/linestep.spice``, VIN from 3.6 to 2.4 V
+and back with 1 us edges) through ``studies/studies.toml``. The figures below come from the run of
+2026-12-25 on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release overshoot, 2 mA to 10 uA (mV)
+     - Line dip at 10 uA (mV)
+     - Line rise at 10 uA (mV)
+     - Line dip at 2 mA (mV)
+     - Line rise at 2 mA (mV)
+   * - tt
+     - 186
+     - 289
+     - 673
+     - 97
+     - 76
+   * - slow
+     - 194
+     - 324
+     - 707
+     - 110
+     - 79
+   * - fast
+     - 188
+     - 270
+     - 627
+     - 104
+     - 75
+
+At slow and 85 C the release overshoot is 232 mV. After a release the output decays at the 30 uA
+that the load and the divider draw, about 6 us for the first 100 mV.
+
+The line rise at 10 uA was 69 mV before the detector's gate moved from NCASC to its replica (tt, same
+bench). A fast rise of VIN makes the bias mirrors' gates lag, so NCASC jumps, and with the detector's
+gate on NCASC that turned the detector on and put a burst of tail current into the amplifier just
+when the pass gate had to follow VIN. The replica holds the detector's gate, so the burst is gone,
+and the gate lags VIN by about 0.12 V during the edge, which lets the pass array charge VOUT to about
+2.47 V. A capacitor from VIN to the detector's gate restored some of the rise (163 mV with 200 fF)
+but doubled the dip on the falling edge, so it was not kept. This stays open in the pending list.
