@@ -539,6 +539,111 @@ a sigma over 30 samples.
 psr_10k and psr_100k are met at every crossing. The stretch row psr_1meg is missed at every
 crossing (7.8 to 10.8 dB against 30 dB), as at the locked corners.
 
+Second run
+----------
+
+The run above came before the comparator's holding latch got its power-up capacitors and before
+each tap step of the divider became one wide unit. ``make crossings`` ran again on the schematic of
+2026-12-25 at 09:10 to 09:37 (machine time), with those changes and the detector's replica bias in
+place. Every row that it judges is met, and the target ended with status 0. The table gives the
+phase margin of the sign-off loopgain deck, the undershoot, the least PSR over VIN 2.4 and 3.6 V and
+-20, 27 and 85 C, and the comparator's offset without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - PM, no load (deg)
+     - PM, 10 uA
+     - PM, 200 uA
+     - PM, 2 mA
+     - Undershoot (mV)
+     - PSR 10 kHz (dB)
+     - PSR 100 kHz (dB)
+     - Offset (mV)
+   * - ss_hot_low
+     - 49.3
+     - 56.1
+     - 79.0
+     - 101.1
+     - 123.8
+     - 45.1
+     - 25.2
+     - 0.035
+   * - ff_cold_high
+     - no valid figure
+     - 60.2
+     - 76.5
+     - 88.2
+     - 86.8
+     - 47.5
+     - 27.6
+     - 0.023
+   * - ff_hot_low
+     - 47.0
+     - 62.4
+     - 74.8
+     - 95.1
+     - 112.8
+     - 47.5
+     - 27.6
+     - 0.038
+   * - ff_cold_low
+     - 53.4
+     - 58.6
+     - 76.8
+     - 94.1
+     - 91.0
+     - 47.5
+     - 27.6
+     - 0.023
+   * - sf
+     - 51.4
+     - 57.5
+     - 78.5
+     - 92.5
+     - 101.8
+     - 46.2
+     - 26.2
+     - 0.029
+   * - fs
+     - 50.6
+     - 59.1
+     - 77.8
+     - 91.3
+     - 101.9
+     - 46.4
+     - 26.4
+     - 0.026
+   * - ss_passives_bcs
+     - 53.3
+     - 58.2
+     - 76.3
+     - 94.1
+     - 95.4
+     - 47.1
+     - 27.1
+     - 0.023
+   * - ff_passives_wcs
+     - 48.4
+     - 55.3
+     - 79.3
+     - 93.5
+     - 115.5
+     - 45.6
+     - 25.6
+     - 0.038
+
+At ff_cold_high with no external load the operating point came again from the solver's transient
+fallback, with VOUT at 1.705 V and 49.5 dB of DC gain, so its 95.4 degrees describe no state of the
+regulator and are left out of the table. At ff_hot_low and 10 uA the comparator's holding latch
+sat midway again in the operating point (0.92 V, 62.8 uA from VIN), so the 62.4 degrees there are
+those of a heavier load. The deck without the comparator gives 53.7 degrees at that point. Every
+other crossing gives at least 46.9 degrees with no
+external load and 55.3 degrees from 10 uA up. The function rows hold 1.799 to 1.801 V after the
+10 us ramp, with start-up in at most 2.9 us (ss_passives_bcs). psr_1meg stays missed at 7.9 to
+10.9 dB.
+
 Open cases
 ----------
 
@@ -552,5 +657,6 @@ Open cases
        bench needs a defined operating point (for example a settled transient before the AC
        analysis).
    * - Comparator latch midway in loop-gain operating points
-     - Open. It adds about 22 uA of load at ss_hot_low, ff_hot_low, sf, fs and ff_passives_wcs.
-       The margins without the comparator are all above 45 degrees.
+     - Open. In the first run it added about 22 uA of load at ss_hot_low, ff_hot_low, sf, fs and
+       ff_passives_wcs. In the second run, with the latch's power-up capacitors, it sat midway at
+       ff_hot_low and 10 uA alone. The margins without the comparator are all above 45 degrees.
