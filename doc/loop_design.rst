@@ -256,17 +256,16 @@ of 2026-12-25 on the schematic (all blocks as transistors, no mismatch).
      - 97.3
      - 162.2
 
-Cm is the strongest lever. At 10 uA it moves the phase margin by about 9 degrees for 30% in either
-direction, and the equations follow it with a constant offset of about 6 degrees. The fixed tail
-comes next, 4 to 8 degrees at 10 uA for 30%, with the expected sign. The pass width moves the margin
-at 10 uA less than the equations predict, because the pass array sits in weak inversion there and
-its gm follows the current, not the width. At 2 mA the sense ratio and R_Z matter most, and both
-lower the margin when raised by 30% (85.1 and 81.9 degrees), which the equations do not show
-because they leave out the first stage's pole and the sense mirror's pole. The undershoot hardly
-moves with any of these sizes (97 to 108 mV), because the pull-down, not the linear loop, carries
-the load step. The input pair width and the sense ratio at 0.7 give margins 1 to 2 degrees below
-nominal in both directions, which is the size of the scatter between operating points that the
-solver reaches (dc_states), so changes under 2 degrees here are not significant.
+Cm is the strongest lever at both ends. At 10 uA it moves the phase margin by about 9 degrees for
+30% in either direction, and the equations follow it with an offset of 6 to 7 degrees. At 2 mA it
+moves the margin by 12 to 15 degrees. The fixed tail comes next at 10 uA, 3 to 5 degrees for 30%,
+with the sign that the equations give. At 2 mA a sense ratio 30% higher costs 7 degrees, and R_Z
+lowers the margin in both directions (87.4 and 81.9 degrees), which the equations do not show
+because they leave out the first stage's pole and the sense mirror's pole. The pass width and the
+input pair width move the margin by at most 3.4 degrees, with no consistent sign, which is within
+the scatter between the operating points that the solver reaches (dc_states). Changes under about
+2 degrees in this table are therefore not significant. The undershoot hardly moves with any of
+these sizes (97 to 108 mV), because the pull-down, not the linear loop, carries the load step.
 
 The sizes stay as they are. Cm of 5 pF keeps 50 degrees at 10 uA even at -30%, and a larger Cm
 would cost f_u, and with it PSR at 2 mA, in proportion.
