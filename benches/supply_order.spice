@@ -30,8 +30,9 @@ xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM C
 iload VOUT 0 200u
 ccmp CMP 0 10f
 
-* Keep the step at 10 ns, since the VDD_DIG edge at the slow corner once stopped with
-* "timestep too small" at 20 ns.
+* Tighten the truncation error, since the VDD_DIG edge at the slow corner stopped with
+* "timestep too small" with the extracted core at the default trtol.
+.option trtol=1
 .tran 10n 120u
 .control
 save v(vout)

@@ -249,6 +249,10 @@ ccmp CMP 0 10f
 set num_threads=1
 option temp={TRIM_POINT['temp']}
 
+* Tighten the truncation error, since two decisions with the extracted core stopped with
+* "timestep too small" while the comparator regenerated at the default trtol
+option trtol=1
+
 * Untrimmed output at the nominal code, settled in a transient
 tran 10n {UNTRIMMED_RUN:.9g} 0 {max_step:.9g}
 {drift_lines("nominal", UNTRIMMED_RUN)}

@@ -213,6 +213,16 @@ Benches
        than 0.25 mV, a fifth of a half step, between two windows 1 us apart just before it. The
        held-code decks start from 0 V and still refuse a fallback. Both tt samples then ran
        (``signoff sim signoff/ldo.toml trim --corner tt --samples 2``, drifts under 0.01 mV).
+   * - In the first whole CI run with the extracted core, the searches of tt sample 10 and fast
+       sample 7 stopped with "timestep too small" about 60 ns after a comparator clock edge, and the
+       supply_order bench at slow stopped at 67.1 us, while VDD_DIG rose.
+     - The comparator's StrongARM and the shifters switch in a few nanoseconds, and at the default
+       truncation tolerance (trtol 7) the solver cut its step to nothing there. The stopped
+       decision of fast sample 7 read CMP from the half-run and would have held code 19 instead
+       of 17, which the bench refused.
+     - Both decks set trtol to 1. Rerun from the CI's own decks, both searches and supply_order at
+       tt, slow and fast ran to the end with the codes of the bounded 5 ns step, at 16% more time
+       for the search (a bounded 5 ns step cost 25%).
 
 Comparator
 ----------
