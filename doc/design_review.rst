@@ -158,7 +158,10 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Each tap step is one 10u/2u rppd (435 units instead of 625), each trim deck runs once at
        larger bounded steps, and the search changes its sources in place instead of resetting.
      - CI wall time in the README
-     - Built; a sample takes about 80 s instead of 300 s
+     - Built. On the schematic alone a sample took about 80 s instead of 300 s. In the CI run of
+       2026-12-25, with the extracted core, the settled reads and the tighter truncation error, a
+       sample took 184 s on average against 6 to 8 minutes before, a cut of about 2.2 times, short
+       of the three times aimed at, and the whole CI run took 23 minutes
    * - V5
      - A release from 2 mA to 10 uA in 1 us overshoots by 185 to 227 mV and decays at the 30 uA
        that the load and divider draw. No row judges it.

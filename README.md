@@ -34,34 +34,46 @@ netlist. The bias, the divider, the comparator and the 200 pF output capacitor s
 
 ## Results
 
-The table below is `spec/table.md` as the CI sign-off run of 2026-12-25 wrote it, for the
-schematic (no block is drawn yet). Rows still open are listed in `signoff/pending`, each with its reason.
+The table below is `spec/table.md` as the CI sign-off run of 2026-12-25 (commit f5cda9b) wrote it
+for `signoff/ldo.toml`. In that run every bench simulated the core (ldo_ea and ldo_pass) from the
+netlist extracted from its layout, with the bias, the divider, the comparator and the output
+capacitor as schematics. Sign-off's status column says "on the schematic" for every row because of
+those schematic blocks, so the phase margin and undershoot rows are the extracted core's figures in
+the whole regulator. Rows still open are listed in `signoff/pending`, each with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin at 10 uA, 200 uA and 2 mA load (extracted core) | at least 45 | 48.153 | deg | fast iload=10u | 48.153 | 97.979 | met on the schematic |
-| Undershoot for a 10 uA to 2 mA step with a 1 us edge (extracted core) | at most 150 | 124.51 | mV | slow | 77.958 | 124.51 | met on the schematic |
-| Dropout at 2 mA, output 18 mV below its value at 3.3 V (transistors) | at most 250 | 112.24 | mV | slow temp=85 | 90.437 | 112.24 | met on the schematic |
-| PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 40 | 45.461 | dB | slow temp=85 vdd=2.4 | 45.461 | 49.392 | met on the schematic |
-| PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 20 | 25.57 | dB | slow temp=85 vdd=2.4 | 25.57 | 29.473 | met on the schematic |
-| PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 30 | 7.9155 | dB | slow temp=85 vdd=2.4 | 7.9155 | 10.718 | missed on the schematic (stretch) |
-| Output error after trim, worst over VIN 2.1 to 3.6 V, -20 to 85 C and 10 uA to 2 mA (transistors) | at most 1 | 0.2706 | % | fast sample 8 | 0.0778 | 0.2706 | met on the schematic |
-| Output error before trim, at 3.3 V, 200 uA and 27 C (transistors) | no limit | 0.0744 | % | tt sample 1 | -0.4667 | 0.34 | measured on the schematic (stretch) |
-| Trim comparator input offset, sigma of 30 samples at 1.8 V common mode (transistors) | at most 3 | 1.3905 | mV | tt, sigma of 30 samples | 1.3905 | 1.3905 | met on the schematic |
-| Quiescent current from VIN with no external load (transistors) | at most 120 | 26.206 | uA | tt | 26.206 | 26.206 | met on the schematic |
-| Quiescent current, stretch goal (transistors) | at most 60 | 26.206 | uA | tt | 26.206 | 26.206 | met on the schematic (stretch) |
-| Output at 200 uA with the default trim code, whole regulator (transistors) | at least 1.782, at most 1.818 | 1.7997 | V | tt | 1.7997 | 1.7997 | met on the schematic |
-| Output at 200 uA with the default trim code after a fast and a slow VIN ramp, inside the trim span (transistors) | at least 1.746, at most 1.854 | 1.7987 | V | slow tramp=1m | 1.7987 | 1.8004 | met on the schematic |
-| Start-up: from the end of a 10 us VIN ramp until the output stays within 1% (transistors) | at most 100 | 3.5676 | us | slow | 0.09075 | 3.5676 | met on the schematic |
+| Phase margin at 10 uA, 200 uA and 2 mA load (extracted core) | at least 45 | 50.826 | deg | fast iload=10u | 50.826 | 98.277 | met on the schematic |
+| Undershoot for a 10 uA to 2 mA step with a 1 us edge (extracted core) | at most 150 | 111.49 | mV | fast | 100.58 | 111.49 | met on the schematic |
+| Dropout at 2 mA, output 18 mV below its value at 3.3 V (transistors) | at most 250 | 110.35 | mV | slow temp=85 | 88.96 | 110.35 | met on the schematic |
+| PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 40 | 45.17 | dB | slow temp=85 vdd=2.4 | 45.17 | 49.584 | met on the schematic |
+| PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 20 | 25.242 | dB | slow temp=85 vdd=2.4 | 25.242 | 29.666 | met on the schematic |
+| PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 30 | 7.8738 | dB | slow temp=85 vdd=2.4 | 7.8738 | 11.046 | missed on the schematic (stretch) |
+| Output error after trim, worst over VIN 2.1 to 3.6 V, -20 to 85 C and 10 uA to 2 mA (transistors) | at most 1 | 0.2739 | % | fast sample 10 | 0.0556 | 0.2739 | met on the schematic |
+| Output error before trim, at 3.3 V, 200 uA and 27 C (transistors) | no limit | 0.0539 | % | tt sample 1 | -0.4444 | 0.3133 | measured on the schematic (stretch) |
+| Trim comparator input offset, sigma of 30 samples at 1.8 V common mode (transistors) | at most 3 | 1.3909 | mV | tt, sigma of 30 samples | 1.3909 | 1.3909 | met on the schematic |
+| Quiescent current from VIN with no external load (transistors) | at most 120 | 26.151 | uA | tt | 26.151 | 26.151 | met on the schematic |
+| Quiescent current, stretch goal (transistors) | at most 60 | 26.151 | uA | tt | 26.151 | 26.151 | met on the schematic (stretch) |
+| Output at 200 uA with the default trim code, whole regulator (transistors) | at least 1.782, at most 1.818 | 1.7998 | V | tt | 1.7998 | 1.7998 | met on the schematic |
+| Output at 200 uA with the default trim code after a fast and a slow VIN ramp, inside the trim span (transistors) | at least 1.746, at most 1.854 | 1.7987 | V | slow tramp=10u | 1.7987 | 1.8009 | met on the schematic |
+| Start-up: from the end of a 10 us VIN ramp until the output stays within 1% (transistors) | at most 100 | 3.8294 | us | slow | 0.38225 | 3.8294 | met on the schematic |
 | Model load-step undershoot against the transistors' (model) | at most 15 |  | % |  |  |  | not measured |
 | Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Trim logic through the kit's OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Highest output while VIN is up and VDD_DIG is still 0 V, then while VDD_DIG rises (transistors) | at most 1.854 | 1.8414 | V | tt | 1.8007 | 1.8414 | met on the schematic |
-| Output with VDD_DIG at 0 V, held at the default code 10000 (transistors) | at least 1.746, at most 1.854 | 1.7987 | V | slow | 1.7987 | 1.8004 | met on the schematic |
-| Output step from the default code to code 01000 once VDD_DIG rises, eight trim steps (transistors) | at least 20, at most 35 | 27.531 | mV | slow | 27.524 | 27.531 | met on the schematic |
+| Highest output while VIN is up and VDD_DIG is still 0 V, then while VDD_DIG rises (transistors) | at most 1.854 | 1.8497 | V | fast | 1.8009 | 1.8497 | met on the schematic |
+| Output with VDD_DIG at 0 V, held at the default code 10000 (transistors) | at least 1.746, at most 1.854 | 1.7987 | V | slow | 1.7987 | 1.8009 | met on the schematic |
+| Output step from the default code to code 01000 once VDD_DIG rises, eight trim steps (transistors) | at least 20, at most 35 | 27.609 | mV | tt | 27.595 | 27.609 | met on the schematic |
+| Output at the loop-gain bench's operating point, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7979 | V | slow iload=2m | 1.7979 | 1.8013 | met on the schematic |
+| Output at the PSR bench's operating point, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.798 | V | slow temp=-20 vdd=2.4 | 1.798 | 1.7999 | met on the schematic |
+| Output at the dropout bench's first point, VIN 3.3 V, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7982 | V | slow temp=-20 | 1.7982 | 1.7993 | met on the schematic |
+| Phase margin at no external load and 10 uA, VIN 2.1 V and 85 C, fast and slow (transistors) | at least 45 | 46.138 | deg | fast iload=0 temp=85 vdd=2.1 | 46.138 | 61.533 | met on the schematic |
+
+The drawn core's own configuration, `signoff/ldo_core.toml`, signed off with SIGNOFF PASS in the
+same run. It passes the kit's DRC and LVS, and its own row, the phase margin of the extracted core
+with the bias block, the divider and 200 pF on the bench, is at least 51.8 degrees (fast, 10 uA).
 
 ## Ports
 
@@ -119,7 +131,22 @@ While you work, run one bench at one corner, for example
 recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (recorded in
 `doc/loop_design.rst`) and `make layout-plot` (the layout picture in `doc/`).
 
-A whole CI run took 33 minutes on 8 cores (run of 2026-12-25).
+A whole CI run took 23 minutes (1388 s) on 8 cores (run of 2026-12-25 on commit f5cda9b). Of that,
+the sign-off of `signoff/ldo.toml` took 1285 s for its benches and 24 s for its planted fault, and
+`signoff/ldo_core.toml` about 80 s. The benches ran eight at a time. The table gives each bench's
+share of the summed wall time of all its runs (9620 s).
+
+| Bench | Runs | Summed wall time (s) | Share |
+|---|---|---|---|
+| trim | 30 | 5516 | 57% |
+| function | 9 | 2360 | 25% |
+| supply_order | 3 | 559 | 6% |
+| offset | 30 | 343 | 4% |
+| loopgain | 13 | 286 | 3% |
+| loadstep | 3 | 261 | 3% |
+| psr | 18 | 242 | 3% |
+| dropout | 2 | 28 | 0.3% |
+| iq | 1 | 23 | 0.2% |
 
 ## Files
 
