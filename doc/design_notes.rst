@@ -127,8 +127,11 @@ Divider
        point in 20 between two changes means little.
      - Not fixed. No change that keeps PMOS switches and shifters brought the count to zero, so
        none was kept. The fallback's final VOUT agrees with a direct solution within 0.08 mV at
-       the points checked, and the rows on each bench's operating point hold VOUT within 1%.
-       The trim bench fails any run whose operating point fell back.
+       the points checked, and the rows on each bench's operating point hold VOUT within 1%. A
+       ``.nodeset`` of VOUT at 1.8 V and VFB at 1.2 V in the loop-gain bench left 8 of 9 runs
+       (tt, slow and fast at 0, 10 uA and 2 mA) in the fallback, so it was not kept either. The
+       trim search reads only settled outputs after a fallback, and the held-code decks, which
+       start from 0 V, refuse one (section Benches).
 
 Benches
 -------
