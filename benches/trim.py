@@ -256,8 +256,7 @@ option trtol=1
 * Untrimmed output at the nominal code, settled in a transient
 tran 10n {UNTRIMMED_RUN:.9g} 0 {max_step:.9g}
 {drift_lines("nominal", UNTRIMMED_RUN)}
-meas tran untrimmed avg v(vout) from={UNTRIMMED_RUN - DRIFT_WINDOW:.9g} to={UNTRIMMED_RUN:.9g}
-echo untrimmed $&untrimmed
+echo untrimmed $&late_nominal
 
 * Rounding search from the nominal code, TRIM_HALF low
 set applied = {NOMINAL_CODE}
@@ -299,7 +298,7 @@ def held_deck(header, netlist, ldo, vdd_dig, code, temp, max_step):
     schedule = held_schedule()
     sources = []
     for bit in range(BITS):
-        level = vdd_dig * ((code >> bit) & 1)
+        level = vdd_dig * code_level(bit, code)
         sources.append(f"vcode{bit} CODE{bit} 0 pwl(0 0 {RAMP} {level})")
         sources.append(f"rcode{bit} CODE{bit} TRIM{bit} 1k")
     measures = []
