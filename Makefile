@@ -76,3 +76,9 @@ crossings:
 	done; \
 	echo "crossings: runs in $(BUILD)/crossings, status $$status"; \
 	exit $$status
+
+# Datasheet plots from the extracted core, outside CI
+.PHONY: plots
+plots: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plots.py
