@@ -1,0 +1,25 @@
+# Trim search constraints
+
+source /opt/signoff/sdc.tcl
+
+set clk_period 1000
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive and load the ports like the pad ring and the divider's level shifters
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# Budget the ports for a slow tester and the comparator's latch
+# A tester that changes its inputs within 30% of the period leaves the rest to the block, and
+# nothing outside samples the outputs earlier than 30% before the next edge.
+set outside [at_mean_arrival clk]
+set_input_delay {*}$outside -max [expr {0.3 * $clk_period}] $inputs
+set_input_delay {*}$outside -min 0 $inputs
+set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] [all_outputs]
+set_output_delay {*}$outside -min 0 [all_outputs]
