@@ -1,0 +1,203 @@
+# flow report reader tests
+
+import importlib.util
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "flow"
+
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def make_run(tmp_path, drc="clean_drc.rpt", metrics="clean_metrics.json", timing="met_timing.rpt"):
+    reports = tmp_path / "reports" / "ihp-sg13g2" / "trim_sar" / "base"
+    logs = tmp_path / "logs" / "ihp-sg13g2" / "trim_sar" / "base"
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    shutil.copy(CASES / drc, reports / "5_route_drc.rpt")
+    shutil.copy(CASES / metrics, logs / "5_2_route.json")
+    shutil.copy(CASES / timing, reports / "5_route_timing.rpt")
+    return reports, logs
+
+
+def path_blocks(text):
+    return re.split(r"^(?=Startpoint: )", text, flags=re.MULTILINE)[1:]
+
+
+def test_clean_run_figures(tmp_path):
+    print("reading the clean routed run")
+    make_run(tmp_path)
+    figures = run.read_figures(tmp_path)
+    assert figures["violations"] == 0
+    assert figures["setup_slack_ns"] == pytest.approx(398.1154, abs=1e-4)
+    assert figures["hold_slack_ns"] == pytest.approx(0.1059, abs=1e-4)
+    assert figures["slacks"][("fast", "max")] == pytest.approx(399.1107, abs=1e-4)
+    assert figures["slacks"][("slow", "min")] == pytest.approx(0.3267, abs=1e-4)
+
+
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    print("running the script on the clean run without the flow")
+    make_run(tmp_path)
+    monkeypatch.setattr("sys.argv", ["run.py", "--reports-only", str(tmp_path)])
+    assert run.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "violations = 0" in lines
+    assert "setup_slack_ns = 398.1154" in lines
+    assert "hold_slack_ns = 0.1059" in lines
+
+
+def test_drc_violations_counted(tmp_path):
+    print("counting the router's eight violations after one iteration")
+    assert run.count_drc(case("short_drc.rpt")) == 8
+    assert run.count_drc(case("clean_drc.rpt")) == 0
+    make_run(tmp_path, drc="short_drc.rpt", metrics="short_metrics.json")
+    assert run.read_figures(tmp_path)["violations"] == 8
+
+
+def test_electrical_violations_added():
+    print("adding slew, capacitance, fanout and antenna counts to the routing count")
+    metrics = json.loads(case("short_metrics.json"))
+    metrics["detailedroute__timing__drv__max_slew"] = 3
+    metrics["detailedroute__timing__drv__max_cap"] = 5
+    metrics["detailedroute__timing__drv__max_fanout"] = 7
+    metrics["detailedroute__antenna__violating__nets"] = 11
+    counts = run.read_metrics(json.dumps(metrics))
+    assert counts == {"routing DRC": 8, "antenna": 11, "max slew": 3,
+                      "max capacitance": 5, "max fanout": 7}
+    assert sum(counts.values()) == 34
+
+
+def test_negative_slack_stays_negative():
+    print("reading a run whose clock was cut to 300 ns and hold uncertainty raised to 1 ns")
+    slacks = run.read_slacks(case("violated_timing.rpt"))
+    assert run.worst(slacks, "max") == pytest.approx(-301.8846, abs=1e-4)
+    assert run.worst(slacks, "min") == pytest.approx(-0.8441, abs=1e-4)
+    assert slacks[("slow", "min")] == pytest.approx(-0.6233, abs=1e-4)
+
+
+def test_violated_zero_stays_negative():
+    print("reading a miss smaller than the report's last digit")
+    text = case("met_timing.rpt").replace("0.1059   slack (MET)", "-0.0000   slack (VIOLATED)")
+    slacks = run.read_slacks(text)
+    assert slacks[("fast", "min")] == pytest.approx(-1e-4)
+    assert run.worst(slacks, "min") < 0
+
+
+def test_worst_corner_either_order():
+    print("picking the worst corner with slow first and with fast first")
+    blocks = path_blocks(case("met_timing.rpt"))
+    slow = [block for block in blocks if "\nCorner: slow\n" in block]
+    fast = [block for block in blocks if "\nCorner: fast\n" in block]
+    assert len(slow) == len(fast) == 4
+    for order in (slow + fast, fast + slow, list(reversed(blocks))):
+        slacks = run.read_slacks("".join(order))
+        assert run.worst(slacks, "max") == pytest.approx(398.1154, abs=1e-4)
+        assert run.worst(slacks, "min") == pytest.approx(0.1059, abs=1e-4)
+
+
+def test_worst_path_within_a_corner():
+    print("keeping the lower of two setup paths at one corner in either order")
+    blocks = path_blocks(case("violated_timing.rpt"))
+    slow_setup = [block for block in blocks
+                  if "\nCorner: slow\n" in block and "\nPath Type: max\n" in block]
+    rest = [block for block in blocks if block not in slow_setup]
+    assert len(slow_setup) == 2
+    for order in (slow_setup, list(reversed(slow_setup))):
+        slacks = run.read_slacks("".join(order + rest))
+        assert slacks[("slow", "max")] == pytest.approx(-301.8846, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["5_route_drc.rpt", "5_route_timing.rpt", "5_2_route.json"])
+def test_missing_report_fails(tmp_path, name):
+    print(f"removing {name}")
+    reports, logs = make_run(tmp_path)
+    for folder in (reports, logs):
+        if (folder / name).exists():
+            (folder / name).unlink()
+    with pytest.raises(run.ReportError):
+        run.read_figures(tmp_path)
+
+
+def test_missing_run_exits_nonzero(tmp_path, monkeypatch):
+    print("running the script on an empty folder")
+    monkeypatch.setattr("sys.argv", ["run.py", "--reports-only", str(tmp_path)])
+    assert run.main() == 1
+
+
+@pytest.mark.parametrize("garble", [
+    ("398.1154   slack (MET)", "398.1l54   slack (MET)"),
+    ("398.1154   slack (MET)", "-398.1154   slack (MET)"),
+    ("0.1059   slack (MET)", "0.1059   slack (VIOLATED)"),
+    ("0.1059   slack (MET)", "0.1059"),
+    ("Corner: fast\n", "\n"),
+    ("Path Type: min\n", "Path Type: typ\n"),
+    ("Corner: slow\n", "Corner: nokit\n"),
+])
+def test_garbled_timing_fails(garble):
+    print(f"garbling {garble[0].strip()!r}")
+    text = case("met_timing.rpt")
+    assert garble[0] in text
+    with pytest.raises(run.ReportError):
+        run.read_slacks(text.replace(garble[0], garble[1], 1))
+
+
+def test_truncated_timing_fails():
+    print("cutting the fast corner's hold path")
+    blocks = path_blocks(case("met_timing.rpt"))
+    assert "\nCorner: fast\n" in blocks[-1] and "\nPath Type: min\n" in blocks[-1]
+    kept = [block for block in blocks
+            if not ("\nCorner: fast\n" in block and "\nPath Type: min\n" in block)]
+    with pytest.raises(run.ReportError, match="no min path at corner fast"):
+        run.read_slacks("".join(kept))
+    with pytest.raises(run.ReportError):
+        run.read_slacks("")
+    with pytest.raises(run.ReportError):
+        run.read_slacks("No paths found.\n" + case("met_timing.rpt"))
+
+
+def test_garbled_drc_fails():
+    print("adding an unknown line to the DRC report")
+    with pytest.raises(run.ReportError):
+        run.count_drc(case("short_drc.rpt") + "Completing 100% with 8 violations.\n")
+    with pytest.raises(run.ReportError):
+        run.count_drc("\tsrcs: net:clk\n")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda metrics: metrics.pop("detailedroute__timing__drv__max_slew"),
+    lambda metrics: metrics.update({"detailedroute__route__drc_errors": "0"}),
+    lambda metrics: metrics.update({"detailedroute__timing__drv__max_cap": -1}),
+    lambda metrics: metrics.update({"detailedroute__timing__drv__max_fanout": 0.5}),
+])
+def test_garbled_metrics_fail(edit):
+    print("editing one routing metric")
+    metrics = json.loads(case("clean_metrics.json"))
+    edit(metrics)
+    with pytest.raises(run.ReportError):
+        run.read_metrics(json.dumps(metrics))
+
+
+def test_unreadable_metrics_fail():
+    print("reading metrics that are not JSON")
+    with pytest.raises(run.ReportError):
+        run.read_metrics(case("clean_metrics.json")[:-40])
+    with pytest.raises(run.ReportError):
+        run.read_metrics("[]")
+
+
+def test_drc_report_and_metrics_must_agree(tmp_path):
+    print("pairing the clean DRC report with the metrics of eight violations")
+    make_run(tmp_path, metrics="short_metrics.json")
+    with pytest.raises(run.ReportError, match="lists 0 violations"):
+        run.read_figures(tmp_path)
