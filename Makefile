@@ -76,3 +76,8 @@ crossings:
 	done; \
 	echo "crossings: runs in $(BUILD)/crossings, status $$status"; \
 	exit $$status
+
+# Trim logic through the kit's flow, stopped after detailed routing
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py $(BUILD)/flow
