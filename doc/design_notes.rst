@@ -418,3 +418,24 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
        undershoot of 99.9 mV.
      - The extracted core, which LVS requires without ideal capacitors, runs the bench and reads
        101.8 mV. The regulator's benches therefore take the drawn core together with this change.
+
+Flow
+----
+
+The trim logic goes through the kit's OpenROAD flow with ``flow/run.py``, which stops after
+detailed routing and reads the routing step's reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The routing step stopped with signal 11 in ``sta::CheckFanouts::check`` while its
+       post-route hook counted the slew, capacitance and fanout violations.
+     - The hook called ``sta::max_fanout_violation_count`` straight after extraction. The
+       flow's own ``report_metrics`` reports the limits with ``report_check_types`` before it
+       calls the same count, and does not crash. The cause inside OpenSTA was not traced.
+     - The hook runs ``report_metrics``, and the script takes the counts from the routing
+       step's metrics.
