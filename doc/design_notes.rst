@@ -439,3 +439,12 @@ detailed routing and reads the routing step's reports.
        calls the same count, and does not crash. The cause inside OpenSTA was not traced.
      - The hook runs ``report_metrics``, and the script takes the counts from the routing
        step's metrics.
+   * - The kit's full DRC deck (``run_drc.py --no_density`` on the GDS of a run taken on to
+       ``make gds`` outside CI) finds 99 faults of M2.d and one of M3.d, the minimum area of
+       0.144 um2, on a block whose detailed router reports no violation. The platform's own
+       tracks and layer adjustment give 114 and 6.
+     - All 100 sit where the routed DEF stacks two vias with no wire between them, so the layer
+       between holds only the 0.21 by 0.29 um landing. The router places such stacks without a
+       patch and its own check does not flag them, although the technology LEF gives the area.
+     - Not found. The flow stops after detailed routing and its figure counts what the router
+       and the timing reports count, so these faults are outside it.
