@@ -16,13 +16,14 @@ export SLOW_LIB_FILES = $(PLATFORM_HOME)/$(PLATFORM)/lib/sg13g2_stdcell_slow_1p0
 export FAST_LIB_FILES = $(PLATFORM_HOME)/$(PLATFORM)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan
-# The platform's power ring wants a core of about 100 um, far more than the cells need.
+# Size the die for the power ring
+# The platform's ring wants a core of 100 um or more, 20 um inside the die, far more than the
+# cells need.
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY = 0.6
 
-# Hooks written by flow/run.py into the run folder
+# Take the hooks that flow/run.py writes into the run folder
 FLOW_HOOKS ?= $(WORK_HOME)/hooks
 export MAKE_TRACKS = $(FLOW_HOOKS)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_HOOKS)/fastroute.tcl
@@ -33,11 +34,12 @@ export FLOW_SDC = $(SDC_FILE)
 # Repair timing once the tree is built, against port budgets that follow it
 export SKIP_CTS_REPAIR_TIMING = 1
 
-# Liberty's fanout limit of 8 holds on the clock tree too
+# Keep the clock tree within Liberty's fanout of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells break rule M1.b
+# Fill without decap cells, which break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
+# Fix the router's seed
 export OR_SEED = 1
