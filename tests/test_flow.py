@@ -4,6 +4,7 @@ import importlib.util
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -201,3 +202,26 @@ def test_drc_report_and_metrics_must_agree(tmp_path):
     make_run(tmp_path, metrics="short_metrics.json")
     with pytest.raises(run.ReportError, match="lists 0 violations"):
         run.read_figures(tmp_path)
+
+
+def test_failed_step_exits_nonzero(tmp_path, monkeypatch, capsys):
+    print("letting the placement step fail without running the flow")
+    calls = []
+
+    def fake_make(command, **options):
+        calls.append(command[-1])
+        return subprocess.CompletedProcess(command, 2 if command[-1] == "place" else 0)
+
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    monkeypatch.setattr(run.subprocess, "run", fake_make)
+    monkeypatch.setattr("sys.argv", ["run.py", str(tmp_path / "run")])
+    assert run.main() == 1
+    assert calls == ["synth", "floorplan", "place"]
+    assert "make place failed with exit code 2" in capsys.readouterr().err
+
+
+def test_missing_flow_home_exits_nonzero(tmp_path, monkeypatch):
+    print("running without FLOW_HOME")
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.setattr("sys.argv", ["run.py", str(tmp_path)])
+    assert run.main() == 1
