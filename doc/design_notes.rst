@@ -446,5 +446,7 @@ detailed routing and reads the routing step's reports.
      - All 100 sit where the routed DEF stacks two vias with no wire between them, so the layer
        between holds only the 0.21 by 0.29 um landing. The router places such stacks without a
        patch and its own check does not flag them, although the technology LEF gives the area.
-     - Not found. The flow stops after detailed routing and its figure counts what the router
-       and the timing reports count, so these faults are outside it.
+     - Not found. A run-time copy of the technology LEF with an area of 0.2 um2 on Metal2 to
+       Metal5 gave 109 and 4, and vias in pins on Metal1 alone left a pin without an access
+       point (DRT-0073). The flow stops after detailed routing and its figure counts what the
+       router and the timing reports count, so these faults are outside it.
