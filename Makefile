@@ -82,3 +82,8 @@ crossings:
 plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
+
+# Trim logic through the kit's flow, stopped after detailed routing
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py $(BUILD)/flow

@@ -418,3 +418,35 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
        undershoot of 99.9 mV.
      - The extracted core, which LVS requires without ideal capacitors, runs the bench and reads
        101.8 mV. The regulator's benches therefore take the drawn core together with this change.
+
+Flow
+----
+
+The trim logic goes through the kit's OpenROAD flow with ``flow/run.py``, which stops after
+detailed routing and reads the routing step's reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The routing step stopped with signal 11 in ``sta::CheckFanouts::check`` while its
+       post-route hook counted the slew, capacitance and fanout violations.
+     - The hook called ``sta::max_fanout_violation_count`` straight after extraction. The
+       flow's own ``report_metrics`` reports the limits with ``report_check_types`` before it
+       calls the same count, and does not crash. The cause inside OpenSTA was not traced.
+     - The hook runs ``report_metrics``, and the script takes the counts from the routing
+       step's metrics.
+   * - The kit's full DRC deck (``run_drc.py --no_density`` on the GDS of a run taken on to
+       ``make gds`` outside CI) finds 99 faults of M2.d and one of M3.d, the minimum area of
+       0.144 um2, on a block whose detailed router reports no violation. The platform's own
+       tracks and layer adjustment give 114 and 6.
+     - All 100 sit where the routed DEF stacks two vias with no wire between them, so the layer
+       between holds only the 0.21 by 0.29 um landing. The router places such stacks without a
+       patch and its own check does not flag them, although the technology LEF gives the area.
+     - Not found. A run-time copy of the technology LEF with an area of 0.2 um2 on Metal2 to
+       Metal5 gave 109 and 4, and vias in pins on Metal1 alone left a pin without an access
+       point (DRT-0073). The flow stops after detailed routing and its figure counts what the
+       router and the timing reports count, so these faults are outside it.
