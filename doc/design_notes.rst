@@ -79,6 +79,22 @@ Error amplifier and pass device
        2 mA on its grid. More headroom would need a wider pass array. With the PCASC change
        under Bias the DC loop gain at 2.1 V and 2 mA reads 62.0 to 69.7 dB (slow and the crossings). One of those points, ss,
        3.3 V, -20 C at 10 uA, read 1.8051 V, a solver state of the kind listed under Benches.
+   * - A VIN rise from 2.4 to 3.6 V in 1 us at 10 uA lifts VOUT by 673 mV at tt (linestep,
+       schematic).
+     - During the edge the pass gate lags VIN by 0.12 V. To follow a 1.2 V/us edge the gate needs
+       about 8 uA into Cm and the pass array's gate-drain capacitance, and the light-load second
+       stage gives at most 2.8 uA through M5 (probe of the linestep deck at tt, schematic). The pass
+       array at 10 uA is in weak inversion, so 0.12 V multiplies its current about 35 times, and
+       VOUT has risen by 0.67 V before the loop can act on it.
+     - Not mended. Three circuits were tried on the schematic at tt (studies configuration). A
+       0.1 pF capacitor from VIN to NBIAS gave 656 mV. A mirror of the detector's clamp into the
+       tail gave 453 mV at 2u/4u and 259 mV at 8u/4u, but its rest current cost light-load phase
+       margin (fast, 2.1 V, 85 C: 10 uA from 62.4 to 51.8 degrees at 2u/4u, no load 43.7 degrees at
+       8u/4u). The same mirror with a current threshold against a PMOS copy of the replica's
+       current drew no rest current, but at 2u/1u its push of up to 168 uA saturated the amplifier
+       into a relaxation oscillation between 1.80 and 2.15 V, and at 0.5u/8u it gave 492 mV.
+       Feedback from VOUT acts too late here, and a fix needs a feedforward of the VIN slew into the
+       gate drive together with a new look at the compensation.
 
 Divider
 -------
