@@ -76,3 +76,8 @@ crossings:
 	done; \
 	echo "crossings: runs in $(BUILD)/crossings, status $$status"; \
 	exit $$status
+
+# Model bench at tt: block runs, transistor load step and the model's
+.PHONY: model
+model:
+	signoff sim signoff/ldo.toml model --corner tt -j 1 --out $(BUILD)/scratch/model
