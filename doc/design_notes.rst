@@ -418,3 +418,77 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
        undershoot of 99.9 mV.
      - The extracted core, which LVS requires without ideal capacitors, runs the bench and reads
        101.8 mV. The regulator's benches therefore take the drawn core together with this change.
+
+Model
+-----
+
+Failures met while building the real-number model (``model/ldo_model.sv``) and its bench
+(``benches/model.py``). Bench figures are from the tt corner with the extracted core and the other
+blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The loop fit refused the loop gain at 10 uA: no output pole gave its 56.2 degrees of phase
+       margin at 299 kHz.
+     - The fit took the model's phase from the complex loop gain, which wraps at 180 degrees, so
+       the margin jumped between the ends of the search.
+     - The fit uses the margin's closed form, 90 + atan(w Cm (R_Z - 1/gm_p)) - atan(w Cout/gm_p),
+       which rises steadily with gm_p.
+   * - The dropout deck's sweep at 10 uA began from ngspice's transient fallback, with VOUT at
+       1.8013 V at the first point and 1.8002 V one step later.
+     - The DC solver of the whole regulator is marginal (dc_states in the pending list).
+     - The sweeps start at 3.4 V and read the reference output at 3.3 V, a point of the sweep's
+       own continuation. The deck accepts the fallback, and the bench prints each reference.
+   * - The dropout at 10 uA was not found: VOUT was still within 18 mV of its reference at VIN of
+       1.8 V.
+     - At 10 uA the pass array needs only about 1 mV across it.
+     - The sweeps run down to 1.7 V. The dropout reads 1.2 mV at 10 uA, 9.2 mV at 200 uA and
+       84.4 mV at 2 mA.
+   * - In the model, a supply step from 3.3 to 1.85 V at 2 mA left VOUT at 1.05 V instead of at
+       the dropout limit.
+     - Three faults at once. The gate began at VOUT, far from its real level, so it hit VSS. The
+       amplifier's current kept flowing through Cm into VOUT while the gate sat at the rail. The
+       pass current, clamped at zero, lost its relation to VSG.
+     - The amplifier's current is zero while the gate is held at a rail, and the pass current
+       integrates d(ln I) = (gm_p / I) dVSG, with gm_p / I held below the lightest load.
+   * - In the model, the step back from 1.85 to 3.3 V left VOUT at the new dropout limit of 3.2 V,
+       falling by only 0.1 V/us.
+     - While VOUT was held at the dropout limit, the model set the pass current to the load at
+       every step, so the integrated current no longer matched the gate, and a gate at VIN still
+       passed 2 mA.
+     - The pass current is a function of VSG alone, tabulated once from the operating point at
+       10 uA, and the gate starts where that function carries the load. VOUT is back within
+       1.3 mV of its set point 1 us after the step.
+   * - The detector's ramps 2 and 3 started from a tail current of 205 nA, falling by 24 nA/us,
+       against 235 nA at rest, and the fitted lag moved from 562 to 631 ns with the rest time
+       between ramps.
+     - After each fall VOUT was forced back up. The rise lifts the detector's source through the
+       coupling capacitor, and the detector takes microseconds to return to rest.
+     - VOUT steps down a staircase from 2.15 V and never rises, each ramp 9 us after the last. The
+       bench fails when the tail current moves by more than 5 nA in the microsecond before a ramp.
+       With 6 us it moved by 6 nA, so 9 us is kept.
+   * - The dropout sweeps, moved into the deck of the loop-gain runs to save loading the models
+       once, ran for over 3 minutes at 10 uA without finishing, where their own deck takes 29 s
+       for all three loads.
+     - Not traced.
+     - The dropout sweeps keep their own deck with the regulator's top level. The PSR run stayed
+       in the loop-gain deck, where it takes a few seconds on the 2 mA operating point.
+   * - The fitted output pole at 2 mA is 2.2 MHz, where the loop equations give 4.7 MHz, and the
+       model's gate travels 0.94 V from 10 uA to 2 mA against 0.48 V in the operating points.
+     - The model's loop has one pole besides the integrator. The first stage's pole and the sense
+       mirror's pole lower the simulated margin at 2 mA, and the fit puts that loss on p2, so the
+       pass device's gm_p at 2 mA reads about half its value.
+     - None. The load-step undershoot is set in the first 0.2 us of the edge, below about 400 uA,
+       where the fitted gm_p is close to the device's. A step that must travel the whole gate
+       range at a slow edge would read too much undershoot in the model.
+   * - With a supply coupling of 1, the model's rejection at 2 mA was about 3 dB better than the
+       transistors' at 10 kHz, 100 kHz and 1 MHz.
+     - The model's supply reaches VOUT through the pass device alone. Other paths in the
+       transistors are not modelled.
+     - Supply ripple reaches the pass device's VSG times k, set from the three PSR figures (1.45
+       at tt). Slow supply changes still move VSG one to one, so the dropout limit holds.
