@@ -716,8 +716,9 @@ def main():
         "P2_200U": loop["200u"][3] / (2 * math.pi * cout),
         "P2_2M": loop["2m"][3] / (2 * math.pi * cout),
         "PSR_10K_DB": psr["10k"], "PSR_100K_DB": psr["100k"], "PSR_1MEG_DB": psr["1meg"],
-        "GATE_10U": operating["10u"][1], "GATE_VIN": vdd, "PULLDOWN_GAIN": gain, "PULLDOWN_TAU": lag, "COUT": cout,
-        "CM": MILLER_CAP, "RZ": ZERO_RESISTOR,
+        "GATE_10U": operating["10u"][1], "GATE_VIN": vdd,
+        "PULLDOWN_GAIN": gain, "PULLDOWN_TAU": lag,
+        "COUT": cout, "CM": MILLER_CAP, "RZ": ZERO_RESISTOR,
     }
     (times, values), states = run_model(root, folder, parameters, vdd)
     modelled = undershoot(times, values)
