@@ -478,6 +478,14 @@ blocks as schematics.
      - Not traced.
      - The dropout sweeps keep their own deck with the regulator's top level. The PSR run stayed
        in the loop-gain deck, where it takes a few seconds on the 2 mA operating point.
+   * - At the slow corner the bench stopped: the PSR run's operating point at 2 mA came from
+       ngspice's transient fallback, although the loop-gain run's operating point at 2 mA just
+       before it had converged directly (VOUT 1.7979 V).
+     - The DC solver of the whole regulator is marginal (dc_states in the pending list), and each
+       analysis solves its operating point afresh.
+     - None. The bench refuses the fallback, as it should, and the row model_agreement runs at tt
+       alone, where every operating point converges directly. Run at slow once
+       (``signoff sim signoff/ldo.toml model --corner slow -j 1``).
    * - The fitted output pole at 2 mA is 2.2 MHz, where the loop equations give 4.7 MHz, and the
        model's gate travels 0.94 V from 10 uA to 2 mA against 0.48 V in the operating points.
      - The model's loop has one pole besides the integrator. The first stage's pole and the sense

@@ -239,6 +239,9 @@ has no load regulation.
 Limits
 ------
 
+The bench is meant for tt, where its row stands. At the slow corner it stops, because the PSR
+run's operating point comes from ngspice's transient fallback, which the bench refuses.
+
 The model leaves out the load regulation (1.2 mV from 10 uA to 2 mA in the transistors), the
 amplifier's offset and the comparator's offset, and the start-up from 0 V. Its gate travels about
 twice as far as the transistors' over the whole load range, because the fitted p2 at 2 mA also
