@@ -200,9 +200,10 @@ in the load step of the transistors, and reports each deck's time as it goes.
      - The model's undershoot
 
 The forced VOUT of the detector deck stays above regulation, so the pass device stays off and
-the ramps reach only the detector. The bench fails when the detector's current still moves by more
-than 5 nA in the microsecond before a ramp. The fit reads the current of the detector's mirror into the
-amplifier's tail (xnb, found in the extracted core by its nets). No fit reads the load-step run.
+the ramps reach only the detector. The fit reads the current of the detector's mirror into the
+amplifier's tail (xnb, found in the extracted core by its nets), and the bench fails when that
+current still moves by more than 5 nA in the microsecond before a ramp. No fit reads the
+load-step run.
 Operating points of the regulator and divider decks, and of the two transients, must converge
 without ngspice's transient fallback. The dropout deck accepts one, because its reference is read
 at 3.3 V after the sweep has started from 3.4 V.
