@@ -167,6 +167,7 @@ You run the bench at tt with:
    make model
 
 which calls ``signoff sim signoff/ldo.toml model --corner tt -j 1 --out build/scratch/model``.
+Draw the core first with ``make layout``, so that the bench simulates its extracted netlist.
 CI runs it through ``signoff run`` for the row model_agreement. The bench makes every
 simulation that it reads on each run, in ``$SIGNOFF_DIR``, and fails when a simulation fails. It
 takes 2 to 3 minutes of one core (124 s for the run below, 166 s on a busier machine), most of it
