@@ -87,3 +87,8 @@ plots: layout
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run.py $(BUILD)/flow
+
+# Model bench at tt: block runs, transistor load step and the model's
+.PHONY: model
+model:
+	signoff sim signoff/ldo.toml model --corner tt -j 1 --out $(BUILD)/scratch/model
