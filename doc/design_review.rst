@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through the plan's equations by hand and by small numerical solves, and reported only faults
 that they could show with a failing case. A second review of the plan later added the cases S1 to S3,
-and a review of the first landed design added V1 to V10, each seen in a simulation of the landed
-netlists.
+a review of the first landed design added V1 to V10, each seen in a simulation of the landed
+netlists, and a review of the plan for the model and the trim logic added V11 and V12.
 The table keeps each case, its severity, the fix that the design carries, the row or run that covers
 it, and its status in the design as it stands. A row that is not built yet says so.
 
@@ -59,8 +59,8 @@ it, and its status in the design as it stands. A row that is not built yet says 
        VTRIM, 0 to -0.19% off.
      - Degrades trim margin
      - 64 taps; TRIM_HALF selects the tap half a step lower while the comparator decides.
-     - trim_accuracy
-     - Built in the divider and the trim bench; trim_sar not built yet
+     - trim_accuracy; the logic bench's half-step cases
+     - Built in the divider and trim_sar
    * - R7
      - The error after trim totals at least 2.3% with R4 and R6 open.
      - Misses trim_accuracy
@@ -105,8 +105,8 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Misses trim_accuracy in use
      - trim_sar gets a stored-code input and a load control, and TRIM takes the stored code after
        reset. The user stores the code.
-     - logic bench, a reset followed by a load
-     - Not built yet; listed in signoff/pending
+     - logic bench, a reset followed by a load; the trim bench holds the code through ``load``
+     - Built. ``load`` selects code_in without a clock edge and over a reset
    * - S2
      - VIN comes up before VDD_DIG. Plain level shifters float, no tap reaches VFB, and VOUT follows
        VIN to 3.6 V.
@@ -120,8 +120,9 @@ it, and its status in the design as it stands. A row that is not built yet says 
        search clears a bit too early.
      - Degrades trim_accuracy
      - The trim clock is 1 MHz at most and the wait is five cycles, one period in every bench.
-     - trim bench (5 us settling, 1 us decision)
-     - Port table states the limit; trim_sar not built yet
+     - logic bench (at least five periods from the last code change to each comparator clock);
+       trim bench (trim_sar at 1 MHz in d_cosim); fault_logic
+     - Built
    * - V1
      - The loop-gain bench at ff, VIN 2.1 V, 85 C gave 39.0 degrees at 10 uA and 33.6 degrees with no
        external load, a point inside the specification's ranges. The pull-down detector's rest
@@ -209,3 +210,16 @@ it, and its status in the design as it stands. A row that is not built yet says 
        and drops the margin at fast and 10 uA to 41.4 degrees.
      - phase_margin through the [[fault]] of the sign-off configuration
      - Built
+   * - V11
+     - At tt the transistors reach about 100 mV of undershoot only because the pull-down adds tail
+       current during the edge. A model fitted from runs at rest describes the regulator with the
+       pull-down dead, and the class-A bound 0.49 V / (1 + 2 pi 313 kHz 1 us) gives at least
+       165 mV, about 65% above the transistors against the 15% of model_agreement.
+     - Misses model_agreement
+     - The model has a pull-down term, the tail current added per V/s of VOUT fall and its lag,
+       fitted from its own detector run. VOUT is forced down a staircase of three ramps from a
+       settled detector with the pass device off. No fit reads the compared load step.
+     - model_agreement at tt; the model bench prints the undershoot without the term
+     - Built. ``signoff sim signoff/ldo.toml model --corner tt`` on the extracted core gave
+       91.9 mV for the model against 103.1 mV for the transistors (10.9%), and 164.8 mV without
+       the pull-down term

@@ -96,19 +96,54 @@ follows at least 5 us after the last code change, and the comparator is clocked 
 
 ## Trim
 
-You trim the part once at VIN 3.3 V, 200 uA and 27 C with VTRIM at 1.8 V. The search sets each bit
-from the top, raises TRIM_HALF, waits 5 us, clocks the comparator and clears the bit when CMP is
-high. Since each decision looks at the tap half a step below the code under test, the search rounds
-to the nearest code. TRIM_HALF then falls and the code stays fixed over supply, temperature and
-load. Until the trim logic exists, the `trim` bench runs this search itself in ngspice, and reads
-each decision only after VOUT has settled to within 0.25 mV. It then holds the code and starts the
-regulator from 0 V once for each temperature, stepping it through every supply and load of the
-grid. A deck whose analysis stops fails the bench.
+You trim the part once at VIN 3.3 V, 200 uA and 27 C with VTRIM at 1.8 V. The trim search
+`rtl/trim_sar.sv` runs on VDD_DIG from a clock of 1 MHz at most. A rising edge of `start` sets each
+bit from the top, raises TRIM_HALF, waits five clock cycles, clocks the comparator for one cycle and
+clears the bit when CMP is high. Since each decision looks at the tap half a step below the code
+under test, the search rounds to the nearest code. After 30 cycles TRIM_HALF falls, `done` rises and
+the code holds over supply, temperature and load.
+
+The search keeps no code over a power cycle. You read trim[4:0] after `done`, store it in your own
+non-volatile storage, and in use hold `load` high with the stored code on `code_in`. TRIM then takes
+the stored code without a clock edge and keeps it through every reset of trim_sar.
+
+| trim_sar port | Direction | Use |
+|---|---|---|
+| clk | input | Search clock, 1 MHz at most |
+| rst_n | input | Asynchronous reset, active low; the search's register returns to 10000 |
+| start | input | A rising edge starts the search |
+| cmp | input | CMP of the comparator |
+| load | input | While high, TRIM is code_in and TRIM_HALF is low |
+| code_in[4:0] | input | Stored production code |
+| trim[4:0] | output | To TRIM[4:0] |
+| trim_half | output | To TRIM_HALF |
+| cmp_clk | output | To CLK, from a register, high for one clock period a decision |
+| done | output | High after the search until the next start or reset |
+
+TRIM_SEARCH_BENCH_TEXT
+
+The logic bench (`benches/logic.py`) runs `benches/trim_sar_tb.sv` in Icarus around the model. It
+trims parts whose untrimmed error spans -4 to +4%, codes 0 and 31 and half-step cases included,
+checks that each code is the nearest one, that every comparator clock follows at least five periods
+of settling and comes from a clock edge, and that a reset followed by a load keeps the stored code.
+It prints `failures`. `benches/trim_sar_reset_tb.sv` prints how many outputs are unknown after an
+asynchronous reset. `flow/run.py` takes trim_sar through the kit's OpenROAD flow at the slow and
+fast corners with a 5% derate and stops after detailed routing, since the flow's `make lvs` fails as
+installed. It prints the router's and the timing reports' violations and the worst setup and hold
+slack.
+
+## Model
+
+`model/ldo_model.sv` is a real-number SystemVerilog model of the regulator. `doc/model.rst`
+describes its equations and parameters. The `model` bench takes every parameter from block
+simulations at the same corner, runs the model in Icarus on the 10 uA to 2 mA load step, simulates
+the transistors on the same step and prints the difference of the two undershoots.
 
 ## Setting up and testing
 
-You need the machine's sign-off command `signoff`, ngspice 45 and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed
+You need the machine's sign-off command `signoff`, ngspice 45 with its Icarus bridge for
+`d_cosim`, Icarus Verilog 13, KLayout, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP
+SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed
 off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 On a fresh machine, set up and test with:
@@ -129,7 +164,9 @@ While you work, run one bench at one corner, for example
 `signoff sim signoff/ldo.toml loadstep --corner tt`. Runs outside CI have their own targets:
 `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
 recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (recorded in
-`doc/loop_design.rst`) and `make layout-plot` (the layout picture in `doc/`).
+`doc/loop_design.rst`), `make layout-plot` (the layout picture in `doc/`), `make plots` (the
+datasheet's curves), `make model` (the model bench at tt) and `make flow` (the trim search through
+the flow into `build/flow`).
 
 A whole CI run took 23 minutes (1388 s) on 8 cores (run of 2026-12-25 on commit f5cda9b). Of that,
 the sign-off of `signoff/ldo.toml` took 1285 s for its benches and 24 s for its planted fault, and
@@ -153,11 +190,14 @@ share of the summed wall time of all its runs (9620 s).
 | Path | Contents |
 |---|---|
 | `circuits/` | One subcircuit a file; `ldo_divider.spice` is generated by `ldo_divider.py` |
-| `benches/` | ngspice decks for the sign-off, and the trim search `trim.py` |
+| `rtl/` | `trim_sar.sv`, the trim search |
+| `model/` | `ldo_model.sv`, the real-number model |
+| `flow/` | The trim search's flow settings, constraints and run script |
+| `benches/` | ngspice decks for the sign-off, the trim bench `trim.py`, the model bench `model.py`, and the logic bench `logic.py` with its Icarus testbenches |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the project's own measurement code and rule script; `faults/` holds the planted faults |
-| `doc/` | Loop design, crossings, design review, design notes and the layout picture |
+| `doc/` | Datasheet with its plots, loop design, model guide, crossings, design review, design notes and the layout picture |
 | `layout/` | `ldo_core.py`, the core's layout script; `rules.py`, the own check of LU.b and the wide-line spacing rules; `plot.py`, the layout picture |
 | `crossings/` | Configuration for the crossings, run outside CI |
 | `studies/` | Configuration for the sensitivity sweep and the transients, run outside CI |
-| `tools/` | `loop_prediction.py`, the loop equations evaluated for the sizes in `doc/loop_design.rst`; `sensitivity.py`, the sensitivity sweep |
+| `tools/` | `loop_prediction.py`, the loop equations evaluated for the sizes in `doc/loop_design.rst`; `sensitivity.py`, the sensitivity sweep; `plots.py`, the datasheet's plots (`make plots`) |
