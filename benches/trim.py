@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 # trim: production trim search and held-code error
 
+import bisect
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 TARGET_V = 1.8
@@ -14,13 +17,26 @@ HELD_TEMP = [-20.0, 27.0, 85.0]
 HELD_LOAD = [10e-6, 200e-6, 2e-3]
 BITS = 5
 NOMINAL_CODE = 16
+PINS = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TRIM_HALF", "CLK", "DONE"]
 
-# Timing of one decision, in seconds: code edge, settling, clock pulse
-EDGE_AT = 0.5e-6
-EDGE = 5e-9
-SETTLE = 5e-6
-CLOCK_WIDTH = 0.4e-6
-DECISION_AT = EDGE_AT + SETTLE + CLOCK_WIDTH + 0.3e-6
+# Logic timing, in seconds: trim clock, reset release, start, and trim_sar's cycles a bit
+CLOCK_PERIOD = 1e-6
+CLOCK_DELAY = 0.5e-6
+CLOCK_EDGE = 5e-9
+RESET_END = 1e-6
+START_AT = 5.2e-6
+SETTLE_CYCLES = 5
+BIT_CYCLES = SETTLE_CYCLES + 1
+
+# Bridges, in seconds: input buffer, the logic's clock to output, the output edges
+INPUT_DELAY = 100e-12
+LOGIC_DELAY = 500e-12
+OUTPUT_EDGE = 2e-9
+
+# Reads of the search run, in seconds: how long before an edge the pins are read, how far a
+# logic edge may sit from its cycle, and the run's end, one clock after done
+READ_LEAD = 50e-9
+EDGE_TOLERANCE = 50e-9
 
 # Held-code transient, in seconds: supply ramp, first settling, one grid point
 RAMP = 10e-6
@@ -31,9 +47,8 @@ WINDOW = 2e-6
 DRIFT_LAG = 10e-6
 SETTLED_V = 1e-3
 
-# Settling of the search's transients, in volts and seconds: the drift allowed between two
-# windows before the comparator's clock, a fifth of a half step, and the untrimmed run's length,
-# which ends before the first clock edge
+# Settling before each read of the search, in volts and seconds: the drift allowed between two
+# windows, a fifth of a half step, and the untrimmed read's end, before the search starts
 DECISION_DRIFT_V = 0.25e-3
 DRIFT_WINDOW = 0.5e-6
 UNTRIMMED_RUN = 5e-6
@@ -43,8 +58,12 @@ UNTRIMMED_RUN = 5e-6
 SEARCH_STEP = 20e-9
 HELD_STEP = 500e-9
 
+# Logic levels as fractions of VDD_DIG: below LOW_LEVEL reads 0, above HIGH_LEVEL reads 1
+LOW_LEVEL = 0.25
+HIGH_LEVEL = 0.75
+
 POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
-DECISION_LINE = re.compile(r"^decision (\d) (\S+) (\S+)$")
+PINS_LINE = re.compile(r"^pins (\S+)" + r" (\S+)" * len(PINS) + r"$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -58,34 +77,253 @@ def number(text):
     return float(text)
 
 
-def parse_log(text):
-    """Read the decisions and held-code points that the deck prints."""
-    decisions, points = [], []
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("decision"):
-            found = DECISION_LINE.match(line)
-            if not found:
-                raise MeasureError(f"garbled decision line: {line!r}")
-            decisions.append((int(found[1]), int(number(found[2])), number(found[3])))
-        elif line.startswith("point"):
-            found = POINT_LINE.match(line)
-            if not found:
-                raise MeasureError(f"garbled point line: {line!r}")
-            points.append(tuple(number(value) for value in found.groups()))
-    return decisions, points
-
-
 def error_pct(vout):
     return 100.0 * (vout - TARGET_V) / TARGET_V
 
 
+# Search run: schedule and waveform reads
+
+def first_edge():
+    """The first rising clock edge after start rises, where the search sets bit 4."""
+    cycles = math.floor((START_AT - CLOCK_DELAY) / CLOCK_PERIOD + 1e-9) + 1
+    return CLOCK_DELAY + cycles * CLOCK_PERIOD
+
+
+def search_schedule():
+    """Each bit with the times of its code edge, its comparator clock and the read that ends it."""
+    schedule = []
+    for index, bit in enumerate(range(BITS - 1, -1, -1)):
+        code_at = first_edge() + index * BIT_CYCLES * CLOCK_PERIOD
+        strobe_at = code_at + SETTLE_CYCLES * CLOCK_PERIOD
+        schedule.append((bit, code_at, strobe_at, strobe_at + CLOCK_PERIOD))
+    return schedule
+
+
+def search_end():
+    """The edge at which trim_sar reads the last decision, lowers TRIM_HALF and raises done."""
+    return search_schedule()[-1][3]
+
+
+def search_run():
+    return search_end() + CLOCK_PERIOD
+
+
+def read_waveform(path, names):
+    """Columns of a wrdata file written with one time scale and vector names."""
+    if not path.exists():
+        raise MeasureError(f"no waveform {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    wanted = ["time"] + [f"v({name})" for name in names]
+    if not lines or [column.lower() for column in lines[0]] != [column.lower() for column in wanted]:
+        raise MeasureError(f"waveform {path.name} has columns {lines[0] if lines else []}, expected {wanted}")
+    rows = []
+    for fields in lines[1:]:
+        if len(fields) != len(wanted):
+            raise MeasureError(f"garbled row in {path.name}: {' '.join(fields)}")
+        rows.append([number(field) for field in fields])
+    if len(rows) < 2:
+        raise MeasureError(f"waveform {path.name} has {len(rows)} rows")
+    columns = list(zip(*rows))
+    time = list(columns[0])
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"time runs backwards in {path.name}")
+    wave = {"time": time}
+    for name, column in zip(names, columns[1:]):
+        wave[name] = list(column)
+    return wave
+
+
+def level_at(wave, name, at):
+    """A vector's value at one time, interpolated between the points around it."""
+    time, values = wave["time"], wave[name]
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{name} read at {at:.4g} s, outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    index = bisect.bisect_left(time, at)
+    if time[index] == at:
+        return values[index]
+    start, end = time[index - 1], time[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (at - start) / (end - start)
+
+
+def average(wave, name, start, end):
+    """Time average of a vector over a window, trapezoidal between the points."""
+    if not end > start:
+        raise MeasureError(f"empty window {start:.4g} to {end:.4g} s")
+    time = wave["time"]
+    inside = [t for t in time if start < t < end]
+    corners = [start] + inside + [end]
+    levels = [level_at(wave, name, t) for t in corners]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(corners, corners[1:], levels, levels[1:]))
+    return area / (end - start)
+
+
+def drift(wave, end):
+    """How far VOUT moved between two windows just before end: the later one, and one 1.5 us earlier."""
+    late = average(wave, "VOUT", end - DRIFT_WINDOW, end)
+    early = end - 3 * DRIFT_WINDOW
+    return late, late - average(wave, "VOUT", early - DRIFT_WINDOW, early)
+
+
+def logic_level(value, vdd_dig, what):
+    """0 or 1 for a pin's voltage, failing between the two logic levels."""
+    if value < LOW_LEVEL * vdd_dig:
+        return 0
+    if value > HIGH_LEVEL * vdd_dig:
+        return 1
+    raise MeasureError(f"{what} at {value:.3f} V, neither low nor high with VDD_DIG at {vdd_dig} V")
+
+
+def code_at(wave, at, vdd_dig):
+    """The code on TRIM[4:0] at one time."""
+    code = 0
+    for bit in range(BITS):
+        code |= logic_level(level_at(wave, f"TRIM{bit}", at), vdd_dig, f"TRIM{bit} at {at * 1e6:.3f} us") << bit
+    return code
+
+
+def crossings(wave, name, threshold):
+    """Times at which a vector crosses a threshold, each with True for a rising crossing."""
+    time, values = wave["time"], wave[name]
+    found = []
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        if (v0 < threshold) != (v1 < threshold):
+            found.append((t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), v1 > v0))
+    return found
+
+
+def check_edges(wave, name, vdd_dig, wanted):
+    """A pin crosses mid-rail only at the wanted (time, rising) edges, each within EDGE_TOLERANCE."""
+    found = crossings(wave, name, vdd_dig / 2)
+    if len(found) != len(wanted) or any(
+            rising != wanted_rising or abs(at - wanted_at) > EDGE_TOLERANCE
+            for (at, rising), (wanted_at, wanted_rising) in zip(found, wanted)):
+        shown = ", ".join(f"{'rise' if rising else 'fall'} {at * 1e6:.3f} us" for at, rising in found)
+        expected = ", ".join(f"{'rise' if rising else 'fall'} {at * 1e6:.3f} us" for at, rising in wanted)
+        raise MeasureError(f"{name} edges at [{shown}], expected [{expected}]")
+
+
+def read_search(wave, vdd_dig):
+    """The untrimmed output, each decision and the code trim_sar holds after done.
+
+    A decision is (bit, tried code, CMP, VOUT settled before the comparator clock, drift).
+    """
+    schedule = search_schedule()
+    end = search_end()
+    check_edges(wave, "CLK", vdd_dig, [edge for _, _, strobe_at, read_at in schedule
+                                       for edge in ((strobe_at, True), (read_at, False))])
+    check_edges(wave, "TRIM_HALF", vdd_dig, [(first_edge(), True), (end, False)])
+    check_edges(wave, "DONE", vdd_dig, [(end, True)])
+
+    untrimmed_at = UNTRIMMED_RUN - READ_LEAD
+    if code_at(wave, untrimmed_at, vdd_dig) != NOMINAL_CODE:
+        raise MeasureError(f"code {code_at(wave, untrimmed_at, vdd_dig)} before the search, "
+                           f"expected the reset code {NOMINAL_CODE}")
+    untrimmed = drift(wave, UNTRIMMED_RUN)
+
+    decisions = []
+    for bit, _, strobe_at, read_at in schedule:
+        tried = code_at(wave, strobe_at - READ_LEAD, vdd_dig)
+        cmp = logic_level(level_at(wave, "CMP", read_at - READ_LEAD), vdd_dig, f"CMP at the read of bit {bit}")
+        decisions.append((bit, tried, cmp) + drift(wave, strobe_at))
+
+    final_at = end + CLOCK_PERIOD / 2
+    final = code_at(wave, final_at, vdd_dig)
+    return untrimmed, decisions, final
+
+
+def check_search_settled(untrimmed, decisions):
+    """The untrimmed read and every decision settled before they were read."""
+    reads = [("the untrimmed read", untrimmed[1])] + [(f"bit {decision[0]}", decision[4]) for decision in decisions]
+    for name, moved in reads:
+        if abs(moved) > DECISION_DRIFT_V:
+            raise MeasureError(f"VOUT not settled before {name}: {moved * 1e3:.3f} mV "
+                               f"over {3 * DRIFT_WINDOW * 1e6:g} us")
+
+
+def search_code(decisions):
+    """Replay the rounding search: a bit stays set unless its decision read VOUT above VTRIM."""
+    if [decision[0] for decision in decisions] != list(range(BITS - 1, -1, -1)):
+        raise MeasureError(f"decisions out of order or missing: {decisions}")
+    code = 0
+    for bit, tried, cmp, *_ in decisions:
+        if tried != code | (1 << bit):
+            raise MeasureError(f"bit {bit} tried code {tried}, expected {code | (1 << bit)}")
+        if cmp not in (0, 1):
+            raise MeasureError(f"bit {bit} read CMP {cmp!r}")
+        if not cmp:
+            code |= 1 << bit
+    return code
+
+
+def check_final(final, code):
+    """The code that trim_sar holds after done is the code that the decisions give."""
+    if final != code:
+        raise MeasureError(f"trim_sar holds code {final} after done, the decisions give {code}")
+
+
+def trim_step(decisions):
+    """Output step of one code, the slope of a line through the five settled decision levels.
+
+    Each decision looks at the tap half a step below the code tried, with TRIM_HALF high.
+    """
+    points = [(tried - 0.5, level) for _, tried, _, level, _ in decisions]
+    codes = [code for code, _ in points]
+    if len(set(codes)) < 2:
+        raise MeasureError("the search settled at fewer than two codes; no trim step")
+    mean_code = sum(codes) / len(points)
+    mean_level = sum(level for _, level in points) / len(points)
+    step = (sum((code - mean_code) * (level - mean_level) for code, level in points)
+            / sum((code - mean_code) ** 2 for code in codes))
+    if step <= 0:
+        raise MeasureError(f"trim step of {step * 1e3:.4f} mV; a higher code must raise VOUT")
+    return step
+
+
+def predicted_code(untrimmed_v, step, vtrim):
+    """The code nearest VTRIM, from the output at the nominal code and the trim step."""
+    code = math.floor(NOMINAL_CODE + (vtrim - untrimmed_v) / step + 0.5)
+    return min(max(code, 0), 2 ** BITS - 1)
+
+
+# Held-code sweep: log reads
+
+def parse_points(text):
+    """The held-code points that a held deck prints."""
+    points = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("point"):
+            found = POINT_LINE.match(line)
+            if not found:
+                raise MeasureError(f"garbled point line: {line!r}")
+            points.append(tuple(number(value) for value in found.groups()))
+    return points
+
+
+def check_held_pins(text, code, vdd_dig):
+    """trim_sar drove the held code on TRIM[4:0], with TRIM_HALF, CLK and done low."""
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("pins")]
+    if len(lines) != 1:
+        raise MeasureError(f"{len(lines)} pins lines in a held deck's log, expected 1")
+    found = PINS_LINE.match(lines[0])
+    if not found:
+        raise MeasureError(f"garbled pins line: {lines[0]!r}")
+    levels = dict(zip(PINS, (logic_level(number(value), vdd_dig, f"{pin} of the held deck")
+                             for pin, value in zip(PINS, found.groups()[1:]))))
+    held = sum(levels[f"TRIM{bit}"] << bit for bit in range(BITS))
+    if held != code:
+        raise MeasureError(f"the held deck drove code {held}, expected {code}")
+    high = [pin for pin in ("TRIM_HALF", "CLK", "DONE") if levels[pin]]
+    if high:
+        raise MeasureError(f"{', '.join(high)} high in the held deck")
+
+
 def check_settled(points):
     """Every held-code point moved less than SETTLED_V over the last DRIFT_LAG."""
-    for vin, temp, load, vout, drift in points:
-        if abs(drift) > SETTLED_V:
+    for vin, temp, load, vout, moved in points:
+        if abs(moved) > SETTLED_V:
             raise MeasureError(f"VOUT not settled at VIN {vin} V, {temp} C, {load * 1e6:g} uA: "
-                               f"{drift * 1e3:.3f} mV over the last {DRIFT_LAG * 1e6:g} us")
+                               f"{moved * 1e3:.3f} mV over the last {DRIFT_LAG * 1e6:g} us")
 
 
 def worst_point(points):
@@ -103,27 +341,7 @@ def check_grid(points):
         raise MeasureError(f"held-code grid incomplete: {len(points)} of {len(wanted)} points")
 
 
-def search_code(decisions):
-    """Replay the rounding search: a bit stays set unless its decision read VOUT above VTRIM."""
-    if [bit for bit, _, _ in decisions] != list(range(BITS - 1, -1, -1)):
-        raise MeasureError(f"decisions out of order or missing: {decisions}")
-    code = 0
-    for bit, tried, cmp_level in decisions:
-        if tried != code | (1 << bit):
-            raise MeasureError(f"bit {bit} tried code {tried}, expected {code | (1 << bit)}")
-        if cmp_level < 0.5:
-            code |= 1 << bit
-    return code
-
-
-def check_final(text, code):
-    """The code that the deck held is the code that the decisions give."""
-    final = re.findall(r"(?m)^final (\S+)$", text)
-    if len(final) != 1:
-        raise MeasureError("no final code in the log")
-    if int(number(final[0])) != code:
-        raise MeasureError(f"the deck held code {final[0]}, the decisions give {code}")
-
+# Decks
 
 def top_level(root):
     """The ldo subcircuit alone, without the includes of its cells."""
@@ -134,98 +352,55 @@ def top_level(root):
     return found[0]
 
 
-def reference_sources(vdd_dig, level):
+def reference_sources(vdd_dig, vtrim, level):
     """Reference, logic supply and tester reference, each value written by level()."""
     return f"""vref REFSRC 0 {level(1.2)}
 rref REFSRC VREF 1k
 * Model the reference's output capacitance
 cref VREF 0 1p
 vdig VDD_DIG 0 {level(vdd_dig)}
-vtrim TRIMSRC 0 {level(TARGET_V)}
+vtrim TRIMSRC 0 {level(vtrim)}
 rvtrim TRIMSRC VTRIM 1k
 ctrim VTRIM 0 10p"""
 
 
-def code_level(bit, code):
-    return (code >> bit) & 1
+def logic_block(program, vdd_dig):
+    """trim_sar in d_cosim between input bridges from the deck's sources and the regulator's pins.
 
-
-def code_sources(vdd_dig):
-    """Code and TRIM_HALF sources at the nominal code, TRIM_HALF low, before and after the edge."""
-    lines = []
-    for bit in range(BITS):
-        level = vdd_dig * code_level(bit, NOMINAL_CODE)
-        lines.append(f"vcode{bit} CODE{bit} 0 pwl(0 {level:g} {EDGE_AT:g} {level:g} {EDGE_AT + EDGE:g} {level:g})")
-        lines.append(f"rcode{bit} CODE{bit} TRIM{bit} 1k")
-    lines.append(f"vhalf HALFSRC 0 pwl(0 0 {EDGE_AT:g} 0 {EDGE_AT + EDGE:g} 0)")
-    lines.append("rhalf HALFSRC TRIM_HALF 1k")
-    return "\n".join(lines)
-
-
-def edge_lines(source, before, after):
-    """Control line that gives a code source new levels before and after the edge.
-
-    Altering the PWL in place keeps the circuit loaded, where a reset would parse it again.
+    The sources CLKSRC, RSTSRC, STARTSRC, LOADSRC and CODESRC4 to CODESRC0 feed only the input
+    bridges. Each output drives its pin through 1 kOhm at VDD_DIG's level.
     """
-    return f"alter @{source}[pwl] = [ 0 $&{before} {EDGE_AT:g} $&{before} {EDGE_AT + EDGE:g} $&{after} ]"
-
-
-def set_edges(before, after, vdd_dig):
-    """Control lines that put each bit of two code variables on its source, before and after the edge."""
-    lines = []
-    for bit in range(BITS):
-        for name, variable in (("level_before", before), ("level_after", after)):
-            lines.append(f"let {name} = {vdd_dig} * (floor(${variable} / {2 ** bit}) "
-                         f"- 2 * floor(${variable} / {2 ** (bit + 1)}))")
-        lines.append(edge_lines(f"vcode{bit}", "level_before", "level_after"))
+    threshold = vdd_dig / 2
+    inputs = ["CLKSRC", "RSTSRC", "STARTSRC", "CMP", "LOADSRC"] + [f"CODESRC{bit}" for bit in range(BITS - 1, -1, -1)]
+    digital_in = [f"d_{node.lower()}" for node in inputs]
+    digital_out = [f"d_{pin.lower()}" for pin in PINS]
+    cosim_out = ["~" + digital_out[0]] + digital_out[1:]
+    lines = [
+        f"ainputs [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in",
+        f".model logic_in adc_bridge in_low={threshold:g} in_high={threshold:g} "
+        f"rise_delay={INPUT_DELAY:g} fall_delay={INPUT_DELAY:g}",
+        "",
+        "* trim_sar, with trim[4] inverted twice so that the operating point sees code 10000",
+        f"asar [{' '.join(digital_in)}] [{' '.join(cosim_out)}] trim_sar",
+        f".model trim_sar d_cosim simulation=\"ivlng\" sim_args=[\"{program}\"] delay={LOGIC_DELAY:g}",
+        "",
+        "* Output stages at 0 or 1, scaled by VDD_DIG",
+        f"aoutputs [{' '.join(digital_out)}] [{' '.join(f'LOGIC_{pin}' for pin in PINS)}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 "
+        f"t_rise={OUTPUT_EDGE:g} t_fall={OUTPUT_EDGE:g}",
+    ]
+    for pin in PINS:
+        lines.append(f"bdrive_{pin.lower()} DRIVE_{pin} 0 v = v(LOGIC_{pin}) * v(VDD_DIG)")
+        lines.append(f"rdrive_{pin.lower()} DRIVE_{pin} {pin} 1k")
+    lines.append("* Load done as one more logic input would")
+    lines.append("cdone DONE 0 10f")
     return "\n".join(lines)
 
 
-def drift_lines(name, end):
-    """Control lines that print how far VOUT moved between two windows before end."""
-    early, late = end - 3 * DRIFT_WINDOW, end - DRIFT_WINDOW
-    return f"""meas tran late_{name} avg v(vout) from={late:.9g} to={end:.9g}
-meas tran early_{name} avg v(vout) from={early - DRIFT_WINDOW:.9g} to={early:.9g}
-let drift = late_{name} - early_{name}
-echo settling {name} $&drift"""
-
-
-def check_search_settled(text):
-    """The untrimmed run and every decision settled before it was read."""
-    found = dict(re.findall(r"(?m)^settling (\S+) (\S+)$", text))
-    wanted = ["nominal"] + [str(bit) for bit in range(BITS - 1, -1, -1)]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise MeasureError(f"no settling line for {', '.join(missing)}")
-    for name in wanted:
-        drift = number(found[name])
-        if abs(drift) > DECISION_DRIFT_V:
-            raise MeasureError(f"VOUT not settled before the search read it ({name}): "
-                               f"{drift * 1e3:.3f} mV over {2 * DRIFT_WINDOW * 1e6:g} us")
-
-
-def deck(header, netlist, ldo, vdd_dig, max_step):
-    clock_at = EDGE_AT + SETTLE
-    decide = []
-    for bit in range(BITS - 1, -1, -1):
-        decide.append(f"""
-* Decide bit {bit}
-let tried = $code + {1 << bit}
-set tried = "$&tried"
-{set_edges("applied", "tried", vdd_dig)}
-set applied = $tried
-let level_before = $half_state * {vdd_dig}
-let level_after = {vdd_dig}
-{edge_lines("vhalf", "level_before", "level_after")}
-tran 10n {DECISION_AT:.9g} 0 {max_step:.9g}
-let cmp_level = v(cmp)[length(v(cmp)) - 1] / {vdd_dig}
-echo decision {bit} $tried $&cmp_level
-{drift_lines(bit, clock_at)}
-set half_state = 1
-if cmp_level < 0.5
-  set code = $tried
-end
-""")
+def deck(header, netlist, ldo, program, vdd_dig, vtrim, max_step, wave_path):
+    """One transient in which trim_sar searches the code against the transistor regulator."""
+    names = " ".join(f"v({name})" for name in ["VOUT", "CMP"] + PINS)
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
     return f"""* trim search
 .include {header}
 .include {netlist}
@@ -233,12 +408,17 @@ end
 
 * Supplies and reference
 vin VIN 0 {TRIM_POINT['vin']}
-{reference_sources(vdd_dig, str)}
+{reference_sources(vdd_dig, vtrim, str)}
 
-* Code and comparator clock
-{code_sources(vdd_dig)}
-vclock CLKSRC 0 pulse(0 {vdd_dig} {clock_at} 5n 5n {CLOCK_WIDTH} 1)
-rclock CLKSRC CLK 1k
+* Trim clock, reset and start; load low and code_in unused
+vclock CLKSRC 0 pulse(0 {vdd_dig} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})
+vreset RSTSRC 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + CLOCK_EDGE:g} {vdd_dig})
+vstart STARTSRC 0 pwl(0 0 {START_AT:g} 0 {START_AT + CLOCK_EDGE:g} {vdd_dig})
+vload LOADSRC 0 0
+{chr(10).join(f"vcode{bit} CODESRC{bit} 0 0" for bit in range(BITS))}
+
+* Trim logic
+{logic_block(program, vdd_dig)}
 
 * Regulator at the trim point
 xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
@@ -253,19 +433,16 @@ option temp={TRIM_POINT['temp']}
 * "timestep too small" while the comparator regenerated at the default trtol
 option trtol=1
 
-* Untrimmed output at the nominal code, settled in a transient
-tran 10n {UNTRIMMED_RUN:.9g} 0 {max_step:.9g}
-{drift_lines("nominal", UNTRIMMED_RUN)}
-echo untrimmed $&late_nominal
+* Search from reset, one analysis only
+* d_cosim loses its ports in a second analysis of the same deck.
+save {names}
+tran 10n {search_run():.9g} 0 {max_step:.9g}
 
-* Rounding search from the nominal code, TRIM_HALF low
-set applied = {NOMINAL_CODE}
-set code = 0
-set half_state = 0
-{''.join(decide)}
-
-* Report the held code
-echo final $code
+* Write the waveform for the bench's reads
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {wave_path} {names}
 quit
 .endc
 .end
@@ -293,21 +470,21 @@ def stepped_pwl(schedule, column, start):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
 
 
-def held_deck(header, netlist, ldo, vdd_dig, code, temp, max_step):
-    """Transient from 0 V at one temperature, code held, through every VIN and load."""
+def held_deck(header, netlist, ldo, program, vdd_dig, code, temp, max_step):
+    """Transient from 0 V at one temperature, trim_sar loading the code, through every VIN and load."""
     schedule = held_schedule()
-    sources = []
-    for bit in range(BITS):
-        level = vdd_dig * code_level(bit, code)
-        sources.append(f"vcode{bit} CODE{bit} 0 pwl(0 0 {RAMP} {level})")
-        sources.append(f"rcode{bit} CODE{bit} TRIM{bit} 1k")
+    code_sources = [f"vcode{bit} CODESRC{bit} 0 {vdd_dig * ((code >> bit) & 1):g}" for bit in range(BITS)]
+    end = schedule[-1][2]
     measures = []
-    for index, (vin, load, end) in enumerate(schedule):
-        measures.append(f"meas tran held{index} avg v(vout) from={end - WINDOW:.9g} to={end:.9g}")
-        measures.append(f"meas tran early{index} avg v(vout) from={end - DRIFT_LAG - WINDOW:.9g} "
-                        f"to={end - DRIFT_LAG:.9g}")
+    for index, (vin, load, point_end) in enumerate(schedule):
+        measures.append(f"meas tran held{index} avg v(vout) from={point_end - WINDOW:.9g} to={point_end:.9g}")
+        measures.append(f"meas tran early{index} avg v(vout) from={point_end - DRIFT_LAG - WINDOW:.9g} "
+                        f"to={point_end - DRIFT_LAG:.9g}")
         measures.append(f"let drift = held{index} - early{index}")
         measures.append(f"echo point {vin} {temp} {load} $&held{index} $&drift")
+    for pin in PINS:
+        measures.append(f"meas tran pin_{pin.lower()} find v({pin}) at={end - WINDOW:.9g}")
+    measures.append(f"echo pins {temp} " + " ".join(f"$&pin_{pin.lower()}" for pin in PINS))
     return f"""* held-code sweep at {temp} C, code {code}
 .include {header}
 .include {netlist}
@@ -315,13 +492,19 @@ def held_deck(header, netlist, ldo, vdd_dig, code, temp, max_step):
 
 * Supplies and reference, ramped from 0 V
 vin VIN 0 {stepped_pwl(schedule, 0, RAMP)}
-{reference_sources(vdd_dig, lambda value: f"pwl(0 0 {RAMP} {value})")}
+{reference_sources(vdd_dig, TARGET_V, lambda value: f"pwl(0 0 {RAMP} {value})")}
 
-* Held code, TRIM_HALF and clock low
-{chr(10).join(sources)}
-vlow LOW 0 0
-rhalf LOW TRIM_HALF 1k
-rclock LOW CLK 1k
+* Logic inputs: reset once, load high with code_in at the held code, no clock
+* load gives trim_sar's outputs the code without a clock edge, and clock edges would only bound
+* the step of the long run.
+vclock CLKSRC 0 0
+vreset RSTSRC 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + CLOCK_EDGE:g} {vdd_dig})
+vstart STARTSRC 0 0
+vload LOADSRC 0 {vdd_dig}
+{chr(10).join(code_sources)}
+
+* Trim logic
+{logic_block(program, vdd_dig)}
 
 * Regulator through the supply and load grid
 xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
@@ -331,8 +514,14 @@ ccmp CMP 0 10f
 .control
 set num_threads=1
 option temp={temp}
-save v(vout)
-tran 100n {schedule[-1][2]:.9g} 0 {max_step:.9g}
+
+* Keep the default truncation error, which ngspice cuts to 1 for any XSPICE device
+* The bridges switch only in the first microsecond here, and at 1 the run took 27 s against
+* 17 s with the same points to 10 uV.
+set xtrtol=7
+
+save v(vout) {' '.join(f'v({pin})' for pin in PINS)}
+tran 100n {end:.9g} 0 {max_step:.9g}
 {chr(10).join(measures)}
 quit
 .endc
@@ -340,10 +529,13 @@ quit
 """
 
 
+# Runs
+
 def check_run(returncode, text, name, allow_fallback=False):
-    """Fail on a non-zero exit, an error line, an analysis that stopped early or, unless
-    allowed, an operating point that only the transient fallback reached."""
-    failures = r"(?im)^\s*error|simulation\(s\) aborted|timestep too small"
+    """Fail on a non-zero exit, an error line, an analysis that stopped early, a co-simulation
+    whose ports did not match or, unless allowed, an operating point that only the transient
+    fallback reached."""
+    failures = r"(?im)^\s*error|simulation\(s\) aborted|timestep too small|mismatched XSPICE/co-simulator"
     if not allow_fallback:
         failures += "|transient op started"
     stopped = re.search(failures, text)
@@ -361,11 +553,75 @@ def run_ngspice(path):
 def run_deck(text, path, runner=run_ngspice, allow_fallback=False):
     """Write and run one deck once, keeping its log beside it."""
     path.write_text(text)
+    started = time.monotonic()
     returncode, output, log_text = runner(path)
+    print(f"trim: {path.name} ran for {time.monotonic() - started:.0f} s", flush=True)
     log = path.with_suffix(".log")
     log.write_text(log_text)
     check_run(returncode, log_text, log.name, allow_fallback)
     return output
+
+
+def compile_logic(root, folder):
+    """Compile trim_sar and its d_cosim wrapper with Icarus into the run's folder."""
+    program = folder / "trim_sar_cosim.vvp"
+    sources = [root / "rtl" / "trim_sar.sv", root / "benches" / "trim_sar_cosim.sv"]
+    command = ["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in sources]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasureError("iverilog not found")
+    if done.returncode != 0 or not program.exists():
+        raise MeasureError(f"iverilog failed (exit {done.returncode}): {done.stdout + done.stderr}")
+    return program
+
+
+def run_bench(root, folder, header, netlist, ldo, vdd_dig, vtrim, runner=run_ngspice):
+    """Search, then hold the code over the grid; returns the figures in print order."""
+    program = compile_logic(root, folder)
+
+    print(f"trim: running trim_sar against the regulator, VTRIM {vtrim:g} V", flush=True)
+    wave_path = folder / "trim_search.data"
+    # The search's transient starts from an operating point that may come from ngspice's
+    # transient fallback, so every read waits until VOUT settled instead.
+    run_deck(deck(header, netlist, ldo, program, vdd_dig, vtrim, SEARCH_STEP, wave_path.name),
+             folder / "trim_search.spice", runner, allow_fallback=True)
+    untrimmed, decisions, final = read_search(read_waveform(wave_path, ["VOUT", "CMP"] + PINS), vdd_dig)
+    check_search_settled(untrimmed, decisions)
+    for bit, tried, cmp, level, _ in decisions:
+        print(f"trim: bit {bit} tried code {tried}, VOUT {level:.5f} V, CMP {cmp}", flush=True)
+    code = search_code(decisions)
+    check_final(final, code)
+    step = trim_step(decisions)
+    predicted = predicted_code(untrimmed[0], step, vtrim)
+    print(f"trim: trim_sar holds code {code}, step {step * 1e3:.3f} mV, code {predicted} predicted", flush=True)
+    figures = {
+        "trim_code": str(code),
+        "predicted_code": str(predicted),
+        "code_miss_steps": str(abs(code - predicted)),
+        "untrimmed_pct": f"{error_pct(untrimmed[0]):.4f}",
+    }
+
+    # A search against an offset VTRIM trims VOUT away from 1.8 V on purpose, so it has no held error.
+    if abs(vtrim - TARGET_V) > 1e-9:
+        print(f"trim: VTRIM is {vtrim:g} V, not {TARGET_V} V; the held grid is skipped", flush=True)
+        return figures
+
+    # Settle each held point in a transient, since operating points at light load and -20 C
+    # often converge only through ngspice's transient fallback, whose last state is not settled.
+    points = []
+    for temp in HELD_TEMP:
+        print(f"trim: trim_sar loads code {code} at {temp} C", flush=True)
+        path = folder / f"trim_held_{temp:g}.spice"
+        text = run_deck(held_deck(header, netlist, ldo, program, vdd_dig, code, temp, HELD_STEP), path, runner)
+        check_held_pins(text, code, vdd_dig)
+        points += parse_points(text)
+    check_grid(points)
+    check_settled(points)
+    worst = worst_point(points)
+    print(f"trim: worst at VIN {worst[0]} V, {worst[1]} C, {worst[2] * 1e6:g} uA", flush=True)
+    figures["error_pct"] = f"{abs(error_pct(worst[3])):.4f}"
+    return figures
 
 
 def main():
@@ -374,41 +630,15 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd_dig = float(os.environ.get("SIGNOFF_VDD_DIG", "1.2"))
+        vdd_dig = number(os.environ.get("SIGNOFF_VDD_DIG", "1.2"))
+        vtrim = number(os.environ.get("SIGNOFF_VTRIM", str(TARGET_V)))
     except KeyError as missing:
         print(f"trim: {missing} is not set; run through signoff", file=sys.stderr)
         return 2
 
-    ldo = top_level(root)
-    print("trim: running the search", flush=True)
-    path = folder / "trim_search.spice"
-    # The search's transients start from operating points that may come from ngspice's
-    # transient fallback, so each is read only after it settled instead.
-    text = run_deck(deck(header, netlist, ldo, vdd_dig, SEARCH_STEP), path, allow_fallback=True)
-    check_search_settled(text)
-    decisions, _ = parse_log(text)
-    untrimmed = re.findall(r"(?m)^untrimmed (\S+)$", text)
-    if len(untrimmed) != 1:
-        raise MeasureError("no untrimmed output in the log")
-    code = search_code(decisions)
-    check_final(text, code)
-
-    # Settle each held point in a transient, since operating points at light load and -20 C
-    # often converge only through ngspice's transient fallback, whose last state is not settled.
-    points = []
-    for temp in HELD_TEMP:
-        print(f"trim: holding code {code} at {temp} C", flush=True)
-        path = folder / f"trim_held_{temp:g}.spice"
-        _, found = parse_log(run_deck(held_deck(header, netlist, ldo, vdd_dig, code, temp, HELD_STEP), path))
-        points += found
-    check_grid(points)
-    check_settled(points)
-    worst = worst_point(points)
-
-    print(f"trim: code {code}, worst at VIN {worst[0]} V, {worst[1]} C, {worst[2] * 1e6:g} uA", flush=True)
-    print(f"trim_code = {code}")
-    print(f"untrimmed_pct = {error_pct(number(untrimmed[0])):.4f}")
-    print(f"error_pct = {abs(error_pct(worst[3])):.4f}")
+    figures = run_bench(root, folder.resolve(), header, netlist, top_level(root), vdd_dig, vtrim)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 

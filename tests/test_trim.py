@@ -1,12 +1,29 @@
 # trim bench measurement tests
 
+import math
+import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
+
+VDD_DIG = 1.2
+STEP = 3.5e-3
+
+# An ideal regulator for the d_cosim runs: VOUT moves one step a code, half a step down with
+# TRIM_HALF high, and CMP follows VOUT against VTRIM at once. The comparator's offset of 0.1 mV
+# keeps CMP from chattering when a held code puts VOUT exactly on VTRIM.
+STAND_IN = """.subckt ldo VIN VSS VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP
+bout VOUT VSS v = {untrimmed} + {step} * (16 * (v(TRIM4) > v(VDD_DIG) / 2) + 8 * (v(TRIM3) > v(VDD_DIG) / 2)
++ + 4 * (v(TRIM2) > v(VDD_DIG) / 2) + 2 * (v(TRIM1) > v(VDD_DIG) / 2) + (v(TRIM0) > v(VDD_DIG) / 2)
++ - 0.5 * (v(TRIM_HALF) > v(VDD_DIG) / 2) - 16)
+bcmp CMP VSS v = v(VOUT) > v(VTRIM) + 0.1m ? v(VDD_DIG) : 0
+.ends ldo
+"""
 
 
 def grid(vout_of, drift=0.0):
@@ -14,11 +31,267 @@ def grid(vout_of, drift=0.0):
             for vin in trim.HELD_VIN for temp in trim.HELD_TEMP for load in trim.HELD_LOAD]
 
 
-def log_text(decisions, points):
+def points_text(points):
     lines = ["some ngspice chatter"]
-    lines += [f"decision {bit} {tried} {level}" for bit, tried, level in decisions]
     lines += [f"point {vin} {temp} {load} {vout} {drift}" for vin, temp, load, vout, drift in points]
     return "\n".join(lines)
+
+
+# Synthetic search waveforms
+
+CODE_9 = [(4, 16, 1), (3, 8, 0), (2, 12, 1), (1, 10, 1), (0, 9, 0)]
+
+
+def logic_state(t, decisions, final):
+    """Code, TRIM_HALF, CLK, done and CMP of a search with the given decisions, at time t."""
+    state = {"code": trim.NOMINAL_CODE, "half": 0, "clk": 0, "done": 0, "cmp": 0}
+    for (bit, code_at, strobe_at, read_at), (_, tried, cmp) in zip(trim.search_schedule(), decisions):
+        if t >= code_at:
+            state.update(code=tried, half=1)
+        if t >= strobe_at:
+            state.update(cmp=cmp, clk=1 if t < read_at else 0)
+    if t >= trim.search_end():
+        state.update(code=final, half=0, done=1)
+    return state
+
+
+def search_wave(decisions, final, untrimmed=1.799, step=STEP, settle=0.0, overrides=None):
+    """Pins and VOUT on a 10 ns grid; VOUT settles with time constant settle after each code edge."""
+    overrides = overrides or {}
+    wave = {name: [] for name in ["time", "VOUT", "CMP"] + trim.PINS}
+    count = round(trim.search_run() / 10e-9)
+    edges = [0.0] + [code_at for _, code_at, _, _ in trim.search_schedule()]
+    for index in range(count + 1):
+        t = index * 10e-9
+        state = logic_state(t, decisions, final)
+        target = untrimmed + step * (state["code"] - 0.5 * state["half"] - trim.NOMINAL_CODE)
+        since = t - max(edge for edge in edges if edge <= t)
+        vout = target - (5e-3 * math.exp(-since / settle) if settle else 0.0)
+        wave["time"].append(t)
+        wave["VOUT"].append(vout)
+        wave["CMP"].append(VDD_DIG * state["cmp"])
+        for bit in range(trim.BITS):
+            wave[f"TRIM{bit}"].append(VDD_DIG * ((state["code"] >> bit) & 1))
+        wave["TRIM_HALF"].append(VDD_DIG * state["half"])
+        wave["CLK"].append(VDD_DIG * state["clk"])
+        wave["DONE"].append(VDD_DIG * state["done"])
+        for name, change in overrides.items():
+            wave[name][-1] = change(t, wave[name][-1])
+    return wave
+
+
+def test_schedule_of_the_search():
+    print("checking the edges of trim_sar's search: 6 cycles a bit from 5.5 us")
+    schedule = trim.search_schedule()
+    assert trim.first_edge() == pytest.approx(5.5e-6)
+    assert [bit for bit, *_ in schedule] == [4, 3, 2, 1, 0]
+    assert [code_at for _, code_at, _, _ in schedule] == pytest.approx([5.5e-6, 11.5e-6, 17.5e-6, 23.5e-6, 29.5e-6])
+    assert [strobe_at for _, _, strobe_at, _ in schedule] == pytest.approx([10.5e-6, 16.5e-6, 22.5e-6, 28.5e-6, 34.5e-6])
+    assert [read_at for *_, read_at in schedule] == pytest.approx([11.5e-6, 17.5e-6, 23.5e-6, 29.5e-6, 35.5e-6])
+    assert trim.search_end() == pytest.approx(35.5e-6)
+    assert trim.search_run() == pytest.approx(36.5e-6)
+    assert trim.UNTRIMMED_RUN < trim.first_edge()
+
+
+def test_read_search_known_decisions():
+    print("checking the reads of a search that ends on code 9, 3.5 mV a step")
+    untrimmed, decisions, final = trim.read_search(search_wave(CODE_9, 9), VDD_DIG)
+    assert untrimmed[0] == pytest.approx(1.799)
+    assert untrimmed[1] == pytest.approx(0.0, abs=1e-9)
+    assert [decision[:3] for decision in decisions] == CODE_9
+    assert decisions[1][3] == pytest.approx(1.799 + STEP * (8 - 0.5 - 16))
+    assert final == 9
+    assert trim.search_code(decisions) == 9
+    trim.check_final(final, 9)
+
+
+def test_read_search_fails_on_the_reset_code_after_done():
+    print("checking that trim_sar holding 10000 after a search for code 9 fails")
+    _, decisions, final = trim.read_search(search_wave(CODE_9, 16), VDD_DIG)
+    assert final == 16
+    with pytest.raises(trim.MeasureError):
+        trim.check_final(final, trim.search_code(decisions))
+
+
+def test_read_search_fails_on_a_missing_or_late_strobe():
+    print("checking that a missing comparator clock or one a cycle late fails")
+    missing = search_wave(CODE_9, 9, overrides={"CLK": lambda t, v: 0.0 if 16e-6 < t < 18e-6 else v})
+    with pytest.raises(trim.MeasureError):
+        trim.read_search(missing, VDD_DIG)
+    late = search_wave(CODE_9, 9, overrides={
+        "CLK": lambda t, v: (VDD_DIG if 11.5e-6 <= t < 12.5e-6 else 0.0) if 10e-6 < t < 13e-6 else v})
+    with pytest.raises(trim.MeasureError):
+        trim.read_search(late, VDD_DIG)
+
+
+def test_read_search_fails_without_done_or_with_half_left_high():
+    print("checking that done missing or TRIM_HALF high after the search fails")
+    no_done = search_wave(CODE_9, 9, overrides={"DONE": lambda t, v: 0.0})
+    half_high = search_wave(CODE_9, 9, overrides={"TRIM_HALF": lambda t, v: VDD_DIG if t > 6e-6 else v})
+    for wave in (no_done, half_high):
+        with pytest.raises(trim.MeasureError):
+            trim.read_search(wave, VDD_DIG)
+
+
+def test_read_search_fails_on_cmp_between_levels():
+    print("checking that CMP at mid-rail at a read fails")
+    wave = search_wave(CODE_9, 9, overrides={"CMP": lambda t, v: 0.6 if 22.5e-6 < t < 23.5e-6 else v})
+    with pytest.raises(trim.MeasureError):
+        trim.read_search(wave, VDD_DIG)
+
+
+def test_read_search_fails_on_a_code_between_levels():
+    print("checking that a TRIM pin at mid-rail fails")
+    wave = search_wave(CODE_9, 9, overrides={"TRIM2": lambda t, v: 0.6 if 20e-6 < t < 23e-6 else v})
+    with pytest.raises(trim.MeasureError):
+        trim.read_search(wave, VDD_DIG)
+
+
+def test_unsettled_decision_fails_either_sign():
+    print("checking that VOUT still moving before a decision fails, rising or falling")
+    untrimmed, decisions, _ = trim.read_search(search_wave(CODE_9, 9, settle=0.2e-6), VDD_DIG)
+    trim.check_search_settled(untrimmed, decisions)
+    untrimmed, decisions, _ = trim.read_search(search_wave(CODE_9, 9, settle=2e-6), VDD_DIG)
+    assert decisions[0][4] > trim.DECISION_DRIFT_V
+    with pytest.raises(trim.MeasureError):
+        trim.check_search_settled(untrimmed, decisions)
+    for moved in (3e-4, -3e-4):
+        shifted = [decisions[0][:4] + (0.0,), decisions[1][:4] + (moved,)] + [d[:4] + (0.0,) for d in decisions[2:]]
+        with pytest.raises(trim.MeasureError):
+            trim.check_search_settled((1.8, 0.0), shifted)
+    for moved in (3e-4, -3e-4):
+        with pytest.raises(trim.MeasureError):
+            trim.check_search_settled((1.8, moved), [d[:4] + (0.0,) for d in decisions])
+
+
+def test_trim_step_and_predicted_code():
+    print("checking the fitted step of 3.5 mV and the codes it predicts")
+    _, decisions, _ = trim.read_search(search_wave(CODE_9, 9), VDD_DIG)
+    assert trim.trim_step(decisions) == pytest.approx(STEP, rel=1e-6)
+    assert trim.predicted_code(1.8 + 7 * STEP, STEP, 1.8) == 9
+    assert trim.predicted_code(1.8 - 2.4 * STEP, STEP, 1.8) == 18
+    assert trim.predicted_code(1.8 - 2.6 * STEP, STEP, 1.8) == 19
+    assert trim.predicted_code(1.8, 3.45e-3, 1.755) == 3
+    assert trim.predicted_code(1.8, 3.45e-3, 1.845) == 29
+    assert trim.predicted_code(1.8, STEP, 1.6) == 0
+    assert trim.predicted_code(1.8, STEP, 2.0) == 31
+
+
+def test_trim_step_fails_when_flat_or_falling():
+    print("checking that a step that is zero or falls fails")
+    falling = [(bit, tried, cmp, 1.8 - STEP * tried, 0.0) for bit, tried, cmp in CODE_9]
+    with pytest.raises(trim.MeasureError):
+        trim.trim_step(falling)
+    same = [(bit, 16, cmp, 1.8, 0.0) for bit, _, cmp in CODE_9]
+    with pytest.raises(trim.MeasureError):
+        trim.trim_step(same)
+
+
+def test_search_replay_rounds_and_keeps_bits():
+    print("checking the replay of a search that ends on code 9")
+    decisions = [decision + (1.8, 0.0) for decision in CODE_9]
+    assert trim.search_code(decisions) == 9
+    inverted = [(bit, tried, 1 - cmp, 1.8, 0.0) for bit, tried, cmp in CODE_9]
+    with pytest.raises(trim.MeasureError):
+        trim.search_code(inverted)
+
+
+def test_search_replay_all_high_and_all_low():
+    print("checking codes 0 and 31")
+    low = [(4, 16, 1), (3, 8, 1), (2, 4, 1), (1, 2, 1), (0, 1, 1)]
+    high = [(4, 16, 0), (3, 24, 0), (2, 28, 0), (1, 30, 0), (0, 31, 0)]
+    assert trim.search_code(low) == 0
+    assert trim.search_code(high) == 31
+
+
+def test_missing_decision_fails():
+    print("checking that a search with a missing step fails")
+    with pytest.raises(trim.MeasureError):
+        trim.search_code([(4, 16, 1), (3, 8, 0), (1, 10, 1), (0, 9, 0)])
+
+
+# Waveform file and reads
+
+def wave_text(rows):
+    header = " time v(VOUT) v(CMP)"
+    return header + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
+
+
+def test_waveform_round_trip_and_reads(tmp_path):
+    print("checking a wrdata file with a ramp of VOUT from 1.7 to 1.9 V over 2 us")
+    path = tmp_path / "trim_search.data"
+    path.write_text(wave_text([(0.0, 1.7, 0.0), (1e-6, 1.8, 1.2), (2e-6, 1.9, 0.0)]))
+    wave = trim.read_waveform(path, ["VOUT", "CMP"])
+    assert wave["time"] == [0.0, 1e-6, 2e-6]
+    assert trim.level_at(wave, "VOUT", 0.5e-6) == pytest.approx(1.75)
+    assert trim.level_at(wave, "VOUT", 1e-6) == pytest.approx(1.8)
+    assert trim.average(wave, "VOUT", 0.0, 2e-6) == pytest.approx(1.8)
+    assert trim.average(wave, "VOUT", 1.5e-6, 2e-6) == pytest.approx(1.875)
+    assert trim.crossings(wave, "CMP", 0.6) == [(pytest.approx(0.5e-6), True), (pytest.approx(1.5e-6), False)]
+    with pytest.raises(trim.MeasureError):
+        trim.level_at(wave, "VOUT", 2.1e-6)
+    with pytest.raises(trim.MeasureError):
+        trim.average(wave, "VOUT", 1e-6, 1e-6)
+
+
+def test_waveform_missing_or_garbled_fails(tmp_path):
+    print("checking that a missing, garbled or backward waveform fails")
+    path = tmp_path / "trim_search.data"
+    with pytest.raises(trim.MeasureError):
+        trim.read_waveform(path, ["VOUT", "CMP"])
+    good = [(0.0, 1.7, 0.0), (1e-6, 1.8, 1.2)]
+    cases = [
+        wave_text(good).replace("v(CMP)", "v(CLK)"),
+        wave_text(good).replace("1.800000000e+00", "nan"),
+        wave_text(good) + " 2e-6 1.8\n",
+        wave_text([(0.0, 1.7, 0.0), (1e-6, 1.8, 1.2), (0.5e-6, 1.8, 1.2)]),
+        wave_text(good[:1]),
+        "",
+    ]
+    for text in cases:
+        path.write_text(text)
+        with pytest.raises(trim.MeasureError):
+            trim.read_waveform(path, ["VOUT", "CMP"])
+
+
+def test_logic_levels():
+    print("checking the logic levels at VDD_DIG of 1.08 V")
+    assert trim.logic_level(0.2, 1.08, "pin") == 0
+    assert trim.logic_level(0.9, 1.08, "pin") == 1
+    for value in (0.3, 0.54, 0.8):
+        with pytest.raises(trim.MeasureError):
+            trim.logic_level(value, 1.08, "pin")
+
+
+# Held-code grid
+
+def pins_line(temp, code, half=0, clk=0, done=0, level=VDD_DIG):
+    bits = [level * ((code >> bit) & 1) for bit in range(trim.BITS - 1, -1, -1)]
+    return "pins " + " ".join(str(value) for value in [temp] + bits + [level * half, level * clk, level * done])
+
+
+def test_held_pins_known_code():
+    print("checking that the held deck's pins read back code 9, and fail on 16 or a pin left high")
+    trim.check_held_pins("chatter\n" + pins_line(27.0, 9), 9, VDD_DIG)
+    with pytest.raises(trim.MeasureError):
+        trim.check_held_pins(pins_line(27.0, 16), 9, VDD_DIG)
+    for changed in ({"half": 1}, {"clk": 1}, {"done": 1}):
+        with pytest.raises(trim.MeasureError):
+            trim.check_held_pins(pins_line(27.0, 9, **changed), 9, VDD_DIG)
+
+
+def test_held_pins_missing_or_garbled_fails():
+    print("checking that a missing, doubled, garbled or mid-rail pins line fails")
+    cases = [
+        "no such line",
+        pins_line(27.0, 9) + "\n" + pins_line(27.0, 9),
+        pins_line(27.0, 9).replace(" 1.2", " $&pin_trim3", 1),
+        pins_line(27.0, 9).rsplit(" ", 1)[0],
+        "pins 27.0 0.6 0 0 0 1.2 0 0 0",
+    ]
+    for text in cases:
+        with pytest.raises(trim.MeasureError):
+            trim.check_held_pins(text, 9, VDD_DIG)
 
 
 def test_error_of_known_output():
@@ -39,31 +312,12 @@ def test_worst_point_either_order_and_sign():
     assert trim.worst_point([below, high]) == below
 
 
-def test_search_replay_rounds_and_keeps_bits():
-    print("checking the replay of a search that ends on code 9")
-    decisions = [(4, 16, 1.0), (3, 8, 0.0), (2, 12, 1.0), (1, 10, 1.0), (0, 9, 0.0)]
-    assert trim.search_code(decisions) == 9
-    inverted = [(bit, tried, 1.0 - level) for bit, tried, level in decisions]
-    with pytest.raises(trim.MeasureError):
-        trim.search_code(inverted)
-
-
-def test_search_replay_all_high_and_all_low():
-    print("checking codes 0 and 31")
-    low = [(4, 16, 1.0), (3, 8, 1.0), (2, 4, 1.0), (1, 2, 1.0), (0, 1, 1.0)]
-    high = [(4, 16, 0.0), (3, 24, 0.0), (2, 28, 0.0), (1, 30, 0.0), (0, 31, 0.0)]
-    assert trim.search_code(low) == 0
-    assert trim.search_code(high) == 31
-
-
-def test_parse_log_round_trip():
-    print("checking that a printed log reads back")
-    decisions = [(4, 16, 1.0), (3, 8, 0.0), (2, 12, 1.0), (1, 10, 1.0), (0, 9, 0.0)]
+def test_parse_points_round_trip():
+    print("checking that printed held points read back")
     points = grid(lambda vin, temp, load: 1.8 + 0.001 * vin)
-    got_decisions, got_points = trim.parse_log(log_text(decisions, points))
-    assert got_decisions == decisions
-    assert got_points == points
-    trim.check_grid(got_points)
+    got = trim.parse_points(points_text(points))
+    assert got == points
+    trim.check_grid(got)
 
 
 def test_missing_point_fails():
@@ -74,30 +328,13 @@ def test_missing_point_fails():
 
 
 def test_garbled_lines_fail():
-    print("checking that garbled lines fail")
+    print("checking that garbled point lines fail")
     with pytest.raises(trim.MeasureError):
-        trim.parse_log("point 3.3 27 2e-4 nan-ish 0")
+        trim.parse_points("point 3.3 27 2e-4 nan-ish 0")
     with pytest.raises(trim.MeasureError):
-        trim.parse_log("point 3.3 27 2e-4 1.8")
-    with pytest.raises(trim.MeasureError):
-        trim.parse_log("decision four 16 1.0")
+        trim.parse_points("point 3.3 27 2e-4 1.8")
     with pytest.raises(trim.MeasureError):
         trim.worst_point([])
-
-
-def test_missing_decision_fails():
-    print("checking that a search with a missing step fails")
-    with pytest.raises(trim.MeasureError):
-        trim.search_code([(4, 16, 1.0), (3, 8, 0.0), (1, 10, 1.0), (0, 9, 0.0)])
-
-
-def test_final_code_must_agree():
-    print("checking that the held code agrees with the decisions")
-    trim.check_final("final 9", 9)
-    with pytest.raises(trim.MeasureError):
-        trim.check_final("final 16", 9)
-    with pytest.raises(trim.MeasureError):
-        trim.check_final("no such line", 9)
 
 
 def test_unsettled_point_fails_either_sign():
@@ -129,42 +366,52 @@ def test_stepped_pwl_known_text():
     assert trim.stepped_pwl(schedule, 1, 10e-6) == "pwl(0 0 1e-05 1e-05 7e-05 1e-05 7.1e-05 1e-05)"
 
 
-def test_held_deck_holds_the_code():
-    print("checking that the held-code deck drives code 9 with TRIM_HALF low")
-    text = trim.held_deck("header.spice", "cells.spice", "* ldo", 1.2, 9, -20.0, trim.HELD_STEP)
-    assert "vcode0 CODE0 0 pwl(0 0 1e-05 1.2)" in text
-    assert "vcode1 CODE1 0 pwl(0 0 1e-05 0.0)" in text
-    assert "vcode3 CODE3 0 pwl(0 0 1e-05 1.2)" in text
-    assert "rhalf LOW TRIM_HALF 1k" in text
+# Deck text
+
+def test_held_deck_loads_the_code():
+    print("checking that the held deck loads code 9 into trim_sar, with no clock")
+    text = trim.held_deck("header.spice", "cells.spice", "* ldo", "sar.vvp", 1.2, 9, -20.0, trim.HELD_STEP)
+    assert "vload LOADSRC 0 1.2" in text
+    assert [f"vcode{bit} CODESRC{bit} 0 {level}" in text for bit, level in enumerate([1.2, 0, 0, 1.2, 0])] == [True] * 5
+    assert "vclock CLKSRC 0 0" in text
+    assert "vreset RSTSRC 0 pwl(0 0 1e-06 0 1.005e-06 1.2)" in text
     assert "option temp=-20.0" in text
     assert text.count("echo point ") == len(trim.HELD_VIN) * len(trim.HELD_LOAD)
+    assert text.count("echo pins -20.0 ") == 1
     assert "tran 100n 0.00051 0 5e-07" in text
+    assert "set xtrtol=7" in text
+    assert "vcode0 CODE0" not in text and "rhalf" not in text
 
 
-def test_search_deck_bounds_the_step():
-    print("checking that every decision transient carries the maximum step")
-    text = trim.deck("header.spice", "cells.spice", "* ldo", 1.2, trim.SEARCH_STEP)
-    assert text.count("tran 10n 6.2e-06 0 2e-08") == trim.BITS
-    assert "reset" not in text
+def test_logic_block_bridges():
+    print("checking the bridges, the d_cosim model and the pins' source resistance")
+    text = trim.logic_block("/run/sar.vvp", 1.08)
+    assert ("ainputs [CLKSRC RSTSRC STARTSRC CMP LOADSRC CODESRC4 CODESRC3 CODESRC2 CODESRC1 CODESRC0]"
+            in text)
+    assert ".model logic_in adc_bridge in_low=0.54 in_high=0.54 rise_delay=1e-10 fall_delay=1e-10" in text
+    assert "[~d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim_half d_clk d_done] trim_sar" in text
+    assert '.model trim_sar d_cosim simulation="ivlng" sim_args=["/run/sar.vvp"] delay=5e-10' in text
+    assert "dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=2e-09 t_fall=2e-09" in text
+    for pin in trim.PINS:
+        assert f"bdrive_{pin.lower()} DRIVE_{pin} 0 v = v(LOGIC_{pin}) * v(VDD_DIG)" in text
+        assert f"rdrive_{pin.lower()} DRIVE_{pin} {pin} 1k" in text
 
 
-def test_search_deck_starts_at_the_nominal_code():
-    print("checking that the code sources start at 10000 with TRIM_HALF low")
-    text = trim.deck("header.spice", "cells.spice", "* ldo", 1.2, trim.SEARCH_STEP)
-    assert "vcode4 CODE4 0 pwl(0 1.2 5e-07 1.2 5.05e-07 1.2)" in text
-    for bit in range(4):
-        assert f"vcode{bit} CODE{bit} 0 pwl(0 0 5e-07 0 5.05e-07 0)" in text
-    assert "vhalf HALFSRC 0 pwl(0 0 5e-07 0 5.05e-07 0)" in text
+def test_search_deck_runs_one_transient_from_reset():
+    print("checking that the search deck runs one bounded transient with the clock, reset and start")
+    text = trim.deck("header.spice", "cells.spice", "* ldo", "sar.vvp", 1.2, 1.755, trim.SEARCH_STEP, "w.data")
+    assert text.count("tran ") == 1
+    assert "tran 10n 3.65e-05 0 2e-08" in text
+    assert "vclock CLKSRC 0 pulse(0 1.2 5e-07 5e-09 5e-09 4.95e-07 1e-06)" in text
+    assert "vstart STARTSRC 0 pwl(0 0 5.2e-06 0 5.205e-06 1.2)" in text
+    assert "vload LOADSRC 0 0" in text
+    assert "vtrim TRIMSRC 0 1.755" in text
+    assert "wrdata w.data v(VOUT) v(CMP) v(TRIM4)" in text
+    assert "reset\n" not in text and "alter" not in text
+    assert "option trtol=1" in text and "xtrtol" not in text
 
 
-def test_code_edges_known_text():
-    print("checking the control lines that move bit 3 from the applied to the tried code")
-    lines = trim.set_edges("applied", "tried", 1.2).splitlines()
-    assert len(lines) == 3 * trim.BITS
-    assert lines[9] == "let level_before = 1.2 * (floor($applied / 8) - 2 * floor($applied / 16))"
-    assert lines[10] == "let level_after = 1.2 * (floor($tried / 8) - 2 * floor($tried / 16))"
-    assert lines[11] == "alter @vcode3[pwl] = [ 0 $&level_before 5e-07 $&level_before 5.05e-07 $&level_after ]"
-
+# Runs
 
 def fake_runner(results):
     """Return the given (exit code, log) pairs in turn and keep each deck that was run."""
@@ -222,6 +469,7 @@ def test_stopped_analysis_fails():
         (0, "doAnalyses: TRAN:  Timestep too small; time = 6.4e-06: trouble with node \"vref\""),
         (0, "tran simulation(s) aborted"),
         (0, "Error: RHS \"v(vout)\" invalid"),
+        (0, "Instance: asar   Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0."),
         (1, "point 2.1 27.0 1e-05 1.8 0"),
     ]
     for returncode, text in stopped:
@@ -238,25 +486,57 @@ def test_search_accepts_fallback_only_when_asked(tmp_path):
         trim.run_deck("deck", tmp_path / "search.spice", stopped, allow_fallback=True)
 
 
-def settling_text(drifts):
-    return "\n".join(f"settling {name} {drift}" for name, drift in drifts.items())
-
-
-def test_search_settling_known_drifts():
-    print("checking the settling lines of the untrimmed run and the five decisions")
-    drifts = {"nominal": 1e-5, "4": -2e-5, "3": 0.0, "2": 2.4e-4, "1": -2.4e-4, "0": 1e-6}
-    trim.check_search_settled(settling_text(drifts))
-    for name, drift in (("2", 5e-4), ("nominal", -5e-4), ("0", 3e-4)):
-        print(f"checking that {drift * 1e3:g} mV at {name} fails")
-        with pytest.raises(trim.MeasureError):
-            trim.check_search_settled(settling_text({**drifts, name: drift}))
-
-
-def test_search_settling_missing_or_garbled_fails():
-    print("checking that a missing or garbled settling line fails")
-    drifts = {"nominal": 1e-5, "4": 0.0, "3": 0.0, "2": 0.0, "1": 0.0, "0": 0.0}
-    del drifts["3"]
+def test_compile_fails_on_a_bad_source(tmp_path):
+    print("checking that a logic that does not compile fails the bench")
+    root = tmp_path / "root"
+    (root / "rtl").mkdir(parents=True)
+    (root / "benches").mkdir()
+    (root / "rtl" / "trim_sar.sv").write_text("module trim_sar(; endmodule\n")
+    shutil.copy(ROOT / "benches" / "trim_sar_cosim.sv", root / "benches")
     with pytest.raises(trim.MeasureError):
-        trim.check_search_settled(settling_text(drifts))
-    with pytest.raises(trim.MeasureError):
-        trim.check_search_settled(settling_text({**drifts, "3": "nan(x)"}))
+        trim.compile_logic(root, tmp_path)
+
+
+# trim_sar in d_cosim against the ideal regulator
+
+def cosim_bench(folder, untrimmed, vtrim):
+    folder.mkdir()
+    (folder / "empty.spice").write_text("* no models\n")
+    ldo = STAND_IN.format(untrimmed=untrimmed, step=STEP)
+    return trim.run_bench(ROOT, folder, "empty.spice", "empty.spice", ldo, VDD_DIG, vtrim)
+
+
+def test_cosim_search_and_held_code(tmp_path):
+    print("checking trim_sar against an ideal regulator 7 steps high: code 9, held over the grid")
+    figures = cosim_bench(tmp_path / "high", 1.8 + 7 * STEP, 1.8)
+    assert figures == {"trim_code": "9", "predicted_code": "9", "code_miss_steps": "0",
+                       "untrimmed_pct": f"{trim.error_pct(1.8 + 7 * STEP):.4f}", "error_pct": "0.0000"}
+    print("checking an ideal regulator 2.4 steps low: code 18")
+    figures = cosim_bench(tmp_path / "low", 1.8 - 2.4 * STEP, 1.8)
+    assert figures["trim_code"] == "18"
+    assert float(figures["error_pct"]) == pytest.approx(100 * 0.4 * STEP / 1.8, abs=1e-4)
+
+
+def test_cosim_offset_vtrim_skips_the_grid(tmp_path):
+    print("checking VTRIM 2.5% low and high: codes 3 and 29, no held grid")
+    low = cosim_bench(tmp_path / "low", 1.8, 1.755)
+    high = cosim_bench(tmp_path / "high", 1.8, 1.845)
+    assert (low["trim_code"], low["predicted_code"]) == ("3", "3")
+    assert (high["trim_code"], high["predicted_code"]) == ("29", "29")
+    assert "error_pct" not in low and "error_pct" not in high
+    assert not list((tmp_path / "low").glob("trim_held_*"))
+
+
+def test_cosim_held_deck_without_load_reads_the_reset_code(tmp_path):
+    print("checking that a held deck whose load stays low shows code 16 and fails the read-back of 9")
+    program = trim.compile_logic(ROOT, tmp_path)
+    (tmp_path / "empty.spice").write_text("* no models\n")
+    ldo = STAND_IN.format(untrimmed=1.8, step=STEP)
+    text = trim.held_deck("empty.spice", "empty.spice", ldo, program, VDD_DIG, 9, 27.0, trim.HELD_STEP)
+    assert "vload LOADSRC 0 1.2" in text
+    path = tmp_path / "held.spice"
+    output = trim.run_deck(text.replace("vload LOADSRC 0 1.2", "vload LOADSRC 0 0"), path)
+    with pytest.raises(trim.MeasureError, match="code 16"):
+        trim.check_held_pins(output, 9, VDD_DIG)
+    trim.check_held_pins(trim.run_deck(text, path), 9, VDD_DIG)
+
