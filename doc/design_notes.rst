@@ -418,3 +418,42 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
        undershoot of 99.9 mV.
      - The extracted core, which LVS requires without ideal capacitors, runs the bench and reads
        101.8 mV. The regulator's benches therefore take the drawn core together with this change.
+
+Trim search in d_cosim
+----------------------
+
+The ``trim`` bench runs ``rtl/trim_sar.sv`` in ngspice's ``d_cosim`` with Icarus against the
+transistor regulator. The wrapper ``benches/trim_sar_cosim.sv`` packs the logic's ports into one
+input and one output vector, and the bench compiles it in each run's folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - In a trial deck the operating point showed every output of trim_sar low, even with load
+       high and code_in at 11111, and the reset code 10000 appeared only about 1 ns into the
+       transient. The search would have started from the regulator's operating point at code
+       00000, 16 steps below the untrimmed output.
+     - ``d_cosim`` drives its outputs low until the logic has run, and the logic runs only once
+       the transient starts. An operating point therefore never shows the logic's code.
+     - The wrapper inverts trim[4] and the deck inverts it once more at the ``d_cosim`` port, so
+       the operating point sees code 10000. The bench fails when the pins do not read code 10000
+       at the untrimmed read. Held points come from transients, in which load has taken effect.
+   * - A trial deck that ran an operating point and then a transient printed "mismatched
+       XSPICE/co-simulator input counts: 10/0", and the logic's outputs stayed low.
+     - ``d_cosim`` loses its ports in the second analysis of a deck.
+     - Each deck runs one transient and nothing else, and the bench fails on that message.
+   * - A held deck with rst_n high from the start left CLK and DONE at 0.6 V with VDD_DIG at
+       1.2 V (ideal regulator in place of the transistors).
+     - Without a reset, trim_sar's cmp_clk and done registers stay unknown, and the output bridge
+       drives an unknown level midway. Load gives trim its code, but not the comparator's clock.
+     - The held decks release reset at 1 us with load high from the start, and read back every
+       pin at the end: TRIM[4:0] must show the held code, TRIM_HALF, CLK and DONE must be low.
+   * - The test of the bench against an ideal regulator took 110 s instead of under a second.
+     - The ideal comparator had no offset, and the held code put VOUT exactly on VTRIM, so CMP
+       toggled at every time step and each toggle was an event for the logic.
+     - The ideal comparator has an offset of 0.1 mV. The regulator's own comparator is clocked
+       and holds its latch, so the bench itself is not affected.
