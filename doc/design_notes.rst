@@ -457,3 +457,10 @@ input and one output vector, and the bench compiles it in each run's folder.
        toggled at every time step and each toggle was an event for the logic.
      - The ideal comparator has an offset of 0.1 mV. The regulator's own comparator is clocked
        and holds its latch, so the bench itself is not affected.
+   * - Each held-code transient took about 25 s with trim_sar in the deck, against 17 s for the
+       same deck with plain code sources (tt sample 1, extracted core).
+     - ngspice cuts the truncation error tolerance from 7 to 1 for the whole circuit when it
+       holds any XSPICE device, so the long held runs took many more steps.
+     - The held decks set ``xtrtol`` to 7. At 27 C the run then took 17 s and printed the same
+       output at all 12 points, to the 10 uV that the log shows. The search deck keeps trtol at 1
+       for the comparator (section Benches).
