@@ -33,8 +33,8 @@ INPUT_DELAY = 100e-12
 LOGIC_DELAY = 500e-12
 OUTPUT_EDGE = 2e-9
 
-# Reads of the search run, in seconds: how long before an edge the pins are read, how far a
-# logic edge may sit from its cycle, and the run's end, one clock after done
+# Reads of the search run, in seconds: how long before an edge the pins are read, and how far
+# a logic edge may sit from its clock edge
 READ_LEAD = 50e-9
 EDGE_TOLERANCE = 50e-9
 
@@ -124,10 +124,10 @@ def read_waveform(path, names):
     if len(rows) < 2:
         raise MeasureError(f"waveform {path.name} has {len(rows)} rows")
     columns = list(zip(*rows))
-    time = list(columns[0])
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
+    times = list(columns[0])
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError(f"time runs backwards in {path.name}")
-    wave = {"time": time}
+    wave = {"time": times}
     for name, column in zip(names, columns[1:]):
         wave[name] = list(column)
     return wave
@@ -135,13 +135,13 @@ def read_waveform(path, names):
 
 def level_at(wave, name, at):
     """A vector's value at one time, interpolated between the points around it."""
-    time, values = wave["time"], wave[name]
-    if not time[0] <= at <= time[-1]:
-        raise MeasureError(f"{name} read at {at:.4g} s, outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
-    index = bisect.bisect_left(time, at)
-    if time[index] == at:
+    times, values = wave["time"], wave[name]
+    if not times[0] <= at <= times[-1]:
+        raise MeasureError(f"{name} read at {at:.4g} s, outside the run ({times[0]:.4g} to {times[-1]:.4g} s)")
+    index = bisect.bisect_left(times, at)
+    if times[index] == at:
         return values[index]
-    start, end = time[index - 1], time[index]
+    start, end = times[index - 1], times[index]
     return values[index - 1] + (values[index] - values[index - 1]) * (at - start) / (end - start)
 
 
@@ -149,8 +149,8 @@ def average(wave, name, start, end):
     """Time average of a vector over a window, trapezoidal between the points."""
     if not end > start:
         raise MeasureError(f"empty window {start:.4g} to {end:.4g} s")
-    time = wave["time"]
-    inside = [t for t in time if start < t < end]
+    times = wave["time"]
+    inside = [t for t in times if start < t < end]
     corners = [start] + inside + [end]
     levels = [level_at(wave, name, t) for t in corners]
     area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(corners, corners[1:], levels, levels[1:]))
@@ -183,9 +183,9 @@ def code_at(wave, at, vdd_dig):
 
 def crossings(wave, name, threshold):
     """Times at which a vector crosses a threshold, each with True for a rising crossing."""
-    time, values = wave["time"], wave[name]
+    times, values = wave["time"], wave[name]
     found = []
-    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
         if (v0 < threshold) != (v1 < threshold):
             found.append((t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), v1 > v0))
     return found
@@ -467,7 +467,7 @@ def stepped_pwl(schedule, column, start):
     corners = [(0.0, 0.0), (start, values[0])]
     for (_, _, end), value, following in zip(schedule, values, values[1:]):
         corners += [(end, value), (end + STEP_EDGE, following)]
-    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
+    return "pwl(" + " ".join(f"{moment:.9g} {value:.9g}" for moment, value in corners) + ")"
 
 
 def held_deck(header, netlist, ldo, program, vdd_dig, code, temp, max_step):
