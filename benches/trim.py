@@ -269,13 +269,13 @@ def trim_step(decisions):
     points = [(tried - 0.5, level) for _, tried, _, level, _ in decisions]
     codes = [code for code, _ in points]
     if len(set(codes)) < 2:
-        raise MeasureError("the search settled at fewer than two codes; no trim step")
+        raise MeasureError("the search settled at fewer than two codes, so it gives no trim step")
     mean_code = sum(codes) / len(points)
     mean_level = sum(level for _, level in points) / len(points)
     step = (sum((code - mean_code) * (level - mean_level) for code, level in points)
             / sum((code - mean_code) ** 2 for code in codes))
     if step <= 0:
-        raise MeasureError(f"trim step of {step * 1e3:.4f} mV; a higher code must raise VOUT")
+        raise MeasureError(f"trim step of {step * 1e3:.4f} mV, where a higher code must raise VOUT")
     return step
 
 
@@ -410,7 +410,7 @@ def deck(header, netlist, ldo, program, vdd_dig, vtrim, max_step, wave_path):
 vin VIN 0 {TRIM_POINT['vin']}
 {reference_sources(vdd_dig, vtrim, str)}
 
-* Trim clock, reset and start; load low and code_in unused
+* Trim clock, reset and start, with load low
 vclock CLKSRC 0 pulse(0 {vdd_dig} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})
 vreset RSTSRC 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + CLOCK_EDGE:g} {vdd_dig})
 vstart STARTSRC 0 pwl(0 0 {START_AT:g} 0 {START_AT + CLOCK_EDGE:g} {vdd_dig})
@@ -577,7 +577,7 @@ def compile_logic(root, folder):
 
 
 def run_bench(root, folder, header, netlist, ldo, vdd_dig, vtrim, runner=run_ngspice):
-    """Search, then hold the code over the grid; returns the figures in print order."""
+    """Search, then hold the code over the grid. Returns the figures in print order."""
     program = compile_logic(root, folder)
 
     print(f"trim: running trim_sar against the regulator, VTRIM {vtrim:g} V", flush=True)
@@ -604,7 +604,7 @@ def run_bench(root, folder, header, netlist, ldo, vdd_dig, vtrim, runner=run_ngs
 
     # A search against an offset VTRIM trims VOUT away from 1.8 V on purpose, so it has no held error.
     if abs(vtrim - TARGET_V) > 1e-9:
-        print(f"trim: VTRIM is {vtrim:g} V, not {TARGET_V} V; the held grid is skipped", flush=True)
+        print(f"trim: VTRIM is {vtrim:g} V, not {TARGET_V} V, so the held grid is skipped", flush=True)
         return figures
 
     # Settle each held point in a transient, since operating points at light load and -20 C
