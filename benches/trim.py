@@ -53,8 +53,9 @@ DECISION_DRIFT_V = 0.25e-3
 DRIFT_WINDOW = 0.5e-6
 UNTRIMMED_RUN = 5e-6
 
-# Largest transient steps, in seconds. A decision at 20 ns read the same levels as at 5 ns,
-# and the held points at 500 ns the same output to 10 uV as at 50 ns, in a sixth of the time.
+# Largest transient steps, in seconds. The search at 20 ns read the same decisions and levels
+# to 1 uV as at 5 ns in four fifths of the time, and the held points at 500 ns the same output
+# to 10 uV as at 50 ns, in a sixth of the time.
 SEARCH_STEP = 20e-9
 HELD_STEP = 500e-9
 

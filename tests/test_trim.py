@@ -152,6 +152,7 @@ def test_unsettled_decision_fails_either_sign():
     untrimmed, decisions, _ = trim.read_search(search_wave(CODE_9, 9, settle=0.2e-6), VDD_DIG)
     trim.check_search_settled(untrimmed, decisions)
     untrimmed, decisions, _ = trim.read_search(search_wave(CODE_9, 9, settle=2e-6), VDD_DIG)
+    assert untrimmed[1] > trim.DECISION_DRIFT_V
     assert decisions[0][4] > trim.DECISION_DRIFT_V
     with pytest.raises(trim.MeasureError):
         trim.check_search_settled(untrimmed, decisions)
