@@ -18,9 +18,9 @@ STEP = 3.5e-3
 # TRIM_HALF high, and CMP follows VOUT against VTRIM at once. The comparator's offset of 0.1 mV
 # keeps CMP from chattering when a held code puts VOUT exactly on VTRIM.
 STAND_IN = """.subckt ldo VIN VSS VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP
-bout VOUT VSS v = {untrimmed} + {step} * (16 * (v(TRIM4) > v(VDD_DIG) / 2) + 8 * (v(TRIM3) > v(VDD_DIG) / 2)
-+ + 4 * (v(TRIM2) > v(VDD_DIG) / 2) + 2 * (v(TRIM1) > v(VDD_DIG) / 2) + (v(TRIM0) > v(VDD_DIG) / 2)
-+ - 0.5 * (v(TRIM_HALF) > v(VDD_DIG) / 2) - 16)
+bout VOUT VSS v = {untrimmed} + {step} * (16 * (v(TRIM4) > v(VDD_DIG) / 2) + 8 * (v(TRIM3) > v(VDD_DIG) / 2) +
++ 4 * (v(TRIM2) > v(VDD_DIG) / 2) + 2 * (v(TRIM1) > v(VDD_DIG) / 2) + (v(TRIM0) > v(VDD_DIG) / 2) -
++ 0.5 * (v(TRIM_HALF) > v(VDD_DIG) / 2) - 16)
 bcmp CMP VSS v = v(VOUT) > v(VTRIM) + 0.1m ? v(VDD_DIG) : 0
 .ends ldo
 """
