@@ -32,8 +32,8 @@ module trim_sar #(
     logic       start_last;
 
     // Drive the stored code while load is high
-    // load selects code_in without a clock edge, so an operating point with load high already
-    // shows the stored code, and a reset never takes it away.
+    // load selects code_in through a multiplexer, so TRIM takes the stored code without a clock
+    // edge and keeps it through a reset.
     assign trim      = load ? code_in : code;
     assign trim_half = half & ~load;
 

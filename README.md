@@ -120,7 +120,16 @@ the stored code without a clock edge and keeps it through every reset of trim_sa
 | cmp_clk | output | To CLK, from a register, high for one clock period a decision |
 | done | output | High after the search until the next start or reset |
 
-TRIM_SEARCH_BENCH_TEXT
+The `trim` bench runs trim_sar in ngspice's `d_cosim` (Icarus) against the transistor regulator,
+so the logic acts during the run. A wrapper, `benches/trim_sar_cosim.sv`, packs the ports into one
+input and one output vector, and bridges with set edges drive TRIM[4:0], TRIM_HALF and CLK through
+1 kOhm. The bench reads each decision only after VOUT has settled to within 0.25 mV, takes the held
+code from trim_sar's outputs after `done`, and prints it (`trim_code`) beside the code that the
+untrimmed error and the trim step measured in the same run predict (`predicted_code`). It then
+starts the regulator from 0 V once for each temperature with trim_sar holding the code through
+`load`, and steps it through every supply and load of the grid. Two more runs at tt trim against
+VTRIM 2.5% below and above 1.8 V and must find codes near 3 and 29. A deck whose analysis stops
+fails the bench.
 
 The logic bench (`benches/logic.py`) runs `benches/trim_sar_tb.sv` in Icarus around the model. It
 trims parts whose untrimmed error spans -4 to +4%, codes 0 and 31 and half-step cases included,
