@@ -223,3 +223,18 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Built. ``signoff sim signoff/ldo.toml model --corner tt`` on the extracted core gave
        91.9 mV for the model against 103.1 mV for the transistors (10.9%), and 164.8 mV without
        the pull-down term
+   * - V12
+     - The 30 fixed seeds give untrimmed errors of -0.47 to +0.34% and the held grid spreads by at
+       most about 0.27%, so code 10000 held without any search stays within 1% at every corner. A
+       search that never moves the code, a lost ``load``, or held points that read trim_sar's reset
+       value would all pass trim_accuracy.
+     - Leaves trim_accuracy blind to the trim
+     - The trim bench runs trim_sar in d_cosim, takes the held code from trim_sar's outputs after
+       ``done`` and holds it through ``load``. It prints the found code and the code that the
+       untrimmed error and the trim step measured in the same run predict. Two more runs trim
+       against VTRIM 2.5% below and above 1.8 V.
+     - trim_code_miss (at most one step, 10 samples at tt, slow and fast), trim_code_miss_offset,
+       trim_code_low and trim_code_high, rows of the project's own configuration; the logic bench
+       for a lost ``load``
+     - Built. ``signoff sim signoff/ldo.toml trim`` found codes 14 to 19 within one step of the
+       prediction at every corner, and codes 3 and 29 at VTRIM 1.755 and 1.845 V (extracted core)
