@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from ngspice_run import MeasureError, number, run_ngspice, top_level
+
 LOADS = [("10u", 10e-6), ("200u", 200e-6), ("2m", 2e-3)]
 PSR_FREQUENCIES = [("10k", 10e3), ("100k", 100e3), ("1meg", 1e6)]
 DROPOUT_DROP = 0.018
@@ -42,17 +44,6 @@ BASELINE = 2e-6
 FIT_TAIL = 3e-6
 DETECTOR_SETTLED = 5e-9
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-class MeasureError(Exception):
-    pass
-
-
-def number(text):
-    if not NUMBER.match(text):
-        raise MeasureError(f"not a number: {text!r}")
-    return float(text)
 
 
 # Reading ngspice and Icarus output
@@ -350,15 +341,6 @@ def model_samples(text):
 
 # Decks
 
-def top_level(root):
-    """The ldo subcircuit alone, without the includes of its cells."""
-    text = (root / "circuits" / "ldo.spice").read_text()
-    found = re.search(r"(?ims)^\.subckt ldo .*?^\.ends ldo\b", text)
-    if not found:
-        raise MeasureError("no .subckt ldo in circuits/ldo.spice")
-    return found[0]
-
-
 def tail_mirror(netlist_text):
     """Instance path of the detector's mirror into the amplifier's tail (xnb), schematic or drawn."""
     core = re.search(r"(?ims)^\.subckt ldo_core\b.*?^\.ends", netlist_text)
@@ -595,15 +577,10 @@ endmodule
 
 # Running
 
-def run_ngspice(path):
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
-    return done.returncode, done.stdout + done.stderr
-
-
 def run_deck(text, path, fallback_after=None):
     started = time.monotonic()
     path.write_text(text)
-    returncode, log_text = run_ngspice(path)
+    returncode, _, log_text = run_ngspice(path)
     log = path.with_suffix(".log")
     log.write_text(log_text)
     check_run(returncode, log_text, log.name, fallback_after)

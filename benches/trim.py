@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+from ngspice_run import MeasureError, number, run_ngspice, top_level
+
 TARGET_V = 1.8
 TRIM_POINT = {"vin": 3.3, "temp": 27.0, "iload": 200e-6}
 HELD_VIN = [2.1, 2.4, 3.3, 3.6]
@@ -65,17 +67,6 @@ HIGH_LEVEL = 0.75
 
 POINT_LINE = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
 PINS_LINE = re.compile(r"^pins (\S+)" + r" (\S+)" * len(PINS) + r"$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-class MeasureError(Exception):
-    pass
-
-
-def number(text):
-    if not NUMBER.match(text):
-        raise MeasureError(f"not a number: {text!r}")
-    return float(text)
 
 
 def error_pct(vout):
@@ -344,15 +335,6 @@ def check_grid(points):
 
 # Decks
 
-def top_level(root):
-    """The ldo subcircuit alone, without the includes of its cells."""
-    text = (root / "circuits" / "ldo.spice").read_text()
-    found = re.search(r"(?ims)^\.subckt ldo .*?^\.ends ldo\b", text)
-    if not found:
-        raise MeasureError("no .subckt ldo in circuits/ldo.spice")
-    return found[0]
-
-
 def reference_sources(vdd_dig, vtrim, level):
     """Reference, logic supply and tester reference, each value written by level()."""
     return f"""vref REFSRC 0 {level(1.2)}
@@ -543,12 +525,6 @@ def check_run(returncode, text, name, allow_fallback=False):
     if returncode != 0 or stopped:
         reason = f": {stopped[0].strip()}" if stopped else ""
         raise MeasureError(f"ngspice failed (exit {returncode}){reason}, see {name}")
-
-
-def run_ngspice(path):
-    """Run one deck, returning its exit code, output and log text."""
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
-    return done.returncode, done.stdout, done.stdout + done.stderr
 
 
 def run_deck(text, path, runner=run_ngspice, allow_fallback=False):

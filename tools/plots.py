@@ -110,33 +110,26 @@ def draw_loopgain(pyplot, runs):
     return figure
 
 
-def draw_loadstep(pyplot, runs):
+# Axes of the single-panel plots: x scale, x unit factor, x window and labels
+SINGLE = {
+    "loadstep": ("linear", 1e6, (55e-6, 140e-6), "Time (us), 10 uA to 2 mA at 60 us, back at 100 us",
+                 "VOUT (V)"),
+    "psr": ("log", 1.0, None, "Frequency (Hz)", "PSR at 2 mA (dB)"),
+    "dropout": ("linear", 1.0, None, "VIN (V)", "VOUT at 2 mA (V)"),
+}
+
+
+def draw_single(pyplot, runs, name):
+    scale, factor, window, xlabel, ylabel = SINGLE[name]
     figure, axis = pyplot.subplots(figsize=(6, 3.5))
     for folder, data in runs.items():
-        keep = (data[:, 0] > 55e-6) & (data[:, 0] < 140e-6)
-        axis.plot(1e6 * data[keep, 0], data[keep, 1], label=label(folder))
-    axis.set_xlabel("Time (us), 10 uA to 2 mA at 60 us, back at 100 us")
-    axis.set_ylabel("VOUT (V)")
-    axis.legend(fontsize=8)
-    return figure
-
-
-def draw_psr(pyplot, runs):
-    figure, axis = pyplot.subplots(figsize=(6, 3.5))
-    for folder, data in runs.items():
-        axis.semilogx(data[:, 0], data[:, 1], label=label(folder))
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("PSR at 2 mA (dB)")
-    axis.legend(fontsize=8)
-    return figure
-
-
-def draw_dropout(pyplot, runs):
-    figure, axis = pyplot.subplots(figsize=(6, 3.5))
-    for folder, data in runs.items():
-        axis.plot(data[:, 0], data[:, 1], label=label(folder))
-    axis.set_xlabel("VIN (V)")
-    axis.set_ylabel("VOUT at 2 mA (V)")
+        keep = numpy.ones(len(data), dtype=bool)
+        if window:
+            keep = (data[:, 0] > window[0]) & (data[:, 0] < window[1])
+        axis.plot(factor * data[keep, 0], data[keep, 1], label=label(folder))
+    axis.set_xscale(scale)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
     axis.legend(fontsize=8)
     return figure
 
@@ -147,7 +140,8 @@ def main():
     from matplotlib import pyplot
 
     config = write_decks()
-    drawers = {"loopgain": draw_loopgain, "loadstep": draw_loadstep, "psr": draw_psr, "dropout": draw_dropout}
+    drawers = {"loopgain": draw_loopgain}
+    drawers.update({name: lambda pyplot, runs, name=name: draw_single(pyplot, runs, name) for name in SINGLE})
     names = sys.argv[1:] or list(drawers)
     unknown = [name for name in names if name not in drawers]
     if unknown:
