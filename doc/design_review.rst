@@ -159,10 +159,11 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Each tap step is one 10u/2u rppd (435 units instead of 625), each trim deck runs once at
        larger bounded steps, and the search changes its sources in place instead of resetting.
      - CI wall time in the README
-     - Built. On the schematic alone a sample took about 80 s instead of 300 s. In the CI run of
-       2026-12-25, with the extracted core, the settled reads and the tighter truncation error, a
-       sample took 184 s on average against 6 to 8 minutes before, a cut of about 2.2 times, short
-       of the three times aimed at, and the whole CI run took 23 minutes
+     - Built. A first cut gave 184 s a sample in CI (extracted core), about 2.2 times. With the
+       search in trim_sar through d_cosim and a looser truncation tolerance in the held decks
+       (the same outputs to 10 uV), the CI run of 2026-12-25 on commit 9a5b001 took 106 s a sample
+       on average against 6 to 8 minutes before, a cut of 3.4 to 4.5 times, and the whole CI run
+       took 19 minutes
    * - V5
      - A release from 2 mA to 10 uA in 1 us overshoots by 185 to 227 mV and decays at the 30 uA
        that the load and divider draw. No row judges it.

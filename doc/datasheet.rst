@@ -1,0 +1,428 @@
+vielle-rail datasheet
+=====================
+
+vielle-rail is a capacitor-less 1.8 V low-dropout regulator on IHP SG13G2. It supplies the pixel
+column bias and readout amplifiers of an image sensor from a noisy 2.1 to 3.6 V rail over -20 to
+85 C, and drives 10 uA to 2 mA into 200 pF of on-chip cap_cmim. A five-bit tap trim of the feedback
+divider, found once in production by an on-chip successive-approximation search, sets the output
+within 1% of 1.8 V. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor,
+and the trim search is synthesisable SystemVerilog that runs on VDD_DIG.
+
+The loop is a two-stage error amplifier driving a PMOS pass array, compensated by Cm in series with
+a nulling resistor R_Z from VOUT to the pass gate. The amplifier's tail follows the load through a
+sense unit of the pass array, and a detector coupled to VOUT adds tail current during a fast fall of
+the output, so the loop speeds up as the load rises and during a load step.
+
+Block diagram
+-------------
+
+::
+
+    VIN ─┬──────────────┬──────────────────────────────────────┐
+         │              │               ldo_core               │
+    ┌────┴─────┐  bias  ┌┴──────────────────┐ gate ┌───────────┴──────┐
+    │ ldo_bias ├───────►│ ldo_ea            ├─────►│ ldo_pass         ├──┬── VOUT ── 200 pF
+    └──────────┘ VREF ─►│ input pair,       │◄─────┤ 50 units, sense  │  │
+                        │ load-tracking tail│ isns │ Cm ─ R_Z to VOUT │  │
+                        └────────▲──────────┘      └──────────────────┘  │
+                                 │ VFB                                   │
+                        ┌────────┴──────────────────────────────┐        │
+    TRIM[4:0] ─────────►│ ldo_divider: rppd string, 64 taps,    │◄───────┤
+    TRIM_HALF ─────────►│ PMOS tree and level shifters on VOUT  │        │
+                        └───────────────────────────────────────┘        │
+    CLK, VTRIM ───────► ldo_comparator (StrongARM on VOUT) ◄─────────────┘
+                             │ CMP
+                        ┌────┴─────────────────────────────┐
+    clk, rst_n, start ─►│ trim_sar (VDD_DIG)               ├──► TRIM[4:0], TRIM_HALF, CLK
+    load, code_in ─────►│                                  ├──► done
+                        └──────────────────────────────────┘
+
+Ports
+-----
+
+.. list-table:: Regulator
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VIN
+     - supply
+     - 2.1 to 3.6 V
+     - Input rail
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - VOUT
+     - output
+     - 1.8 V
+     - 10 uA to 2 mA into 200 pF
+   * - VREF
+     - input
+     - 1.2 V
+     - Reference, drives one gate
+   * - VDD_DIG
+     - supply
+     - 1.08 to 1.32 V
+     - Trim logic and level-shifter inputs, may come up after VIN
+   * - TRIM[4:0]
+     - input
+     - VDD_DIG logic
+     - Tap code, 10000 nominal, a higher code gives a higher VOUT
+   * - TRIM_HALF
+     - input
+     - VDD_DIG logic
+     - Selects the tap half a step lower while the comparator decides
+   * - CLK
+     - input
+     - VDD_DIG logic
+     - Comparator clock, low outside trim
+   * - VTRIM
+     - input
+     - 1.8 V
+     - Tester reference for the comparator
+   * - CMP
+     - output
+     - VDD_DIG logic
+     - High when VOUT is above VTRIM
+
+.. list-table:: Trim search (trim_sar)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - input
+     - Search clock, 1 MHz at most
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Puts 10000 on the search's code register
+   * - start
+     - input
+     - A rising edge starts the search
+   * - cmp
+     - input
+     - CMP of the comparator
+   * - load
+     - input
+     - While high, TRIM is code_in and TRIM_HALF is low, with or without a clock
+   * - code_in[4:0]
+     - input
+     - The stored production code
+   * - trim[4:0]
+     - output
+     - To TRIM[4:0]
+   * - trim_half
+     - output
+     - To TRIM_HALF
+   * - cmp_clk
+     - output
+     - To CLK, from a register, one clock period high for each decision
+   * - done
+     - output
+     - High once the search has ended, until the next start or reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - VIN
+     - 2.1
+     - 3.3
+     - 3.6
+     - V
+   * - VDD_DIG
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Load current
+     - 0
+     -
+     - 2
+     - mA
+   * - Output capacitance (on chip, cap_cmim)
+     -
+     - 200
+     -
+     - pF
+   * - Search clock
+     -
+     - 1
+     - 1
+     - MHz
+
+Normal operation
+----------------
+
+You can bring up VIN and VDD_DIG in either order. While VDD_DIG is absent the divider's level
+shifters hold code 10000 with TRIM_HALF low, so the output regulates near 1.8 V. Once VDD_DIG is up,
+hold ``load`` high with the stored code on ``code_in``. TRIM takes the code at once, without a clock
+edge, and keeps it through every reset of trim_sar. If trim_sar is in reset when VDD_DIG rises and
+``load`` comes later, TRIM first holds the reset code 10000, the divider's default too. Raising
+``load`` then moves the output by the difference between 10000 and the stored code, at most 16 trim
+steps. The supply-order bench measures 27.6 mV for eight steps (code 01000).
+
+CLK stays low outside trim. The comparator is then reset and draws no current.
+
+Trim procedure
+--------------
+
+You trim each part once, at VIN 3.3 V, 200 uA and 27 C, with the tester's 1.8 V on VTRIM:
+
+1. Hold ``load`` low and run the search clock at 1 MHz or slower.
+2. Give ``start`` a rising edge. For each bit from the top, trim_sar sets the bit and raises
+   TRIM_HALF, waits five clock cycles for VOUT to settle, clocks the comparator for one cycle and
+   clears the bit if CMP is high. The decision taps lie half a step below the code under test, so
+   the search ends on the code nearest to VTRIM.
+3. Wait for ``done`` (30 clock cycles). TRIM_HALF is low again and the code holds.
+4. Read trim[4:0] and store it in your non-volatile storage. trim_sar keeps no code over a power
+   cycle by itself.
+5. In use, hold ``load`` high with the stored code on ``code_in``.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the CI sign-off run of 2026-12-25 on commit 9a5b001 (``signoff run
+signoff/ldo.toml``, SIGNOFF PASS), except where the source says otherwise. Minimum and maximum are
+taken over the tt, slow and fast corners and the conditions of each row, and the typical figure is
+the tt corner at 3.3 V and 27 C. The source column says where a figure comes from:
+
+1. the whole regulator on transistors, with the core (ldo_ea and ldo_pass) extracted from its layout
+   and the bias, the divider, the comparator and the output capacitor as schematics;
+2. the same, for the rows that the specification sets on the extracted core;
+3. the model bench at tt in the same run, whose block simulations use the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 10 8 8 22 10
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+     - Condition or limit
+     - Source
+   * - Output voltage after trim, error over VIN, temperature and load
+     -
+     -
+     - 0.27
+     - %
+     - within 1%, 30 samples at tt, slow and fast
+     - (1)
+   * - Output error before trim, at 3.3 V, 200 uA and 27 C
+     - -0.44
+     -
+     - 0.31
+     - %
+     - 30 samples at tt, slow and fast
+     - (1)
+   * - Trim step
+     -
+     - 0.195
+     -
+     - % of VOUT
+     - model bench at tt
+     - (3)
+   * - Trim codes found with VTRIM 2.5% low and high
+     -
+     - 3 and 29
+     -
+     - code
+     - tt
+     - (1)
+   * - Phase margin, 10 uA
+     - 50.8
+     - 56.2
+     - 63.1
+     - deg
+     - at least 45
+     - (2)
+   * - Phase margin, 200 uA
+     - 73.5
+     - 77.2
+     - 80.3
+     - deg
+     -
+     - (2)
+   * - Phase margin, 2 mA
+     - 89.4
+     - 90.5
+     - 98.3
+     - deg
+     -
+     - (2)
+   * - Phase margin, no load and 10 uA at VIN 2.1 V and 85 C
+     - 46.1
+     -
+     - 61.5
+     - deg
+     - fast and slow
+     - (2)
+   * - Unity-gain frequency at 10 uA, 200 uA and 2 mA
+     -
+     - 299, 621, 3619
+     -
+     - kHz
+     - model bench at tt
+     - (3)
+   * - Undershoot, 10 uA to 2 mA in 1 us
+     - 100.6
+     - 103.1
+     - 111.5
+     - mV
+     - at most 150
+     - (2)
+   * - Dropout at 2 mA
+     - 89.0
+     -
+     - 110.4
+     - mV
+     - slow corner, -20 and 85 C, at most 250
+     - (1)
+   * - PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V
+     - 45.2
+     -
+     - 49.6
+     - dB
+     - at least 40
+     - (1)
+   * - PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V
+     - 25.2
+     -
+     - 29.7
+     - dB
+     - at least 20
+     - (1)
+   * - PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V
+     - 7.9
+     -
+     - 11.0
+     - dB
+     - stretch aim 30, missed
+     - (1)
+   * - Quiescent current from VIN, no load
+     -
+     - 26.2
+     -
+     - uA
+     - tt, at most 120
+     - (1)
+   * - Start-up after a 10 us VIN ramp, to within 1%
+     - 0.38
+     - 0.40
+     - 3.83
+     - us
+     - at most 100
+     - (1)
+   * - Output with the default code, after VIN ramps
+     - 1.7987
+     - 1.7998
+     - 1.8009
+     - V
+     -
+     - (1)
+   * - Highest output while VDD_DIG is absent or rising
+     -
+     - 1.845
+     - 1.850
+     - V
+     - at most 1.854
+     - (1)
+   * - Handover from code 10000 to 01000
+     - 27.6
+     - 27.6
+     - 27.6
+     - mV
+     - 20 to 35
+     - (1)
+   * - Comparator input offset, sigma
+     -
+     - 1.39
+     -
+     - mV
+     - 30 samples at tt, at most 3
+     - (1)
+   * - Model undershoot against the transistors
+     -
+     - 10.9
+     -
+     - %
+     - tt, at most 15
+     - (3)
+
+The corners are tt (3.3 V, 27 C), slow (ss, 2.1 V, -20 C, passives at their high end) and fast
+(ff, 3.6 V, 85 C, passives at their low end). The trim logic through the kit's OpenROAD flow has no
+routing or timing violation and a worst setup slack of 398 ns and hold slack of 0.106 ns at the
+slow and fast corners with a 5% derate, from the same run.
+
+Curves
+------
+
+The curves come from ``make plots``, which runs copies of the sign-off benches with the core
+extracted from its layout and the other blocks as schematics. ``tools/plots.py`` generates the
+pictures, and they were last made on 2026-12-25 from commit 735a400, whose circuits are those of
+this release.
+
+.. figure:: datasheet_loopgain.png
+
+   Loop gain and phase at tt (3.3 V, 27 C) for 10 uA, 200 uA and 2 mA. The phase margin is 180
+   degrees plus the phase at the crossing.
+
+.. figure:: datasheet_loadstep.png
+
+   Output for a load step from 10 uA to 2 mA at 60 us and back at 100 us, 1 us edges, at tt,
+   slow and fast.
+
+.. figure:: datasheet_psr.png
+
+   Supply rejection at 2 mA, VIN 2.4 V and 85 C, at tt, slow and fast.
+
+.. figure:: datasheet_dropout.png
+
+   Output against VIN at 2 mA, slow corner, -20 and 85 C. Near dropout the output rises by up to
+   24 mV at -20 C before it falls, as the pass array leaves saturation.
+
+Known limits
+------------
+
+These are figures that no row of the specification gates, and open items that you should know
+before you place the regulator.
+
+* PSR at 1 MHz is a stretch row and is missed. It reads 7.9 to 11.0 dB at 2 mA against the aim of
+  30 dB, because the loop has no gain left at 1 MHz.
+* A load release from 2 mA to 10 uA in 1 us overshoots by 186 to 194 mV at the three corners and by
+  232 mV at slow and 85 C. The output then decays at the 30 uA that the load and the divider draw,
+  about 6 us for the first 100 mV.
+* A VIN fall from 3.6 to 2.4 V in 1 us dips the output by 270 to 324 mV at 10 uA and by 97 to 110 mV
+  at 2 mA. A VIN rise from 2.4 to 3.6 V in 1 us lifts it by 627 to 707 mV at 10 uA and by 75 to
+  79 mV at 2 mA. The rise at light load is open. How slow a VIN edge keeps it small has not been
+  simulated.
+* Near dropout at -20 C the output rises by up to 24 mV before it falls (dropout curve above).
+* ngspice's DC solver reaches the regulator's operating point often only through its transient
+  fallback. The sign-off benches hold each operating point's output within 1% of 1.8 V, but in
+  your own simulations start the regulator with a supply ramp in a transient.
+* The routed trim logic is clean in the flow's own reports, but the kit's full DRC deck finds 100
+  minimum-area faults on Metal2 and Metal3 where the router stacks two vias. Run the kit's DRC on
+  the logic in your top level and patch those landings.
+* Before its first reset, trim_sar's cmp_clk and done are unknown. Hold rst_n low while VDD_DIG
+  comes up.
+* The release and line figures above come from the schematic (``make transients``, run of
+  2026-12-25). The model leaves out load regulation, the
+  amplifier's and comparator's offsets, and start-up from 0 V.

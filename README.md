@@ -34,12 +34,14 @@ netlist. The bias, the divider, the comparator and the 200 pF output capacitor s
 
 ## Results
 
-The table below is `spec/table.md` as the CI sign-off run of 2026-12-25 (commit f5cda9b) wrote it
-for `signoff/ldo.toml`. In that run every bench simulated the core (ldo_ea and ldo_pass) from the
-netlist extracted from its layout, with the bias, the divider, the comparator and the output
-capacitor as schematics. Sign-off's status column says "on the schematic" for every row because of
-those schematic blocks, so the phase margin and undershoot rows are the extracted core's figures in
-the whole regulator. Rows still open are listed in `signoff/pending`, each with its reason.
+The table below is `spec/table.md` as the CI sign-off run of 2026-12-25 (commit 9a5b001) wrote it
+for `signoff/ldo.toml`, which ended in SIGNOFF PASS. In that run every bench simulated the core
+(ldo_ea and ldo_pass) from the netlist extracted from its layout, with the bias, the divider, the
+comparator and the output capacitor as schematics. Sign-off's status column says "on the schematic"
+for those rows because of the schematic blocks, so the phase margin and undershoot rows are the
+extracted core's figures in the whole regulator. The model row compares the model with that
+regulator, and the logic and flow rows come from Icarus and the OpenROAD flow. Items still open are
+listed in `signoff/pending`, each with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,19 +52,19 @@ the whole regulator. Rows still open are listed in `signoff/pending`, each with 
 | PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 20 | 25.242 | dB | slow temp=85 vdd=2.4 | 25.242 | 29.666 | met on the schematic |
 | PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 30 | 7.8738 | dB | slow temp=85 vdd=2.4 | 7.8738 | 11.046 | missed on the schematic (stretch) |
 | Output error after trim, worst over VIN 2.1 to 3.6 V, -20 to 85 C and 10 uA to 2 mA (transistors) | at most 1 | 0.2739 | % | fast sample 10 | 0.0556 | 0.2739 | met on the schematic |
-| Output error before trim, at 3.3 V, 200 uA and 27 C (transistors) | no limit | 0.0539 | % | tt sample 1 | -0.4444 | 0.3133 | measured on the schematic (stretch) |
+| Output error before trim, at 3.3 V, 200 uA and 27 C (transistors) | no limit | 0.0536 | % | tt sample 1 | -0.4447 | 0.3131 | measured on the schematic (stretch) |
 | Trim comparator input offset, sigma of 30 samples at 1.8 V common mode (transistors) | at most 3 | 1.3909 | mV | tt, sigma of 30 samples | 1.3909 | 1.3909 | met on the schematic |
 | Quiescent current from VIN with no external load (transistors) | at most 120 | 26.151 | uA | tt | 26.151 | 26.151 | met on the schematic |
 | Quiescent current, stretch goal (transistors) | at most 60 | 26.151 | uA | tt | 26.151 | 26.151 | met on the schematic (stretch) |
 | Output at 200 uA with the default trim code, whole regulator (transistors) | at least 1.782, at most 1.818 | 1.7998 | V | tt | 1.7998 | 1.7998 | met on the schematic |
 | Output at 200 uA with the default trim code after a fast and a slow VIN ramp, inside the trim span (transistors) | at least 1.746, at most 1.854 | 1.7987 | V | slow tramp=10u | 1.7987 | 1.8009 | met on the schematic |
 | Start-up: from the end of a 10 us VIN ramp until the output stays within 1% (transistors) | at most 100 | 3.8294 | us | slow | 0.38225 | 3.8294 | met on the schematic |
-| Model load-step undershoot against the transistors' (model) | at most 15 |  | % |  |  |  | not measured |
-| Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Trim logic through the kit's OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model load-step undershoot against the transistors' (model) | at most 15 | 10.857 | % | tt | 10.857 | 10.857 | met on the schematic |
+| Self-checking trim-search bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim logic through the kit's OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 398.12 | ns | tt | 398.12 | 398.12 | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1059 | ns | tt | 0.1059 | 0.1059 | met |
 | Highest output while VIN is up and VDD_DIG is still 0 V, then while VDD_DIG rises (transistors) | at most 1.854 | 1.8497 | V | fast | 1.8009 | 1.8497 | met on the schematic |
 | Output with VDD_DIG at 0 V, held at the default code 10000 (transistors) | at least 1.746, at most 1.854 | 1.7987 | V | slow | 1.7987 | 1.8009 | met on the schematic |
 | Output step from the default code to code 01000 once VDD_DIG rises, eight trim steps (transistors) | at least 20, at most 35 | 27.609 | mV | tt | 27.595 | 27.609 | met on the schematic |
@@ -70,6 +72,10 @@ the whole regulator. Rows still open are listed in `signoff/pending`, each with 
 | Output at the PSR bench's operating point, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.798 | V | slow temp=-20 vdd=2.4 | 1.798 | 1.7999 | met on the schematic |
 | Output at the dropout bench's first point, VIN 3.3 V, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7982 | V | slow temp=-20 | 1.7982 | 1.7993 | met on the schematic |
 | Phase margin at no external load and 10 uA, VIN 2.1 V and 85 C, fast and slow (transistors) | at least 45 | 46.138 | deg | fast iload=0 temp=85 vdd=2.1 | 46.138 | 61.533 | met on the schematic |
+| Code found by trim_sar against the code that the untrimmed error and the measured trim step predict (transistors) | at most 1 | 1 | steps | tt sample 3 | 0 | 1 | met on the schematic |
+| Code found by trim_sar against the predicted code, VTRIM 2.5% below and above 1.8 V, search only (transistors) | at most 1 | 0 | steps | tt vtrim=1.755 | 0 | 0 | met on the schematic |
+| Code found by trim_sar with VTRIM 2.5% below 1.8 V, near code 3 (transistors) | at least 0, at most 6 | 3 |  | tt vtrim=1.755 | 3 | 3 | met on the schematic |
+| Code found by trim_sar with VTRIM 2.5% above 1.8 V, near code 29 (transistors) | at least 26, at most 31 | 29 |  | tt vtrim=1.845 | 29 | 29 | met on the schematic |
 
 The drawn core's own configuration, `signoff/ldo_core.toml`, signed off with SIGNOFF PASS in the
 same run. It passes the kit's DRC and LVS, and its own row, the phase margin of the extracted core
@@ -177,22 +183,26 @@ recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (reco
 datasheet's curves), `make model` (the model bench at tt) and `make flow` (the trim search through
 the flow into `build/flow`).
 
-A whole CI run took 23 minutes (1388 s) on 8 cores (run of 2026-12-25 on commit f5cda9b). Of that,
-the sign-off of `signoff/ldo.toml` took 1285 s for its benches and 24 s for its planted fault, and
-`signoff/ldo_core.toml` about 80 s. The benches ran eight at a time. The table gives each bench's
-share of the summed wall time of all its runs (9620 s).
+A whole CI run took 19 minutes (1122 s) on 8 cores (run of 2026-12-25 on commit 9a5b001). Of that,
+the sign-off of `signoff/ldo.toml` took 875 s for its benches and 188 s for its three planted
+faults, and `signoff/ldo_core.toml` about 55 s. The benches ran eight at a time. The table gives each
+bench's share of the summed wall time of all its runs (6626 s), read from the run folders. A trim
+sample took 106 s on average (94 to 119 s), against 6 to 8 minutes before the trim bench was cut.
 
 | Bench | Runs | Summed wall time (s) | Share |
 |---|---|---|---|
-| trim | 30 | 5516 | 57% |
-| function | 9 | 2360 | 25% |
-| supply_order | 3 | 559 | 6% |
-| offset | 30 | 343 | 4% |
-| loopgain | 13 | 286 | 3% |
-| loadstep | 3 | 261 | 3% |
-| psr | 18 | 242 | 3% |
-| dropout | 2 | 28 | 0.3% |
-| iq | 1 | 23 | 0.2% |
+| trim | 32 | 3317 | 50% |
+| function | 9 | 1659 | 25% |
+| supply_order | 3 | 360 | 5% |
+| offset | 30 | 322 | 5% |
+| loopgain | 13 | 230 | 3% |
+| loadstep | 3 | 227 | 3% |
+| psr | 18 | 221 | 3% |
+| model | 1 | 141 | 2% |
+| flow | 1 | 60 | 1% |
+| logic | 1 | 47 | 0.7% |
+| dropout | 2 | 26 | 0.4% |
+| iq | 1 | 15 | 0.2% |
 
 ## Files
 
