@@ -145,7 +145,9 @@ Divider
        none was kept. The fallback's final VOUT agrees with a direct solution within 0.08 mV at
        the points checked, and the rows on each bench's operating point hold VOUT within 1%. A
        ``.nodeset`` of VOUT at 1.8 V and VFB at 1.2 V in the loop-gain bench left 8 of 9 runs
-       (tt, slow and fast at 0, 10 uA and 2 mA) in the fallback, so it was not kept either. The
+       (tt, slow and fast at 0, 10 uA and 2 mA) in the fallback, so it was not kept either, and
+       ``rshunt=1e12`` in place of ``1e14`` left both loop-gain runs at slow (10 and 200 uA) in the
+       fallback (``signoff sim`` on a scratch copy of the configuration). The
        trim search reads only settled outputs after a fallback, and the held-code decks, which
        start from 0 V, refuse one (section Benches).
 
