@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from ngspice_run import MeasureError, number, run_ngspice, top_level
+from ngspice_run import MeasureError, number, read_wrdata, run_deck, top_level
 
 LOADS = [("10u", 10e-6), ("200u", 200e-6), ("2m", 2e-3)]
 PSR_FREQUENCIES = [("10k", 10e3), ("100k", 100e3), ("1meg", 1e6)]
@@ -50,25 +50,12 @@ DETECTOR_SETTLED = 5e-9
 
 def read_columns(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"no data file {path.name}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path.name} holds no data")
-    header = [name.lower() for name in lines[0]]
-    columns = {}
-    for name in names:
-        if name.lower() not in header:
-            raise MeasureError(f"{path.name} has no column {name}")
-        columns[name] = []
-    for row in lines[1:]:
-        if len(row) != len(header):
-            raise MeasureError(f"garbled row in {path.name}: {' '.join(row)!r}")
-        for name in names:
-            columns[name].append(number(row[header.index(name.lower())]))
-    scale = [number(row[0]) for row in lines[1:]]
-    return scale, columns
+    header, rows = read_wrdata(path)
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{Path(path).name} has no column {', '.join(missing)}")
+    columns = {name: [row[header.index(name.lower())] for row in rows] for name in names}
+    return [row[0] for row in rows], columns
 
 
 def tagged_lines(text, tag, fields):
@@ -82,21 +69,6 @@ def tagged_lines(text, tag, fields):
             raise MeasureError(f"garbled {tag} line: {line.strip()!r}")
         found[words[1]] = tuple(number(word) for word in words[2:])
     return found
-
-
-def check_run(returncode, text, name, fallback_after=None):
-    """Fail on a non-zero exit, an error line, a stopped analysis or an operating point that only
-    the transient fallback reached, which is allowed only after the line fallback_after."""
-    failures = r"(?im)^\s*error|simulation\(s\) aborted|timestep too small|measurement failed"
-    stopped = re.search(failures, text)
-    if not stopped:
-        checked = text
-        if fallback_after is not None and fallback_after in text:
-            checked = text[:text.index(fallback_after)]
-        stopped = re.search(r"(?im)transient op started", checked)
-    if returncode != 0 or stopped:
-        reason = f": {stopped[0].strip()}" if stopped else ""
-        raise MeasureError(f"ngspice failed (exit {returncode}){reason}, see {name}")
 
 
 # Figures
@@ -576,17 +548,6 @@ endmodule
 
 
 # Running
-
-def run_deck(text, path, fallback_after=None):
-    started = time.monotonic()
-    path.write_text(text)
-    returncode, _, log_text = run_ngspice(path)
-    log = path.with_suffix(".log")
-    log.write_text(log_text)
-    check_run(returncode, log_text, log.name, fallback_after)
-    print(f"model: {path.name} ran in {time.monotonic() - started:.0f} s", flush=True)
-    return log_text
-
 
 def run_model(root, folder, parameters, vdd, name="model_loadstep"):
     """Compile and run the model's load step; return its samples and its rest states."""

@@ -7,10 +7,9 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
-from ngspice_run import MeasureError, number, run_ngspice, top_level
+from ngspice_run import FROM_START, MeasureError, number, read_wrdata, run_deck, run_ngspice, top_level
 
 TARGET_V = 1.8
 TRIM_POINT = {"vin": 3.3, "temp": 27.0, "iload": 200e-6}
@@ -101,20 +100,11 @@ def search_run():
 
 
 def read_waveform(path, names):
-    """Columns of a wrdata file written with one time scale and vector names."""
-    if not path.exists():
-        raise MeasureError(f"no waveform {path.name}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    """Columns of a wrdata file written with one time scale and vector names, in that order."""
+    header, rows = read_wrdata(path)
     wanted = ["time"] + [f"v({name})" for name in names]
-    if not lines or [column.lower() for column in lines[0]] != [column.lower() for column in wanted]:
-        raise MeasureError(f"waveform {path.name} has columns {lines[0] if lines else []}, expected {wanted}")
-    rows = []
-    for fields in lines[1:]:
-        if len(fields) != len(wanted):
-            raise MeasureError(f"garbled row in {path.name}: {' '.join(fields)}")
-        rows.append([number(field) for field in fields])
-    if len(rows) < 2:
-        raise MeasureError(f"waveform {path.name} has {len(rows)} rows")
+    if header != [column.lower() for column in wanted]:
+        raise MeasureError(f"waveform {path.name} has columns {header}, expected {wanted}")
     columns = list(zip(*rows))
     times = list(columns[0])
     if any(later < earlier for earlier, later in zip(times, times[1:])):
@@ -514,31 +504,6 @@ quit
 
 # Runs
 
-def check_run(returncode, text, name, allow_fallback=False):
-    """Fail on a non-zero exit, an error line, an analysis that stopped early, a co-simulation
-    whose ports did not match or, unless allowed, an operating point that only the transient
-    fallback reached."""
-    failures = r"(?im)^\s*error|simulation\(s\) aborted|timestep too small|mismatched XSPICE/co-simulator"
-    if not allow_fallback:
-        failures += "|transient op started"
-    stopped = re.search(failures, text)
-    if returncode != 0 or stopped:
-        reason = f": {stopped[0].strip()}" if stopped else ""
-        raise MeasureError(f"ngspice failed (exit {returncode}){reason}, see {name}")
-
-
-def run_deck(text, path, runner=run_ngspice, allow_fallback=False):
-    """Write and run one deck once, keeping its log beside it."""
-    path.write_text(text)
-    started = time.monotonic()
-    returncode, output, log_text = runner(path)
-    print(f"trim: {path.name} ran for {time.monotonic() - started:.0f} s", flush=True)
-    log = path.with_suffix(".log")
-    log.write_text(log_text)
-    check_run(returncode, log_text, log.name, allow_fallback)
-    return output
-
-
 def compile_logic(root, folder):
     """Compile trim_sar and its d_cosim wrapper with Icarus into the run's folder."""
     program = folder / "trim_sar_cosim.vvp"
@@ -562,7 +527,7 @@ def run_bench(root, folder, header, netlist, ldo, vdd_dig, vtrim, runner=run_ngs
     # The search's transient starts from an operating point that may come from ngspice's
     # transient fallback, so every read waits until VOUT settled instead.
     run_deck(deck(header, netlist, ldo, program, vdd_dig, vtrim, SEARCH_STEP, wave_path.name),
-             folder / "trim_search.spice", runner, allow_fallback=True)
+             folder / "trim_search.spice", runner, fallback_after=FROM_START)
     untrimmed, decisions, final = read_search(read_waveform(wave_path, ["VOUT", "CMP"] + PINS), vdd_dig)
     check_search_settled(untrimmed, decisions)
     for bit, tried, cmp, level, _ in decisions:

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import ngspice_run  # noqa: E402
 import model  # noqa: E402
 
 MODEL = ROOT / "model" / "ldo_model.sv"
@@ -291,18 +292,18 @@ def test_tagged_lines():
 
 def test_check_run():
     print("checking the failures that a log can show")
-    model.check_run(0, "Note: Dynamic gmin stepping completed\n", "clean.log")
+    ngspice_run.check_run(0, "Note: Dynamic gmin stepping completed\n", "clean.log")
     for text in ("Error: no such vector\n", "doAnalyses: TRAN:  Timestep too small\n",
                  "simulation(s) aborted\n", "Note: Transient op started\n"):
         with pytest.raises(model.MeasureError):
-            model.check_run(0, text, "failed.log")
-    model.check_run(0, "loop\nstage dropout\nNote: Transient op started\n", "sweep.log", "stage dropout")
+            ngspice_run.check_run(0, text, "failed.log")
+    ngspice_run.check_run(0, "loop\nstage dropout\nNote: Transient op started\n", "sweep.log", "stage dropout")
     with pytest.raises(model.MeasureError):
-        model.check_run(0, "Note: Transient op started\nstage dropout\n", "loop.log", "stage dropout")
+        ngspice_run.check_run(0, "Note: Transient op started\nstage dropout\n", "loop.log", "stage dropout")
     with pytest.raises(model.MeasureError):
-        model.check_run(0, "Note: Transient op started\n", "nomarker.log", "stage dropout")
+        ngspice_run.check_run(0, "Note: Transient op started\n", "nomarker.log", "stage dropout")
     with pytest.raises(model.MeasureError):
-        model.check_run(1, "", "crashed.log")
+        ngspice_run.check_run(1, "", "crashed.log")
 
 
 def test_tail_mirror_in_schematic_and_drawn_core():

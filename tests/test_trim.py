@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import ngspice_run  # noqa: E402
 import trim  # noqa: E402
 
 VDD_DIG = 1.2
@@ -460,12 +461,12 @@ def test_transient_fallback_fails(tmp_path):
     runner, _ = fake_runner([(0, FALLBACK + "\n" + ENDED)])
     with pytest.raises(trim.MeasureError):
         trim.run_deck("deck", tmp_path / "search.spice", runner)
-    trim.check_run(0, "Note: Starting source stepping\nNote: Source stepping completed\n" + ENDED, "search.log")
+    ngspice_run.check_run(0, "Note: Starting source stepping\nNote: Source stepping completed\n" + ENDED, "search.log")
 
 
 def test_stopped_analysis_fails():
     print("checking that an aborted or failed ngspice run fails the bench")
-    trim.check_run(0, "Note: Starting dynamic gmin stepping\npoint 2.1 27.0 1e-05 1.8 0", "held.log")
+    ngspice_run.check_run(0, "Note: Starting dynamic gmin stepping\npoint 2.1 27.0 1e-05 1.8 0", "held.log")
     stopped = [
         (0, "doAnalyses: TRAN:  Timestep too small; time = 6.4e-06: trouble with node \"vref\""),
         (0, "tran simulation(s) aborted"),
@@ -475,16 +476,16 @@ def test_stopped_analysis_fails():
     ]
     for returncode, text in stopped:
         with pytest.raises(trim.MeasureError):
-            trim.check_run(returncode, text, "held.log")
+            ngspice_run.check_run(returncode, text, "held.log")
 
 
 def test_search_accepts_fallback_only_when_asked(tmp_path):
     print("checking that the search deck may start from the transient fallback, the held decks not")
     runner, _ = fake_runner([(0, FALLBACK + "\n" + ENDED)])
-    trim.run_deck("deck", tmp_path / "search.spice", runner, allow_fallback=True)
+    trim.run_deck("deck", tmp_path / "search.spice", runner, fallback_after=ngspice_run.FROM_START)
     stopped, _ = fake_runner([(0, FALLBACK + "\ndoAnalyses: TRAN:  Timestep too small")])
     with pytest.raises(trim.MeasureError):
-        trim.run_deck("deck", tmp_path / "search.spice", stopped, allow_fallback=True)
+        trim.run_deck("deck", tmp_path / "search.spice", stopped, fallback_after=ngspice_run.FROM_START)
 
 
 def test_compile_fails_on_a_bad_source(tmp_path):
