@@ -150,6 +150,11 @@ Divider
        fallback (``signoff sim`` on a scratch copy of the configuration). The
        trim search reads only settled outputs after a fallback, and the held-code decks, which
        start from 0 V, refuse one (section Benches).
+   * - The planted divider fault with each tap unit a third too long (2.67 um) read a handover of
+       35.42 mV at tt against the supply_order_handover limit of 35 mV, a catch by 0.4 mV.
+     - The longer tap units lengthen the whole string too, so the step grows by less than a third.
+     - The planted fault draws the tap units 3 um long, and the handover reads 39.2 mV at tt
+       (``signoff sim signoff/ldo.toml supply_order --corner tt`` on a patched copy).
 
 Benches
 -------
