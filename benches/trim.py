@@ -520,7 +520,9 @@ def compile_logic(root, folder):
 
 def run_bench(root, folder, header, netlist, ldo, vdd_dig, vtrim, runner=run_ngspice):
     """Search, then hold the code over the grid. Returns the figures in print order."""
-    program = compile_logic(root, folder)
+    # Give d_cosim the compiled logic's name alone, since ngspice runs in its folder. With the
+    # whole path, a clone in /work/ci-clone.7Kz2 gave trim_sar no ports ("input counts: 10/0").
+    program = compile_logic(root, folder).name
 
     print(f"trim: running trim_sar against the regulator, VTRIM {vtrim:g} V", flush=True)
     wave_path = folder / "trim_search.data"

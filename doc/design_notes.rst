@@ -601,3 +601,12 @@ input and one output vector, and the bench compiles it in each run's folder.
      - The held decks set ``xtrtol`` to 7. At 27 C the run then took 17 s and printed the same
        output at all 12 points, to the 10 uV that the log shows. The search deck keeps trtol at 1
        for the comparator (section Benches).
+   * - In a whole CI run from a clone in /work/ci-clone.7Kz2 every trim run failed with
+       "mismatched XSPICE/co-simulator input counts: 10/0", while the same commit passed in
+       /work/main and in a clone in /work/ci-clone.
+     - The deck gave ``d_cosim`` the compiled logic's whole path, and Icarus's bridge did not
+       load trim_sar's ports from a path with that folder name. The cause inside the bridge was
+       not traced.
+     - The deck names the compiled logic without its folder, and ngspice runs in that folder.
+       ``signoff sim signoff/ldo.toml trim --corner tt --samples 2`` then passed in the same clone,
+       and a test runs trim_sar in d_cosim from a folder named ci-clone.7Kz2.

@@ -519,6 +519,12 @@ def test_cosim_search_and_held_code(tmp_path):
     assert float(figures["error_pct"]) == pytest.approx(100 * 0.4 * STEP / 1.8, abs=1e-4)
 
 
+def test_cosim_runs_in_a_folder_named_with_a_dot(tmp_path):
+    print("checking trim_sar in d_cosim from a folder named ci-clone.7Kz2: code 9")
+    figures = cosim_bench(tmp_path / "ci-clone.7Kz2", 1.8 + 7 * STEP, 1.8)
+    assert figures["trim_code"] == "9"
+
+
 def test_cosim_offset_vtrim_skips_the_grid(tmp_path):
     print("checking VTRIM 2.5% low and high: codes 3 and 29, no held grid")
     low = cosim_bench(tmp_path / "low", 1.8, 1.755)
