@@ -68,4 +68,26 @@ xdpb DGATE DREF VIN VIN sg13_hv_pmos w=1u l=4u
 * replicas of the detector and the clamp
 xrdet DGATE DGATE RSRC VSS sg13_hv_nmos w=4u l=1u
 xrclamp RSRC RSRC VSS VSS sg13_hv_nmos w=1u l=4u
+
+* VIN slew feedforward
+* At light load the class-A second stage cannot slew the gate with a fast VIN edge. FFG follows
+* VIN through XFD on a rise and through XFC on a fall, each then carrying Cff times the slew, and
+* six times that current drives the cascodes. At rest XFD and XFC carry the same current, so push
+* and pull cancel.
+* 1/10 of the bias unit, about 50 nA, through the VB stack
+xfr VB NBIAS VSS VSS sg13_hv_nmos w=1u l=20u
+* VB two gate-source voltages below VIN, so that XFC carries the stack's current
+xfs1 VB1 VB1 VIN VIN sg13_hv_pmos w=8u l=1u
+xfs2 VB VB VB1 VIN sg13_hv_pmos w=8u l=1u
+* keeps VB on VIN during an edge, which the 50 nA alone cannot
+xfboot VB VIN cap_cmim w=10u l=10u
+* 8u/1u stays near weak inversion at 1.2 uA, so FFG lags VIN by little during an edge
+xfd FFG FFG VIN VIN sg13_hv_pmos w=8u l=1u
+xfc FFD VB FFG VIN sg13_hv_pmos w=8u l=1u
+xfn FFD FFD VSS VSS sg13_hv_nmos w=4u l=1u
+* 1 pF, six times it about the gate's 5 pF of Cm plus the pass array's gate-drain capacitance
+xfcap FFG VSS cap_cmim w=26u l=26u
+* six fingers of XFD and of XFN
+xfp PSRC FFG VIN VIN sg13_hv_pmos w=48u l=1u ng=6
+xfq NSRC FFD VSS VSS sg13_hv_nmos w=24u l=1u ng=6
 .ends ldo_ea

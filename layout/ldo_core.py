@@ -158,9 +158,18 @@ UPPER = [
     ("p", "xdpa", 1, 4, 1, "DREF", "DREF", "VIN"),
     ("p", "xdpb", 1, 4, 1, "DGATE", "DREF", "VIN"),
     ("ntap", "VIN"),
-    ("gap", 4.0),
+    # slew feedforward, PMOS side, XFD between the halves of its mirror
+    ("p", "xfs1", 8, 1, 1, "VB1", "VB1", "VIN"),
+    ("p", "xfs2", 8, 1, 1, "VB", "VB", "VB1"),
+    ("p", "xfc", 8, 1, 1, "FFD", "VB", "FFG"),
+    ("p", "xfp", 24, 1, 3, "PSRC", "FFG", "VIN"),
+    ("p", "xfd", 8, 1, 1, "FFG", "FFG", "VIN"),
+    ("p", "xfp", 24, 1, 3, "PSRC", "FFG", "VIN"),
+    ("ntap", "VIN"),
+    ("gap", 5.0),
     ("n", "xleak", 0.5, 48, 1, "DSRC", "NBIAS", "VSS"),
     ("n", "xdref", 0.5, 24, 1, "DREF", "NBIAS", "VSS"),
+    ("n", "xfr", 1, 20, 1, "VB", "NBIAS", "VSS"),
 ]
 
 # Row N, mirrored: NMOS pair, sense mirror, sink mirror and tails; sources face channel B
@@ -195,14 +204,19 @@ LOWER = [
     ("n", "xrclamp", 1, 4, 1, "RSRC", "RSRC", "VSS"),
     ("n", "xna", 4, 1, 1, "PDRN", "PDRN", "VSS"),
     ("n", "xnb", 4, 1, 1, "TAIL", "PDRN", "VSS"),
+    ("gap", 2.0),
+    # slew feedforward, NMOS side, XFN between the halves of its mirror
+    ("n", "xfq", 12, 1, 3, "NSRC", "FFD", "VSS"),
+    ("n", "xfn", 4, 1, 1, "FFD", "FFD", "VSS"),
+    ("n", "xfq", 12, 1, 3, "NSRC", "FFD", "VSS"),
 ]
 
 # Order the Metal3 tracks of each channel, bottom to top
 CHANNEL_C = ["GATE", "ISNS", "VIN", "DSRC", "VSS", "TAIL", "NSRC", "OUT1", "OUT2", "VREF", "VFB",
-             "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN", "DGATE", "RSRC"]
-CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN", "RSRC"]
+             "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN", "DGATE", "RSRC", "FFD", "FFG", "VB"]
+CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN", "RSRC", "VB1", "FFG"]
 CHANNEL_A = ["VIN", "OUT1", "OUT2", "OUT3", "GATE", "PSRC", "PCASC", "DDRN", "PDRN", "DSRC", "NBIAS",
-             "DREF", "DGATE"]
+             "DREF", "DGATE", "VB1", "VB", "FFD", "FFG"]
 TRACK = 1.0
 
 channel_c_bottom = 0.0
@@ -354,6 +368,37 @@ vout_y = cc_bottom - 1.5
 box("TopMetal1", CC_X + 10.0, cc_top - 36.0, CC_X + 14.0, vout_y + 0.1, "VOUT")
 stack(CC_X + 10.0, vout_y - 3.0, CC_X + 14.0, vout_y + 0.1, "Metal4", "TopMetal1", "VOUT")
 
+# Draw the slew feedforward's capacitors right of the pass device
+ff_top = channel_c_bottom - 6.0
+BOOT_X = right_edge + 5.0
+CFF_X = BOOT_X + 14.0
+place("cmim", BOOT_X, ff_top - 10.0, w="10u", l="10u")
+place("cmim", CFF_X, ff_top - 26.0, w="26u", l="26u")
+
+# Join the bootstrap capacitor's bottom plate to the VIN strap on Metal5
+stack(right_edge + 1.1, ff_top - 8.0, right_edge + 3.6, ff_top - 2.0, "Metal3", "Metal5", "VIN")
+box("Metal5", right_edge + 1.1, ff_top - 8.0, BOOT_X + 1.0, ff_top - 2.0, "VIN")
+
+
+# Bring a top plate out above its bottom plate and down to Metal4
+def top_plate_tab(x, net):
+    box("TopMetal1", x - 1.25, ff_top - 2.0, x + 1.25, ff_top + 3.4, net)
+    stack(x - 1.25, ff_top + 1.6, x + 1.25, ff_top + 3.4, "Metal4", "TopMetal1", net)
+    return ff_top + 1.6
+
+
+# Raise the plates to channel C: FFG and VB by their columns, VSS by its own riser
+plate_risers = {"VB": (BOOT_X + 5.0, top_plate_tab(BOOT_X + 5.0, "VB")),
+                "FFG": (CFF_X + 13.0, top_plate_tab(CFF_X + 13.0, "FFG"))}
+box("Metal5", CFF_X + 26.0, ff_top - 3.0, CFF_X + 29.6, ff_top - 1.0, "VSS")
+stack(CFF_X + 27.6, ff_top - 3.0, CFF_X + 29.6, ff_top - 1.0, "Metal4", "Metal5", "VSS")
+plate_risers["VSS"] = (CFF_X + 28.6, ff_top - 3.0)
+for net, (x, y) in plate_risers.items():
+    y_track = track_y(CHANNEL_C, channel_c_bottom, net)
+    box("Metal4", x - 0.25, y, x + 0.25, y_track + 0.25, net)
+    ends.setdefault((id(CHANNEL_C), net), []).append(x)
+via("Via3", plate_risers["VSS"][0], track_y(CHANNEL_C, channel_c_bottom, "VSS"), "VSS")
+
 # Run the VOUT bus under the capacitors to the pass device's strap
 box("Metal4", 5.0, vout_y - 3.0, CC_X + 14.0, vout_y, "VOUT")
 box("Metal5", 5.0, vout_y - 3.0, 53.0, miller_bottom + 0.1, "VOUT")
@@ -368,8 +413,11 @@ shared = [net for net in dict.fromkeys(CHANNEL_A + CHANNEL_B + CHANNEL_C)
           if sum(net in channel for channel, _ in channels) > 1]
 
 # Put each column near its pins to keep the amplifier's inner nets short. GATE and VIN
-# continue the pass device's own verticals, and DSRC lands on the coupling capacitor's tab.
-columns = {"GATE": gate_x, "VIN": vin_x, "DSRC": CC_X + 34.5}
+# continue the pass device's own verticals, and DSRC, FFG and VB land on their capacitors' tabs.
+# No column may fall on the VSS riser of Cff's bottom plate.
+columns = {"GATE": gate_x, "VIN": vin_x, "DSRC": CC_X + 34.5,
+           "VB": plate_risers["VB"][0], "FFG": plate_risers["FFG"][0]}
+taken = list(columns.values()) + [plate_risers["VSS"][0]]
 middle = {}
 for net in shared:
     xs = sorted(x for (_, name), pins in ends.items() if name == net for x in pins)
@@ -377,7 +425,8 @@ for net in shared:
 for net in sorted((net for net in shared if net not in columns), key=middle.get):
     offsets = [0.0] + [sign * 0.1 * k for k in range(1, 1000) for sign in (1, -1)]
     columns[net] = next(middle[net] + offset for offset in offsets
-                        if all(abs(middle[net] + offset - x) >= 1.2 for x in columns.values()))
+                        if all(abs(middle[net] + offset - x) >= 1.2 for x in taken))
+    taken.append(columns[net])
 for channel, bottom in channels:
     for net in channel:
         xs = ends.get((id(channel), net), [])
