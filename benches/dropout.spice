@@ -20,11 +20,17 @@ iload VOUT 0 2m
 
 .dc vin 3.3 1.8 -5m
 .control
+* Take the operating point from a supply ramp
+* Newton can land on the comparator latch's metastable point, a DC solution that draws about
+* 20 uA from VOUT, or fail on the trim tree. A start-up from 0 V, a 50 us ramp settled for 100 us,
+* gives the state that the part powers up into.
+optran 0 0 0 200n 150u 50u
 run
 let vout_ref = v(vout)[0]
+let latch_split_v = abs(v(xdut.xcomparator.held)[0] - v(xdut.xcomparator.held_n)[0])
 let vout_limit = vout_ref - 0.018
 meas dc vin_drop find v(vin) when v(vout)=$&vout_limit fall=1
 let dropout_mv = 1000 * (vin_drop - vout_limit)
-print vout_ref dropout_mv
+print vout_ref latch_split_v dropout_mv
 .endc
 .end

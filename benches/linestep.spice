@@ -35,9 +35,19 @@ end
 
 meas tran vout_before avg v(vout) from=55u to=60u
 meas tran vout_low min v(vout) from=60u to=100u
+meas tran vout_fall_high max v(vout) from=60u to=100u
 meas tran vout_high max v(vout) from=100u to=140u
+meas tran vout_rise_low min v(vout) from=100u to=140u
 let dip_mv = 1000 * (vout_before - vout_low)
 let rise_mv = 1000 * (vout_high - vout_before)
-print dip_mv rise_mv
+
+* Take the largest excursion either way after either edge
+let excursions = vector(4)
+let excursions[0] = dip_mv
+let excursions[1] = rise_mv
+let excursions[2] = 1000 * (vout_fall_high - vout_before)
+let excursions[3] = 1000 * (vout_before - vout_rise_low)
+let deviation_mv = vecmax(excursions)
+print dip_mv rise_mv deviation_mv
 .endc
 .end

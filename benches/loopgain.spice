@@ -38,10 +38,17 @@ iload VOUT 0 {iload}
 
 .ac dec 40 100 100meg
 .control
+* Take the operating point from a supply ramp
+* Newton can land on the comparator latch's metastable point, a DC solution that draws about
+* 20 uA from VOUT, or fail on the trim tree. A start-up from 0 V, a 50 us ramp settled for 100 us,
+* gives the state that the part powers up into.
+optran 0 0 0 200n 150u 50u
+
 * Print the operating point first, since a false state gives a dead loop
 op
 let vout_op_v = v(vout)
-print vout_op_v
+let latch_split_v = abs(v(xcomparator.held) - v(xcomparator.held_n))
+print vout_op_v latch_split_v
 run
 let loop = -v(vfb) / v(vfb_ea)
 let loop_db = db(loop)

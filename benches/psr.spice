@@ -20,10 +20,17 @@ iload VOUT 0 2m
 
 .ac dec 20 1k 10meg
 .control
+* Take the operating point from a supply ramp
+* Newton can land on the comparator latch's metastable point, a DC solution that draws about
+* 20 uA from VOUT, or fail on the trim tree. A start-up from 0 V, a 50 us ramp settled for 100 us,
+* gives the state that the part powers up into.
+optran 0 0 0 200n 150u 50u
+
 * Print the operating point first, since a false state gives a dead loop
 op
 let vout_op_v = v(vout)
-print vout_op_v
+let latch_split_v = abs(v(xdut.xcomparator.held) - v(xdut.xcomparator.held_n))
+print vout_op_v latch_split_v
 run
 let rejection = -db(v(vout))
 meas ac psr_10k_db find rejection at=10k

@@ -88,9 +88,14 @@ def test_loadstep_short_run_fails(tmp_path):
 
 
 # Loop gain and phase margin
-def two_pole_circuit(gain, pole1, pole2):
+def latch(prefix, held, held_n):
+    """Sources on the comparator latch's outputs, which the operating-point benches print."""
+    return f"vheld {prefix}xcomparator.held 0 {held}\nvheldn {prefix}xcomparator.held_n 0 {held_n}\n"
+
+
+def two_pole_circuit(gain, pole1, pole2, held=1.8, held_n=0.0):
     """An inverting two-pole loop opened by the bench's own series probe."""
-    return f"""vout VOUT 0 1.8
+    return latch("", held, held_n) + f"""vout VOUT 0 1.8
 vprobe VFB_EA VFB dc 0 ac 1
 egain N1 0 VFB_EA 0 {-gain}
 r1 N1 N2 1k
@@ -124,6 +129,23 @@ def test_loopgain_two_pole(tmp_path, pole2):
     assert figures["fu_khz"] == pytest.approx(unity / 1e3, rel=0.01)
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(1000 / math.hypot(1, 0.1)), abs=0.05)
     assert figures["vout_op_v"] == pytest.approx(1.8)
+    assert figures["latch_split_v"] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("held, held_n", [(0.2, 1.7), (1.7, 0.2), (0.92, 0.91)])
+def test_loopgain_latch_split(tmp_path, held, held_n):
+    print(f"checking latch outputs at {held} and {held_n} V: {abs(held - held_n):.2f} V apart")
+    figures, errors = simulate(tmp_path, "loopgain", two_pole_circuit(1000, 1e3, 3e6, held, held_n))
+    assert not errors
+    assert figures["latch_split_v"] == pytest.approx(abs(held - held_n), abs=1e-6)
+
+
+def test_loopgain_missing_latch_fails(tmp_path):
+    print("checking that a deck without the comparator latch prints no latch state")
+    circuit = two_pole_circuit(1000, 1e3, 3e6).replace("vheldn xcomparator.held_n", "vheldn other")
+    figures, errors = simulate(tmp_path, "loopgain", circuit)
+    assert errors
+    assert "latch_split_v" not in figures
 
 
 def test_loopgain_without_crossing_fails(tmp_path):
@@ -134,8 +156,8 @@ def test_loopgain_without_crossing_fails(tmp_path):
 
 
 # Dropout
-def dropout_circuit(knee):
-    return f"""vin VIN 0 3.3
+def dropout_circuit(knee, held=0.0, held_n=1.8):
+    return latch("xdut.", held, held_n) + f"""vin VIN 0 3.3
 bout VOUT 0 v = min(1.8, v(vin) - {knee})
 .dc vin 3.3 1.8 -5m"""
 
@@ -147,11 +169,20 @@ def test_dropout_of_known_knee(tmp_path, knee):
     assert not errors
     assert figures["vout_ref"] == pytest.approx(1.8)
     assert figures["dropout_mv"] == pytest.approx(1000 * knee, abs=0.5)
+    assert figures["latch_split_v"] == pytest.approx(1.8)
+
+
+def test_dropout_latch_midway(tmp_path):
+    print("checking latch outputs at 0.9 and 0.6 V, 0.3 V apart")
+    figures, errors = simulate(tmp_path, "dropout", dropout_circuit(0.1, 0.9, 0.6))
+    assert not errors
+    assert figures["latch_split_v"] == pytest.approx(0.3, abs=1e-6)
 
 
 def test_dropout_without_knee_fails(tmp_path):
     print("checking that an output which never falls prints no dropout")
-    figures, errors = simulate(tmp_path, "dropout", "vin VIN 0 3.3\nbout VOUT 0 v = 1.8\n.dc vin 3.3 1.8 -5m")
+    circuit = latch("xdut.", 0, 1.8) + "vin VIN 0 3.3\nbout VOUT 0 v = 1.8\n.dc vin 3.3 1.8 -5m"
+    figures, errors = simulate(tmp_path, "dropout", circuit)
     assert errors
     assert "dropout_mv" not in figures
 
@@ -159,17 +190,27 @@ def test_dropout_without_knee_fails(tmp_path):
 # Supply rejection
 def test_psr_of_first_order_filter(tmp_path):
     print("checking a 1 kHz low-pass from VIN to VOUT: 20, 40 and 60 dB a decade apart")
-    circuit = f"vin VIN 0 dc 3.3 ac 1\nr1 VIN VOUT 1k\nc1 VOUT 0 {1 / (2 * math.pi * 1e6)}\n.ac dec 20 1k 10meg"
+    # The bench's operating point is the end of a 150 us start-up, shorter than this pole's time
+    # constant, so the low-pass carries the AC alone and a source sets VOUT's DC level.
+    circuit = latch("xdut.", 1.2, 0.1) + f"""vin VIN 0 dc 3.3
+vac AC 0 dc 0 ac 1
+r1 AC FILTERED 1k
+c1 FILTERED 0 {1 / (2 * math.pi * 1e6)}
+vlevel LEVEL 0 3.3
+eout VOUT LEVEL FILTERED 0 1
+.ac dec 20 1k 10meg"""
     figures, errors = simulate(tmp_path, "psr", circuit)
     assert not errors
     for name, frequency in (("psr_10k_db", 1e4), ("psr_100k_db", 1e5), ("psr_1meg_db", 1e6)):
         assert figures[name] == pytest.approx(10 * math.log10(1 + (frequency / 1e3) ** 2), abs=0.1)
     assert figures["vout_op_v"] == pytest.approx(3.3)
+    assert figures["latch_split_v"] == pytest.approx(1.1, abs=1e-6)
 
 
 def test_psr_missing_output_fails(tmp_path):
     print("checking that a deck without VOUT prints no rejection")
-    figures, errors = simulate(tmp_path, "psr", "vin VIN 0 dc 3.3 ac 1\nr1 VIN OTHER 1k\nr2 OTHER 0 1k\n.ac dec 20 1k 10meg")
+    circuit = latch("xdut.", 1.8, 0) + "vin VIN 0 dc 3.3 ac 1\nr1 VIN OTHER 1k\nr2 OTHER 0 1k\n.ac dec 20 1k 10meg"
+    figures, errors = simulate(tmp_path, "psr", circuit)
     assert errors
     assert "psr_10k_db" not in figures
 
@@ -191,6 +232,20 @@ def test_linestep_dip_and_rise(tmp_path):
     assert not errors
     assert figures["dip_mv"] == pytest.approx(300, abs=0.5)
     assert figures["rise_mv"] == pytest.approx(75, abs=0.5)
+    assert figures["deviation_mv"] == pytest.approx(300, abs=0.5)
+
+
+@pytest.mark.parametrize("signal, deviation", [
+    ("0 1.8 60u 1.8 62u 1.77 64u 1.92 70u 1.8 100u 1.8 102u 1.84 104u 1.71 110u 1.8 140u 1.8", 120),
+    ("0 1.8 60u 1.8 62u 1.77 64u 1.86 70u 1.8 100u 1.8 102u 1.84 104u 1.69 110u 1.8 140u 1.8", 110),
+])
+def test_linestep_deviation_after_the_edges(tmp_path, signal, deviation):
+    print(f"checking swings after both edges whose largest is {deviation} mV")
+    figures, errors = simulate(tmp_path, "linestep", f"vout VOUT 0 pwl({signal})\n.tran 20n 140u")
+    assert not errors
+    assert figures["dip_mv"] == pytest.approx(30, abs=0.5)
+    assert figures["rise_mv"] == pytest.approx(40, abs=0.5)
+    assert figures["deviation_mv"] == pytest.approx(deviation, abs=0.5)
 
 
 def test_linestep_short_run_fails(tmp_path):
