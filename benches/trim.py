@@ -406,6 +406,11 @@ option temp={TRIM_POINT['temp']}
 * "timestep too small" while the comparator regenerated at the default trtol
 option trtol=1
 
+* Take the operating point from a supply ramp
+* Newton can land on the comparator latch's metastable point, which then resolves during the
+* untrimmed read. The ramp runs once, inside the one analysis.
+optran 0 0 0 200n 150u 50u
+
 * Search from reset, one analysis only
 * d_cosim loses its ports in a second analysis of the same deck.
 save {names}
@@ -526,8 +531,8 @@ def run_bench(root, folder, header, netlist, ldo, vdd_dig, vtrim, runner=run_ngs
 
     print(f"trim: running trim_sar against the regulator, VTRIM {vtrim:g} V", flush=True)
     wave_path = folder / "trim_search.data"
-    # The search's transient starts from an operating point that may come from ngspice's
-    # transient fallback, so every read waits until VOUT settled instead.
+    # The search's operating point comes from ngspice's transient operating point, on purpose,
+    # and every read still checks that VOUT settled.
     run_deck(deck(header, netlist, ldo, program, vdd_dig, vtrim, SEARCH_STEP, wave_path.name),
              folder / "trim_search.spice", runner, fallback_after=FROM_START)
     untrimmed, decisions, final = read_search(read_waveform(wave_path, ["VOUT", "CMP"] + PINS), vdd_dig)

@@ -400,10 +400,11 @@ def test_logic_block_bridges():
 
 
 def test_search_deck_runs_one_transient_from_reset():
-    print("checking that the search deck runs one bounded transient with the clock, reset and start")
+    print("checking that the search deck runs one bounded transient from a supply ramp, with the clock, reset and start")
     text = trim.deck("header.spice", "cells.spice", "* ldo", "sar.vvp", 1.2, 1.755, trim.SEARCH_STEP, "w.data")
-    assert text.count("tran ") == 1
+    assert sum(line.startswith("tran ") for line in text.splitlines()) == 1
     assert "tran 10n 3.65e-05 0 2e-08" in text
+    assert "optran 0 0 0 200n 150u 50u\n" in text
     assert "vclock CLKSRC 0 pulse(0 1.2 5e-07 5e-09 5e-09 4.95e-07 1e-06)" in text
     assert "vstart STARTSRC 0 pwl(0 0 5.2e-06 0 5.205e-06 1.2)" in text
     assert "vload LOADSRC 0 0" in text
