@@ -41,6 +41,11 @@ iload VOUT 0 {iload}
 
 .ac dec 40 100 100meg
 .control
+* Take the operating point from a supply ramp
+* Newton often fails on the divider's tree here, and ngspice's default fallback, 10 us from 0 V
+* at full supply, left VOUT at 1.759 V at slow and 10 uA.
+optran 0 0 0 200n 150u 50u
+
 op
 let vout_op_v = v(vout)
 let vin_op_ua = -1e6 * i(vin)
