@@ -13,30 +13,30 @@ module ldo_model #(
 
     // Dropout at 10 uA, 200 uA and 2 mA (dropout deck)
     parameter real DROPOUT_10U = 1.245e-3,
-    parameter real DROPOUT_200U = 9.216e-3,
-    parameter real DROPOUT_2M = 84.40e-3,
+    parameter real DROPOUT_200U = 9.214e-3,
+    parameter real DROPOUT_2M = 83.85e-3,
 
     // Integrator bandwidth beta Gm / (2 pi Cm) and output pole at the three loads, fitted to the
     // loop gain's f_u and phase margin (regulator deck)
-    parameter real FU_10U = 390.9e3,
-    parameter real FU_200U = 680.1e3,
-    parameter real FU_2M = 3.567e6,
-    parameter real P2_10U = 348.4e3,
-    parameter real P2_200U = 1.148e6,
-    parameter real P2_2M = 2.217e6,
+    parameter real FU_10U = 391.4e3,
+    parameter real FU_200U = 681.1e3,
+    parameter real FU_2M = 3.565e6,
+    parameter real P2_10U = 346.9e3,
+    parameter real P2_200U = 1.131e6,
+    parameter real P2_2M = 2.184e6,
 
     // Pass gate at rest at 10 uA, and the supply of that run (regulator deck)
     parameter real GATE_10U = 2.7158,
     parameter real GATE_VIN = 3.3,
 
     // PSR at 2 mA (regulator deck)
-    parameter real PSR_10K_DB = 47.55,
-    parameter real PSR_100K_DB = 27.60,
-    parameter real PSR_1MEG_DB = 9.52,
+    parameter real PSR_10K_DB = 63.34,
+    parameter real PSR_100K_DB = 38.87,
+    parameter real PSR_1MEG_DB = 11.23,
 
     // Detector's extra tail current per V/s of VOUT fall, and its lag (detector deck)
-    parameter real PULLDOWN_GAIN = 15.35e-12,
-    parameter real PULLDOWN_TAU = 562.3e-9,
+    parameter real PULLDOWN_GAIN = 15.92e-12,
+    parameter real PULLDOWN_TAU = 631.0e-9,
 
     // Output capacitance (divider deck, the output capacitor alone)
     parameter real COUT = 201.35e-12,
