@@ -11,7 +11,8 @@ and the trim search is synthesisable SystemVerilog that runs on VDD_DIG.
 The loop is a two-stage error amplifier driving a PMOS pass array, compensated by Cm in series with
 a nulling resistor R_Z from VOUT to the pass gate. The amplifier's tail follows the load through a
 sense unit of the pass array, and a detector coupled to VOUT adds tail current during a fast fall of
-the output, so the loop speeds up as the load rises and during a load step.
+the output, so the loop speeds up as the load rises and during a load step. A feedforward of VIN's
+slew moves the pass gate with VIN during supply edges.
 
 Block diagram
 -------------
@@ -198,7 +199,7 @@ You trim each part once, at VIN 3.3 V, 200 uA and 27 C, with the tester's 1.8 V 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI sign-off run of 2026-12-25 on commit 9a5b001 (``signoff run
+Every figure below comes from the CI sign-off run of 2026-12-25 on commit dd39220 (``signoff run
 signoff/ldo.toml``, SIGNOFF PASS), except where the source says otherwise. Minimum and maximum are
 taken over the tt, slow and fast corners and the conditions of each row, and the typical figure is
 the tt corner at 3.3 V and 27 C. The source column says where a figure comes from:
@@ -222,14 +223,14 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
    * - Output voltage after trim, error over VIN, temperature and load
      -
      -
-     - 0.27
+     - 0.34
      - %
      - within 1%, 30 samples at tt, slow and fast
      - (1)
    * - Output error before trim, at 3.3 V, 200 uA and 27 C
-     - -0.44
+     - -0.59
      -
-     - 0.31
+     - 0.69
      - %
      - 30 samples at tt, slow and fast
      - (1)
@@ -248,100 +249,114 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - tt
      - (1)
    * - Phase margin, 10 uA
-     - 50.8
-     - 56.2
-     - 63.1
+     - 50.2
+     - 56.1
+     - 61.4
      - deg
      - at least 45
      - (2)
    * - Phase margin, 200 uA
-     - 73.5
-     - 77.2
-     - 80.3
+     - 72.9
+     - 76.9
+     - 79.7
      - deg
      -
      - (2)
    * - Phase margin, 2 mA
-     - 89.4
-     - 90.5
-     - 98.3
+     - 88.9
+     - 90.2
+     - 98.0
      - deg
      -
      - (2)
    * - Phase margin, no load and 10 uA at VIN 2.1 V and 85 C
-     - 46.1
+     - 45.6
      -
-     - 61.5
+     - 55.1
      - deg
      - fast and slow
      - (2)
    * - Unity-gain frequency at 10 uA, 200 uA and 2 mA
      -
-     - 299, 621, 3619
+     - 299, 620, 3576
      -
      - kHz
      - model bench at tt
      - (3)
    * - Undershoot, 10 uA to 2 mA in 1 us
-     - 100.6
-     - 103.1
-     - 111.5
+     - 101.4
+     - 104.1
+     - 113.1
      - mV
      - at most 150
      - (2)
+   * - Largest output excursion after VIN steps of 1.2 V in 1 us, 10 uA
+     -
+     - 98.0
+     - 125.4
+     - mV
+     - 3.6 to 2.4 V and back, at most 150
+     - (2)
+   * - Largest output excursion after VIN steps of 1.2 V in 1 us, 2 mA
+     -
+     - 43.2
+     - 112.4
+     - mV
+     - 3.6 to 2.4 V and back, at most 150
+     - (2)
    * - Dropout at 2 mA
-     - 89.0
+     - 88.7
      -
      - 110.4
      - mV
      - slow corner, -20 and 85 C, at most 250
      - (1)
    * - PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V
-     - 45.2
+     - 60.6
      -
-     - 49.6
+     - 66.1
      - dB
      - at least 40
      - (1)
    * - PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V
-     - 25.2
+     - 35.7
      -
-     - 29.7
+     - 42.4
      - dB
      - at least 20
      - (1)
    * - PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V
-     - 7.9
+     - 9.4
      -
-     - 11.0
+     - 13.0
      - dB
      - stretch aim 30, missed
      - (1)
    * - Quiescent current from VIN, no load
      -
-     - 26.2
+     - 26.5
      -
      - uA
      - tt, at most 120
      - (1)
    * - Start-up after a 10 us VIN ramp, to within 1%
-     - 0.38
-     - 0.40
-     - 3.83
+     - 1.46
+     - 5.00
+     - 11.84
      - us
      - at most 100
      - (1)
    * - Output with the default code, after VIN ramps
-     - 1.7987
-     - 1.7998
-     - 1.8009
+     - 1.7983
+     - 1.7996
+     - 1.8012
      - V
      -
      - (1)
    * - Highest output while VDD_DIG is absent or rising
      -
-     - 1.845
-     - 1.850
+     - 1.803
+     - 1.809
      - V
      - at most 1.854
      - (1)
@@ -361,7 +376,7 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - (1)
    * - Model undershoot against the transistors
      -
-     - 10.9
+     - 8.7
      -
      - %
      - tt, at most 15
@@ -377,8 +392,8 @@ Curves
 
 The curves come from ``make plots``, which runs copies of the sign-off benches with the core
 extracted from its layout and the other blocks as schematics. ``tools/plots.py`` generates the
-pictures, and they were last made on 2026-12-25 from commit 735a400, whose circuits are those of
-this release.
+pictures, and they were last made on 2026-12-25 from the circuits of this release (commit
+dd39220).
 
 .. figure:: datasheet_loopgain.png
 
@@ -405,24 +420,27 @@ Known limits
 These are figures that no row of the specification gates, and open items that you should know
 before you place the regulator.
 
-* PSR at 1 MHz is a stretch row and is missed. It reads 7.9 to 11.0 dB at 2 mA against the aim of
-  30 dB, because the loop has no gain left at 1 MHz.
-* A load release from 2 mA to 10 uA in 1 us overshoots by 186 to 194 mV at the three corners and by
-  232 mV at slow and 85 C. The output then decays at the 30 uA that the load and the divider draw,
-  about 6 us for the first 100 mV.
-* A VIN fall from 3.6 to 2.4 V in 1 us dips the output by 270 to 324 mV at 10 uA and by 97 to 110 mV
-  at 2 mA. A VIN rise from 2.4 to 3.6 V in 1 us lifts it by 627 to 707 mV at 10 uA and by 75 to
-  79 mV at 2 mA. The rise at light load is open. How slow a VIN edge keeps it small has not been
-  simulated.
+* PSR at 1 MHz is a stretch row and is missed. It reads 9.4 to 13.0 dB at 2 mA against the aim of
+  30 dB, because the loop has no gain left at 1 MHz and the slew feedforward's node no longer
+  follows VIN there.
+* A load release from 2 mA to 10 uA in 1 us overshoots by 186 to 194 mV at the three corners
+  and by 232 mV at slow and 85 C. The output then decays at the 30 uA that the load
+  and the divider draw, about 6 us for the first 100 mV.
+* A VIN edge of 1.2 V in 1 us moves the output by at most 125 mV (above). The largest excursion at
+  2 mA follows a falling edge at the slow corner, where the bias block's start-up capacitor lets the
+  bias current collapse for about 2 us. How slow a VIN edge keeps it small has not been simulated.
+* The start-up capacitor of the bias block is a trade. With a 1 ms VIN ramp at ss and -20 C the
+  output reaches 1 V at VIN of 1.64 V (schematic).
 * Near dropout at -20 C the output rises by up to 24 mV before it falls (dropout curve above).
-* ngspice's DC solver reaches the regulator's operating point often only through its transient
-  fallback. The sign-off benches hold each operating point's output within 1% of 1.8 V, but in
-  your own simulations start the regulator with a supply ramp in a transient.
+* ngspice's DC solver can fail on the divider's tree or land on the comparator latch's metastable
+  point, which draws about 20 uA from VOUT. The sign-off benches take their operating point from a
+  supply ramp (``optran 0 0 0 200n 150u 50u``), and you should do the same in your own
+  simulations, or start the regulator with a supply ramp in a transient.
 * The routed trim logic is clean in the flow's own reports, but the kit's full DRC deck finds 100
   minimum-area faults on Metal2 and Metal3 where the router stacks two vias. Run the kit's DRC on
   the logic in your top level and patch those landings.
 * Before its first reset, trim_sar's cmp_clk and done are unknown. Hold rst_n low while VDD_DIG
   comes up.
-* The release and line figures above come from the schematic (``make transients``, run of
-  2026-12-25). The model leaves out load regulation, the
-  amplifier's and comparator's offsets, and start-up from 0 V.
+* The release figures above come from the schematic (``make transients``, run of 2026-12-25). The
+  model leaves out load regulation, the amplifier's and comparator's offsets, and start-up from
+  0 V.

@@ -65,7 +65,8 @@ Error amplifier and pass device
        loop-gain deck twice more, once printing the supply current and the latch voltage of the
        operating point and once without the comparator, and the design figures at light load
        come from the run without it. The comparator or the bench needs a defined latch state in
-       the operating point.
+       the operating point. The benches now take the operating point from a supply ramp, which
+       leaves the latch resolved, and rows hold it there (section Benches).
    * - The DC loop gain at 2 mA fell from 84 to 88 dB at 3.3 and 3.6 V to 58 to 64 dB at 2.1 V (ss
        and ff, -20 and 85 C).
      - The pass array leaves saturation, not the sink cascode. With 0.30 V across it at 2 mA its
@@ -86,15 +87,44 @@ Error amplifier and pass device
        stage gives at most 2.8 uA through M5 (probe of the linestep deck at tt, schematic). The pass
        array at 10 uA is in weak inversion, so 0.12 V multiplies its current about 35 times, and
        VOUT has risen by 0.67 V before the loop can act on it.
-     - Not mended. Three circuits were tried on the schematic at tt (studies configuration). A
+     - Mended by the VIN slew feedforward in the next rows. Before it, three circuits were tried on the schematic at tt (studies configuration). A
        0.1 pF capacitor from VIN to NBIAS gave 656 mV. A mirror of the detector's clamp into the
        tail gave 453 mV at 2u/4u and 259 mV at 8u/4u, but its rest current cost light-load phase
        margin (fast, 2.1 V, 85 C: 10 uA from 62.4 to 51.8 degrees at 2u/4u, no load 43.7 degrees at
        8u/4u). The same mirror with a current threshold against a PMOS copy of the replica's
        current drew no rest current, but at 2u/1u its push of up to 168 uA saturated the amplifier
        into a relaxation oscillation between 1.80 and 2.15 V, and at 0.5u/8u it gave 492 mV.
-       Feedback from VOUT acts too late here, and a fix needs a feedforward of the VIN slew into the
-       gate drive together with a new look at the compensation.
+       Feedback from VOUT acts too late here.
+   * - A first feedforward, a PMOS diode on a 1 pF capacitor to VSS with a fixed 21 nA sink and
+       six times its current into the gate, cut the rise at 10 uA from 673 to 426 mV. It moved
+       VOUT by 8 mV at rest, and with a matched sink cancelling its rest current VOUT stood up to
+       93 mV high for 20 us after a VIN fall (tt, schematic linestep).
+     - The diode's rest current went into the gate. After a fall the capacitor holds the diode's
+       gate above its rest level, and the fixed sink brings it back at 21 nA, about 50 us a volt,
+       while the cancelling sink keeps pulling the gate.
+     - A push and pull pair. XFD carries the capacitor's current on a rise, and XFC, whose gate VB
+       sits two gate-source voltages below VIN, carries it on a fall. At rest both carry the same
+       current, so the push of XFP and the pull of XFQ cancel, and FFG returns to rest within a
+       microsecond after either edge.
+   * - With 1u/2u devices in that pair the gate overshot after each edge, and VOUT fell to 1.739 V
+       after the VIN rise (tt, 10 uA, schematic).
+     - XFD and XFC ran in strong inversion at 1.2 uA, so FFG lagged VIN by 0.36 V, and the charge
+       left on the capacitor went on driving the gate after the edge. VB lagged VIN by 0.16 V too.
+     - XFD, XFC and the VB stack at 8u/1u, and 0.15 pF from VB to VIN. The dip and rise at 10 uA
+       fell to 28 and 38 mV (tt, schematic).
+   * - With the pull fed straight into GATE, VOUT moved by 4.5 to 5.4 mV at rest.
+     - The pull device's drain sat at the gate, about 2 V above its diode's drain, and its output
+       conductance loaded the gate node.
+     - The push goes into PSRC and the pull into NSRC, so that the cascodes M5C and M6C carry the
+       feedforward. VOUT moves by 0.2 mV at rest.
+   * - With Cff of 0.86 or 0.73 pF in place of 1 pF the dip at 10 uA rose to 108 to 223 mV
+       (schematic, three corners).
+     - The pull through M6C saturates, since M6C's gate sits on NCASC, so the dip has a cliff when
+       six times Cff falls below the gate's 5 pF of Cm and its gate-drain capacitance.
+     - 1 pF kept. On the extracted core the largest excursion at 10 uA is 125 mV (slow). The
+       margin at fast, 2.1 V, 85 C and no load is 46.5 degrees against 47.0 without the
+       feedforward, and PSR at 2 mA rises by 17 to 20 dB at 10 kHz and by 9 dB at 100 kHz (tt,
+       schematic).
 
 Divider
 -------
@@ -149,7 +179,8 @@ Divider
        ``rshunt=1e12`` in place of ``1e14`` left both loop-gain runs at slow (10 and 200 uA) in the
        fallback (``signoff sim`` on a scratch copy of the configuration). The
        trim search reads only settled outputs after a fallback, and the held-code decks, which
-       start from 0 V, refuse one (section Benches).
+       start from 0 V, refuse one (section Benches). Since then the loop-gain, PSR and dropout
+       decks no longer ask Newton for their operating point (section Benches).
    * - The planted divider fault with each tap unit a third too long (2.67 um) read a handover of
        35.42 mV at tt against the supply_order_handover limit of 35 mV, a catch by 0.4 mV.
      - The longer tap units lengthen the whole string too, so the step grows by less than a third.
@@ -249,6 +280,33 @@ Benches
      - Both decks set trtol to 1. Rerun from the CI's own decks, both searches and supply_order at
        tt, slow and fast ran to the end with the codes of the bounded 5 ns step, at 16% more time
        for the search (a bounded 5 ns step cost 25%).
+   * - At fast, 2.1 V, 85 C with no load the loop-gain bench's operating point converged
+       directly, with the comparator's latch outputs both at 0.92 V and 53 uA drawn from VIN
+       against 30 uA, and the fallback at slow, 2.1 V, 85 C and 10 uA ended in the same state.
+     - The latch's metastable point is a DC solution, and Newton cannot tell it from the two
+       resolved states. ngspice's default fallback starts from 0 V with the supplies at full
+       value and runs 10 us, so it too can end there.
+     - The loop-gain, PSR and dropout decks take their operating point from ngspice's transient
+       operating point alone (``optran 0 0 0 200n 150u 50u``). The supplies ramp from 0 V over
+       50 us and the part settles for 100 us, as it does when it powers up, and the latch
+       resolves low. 150 and 1500 us give the same phase margin to 0.001 degree (fast, 2.1 V,
+       85 C, no load, extracted core). Each deck prints ``latch_split_v``, and project rows hold
+       the latch's outputs at least 1.6 V apart. The PSR measure test sets its output's DC level
+       by a source, because its 1 kHz pole does not settle within 150 us.
+   * - In the first CI run with the slew feedforward, trim slow sample 8 failed because VOUT moved
+       by 0.349 mV over 1.5 us before the untrimmed read, the model bench refused its regulator
+       deck's fallback operating point, and supply_order of the planted divider fault stopped at
+       67.1 us at slow with "timestep too small".
+     - The search deck's operating point came from gmin stepping and left the comparator's latch
+       to resolve during the first microseconds, and the model's deck was refused for the fallback
+       that the trim bench already accepts. In supply_order the divider's level shifters flip
+       slowly while VDD_DIG rises, and the step control at trtol 1 and 10 ns steps collapsed there.
+     - The search deck and the model's regulator deck take their operating point from the same
+       supply ramp as the sign-off benches, and the model bench accepts it there alone. Sample 8's
+       deck then read the same five decisions and code 19 with a settled untrimmed read (drift
+       below 1 uV). supply_order keeps trtol 1 and allows 20 ns steps, and ran to the end clean
+       and with the fault at tt, slow and fast (handovers of 27.6 and 39.2 mV). The default trtol ran the
+       faulted slow deck too, but stopped at 67.1 us with an earlier core.
 
 Comparator
 ----------
@@ -331,6 +389,7 @@ Bias
    * - At ss and -20 C the 1 ms ramp started only at VIN of 2.07 V.
      - The start-up device's nA current was outrun by the gate line following VIN.
      - Start-up device widened to 10u/1u, a 0.5 pF capacitor on the gate line, resistor RQ added.
+       The capacitor is now 0.25 pF (last row).
    * - The start-up device's margin in operation was thin at ff, 3.6 V, -20 C.
      - Too little separation between PSHIFT and NSHIFT.
      - RQ of 0.15 V and a longer R3.
@@ -346,6 +405,18 @@ Bias
        it is left. A PCASC that follows the pass gate would need a stack of a pass replica and an
        M5C replica. By hand estimate that lifts PSHIFT by about 0.6 V at ff, 85 C and turns the
        start-up device on in operation, so it was not simulated.
+   * - A VIN fall from 3.6 to 2.4 V in 1 us at 2 mA lifted VOUT by 162 mV after the edge (slow,
+       schematic), and by 208 mV with the slew feedforward.
+     - The 0.5 pF start-up capacitor holds PGATE to VSS, so PGATE lags a falling VIN and the
+       mirrors' current collapses for about 2 us (NSOURCE from 52 to 7 mV). PCASC then moves up
+       to VIN and cuts M5C off, so neither the loop nor the feedforward can raise the pass gate.
+       With PCASC held 1.344 V below VIN by an ideal source the excursion is 35 mV.
+     - Capacitors to VIN on PGATE (0.15 and 1 pF) or on PREPLICA, or to VSS on NCASC or NGATE,
+       left 182 to 226 mV, and 1 and 3 pF from PCASC to VIN raised the dip to 376 and 534 mV.
+       Without the start-up capacitor the excursion is 28 mV, but the 1 ms ramp at ss, -20 C then
+       brings VOUT to 1 V only at VIN of 2.05 V, and an NMOS that connects the capacitor only in
+       the zero-current state did no better (2.04 V). 0.25 pF gives 1.64 V and 112 mV, and is
+       kept (0.1 pF: 2.01 V and 78 mV). On the extracted core the excursion at 2 mA is 112 mV.
 
 Layout
 ------

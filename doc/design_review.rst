@@ -138,12 +138,17 @@ it, and its status in the design as it stands. A row that is not built yet says 
        transient fallback with VOUT at 1.819 V and no loop gain. At tt with no load a fallback
        state at 1.789 V gave no unity-gain crossing.
      - Voids phase_margin, psr and dropout figures
-     - loopgain and psr print their operating point's VOUT, dropout its first point. The
-       comparator's holding latch now starts low, so the fallback no longer leaves it midway. The
-       divider's tree and shifters keep Newton from converging, and no circuit fix is found yet.
+     - Traced to two nodes. The divider's PMOS tree keeps Newton from converging, and no circuit
+       change that keeps the tree cleared it. The comparator's holding latch has a metastable DC
+       point, outputs both near 0.92 V, which Newton found directly at fast, 2.1 V, 85 C with no
+       load, and which draws about 20 uA from VOUT. No circuit can remove the metastable point of
+       a latch that must hold its state, so the loop-gain, PSR and dropout decks take their
+       operating point from a supply ramp from 0 V settled for 100 us, the state that the part
+       powers up into. Each prints its VOUT and how far apart the latch's outputs are.
      - loopgain_operating_point, psr_operating_point, dropout_operating_point, project rows within
-       1% of 1.8 V
-     - Rows built and met; the fallback itself is open (dc_states in signoff/pending)
+       1% of 1.8 V; loopgain_latch_state, loopgain_latch_state_hot_low, psr_latch_state,
+       dropout_latch_state, project rows with the latch's outputs at least 1.6 V apart
+     - Built; met on the extracted core
    * - V3
      - A transient of the whole regulator at slow with a 10 us VIN ramp stopped at 8.56 us with
        "timestep too small". The trim bench retried such runs.
@@ -175,11 +180,14 @@ it, and its status in the design as it stands. A row that is not built yet says 
    * - V6
      - VIN falling from 3.6 to 2.4 V in 1 us at 10 uA dips VOUT by about 300 mV.
      - Degrades the load's supply
-     - Recorded in the loop design with its run, not mended. The detector's replica gate of V1 raised
-       the rise at 10 uA from 69 mV to 627 to 707 mV, because the detector no longer fires on a VIN
-       rise. A capacitor from VIN to the detector's gate was tried and doubled the dip.
-     - linestep bench in ``studies/studies.toml``; ``make transients``
-     - Recorded; the rise at 10 uA is open (line_transient in signoff/pending)
+     - The detector's replica gate of V1 raised the rise at 10 uA from 69 mV to 627 to 707 mV,
+       because the light-load second stage cannot slew the pass gate with VIN. A VIN slew
+       feedforward in ldo_ea now drives the gate through the cascodes with six times the current
+       of a 1 pF capacitor following VIN, with push and pull whose rest currents cancel. At 2 mA the
+       bias start-up capacitor collapsed the bias on a VIN fall, and it went from 0.5 to 0.25 pF.
+     - line_transient, a project row: the largest excursion after both edges at 10 uA and 2 mA
+       at most 150 mV on the extracted core; ``make transients`` for the schematic
+     - Built; met on the extracted core
    * - V7
      - The DC loop gain at 2 mA falls from about 90 dB at 3.3 V to 59 to 63 dB at 2.1 V.
      - Degrades load regulation

@@ -72,8 +72,9 @@ The simulated figures come from ``signoff sim crossings/crossings.toml loopgain_
 --corner tt,slow,fast --at iload=0,10u,200u,2m -j 3``, started on 2026-12-25 at 08:29, on the schematic
 of the whole regulator with every block as transistors and the loop opened at VFB by a series
 source. The table gives the tt figures of ``loopgain_open``, which leaves the comparator out. In
-the sign-off bench the comparator's latch can sit midway in the operating point and load VOUT with
-about 22 uA, and at 10 uA the sign-off bench read 64.5 degrees at 325 kHz in that state.
+those runs the sign-off bench's operating point could leave the comparator's latch midway, loading
+VOUT with about 22 uA, and at 10 uA it read 64.5 degrees at 325 kHz in that state. The sign-off
+benches now take their operating point from a supply ramp, which resolves the latch.
 
 .. list-table::
    :header-rows: 1
@@ -263,20 +264,45 @@ with the sign that the equations give. At 2 mA a sense ratio 30% higher costs 7 
 lowers the margin in both directions (87.4 and 81.9 degrees), which the equations do not show
 because they leave out the first stage's pole and the sense mirror's pole. The pass width and the
 input pair width move the margin by at most 3.4 degrees, with no consistent sign, which is within
-the scatter between the operating points that the solver reaches (dc_states). Changes under about
+the scatter between the operating points that the solver reached in those runs, before the
+benches took their operating point from a supply ramp. Changes under about
 2 degrees in this table are therefore not significant. The undershoot hardly moves with any of
 these sizes (97 to 108 mV), because the pull-down, not the linear loop, carries the load step.
 
 The sizes stay as they are. Cm of 5 pF keeps 50 degrees at 10 uA even at -30%, and a larger Cm
 would cost f_u, and with it PSR at 2 mA, in proportion.
 
+VIN slew feedforward
+--------------------
+
+When VIN moves, the pass gate must move with it, or the pass current changes with the gate-source
+voltage. The gate's capacitance to VIN moves with VIN by itself, but Cm and the pass array's
+gate-drain capacitance, about 5.3 pF to VOUT, must be charged through the second stage. A 1.2 V edge
+in 1 us needs 6 to 8 uA there, and at 10 uA the class-A second stage has 2.8 uA at most, so before
+the feedforward a VIN rise lifted VOUT by 627 to 707 mV.
+
+The feedforward measures VIN's slew S on a 1 pF capacitor Cff from FFG to VSS. FFG sits one
+gate-source voltage below VIN between XFD, a diode from VIN, and XFC, whose gate VB sits two
+gate-source voltages below VIN. When VIN rises, XFD carries Cff S and XFP copies six times it into
+PSRC, the source of the cascode M5C. When VIN falls, XFC carries Cff S and XFN and XFQ copy six
+times it out of NSRC, the source of M6C. Six times Cff is 6 pF, a little above the 5.3 pF that the
+gate needs, and both track the cmim capacitance. At rest XFD and XFC carry the same current, set
+to the stack's 50 nA by the translinear loop of XFS1, XFS2, XFD and XFC, so the push of XFP and the
+pull of XFQ cancel exactly, and only the mirrors' mismatch reaches the gate. The feedforward sits
+outside the loop: FFG follows VIN alone, so the loop gain is unchanged, and at frequencies where
+FFG follows VIN it moves the gate with VIN, which raises PSR at 2 mA by 17 to 20 dB at 10 kHz and by
+9 dB at 100 kHz. Above 2 gm/Cff, about 470 kHz at 50 nA, FFG no longer follows, and PSR at 1 MHz
+gains only about 1 dB.
+
 Load release and line transients
 --------------------------------
 
-No row judges these, and you should know them when you place the regulator. ``make transients``
-runs the loadstep bench and the linestep bench (``benches/linestep.spice``, VIN from 3.6 to 2.4 V
-and back with 1 us edges) through ``studies/studies.toml``. The figures below come from the run of
-2026-12-25 on the schematic.
+No row judges the load release. The line transient has a project row, line_transient, on the
+extracted core, and you should know both when you place the regulator. ``make transients`` runs
+the loadstep bench and the linestep bench (``benches/linestep.spice``, VIN from 3.6 to 2.4 V and
+back with 1 us edges) through ``studies/studies.toml``. The figures below come from the run of
+2026-12-25 on the schematic of this release. The largest excursion is the largest swing either
+way after either edge, which the row judges.
 
 .. list-table::
    :header-rows: 1
@@ -285,34 +311,42 @@ and back with 1 us edges) through ``studies/studies.toml``. The figures below co
      - Release overshoot, 2 mA to 10 uA (mV)
      - Line dip at 10 uA (mV)
      - Line rise at 10 uA (mV)
+     - Largest excursion at 10 uA (mV)
      - Line dip at 2 mA (mV)
      - Line rise at 2 mA (mV)
+     - Largest excursion at 2 mA (mV)
    * - tt
      - 186
-     - 289
-     - 673
-     - 97
-     - 76
+     - 31
+     - 39
+     - 82
+     - 26
+     - 30
+     - 42
    * - slow
      - 194
-     - 324
-     - 707
-     - 110
-     - 79
+     - 84
+     - 30
+     - 84
+     - 24
+     - 28
+     - 112
    * - fast
      - 188
-     - 270
-     - 627
-     - 104
-     - 75
+     - 29
+     - 48
+     - 87
+     - 29
+     - 33
+     - 33
 
 At slow and 85 C the release overshoot is 232 mV. After a release the output decays at the 30 uA
 that the load and the divider draw, about 6 us for the first 100 mV.
 
-The line rise at 10 uA was 69 mV before the detector's gate moved from NCASC to its replica (tt, same
-bench). A fast rise of VIN makes the bias mirrors' gates lag, so NCASC jumps, and with the detector's
-gate on NCASC that turned the detector on and put a burst of tail current into the amplifier just
-when the pass gate had to follow VIN. The replica holds the detector's gate, so the burst is gone,
-and the gate lags VIN by about 0.12 V during the edge, which lets the pass array charge VOUT to about
-2.47 V. A capacitor from VIN to the detector's gate restored some of the rise (163 mV with 200 fF)
-but doubled the dip on the falling edge, so it was not kept. This stays open in the pending list.
+Before the slew feedforward the same bench gave a rise at 10 uA of 627 to 707 mV and a dip of 270
+to 324 mV. The detector's gate on NCASC had kept the rise at 69 mV, because a fast VIN rise made
+NCASC jump and the detector put a burst of tail current into the amplifier, but that gate cost the
+light-load phase margin at 85 C. At 2 mA the largest excursion follows the falling edge, when the
+bias block's start-up capacitor holds PGATE and the bias current collapses for about 2 us, so PCASC
+cuts M5C off (design notes, Bias). On the extracted core the CI run of 2026-12-25 on commit
+dd39220 gives 98 to 125 mV at 10 uA and 35 to 112 mV at 2 mA.

@@ -170,7 +170,7 @@ which calls ``signoff sim signoff/ldo.toml model --corner tt -j 1 --out build/sc
 Draw the core first with ``make layout``, so that the bench simulates its extracted netlist.
 CI runs it through ``signoff run`` for the row model_agreement. The bench makes every
 simulation that it reads on each run, in ``$SIGNOFF_DIR``, and fails when a simulation fails. It
-takes 2 to 3 minutes of one core (124 s for the run below, 166 s on a busier machine), most of it
+takes 2 to 3 minutes of one core (149 s in the CI run below), most of it
 in the load step of the transistors, and reports each deck's time as it goes.
 
 .. list-table::
@@ -205,14 +205,16 @@ the ramps reach only the detector. The fit reads the current of the detector's m
 amplifier's tail (xnb, found in the extracted core by its nets), and the bench fails when that
 current still moves by more than 5 nA in the microsecond before a ramp. No fit reads the
 load-step run.
-Operating points of the regulator and divider decks, and of the two transients, must converge
-without ngspice's transient fallback. The dropout deck accepts one, because its reference is read
-at 3.3 V after the sweep has started from 3.4 V.
+The regulator deck takes each operating point from a supply ramp, ngspice's transient operating
+point on purpose, because Newton can land on the comparator latch's metastable point. The divider
+deck's operating point and the two transients must converge without ngspice's transient fallback.
+The dropout deck accepts one, because its reference is read at 3.3 V after the sweep has started
+from 3.4 V.
 
 Comparison at tt
 ----------------
 
-The figures below come from the run named above.
+The figures below come from the CI run of 2026-12-25 on commit dd39220.
 
 .. list-table::
    :header-rows: 1
@@ -220,29 +222,32 @@ The figures below come from the run named above.
    * - Figure
      - Value
    * - Transistors' undershoot (extracted core)
-     - 103.1 mV
+     - 104.1 mV
    * - Model's undershoot
-     - 91.9 mV
+     - 95.1 mV
    * - undershoot_error_pct (row model_agreement, at most 15)
-     - 10.9%
+     - 8.7%
    * - Model's undershoot without the pull-down term
-     - 164.8 mV
+     - 168.6 mV
    * - Gate travel from 10 uA to 2 mA, model against operating points
-     - 0.94 V against 0.48 V
+     - 0.95 V against 0.48 V
    * - Supply coupling k
-     - 1.45
+     - 0.48
 
-Without the pull-down term the model reads 165 mV, the class-A figure that the design review
-expected, so the detector term carries the agreement. Both waveforms reach their lowest point
-0.19 to 0.22 us into the edge, while the load is still below 450 uA, and both are back within
-1 mV of their final level 1.5 us after the edge began. The model ends 1.2 mV higher, since it
+Without the pull-down term the model reads 169 mV, the class-A figure that the design review
+expected, so the detector term carries the agreement. k fell from 1.45 to 0.48 when the slew
+feedforward was added, since it moves the pass gate with VIN. In the first run of the bench, on the
+core before the feedforward, both waveforms reached their lowest point
+0.19 to 0.22 us into the edge, while the load was still below 450 uA, and both were back within
+1 mV of their final level 1.5 us after the edge began. The model ended 1.2 mV higher, since it
 has no load regulation.
 
 Limits
 ------
 
-The bench is meant for tt, where its row stands. At the slow corner it stops, because the PSR
-run's operating point comes from ngspice's transient fallback, which the bench refuses.
+The bench is meant for tt, where its row stands. It once stopped at the slow corner on a fallback
+operating point, and it has not been run there since its regulator deck took its operating points
+from a supply ramp.
 
 The model leaves out the load regulation (1.2 mV from 10 uA to 2 mA in the transistors), the
 amplifier's offset and the comparator's offset, and the start-up from 0 V. Its gate travels about
