@@ -7,6 +7,11 @@ crossings below pull them apart inside the specification's ranges. Each block's 
 once at every crossing, outside CI, from the configuration ``crossings/crossings.toml``, which
 includes the locked limits so that every row is judged there as well.
 
+The runs recorded here predate the VIN slew feedforward, the 0.25 pF start-up capacitor of the bias
+block and the benches' operating points from a supply ramp, and they have not been run again since
+those changes. The locked corners and the project rows at VIN 2.1 V and 85 C cover the new circuit
+in CI.
+
 .. list-table::
    :header-rows: 1
 

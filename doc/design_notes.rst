@@ -567,7 +567,7 @@ blocks as schematics.
        which rises steadily with gm_p.
    * - The dropout deck's sweep at 10 uA began from ngspice's transient fallback, with VOUT at
        1.8013 V at the first point and 1.8002 V one step later.
-     - The DC solver of the whole regulator is marginal (dc_states in the pending list).
+     - The DC solver of the whole regulator is marginal (dc_states, then in the pending list).
      - The sweeps start at 3.4 V and read the reference output at 3.3 V, a point of the sweep's
        own continuation. The deck accepts the fallback, and the bench prints each reference.
    * - The dropout at 10 uA was not found: VOUT was still within 18 mV of its reference at VIN of
@@ -607,10 +607,11 @@ blocks as schematics.
    * - At the slow corner the bench stopped: the PSR run's operating point at 2 mA came from
        ngspice's transient fallback, although the loop-gain run's operating point at 2 mA just
        before it had converged directly (VOUT 1.7979 V).
-     - The DC solver of the whole regulator is marginal (dc_states in the pending list), and each
+     - The DC solver of the whole regulator is marginal (dc_states, then in the pending list), and each
        analysis solves its operating point afresh.
-     - None. The bench refuses the fallback, as it should, and the row model_agreement runs at tt
-       alone, where every operating point converges directly. Run at slow once
+     - None then. The bench refused the fallback, and the row model_agreement runs at tt alone.
+       The regulator deck now takes its operating points from a supply ramp (section Benches), and
+       the bench has not been run at slow since. Run at slow once
        (``signoff sim signoff/ldo.toml model --corner slow -j 1``).
    * - The fitted output pole at 2 mA is 2.2 MHz, where the loop equations give 4.7 MHz, and the
        model's gate travels 0.94 V from 10 uA to 2 mA against 0.48 V in the operating points.

@@ -131,6 +131,10 @@ the sense mirror's pole come closer to f_u as the tail grows, and the equations 
 Sensitivity
 -----------
 
+The table below predates the VIN slew feedforward and the benches' operating points from a supply
+ramp, and it has not been run again since. The feedforward sits outside the loop and left the
+margin at fast, 2.1 V, 85 C with no load within 0.5 degrees (VIN slew feedforward, below).
+
 ``make sensitivity`` (``tools/sensitivity.py``) copies the schematics, scales one size by 0.7 or 1.3,
 and runs the loopgain bench at 10 uA and 2 mA and the loadstep bench at tt through
 ``studies/studies.toml``. Beside each simulated figure stands the one that ``tools/loop_prediction.py``
