@@ -91,12 +91,13 @@ transient fallback". The ramp is deliberate: Newton can land on the comparator l
 point. The latch rows show that the latch is resolved at every such point, and at fast, 2.1 V, 85 C
 with no load a ramp settled ten times as long gives the same phase margin to 0.001 degree.
 
-The drawn core's own configuration, `signoff/ldo_core.toml`, passes the kit's DRC and LVS. In that
-CI run its own row, the core's operating point, failed at slow and 10 uA (1.759 V), because its
-bench still asked Newton for the operating point and took ngspice's 10 us fallback. The bench now
-takes it from the same supply ramp, and `signoff sim signoff/ldo_core.toml core_loopgain --corner
-tt,slow,fast --at iload=10u,200u,2m` on the extracted core gives 1.7978 to 1.8019 V and a phase
-margin of at least 51.2 degrees (fast, 10 uA).
+The drawn core's own configuration, `signoff/ldo_core.toml`, passes the kit's DRC and LVS. In the
+CI run on dd39220 its own row, the core's operating point, failed at slow and 10 uA (1.759 V),
+because its bench still asked Newton for the operating point and took ngspice's 10 us fallback.
+The bench now takes it from the same supply ramp. In the CI run of 2026-12-25 on commit 325e46c
+both configurations signed off with SIGNOFF PASS, `signoff/ldo.toml` with the same table as above,
+and the core's rows read 1.7978 to 1.8019 V and a phase margin of at least 51.2 degrees (fast,
+10 uA).
 
 ## Ports
 
@@ -200,11 +201,10 @@ recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (reco
 datasheet's curves), `make model` (the model bench at tt) and `make flow` (the trim search through
 the flow into `build/flow`).
 
-A whole CI run takes about 19 minutes on 8 cores. In the run of 2026-12-25 on commit dd39220 the
-sign-off of `signoff/ldo.toml` took 938 s for its benches and 111 s for its three planted faults,
-and `signoff/ldo_core.toml` about 50 s. That run stopped at the core's operating-point row after
-18 min 17 s, before the tests, which take about a minute. The benches ran eight at a time. The table
-gives each bench's share of the summed wall time of all its runs (7224 s), read from the run
+A whole CI run took 17 min 49 s on 8 cores (run of 2026-12-25 on commit 325e46c, 147 tests
+passed). In the run on commit dd39220 the sign-off of `signoff/ldo.toml` took 938 s for its benches
+and 111 s for its three planted faults. The benches ran eight at a time. The table gives each
+bench's share of the summed wall time of all its runs in that run (7224 s), read from the run
 folders. A trim sample took 112 s on average (97 to 136 s), against 6 to 8 minutes before the trim
 bench was cut.
 
