@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from ngspice_run import FROM_START, MeasureError, number, read_wrdata, run_deck, top_level
+from ngspice_run import FROM_START, SUPPLY_RAMP, MeasureError, number, read_wrdata, run_deck, top_level
 
 LOADS = [("10u", 10e-6), ("200u", 200e-6), ("2m", 2e-3)]
 PSR_FREQUENCIES = [("10k", 10e3), ("100k", 100e3), ("1meg", 1e6)]
@@ -364,10 +364,10 @@ def regulator_deck(header, netlist, vdd, vdd_dig):
     The probe's source is a short at DC, so with its AC excitation off the loop is closed, and
     the PSR run rests on the operating point of the last loop-gain run at 2 mA.
     """
-    steps = ["""
+    steps = [f"""
 * Take each operating point from a supply ramp
 * Newton can land on the comparator latch's metastable point, which loads VOUT with about 20 uA.
-optran 0 0 0 200n 150u 50u"""]
+{SUPPLY_RAMP}"""]
     for name, _ in LOADS:
         steps.append(f"""
 * Loop gain at {name}

@@ -13,6 +13,9 @@ FALLBACK = re.compile(r"(?im)transient op started")
 # Marker that allows the transient fallback from the start of a log
 FROM_START = ""
 
+# Operating point from a supply ramp: 50 us from 0 V, then settled for 100 us
+SUPPLY_RAMP = "optran 0 0 0 200n 150u 50u"
+
 
 class MeasureError(Exception):
     pass

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ngspice_run import FROM_START, MeasureError, number, read_wrdata, run_deck, run_ngspice, top_level
+from ngspice_run import FROM_START, SUPPLY_RAMP, MeasureError, number, read_wrdata, run_deck, run_ngspice, top_level
 
 TARGET_V = 1.8
 TRIM_POINT = {"vin": 3.3, "temp": 27.0, "iload": 200e-6}
@@ -409,7 +409,7 @@ option trtol=1
 * Take the operating point from a supply ramp
 * Newton can land on the comparator latch's metastable point, which then resolves during the
 * untrimmed read. The ramp runs once, inside the one analysis.
-optran 0 0 0 200n 150u 50u
+{SUPPLY_RAMP}
 
 * Search from reset, one analysis only
 * d_cosim loses its ports in a second analysis of the same deck.
