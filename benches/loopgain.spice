@@ -1,4 +1,4 @@
-* loopgain: loop gain opened at VFB
+* loopgain: loop gain at VFB by voltage and current injection
 
 .include circuits/ldo.spice
 
@@ -30,18 +30,19 @@ cncasc NCASC 0 30f
 cpcasc PCASC 0 30f
 cvout VOUT 0 300f
 
-* Probe: a series source between the divider and the amplifier's gate
-* The gate draws no current, so voltage injection alone gives the loop gain.
+* Probe: a series source between the divider and the amplifier's gate, and a shunt source at VFB
+* The voltage loop gain alone is wrong above about 1 MHz, where the gate's capacitance loads the
+* divider's tap tree, so the bench injects a current too and combines the two.
 vprobe VFB_EA VFB dc 0 ac 1
+iprobe 0 VFB dc 0 ac 0
 
 iload VOUT 0 {iload}
 
-.ac dec 40 100 100meg
 .control
 * Take the operating point from a supply ramp
 * Newton can land on the comparator latch's metastable point, a DC solution that draws about
 * 20 uA from VOUT, or fail on the trim tree. A start-up from 0 V, a 50 us ramp settled for 100 us,
-* gives the state that the part powers up into.
+* gives the state that the part powers up into. Each AC run repeats the same ramp.
 optran 0 0 0 200n 150u 50u
 
 * Print the operating point first, since a false state gives a dead loop
@@ -49,15 +50,43 @@ op
 let vout_op_v = v(vout)
 let latch_split_v = abs(v(xcomparator.held) - v(xcomparator.held_n))
 print vout_op_v latch_split_v
-run
-let loop = -v(vfb) / v(vfb_ea)
+
+* Inject a voltage, then a current
+ac dec 40 100 1g
+set voltage_plot = $curplot
+let voltage_loop = -v(vfb) / v(vfb_ea)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 100 1g
+
+* Fail a current run that injected nothing, since the combination would then read Tv alone
+if vecmax(mag(v(vfb))) = 0
+  echo Error: the current probe injected nothing at VFB
+  quit 1
+end
+
+* Combine both injections (Tian)
+* 1/(1+T) = 1/(1+Tv) + forward, where forward is the share of the injected current that enters
+* the amplifier's input. Written without dividing by forward, which is zero for an ideal gate.
+let forward = -i(vprobe)
+let tv = {$voltage_plot}.voltage_loop
+let loop = (tv - forward * (1 + tv)) / (1 + forward * (1 + tv))
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+
+* Read the phase margin at unity gain
 meas ac fu_hz when loop_db=0 fall=1
 meas ac phase_at_fu find loop_deg when loop_db=0 fall=1
 meas ac dc_gain_db find loop_db at=100
 let pm_deg = 180 + phase_at_fu
 let fu_khz = fu_hz / 1000
 print pm_deg fu_khz dc_gain_db
+
+* Read the gain margin where the phase first falls through -180 deg
+meas ac f180_hz when loop_deg=-180 fall=1
+meas ac gain_at_f180 find loop_db when loop_deg=-180 fall=1
+let gm_db = -gain_at_f180
+let f180_mhz = f180_hz / 1e6
+print gm_db f180_mhz
 .endc
 .end

@@ -87,62 +87,124 @@ def test_loadstep_short_run_fails(tmp_path):
     assert "overshoot_mv" not in figures
 
 
-# Loop gain and phase margin
+# Loop gain, phase margin and gain margin
 def latch(prefix, held, held_n):
     """Sources on the comparator latch's outputs, which the operating-point benches print."""
     return f"vheld {prefix}xcomparator.held 0 {held}\nvheldn {prefix}xcomparator.held_n 0 {held_n}\n"
 
 
-def two_pole_circuit(gain, pole1, pole2, held=1.8, held_n=0.0):
-    """An inverting two-pole loop opened by the bench's own series probe."""
-    return latch("", held, held_n) + f"""vout VOUT 0 1.8
+def pole_capacitor(pole, resistance=1e3):
+    return 1 / (2 * math.pi * resistance * pole)
+
+
+def loop_circuit(gain, pole1, pole2, pole3=None, loaded=False, held=1.8, held_n=0.0):
+    """An inverting loop of two or three poles, opened by the bench's own two probe sources.
+
+    With loaded, the third pole is the return network's 1 MOhm into the amplifier's input
+    capacitance, the case that a series voltage source alone gets wrong.
+    """
+    circuit = latch("", held, held_n) + f"""vout VOUT 0 1.8
 vprobe VFB_EA VFB dc 0 ac 1
+iprobe 0 VFB dc 0 ac 0
 egain N1 0 VFB_EA 0 {-gain}
 r1 N1 N2 1k
-c1 N2 0 {1 / (2 * math.pi * 1e3 * pole1)}
+c1 N2 0 {pole_capacitor(pole1)}
 ebuffer N3 0 N2 0 1
-r2 N3 VFB 1k
-c2 VFB 0 {1 / (2 * math.pi * 1e3 * pole2)}
-.ac dec 40 100 100meg"""
+r2 N3 N4 1k
+c2 N4 0 {pole_capacitor(pole2)}
+ereturn N5 0 N4 0 1
+"""
+    if pole3 is None:
+        return circuit + "r3 N5 VFB 1k\n"
+    if loaded:
+        return circuit + f"rreturn N5 VFB 1meg\ncinput VFB_EA 0 {pole_capacitor(pole3, 1e6)}\n"
+    return circuit + f"r3 N5 N6 1k\nc3 N6 0 {pole_capacitor(pole3)}\nebuffer3 N7 0 N6 0 1\nr4 N7 VFB 1k\n"
 
 
-def two_pole_answer(gain, pole1, pole2):
-    """Unity-gain frequency and phase margin of gain / ((1 + s/p1)(1 + s/p2))."""
-    def magnitude(f):
-        return gain / math.hypot(1, f / pole1) / math.hypot(1, f / pole2)
-    low, high = 100.0, 100e6
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
-    unity = math.sqrt(low * high)
-    loop = gain / ((1 + 1j * unity / pole1) * (1 + 1j * unity / pole2))
-    return unity, 180 + math.degrees(cmath.phase(loop))
+def loop_answer(gain, poles):
+    """Unity-gain frequency, phase margin, phase crossing and gain margin of gain / prod(1 + s/p)."""
+    def loop(f):
+        value = complex(gain)
+        for pole in poles:
+            value /= 1 + 1j * f / pole
+        return value
+
+    def phase(f):
+        return -sum(math.degrees(math.atan(f / pole)) for pole in poles)
+
+    def bisect(above):
+        low, high = 100.0, 1e9
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if above(middle) else (low, middle)
+        return math.sqrt(low * high)
+
+    unity = bisect(lambda f: abs(loop(f)) > 1)
+    margin = 180 + math.degrees(cmath.phase(loop(unity)))
+    crossing = bisect(lambda f: phase(f) > -180) if len(poles) > 2 else None
+    gain_margin = -20 * math.log10(abs(loop(crossing))) if crossing else None
+    return unity, margin, crossing, gain_margin
+
+
+def low_gain_db(gain, pole1):
+    return 20 * math.log10(gain / math.hypot(1, 100 / pole1))
 
 
 @pytest.mark.parametrize("pole2", [3e6, 300e3])
 def test_loopgain_two_pole(tmp_path, pole2):
-    unity, margin = two_pole_answer(1000, 1e3, pole2)
+    unity, margin, _, _ = loop_answer(1000, [1e3, pole2])
     print(f"checking a 60 dB two-pole loop with p2 at {pole2:g} Hz: f_u {unity:.4g} Hz, PM {margin:.2f} deg")
-    figures, errors = simulate(tmp_path, "loopgain", two_pole_circuit(1000, 1e3, pole2))
+    figures, errors = simulate(tmp_path, "loopgain", loop_circuit(1000, 1e3, pole2))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["fu_khz"] == pytest.approx(unity / 1e3, rel=0.01)
+    assert figures["dc_gain_db"] == pytest.approx(low_gain_db(1000, 1e3), abs=0.05)
+    assert figures["vout_op_v"] == pytest.approx(1.8)
+    assert figures["latch_split_v"] == pytest.approx(1.8)
+    print("checking that its phase, which never reaches -180 deg, gives no gain margin")
+    assert errors
+    assert "gm_db" not in figures
+    assert "f180_mhz" not in figures
+
+
+def test_loopgain_loaded_input(tmp_path):
+    # 1 MOhm from the return network into 1 MOhm at the amplifier's input halves the loop gain.
+    # A series source alone reads the gain plus one, 6 dB high, and never falls below 0 dB.
+    unity, margin, _, _ = loop_answer(500, [1e3, 3e6])
+    print(f"checking a 60 dB loop halved by a loaded input: f_u {unity:.4g} Hz, PM {margin:.2f} deg")
+    circuit = loop_circuit(1000, 1e3, 3e6).replace("r3 N5 VFB 1k", "rreturn N5 VFB 1meg\nrinput VFB_EA 0 1meg")
+    figures, errors = simulate(tmp_path, "loopgain", circuit)
+    assert figures["dc_gain_db"] == pytest.approx(low_gain_db(500, 1e3), abs=0.05)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["fu_khz"] == pytest.approx(unity / 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("bench", ["loopgain", "core_loopgain"])
+@pytest.mark.parametrize("loaded", [False, True])
+def test_loopgain_three_pole_gain_margin(tmp_path, bench, loaded):
+    unity, margin, crossing, gain_margin = loop_answer(1000, [1e3, 3e6, 10e6])
+    where = "the return network into the input capacitance" if loaded else "a buffered RC"
+    print(f"checking {bench} on a three-pole loop with p3 from {where}: PM {margin:.2f} deg, "
+          f"GM {gain_margin:.2f} dB at {crossing / 1e6:.3f} MHz")
+    circuit = "vin VIN 0 3.3\nrin VIN 0 100k\n" + loop_circuit(1000, 1e3, 3e6, 10e6, loaded)
+    figures, errors = simulate(tmp_path, bench, circuit)
     assert not errors
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["fu_khz"] == pytest.approx(unity / 1e3, rel=0.01)
-    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(1000 / math.hypot(1, 0.1)), abs=0.05)
-    assert figures["vout_op_v"] == pytest.approx(1.8)
-    assert figures["latch_split_v"] == pytest.approx(1.8)
+    assert figures["gm_db"] == pytest.approx(gain_margin, abs=0.2)
+    assert figures["f180_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
 
 
 @pytest.mark.parametrize("held, held_n", [(0.2, 1.7), (1.7, 0.2), (0.92, 0.91)])
 def test_loopgain_latch_split(tmp_path, held, held_n):
     print(f"checking latch outputs at {held} and {held_n} V: {abs(held - held_n):.2f} V apart")
-    figures, errors = simulate(tmp_path, "loopgain", two_pole_circuit(1000, 1e3, 3e6, held, held_n))
+    figures, errors = simulate(tmp_path, "loopgain", loop_circuit(1000, 1e3, 3e6, 10e6, held=held, held_n=held_n))
     assert not errors
     assert figures["latch_split_v"] == pytest.approx(abs(held - held_n), abs=1e-6)
 
 
 def test_loopgain_missing_latch_fails(tmp_path):
     print("checking that a deck without the comparator latch prints no latch state")
-    circuit = two_pole_circuit(1000, 1e3, 3e6).replace("vheldn xcomparator.held_n", "vheldn other")
+    circuit = loop_circuit(1000, 1e3, 3e6, 10e6).replace("vheldn xcomparator.held_n", "vheldn other")
     figures, errors = simulate(tmp_path, "loopgain", circuit)
     assert errors
     assert "latch_split_v" not in figures
@@ -150,9 +212,18 @@ def test_loopgain_missing_latch_fails(tmp_path):
 
 def test_loopgain_without_crossing_fails(tmp_path):
     print("checking that a loop below unity gain prints no phase margin")
-    figures, errors = simulate(tmp_path, "loopgain", two_pole_circuit(0.5, 1e3, 3e6))
+    figures, errors = simulate(tmp_path, "loopgain", loop_circuit(0.5, 1e3, 3e6))
     assert errors
     assert "pm_deg" not in figures
+
+
+def test_loopgain_missing_current_probe_fails(tmp_path):
+    print("checking that a deck without the current probe prints no loop gain")
+    circuit = loop_circuit(1000, 1e3, 3e6, 10e6).replace("iprobe 0 VFB dc 0 ac 0\n", "")
+    figures, errors = simulate(tmp_path, "loopgain", circuit)
+    assert errors
+    assert "pm_deg" not in figures
+    assert "gm_db" not in figures
 
 
 # Dropout
