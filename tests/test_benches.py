@@ -226,6 +226,66 @@ def test_loopgain_missing_current_probe_fails(tmp_path):
     assert "gm_db" not in figures
 
 
+# Output noise
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+
+
+def low_pass_circuit(resistance, corner, output="VOUT"):
+    """A resistor's thermal noise through a one-pole low-pass, at ngspice's default 27 C."""
+    capacitance = 1 / (2 * math.pi * resistance * corner)
+    return latch("xdut.", 1.8, 0.0) + f"""vin VIN 0 dc 3.3 ac 1
+r1 {output} 0 {resistance}
+c1 {output} 0 {capacitance}"""
+
+
+def low_pass_answer(resistance, corner, frequency):
+    return math.sqrt(4 * BOLTZMANN * KELVIN * resistance / (1 + (frequency / corner) ** 2))
+
+
+def low_pass_total(resistance, corner, start=10.0, stop=100e3):
+    span = math.atan(stop / corner) - math.atan(start / corner)
+    return math.sqrt(4 * BOLTZMANN * KELVIN * resistance * corner * span)
+
+
+# The corner at 1 kHz puts each read on a slope, where a neighbouring point differs by 6 to 12%.
+@pytest.mark.parametrize("resistance", [100e3, 400e3])
+def test_noise_of_known_low_pass(tmp_path, resistance):
+    corner = 1e3
+    print(f"checking {resistance / 1e3:g} kOhm of thermal noise through a 1 kHz low-pass")
+    figures, errors = simulate(tmp_path, "noise", low_pass_circuit(resistance, corner))
+    assert not errors
+    for name, frequency in (("noise_1k_nv", 1e3), ("noise_10k_nv", 1e4), ("noise_100k_nv", 1e5)):
+        assert figures[name] == pytest.approx(1e9 * low_pass_answer(resistance, corner, frequency), rel=0.01)
+    assert figures["noise_rms_uv"] == pytest.approx(1e6 * low_pass_total(resistance, corner), rel=0.01)
+    assert figures["latch_split_v"] == pytest.approx(1.8)
+
+
+def test_noise_of_flat_resistor(tmp_path):
+    print("checking 100 kOhm with its pole at 100 MHz: 40.5 nV/rtHz and 12.8 uV rms over 100 kHz")
+    figures, errors = simulate(tmp_path, "noise", low_pass_circuit(100e3, 100e6))
+    assert not errors
+    density = 1e9 * math.sqrt(4 * BOLTZMANN * KELVIN * 100e3)
+    for name in ("noise_1k_nv", "noise_10k_nv", "noise_100k_nv"):
+        assert figures[name] == pytest.approx(density, rel=0.005)
+    assert figures["noise_rms_uv"] == pytest.approx(density * 1e-3 * math.sqrt(100e3 - 10), rel=0.005)
+
+
+def test_noise_missing_output_fails(tmp_path):
+    print("checking that a deck without VOUT prints no noise")
+    figures, errors = simulate(tmp_path, "noise", low_pass_circuit(100e3, 1e3, output="OTHER"))
+    assert errors
+    for name in ("noise_1k_nv", "noise_10k_nv", "noise_100k_nv", "noise_rms_uv"):
+        assert name not in figures
+
+
+def test_noise_without_input_source_fails(tmp_path):
+    print("checking that a deck whose input source has no AC value prints no noise")
+    figures, errors = simulate(tmp_path, "noise", low_pass_circuit(100e3, 1e3).replace(" ac 1", ""))
+    assert errors
+    assert "noise_rms_uv" not in figures
+
+
 # Dropout
 def dropout_circuit(knee, held=0.0, held_n=1.8):
     return latch("xdut.", held, held_n) + f"""vin VIN 0 3.3
