@@ -16,6 +16,7 @@ PLOTS = {
     "loadstep": "wrdata loadstep.dat v(vout)",
     "psr": "wrdata psr.dat rejection",
     "dropout": "wrdata dropout.dat v(vout)",
+    "noise": "setplot noise1\nwrdata noise.dat onoise_spectrum",
 }
 
 # Runs of each plot, as signoff sim arguments
@@ -24,6 +25,7 @@ RUNS = {
     "loadstep": ["--corner", "tt,slow,fast"],
     "psr": ["--corner", "tt,slow,fast", "--at", "vdd=2.4", "--at", "temp=85"],
     "dropout": ["--corner", "slow", "--at", "temp=-20,85"],
+    "noise": ["--corner", "tt", "--at", "iload=10u,200u,2m"],
 }
 
 CONFIG = """# vielle-rail datasheet plots, written by tools/plots.py
@@ -110,6 +112,17 @@ def draw_loopgain(pyplot, runs):
     return figure
 
 
+def draw_noise(pyplot, runs):
+    figure, axis = pyplot.subplots(figsize=(6, 3.5))
+    for folder, data in runs.items():
+        axis.loglog(data[:, 0], 1e9 * data[:, 1], label=label(folder))
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Output noise (nV/rtHz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    return figure
+
+
 # Axes of the single-panel plots: x scale, x unit factor, x window and labels
 SINGLE = {
     "loadstep": ("linear", 1e6, (55e-6, 140e-6), "Time (us), 10 uA to 2 mA at 60 us, back at 100 us",
@@ -140,7 +153,7 @@ def main():
     from matplotlib import pyplot
 
     config = write_decks()
-    drawers = {"loopgain": draw_loopgain}
+    drawers = {"loopgain": draw_loopgain, "noise": draw_noise}
     drawers.update({name: lambda pyplot, runs, name=name: draw_single(pyplot, runs, name) for name in SINGLE})
     names = sys.argv[1:] or list(drawers)
     unknown = [name for name in names if name not in drawers]
