@@ -307,6 +307,33 @@ Benches
        below 1 uV). supply_order keeps trtol 1 and allows 20 ns steps, and ran to the end clean
        and with the fault at tt, slow and fast (handovers of 27.6 and 39.2 mV). The default trtol ran the
        faulted slow deck too, but stopped at 67.1 us with an earlier core.
+   * - The series source at VFB read a phase margin of 90.2 degrees at tt and 2 mA, and 98.0 at
+       slow, where two injections read 80.8 and 87.7 (loopgain, extracted core). Above 100 MHz its
+       loop gain flattened near -4 dB with the phase past -340 degrees, so no gain margin could be
+       read.
+     - A series source reads Tv = T (1 + Zr Yin) + Zr Yin, with Zr the divider's tap impedance and
+       Yin the amplifier's input admittance. The input pair's gate capacitance makes Zr Yin
+       comparable to T from about 1 MHz, and f_u at 2 mA lies at 3 to 4 MHz. At 10 uA, with f_u
+       near 300 kHz, the error is 0.4 degrees.
+     - The loop-gain decks (loopgain, core_loopgain and both crossings decks) add a current source
+       at VFB and run the AC sweep twice, once for each injection, and combine the two by Tian's
+       method. A probe at the divider's top, where a single source is right, agrees with the new
+       figure within 0.01 degrees at tt and 2 mA. The decks print gm_db and f180_mhz, and a loop
+       whose phase never reaches -180 degrees fails the run (section Equations and figures of the
+       loop design).
+   * - The first noise deck ran its noise analysis without an error but made no plot, and every
+       figure after it failed on a missing vector (measure test on a resistor and capacitor).
+     - ngspice runs ``noise`` only when the input source that the command names has an AC value,
+       and otherwise returns silently.
+     - VIN carries ``ac 1`` in the noise deck, and a measure test fails a deck whose input source
+       has none.
+   * - A guard such as ``if points < 81`` passed on a vector that did not exist, and an index past a
+       vector's end read its last element.
+     - ngspice takes a condition that it cannot evaluate as false and warns without an error, and
+       it clamps an index to the vector's length with a warning.
+     - The guards of the noise and loop-gain decks act on vectors made by ``let`` first, which
+       fails with an error when its input is missing. The noise deck also checks the sweep's
+       length and the frequencies at the indices that it reads.
 
 Comparator
 ----------

@@ -128,6 +128,188 @@ gain gm1/gm3 below 1 would each do that, and neither is traced yet, so take the 
 an upper bound at light load. At 2 mA the equations overestimate the phase margin by 15 degrees, because the first stage's pole and
 the sense mirror's pole come closer to f_u as the tail grows, and the equations leave both out.
 
+Since the loop-gain benches read the loop gain from two injections at VFB, a series voltage source
+and a shunt current source combined by Tian's method, they also print the gain margin. A series
+source alone reads the gate's capacitance against the divider's tap impedance as loop gain. At
+10 uA its phase leaves the true one by 7 degrees at 1 MHz, and above 100 MHz it flattens near
+-4 dB with its phase past -340 degrees, while the true loop gain falls through -180 degrees at 3.6 MHz. The tables compare the decks of commit 24cb4ab, run from a scratch
+configuration, with the new ones on the extracted core, from ``signoff sim signoff/ldo.toml
+loopgain --corner tt,slow,fast --at iload=0,10u,200u,2m`` and the same command for
+``signoff/ldo_core.toml core_loopgain``. At tt the two agree within 0.4 degrees at 10 uA, but at
+2 mA the new margin is 9.4 degrees lower (80.8 against 90.2), since f_u has moved out to 3.9 MHz
+where the single source is already wrong. A probe at the divider's top, where VOUT drives the
+string's high impedance, reads 80.78 degrees at f_u 3.885 MHz and a gain margin of 11.64 dB at
+12.6 MHz at tt and 2 mA, from one source and from both alike, so the new figure is the true one.
+Take the simulated 2 mA margins of the table above, which came from a single source, as about
+9 degrees high. The worst phase margin on the sign-off rows is now 49.9 degrees (fast, 10 uA), and
+45.37 degrees at fast, 2.1 V, 85 C with no load against 45.61 before. The gain margin is least at
+2 mA, 11.4 to 12.8 dB, where the phase crosses -180 degrees at 11.7 to 13.0 MHz. Every crossing lies
+far below the sweep's end at 1 GHz.
+
+.. list-table:: Loop gain of the regulator (loopgain, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - PM, one source (deg)
+     - PM, two injections (deg)
+     - Gain margin (dB)
+     - Read at (MHz)
+   * - tt
+     - 0
+     - 50.09
+     - 49.81
+     - 37.1
+     - 3.19
+   * - tt
+     - 10 uA
+     - 56.08
+     - 55.71
+     - 35.3
+     - 3.61
+   * - tt
+     - 200 uA
+     - 76.85
+     - 75.84
+     - 25.1
+     - 6.21
+   * - tt
+     - 2 mA
+     - 90.17
+     - 80.77
+     - 11.6
+     - 12.6
+   * - slow
+     - 0
+     - 55.41
+     - 55.07
+     - 37.9
+     - 2.93
+   * - slow
+     - 10 uA
+     - 61.39
+     - 60.95
+     - 35.8
+     - 3.30
+   * - slow
+     - 200 uA
+     - 79.74
+     - 78.54
+     - 24.8
+     - 5.76
+   * - slow
+     - 2 mA
+     - 97.97
+     - 87.73
+     - 12.8
+     - 11.8
+   * - fast
+     - 0
+     - 44.60
+     - 44.36
+     - 35.1
+     - 3.12
+   * - fast
+     - 10 uA
+     - 50.20
+     - 49.88
+     - 34.1
+     - 3.61
+   * - fast
+     - 200 uA
+     - 72.88
+     - 71.97
+     - 25.1
+     - 6.30
+   * - fast
+     - 2 mA
+     - 88.92
+     - 82.42
+     - 12.5
+     - 13.0
+
+.. list-table:: Loop gain of the core alone (core_loopgain, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - PM, one source (deg)
+     - PM, two injections (deg)
+     - Gain margin (dB)
+     - Read at (MHz)
+   * - tt
+     - 0
+     - 51.02
+     - 50.72
+     - 36.2
+     - 3.07
+   * - tt
+     - 10 uA
+     - 57.03
+     - 56.65
+     - 34.7
+     - 3.51
+   * - tt
+     - 200 uA
+     - 77.65
+     - 76.61
+     - 24.7
+     - 6.14
+   * - tt
+     - 2 mA
+     - 89.85
+     - 80.17
+     - 11.4
+     - 12.6
+   * - slow
+     - 0
+     - 56.30
+     - 55.95
+     - 37.2
+     - 2.84
+   * - slow
+     - 10 uA
+     - 62.28
+     - 61.83
+     - 35.3
+     - 3.22
+   * - slow
+     - 200 uA
+     - 80.45
+     - 79.23
+     - 24.5
+     - 5.71
+   * - slow
+     - 2 mA
+     - 98.06
+     - 87.44
+     - 12.6
+     - 11.7
+   * - fast
+     - 0
+     - 45.50
+     - 45.24
+     - 34.0
+     - 2.95
+   * - fast
+     - 10 uA
+     - 51.15
+     - 50.82
+     - 33.2
+     - 3.47
+   * - fast
+     - 200 uA
+     - 73.75
+     - 72.81
+     - 24.7
+     - 6.22
+   * - fast
+     - 2 mA
+     - 88.91
+     - 82.15
+     - 12.3
+     - 12.9
+
 Sensitivity
 -----------
 
