@@ -61,7 +61,8 @@ alter iprobe acmag = 1
 ac dec 40 100 1g
 
 * Fail a current run that injected nothing, since the combination would then read Tv alone
-if vecmax(mag(v(vfb))) = 0
+let injected = vecmax(mag(v(vfb)))
+if injected = 0
   echo Error: the current probe injected nothing at VFB
   quit 1
 end

@@ -393,12 +393,19 @@ Curves
 The curves come from ``make plots``, which runs copies of the sign-off benches with the core
 extracted from its layout and the other blocks as schematics. ``tools/plots.py`` generates the
 pictures, and they were last made on 2026-12-25 from the circuits of this release (commit
-dd39220).
+dd39220). The loop-gain and noise curves were drawn again after the loop-gain bench moved to two
+injections at VFB, with the same circuits.
 
 .. figure:: datasheet_loopgain.png
 
-   Loop gain and phase at tt (3.3 V, 27 C) for 10 uA, 200 uA and 2 mA. The phase margin is 180
-   degrees plus the phase at the crossing.
+   Loop gain and phase at tt (3.3 V, 27 C) for 10 uA, 200 uA and 2 mA, from a voltage and a
+   current injection at VFB. The phase margin is 180 degrees plus the phase at the crossing, and
+   the gain margin is the gain below 0 dB where the phase falls through -180 degrees.
+
+.. figure:: datasheet_noise.png
+
+   Output noise density at tt for 10 uA, 200 uA and 2 mA with a noiseless VREF. From 10 Hz to
+   100 kHz it integrates to 74.3, 58.6 and 44.6 uV rms.
 
 .. figure:: datasheet_loadstep.png
 
