@@ -377,10 +377,19 @@ let vout_op = v(vout)
 let gate_op = v(xcore.gate)
 echo operating {name} $&vout_op $&gate_op
 ac dec 20 1k 30meg
-let loop = -v(vfb) / v(vfb_ea)
+set voltage_plot = $curplot
+let voltage_loop = -v(vfb) / v(vfb_ea)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1k 30meg
+let forward = -i(vprobe)
+let tv = {{$voltage_plot}}.voltage_loop
+let loop = (tv - forward * (1 + tv)) / (1 + forward * (1 + tv))
 let loop_mag = mag(loop)
 let loop_phase = 180 / pi * cph(loop)
 wrdata loop_{name}.txt loop_mag loop_phase
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
 destroy all""")
     steps.append("""
 * Supply rejection at 2 mA, loop closed
@@ -408,8 +417,11 @@ cncasc NCASC 0 30f
 cpcasc PCASC 0 30f
 cvout VOUT 0 300f
 
-* Probe: series source between the divider and the amplifier's gate
+* Probe: series source between the divider and the amplifier's gate, and a shunt source at VFB
+* The loop gain combines both injections (Tian), as in the loop-gain bench. A series source alone
+* reads the 2 mA phase margin about 9 degrees high.
 vprobe VFB_EA VFB dc 0 ac 1
+iprobe 0 VFB dc 0 ac 0
 iload VOUT 0 10u
 """ + control("".join(steps))
 
