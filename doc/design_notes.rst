@@ -125,6 +125,16 @@ Error amplifier and pass device
        margin at fast, 2.1 V, 85 C and no load is 46.5 degrees against 47.0 without the
        feedforward, and PSR at 2 mA rises by 17 to 20 dB at 10 kHz and by 9 dB at 100 kHz (tt,
        schematic).
+   * - Phase margin with no external load of 45.6 degrees at fast, 46.5 at fast, 2.1 V, 85 C and
+       46.6 at ss, 2.1 V, 85 C with bcs passives, and 51.2 degrees at fast with 10 uA (schematic,
+       loopgain). The extracted core read 44.6 degrees at fast.
+     - With no external load the pass array carries only the divider's and the comparator's
+       current, so p2 sits close to f_u. Lowering Gm or raising Cm would mend it, but costs the
+       light-load slew that a wake-up needs.
+     - xrmin, an rppd resistor of 0.5u/233u from VOUT to VSS, adds 15.6 uA at tt, within 2% from
+       -20 to 85 C. The least margin at 0 and 10 uA over the locked corners, the hot low-supply
+       points and the crossings is now 54.6 degrees (fast, no load), for 42.2 uA of quiescent
+       current at tt against 26.5 uA (section Minimum pass current of Loop design).
 
 Divider
 -------

@@ -49,6 +49,10 @@ Sizes
    * - Detector coupling
      - 2 pF cap_cmim
      - Undershoot at most 130 mV at every corner and crossing
+   * - Minimum pass current
+     - xrmin, rppd 0.5u/233u from VOUT to VSS, about 115 kOhm
+     - 15.6 uA at tt lifts p2 at no external load, flat over temperature (Minimum pass current,
+       below)
    * - Output capacitor
      - 200 pF cap_cmim
      - Specification
@@ -297,6 +301,165 @@ outside the loop: FFG follows VIN alone, so the loop gain is unchanged, and at f
 FFG follows VIN it moves the gate with VIN, which raises PSR at 2 mA by 17 to 20 dB at 10 kHz and by
 9 dB at 100 kHz. Above 2 gm/Cff, about 470 kHz at 50 nA, FFG no longer follows, and PSR at 1 MHz
 gains only about 1 dB.
+
+Minimum pass current
+--------------------
+
+With no external load the pass array carries only what the divider and the comparator draw. Its
+gm_p in weak inversion then puts p2 close to f_u, and the margin at the fast corner was 45.6
+degrees on the schematic. xrmin, an rppd resistor of 0.5u/233u (about 115 kOhm) from VOUT to VSS
+in ldo_pass, adds a fixed 15.6 uA to the pass current at tt. It raises gm_p, and with it p2, and
+leaves the amplifier's Gm and Cm as they are, so the light-load slew that a wake-up relies on does
+not fall. f_u rises a little instead, from 312 to 373 kHz at fast with no load, because p2 no
+longer bends the gain below f_u and the load-tracking tail takes 1/400 of the added current.
+
+A resistor on the regulated output draws a current that moves with rppd alone. The added supply
+current at tt is 15.7 uA at -20 C, 15.6 uA at 27 C and 15.5 uA at 85 C. A copy of NBIAS would rise
+with temperature as the bias does, and add least where p2 is lowest. At the fast corner, with bcs
+passives, the resistor takes 17.2 uA. The bias resistor is low there too and raises the tail, so
+f_u and p2 move together. The resistor needs no bias, adds no node and no pole, and conducts before
+the bias starts. It does not hand over, so at 2 mA it still takes about 0.8% of the load. A current
+that turns off as the load rises needs a comparison against the sense current, which is a second
+loop around the pass device, and this cut leaves it out.
+
+You choose the size from the phase margin against the pass current. A load sweep at fast gives
+45.6, 51.2, 53.4, 55.2, 56.8 and 58.2 degrees at 0, 10, 15, 20, 25 and 30 uA of external load, so
+the last microamperes buy about 0.35 degree each. About 10 uA would leave near 52 degrees on the
+schematic, where the extraction has cost about 1 degree at this point, so the resistor is sized for
+15 uA at tt. The quiescent current rises from 26.5 to 42.2 uA at tt, and each added microampere
+buys 0.56 degree at tt and 0.53 degree at fast with no load.
+
+The figures below come from ``signoff sim signoff/ldo.toml loopgain --schematic --corner
+tt,slow,fast --at iload=0,10u,200u,2m`` and ``signoff sim crossings/crossings.toml loopgain --at
+iload=0,10u`` at the crossings, run on 2026-12-25 on the schematic of every block, before and
+after commit 2baef45, which adds xrmin. The locked corners' runs include the project's points at
+VIN 2.1 V and 85 C. ss_passives_bcs at 85 C is that crossing with ``--at temp=85``. Every
+operating point read VOUT between 1.7982 and 1.8019 V with the comparator's latch resolved. The
+drawn core does not hold xrmin yet, so the benches of the extracted core still give the figures
+from before.
+
+.. list-table:: Phase margin in degrees, schematic
+   :header-rows: 1
+
+   * - Point
+     - No load, before
+     - No load, after
+     - 10 uA, before
+     - 10 uA, after
+   * - tt
+     - 51.0
+     - 59.8
+     - 57.1
+     - 63.1
+   * - slow
+     - 56.3
+     - 64.4
+     - 62.3
+     - 67.5
+   * - fast
+     - 45.6
+     - 54.6
+     - 51.2
+     - 57.8
+   * - tt, 2.1 V, 85 C
+     - 47.9
+     - 57.1
+     - 54.2
+     - 60.6
+   * - slow, 2.1 V, 85 C (ss_hot_low)
+     - 49.1
+     - 58.4
+     - 56.0
+     - 62.2
+   * - fast, 2.1 V, 85 C (ff_hot_low)
+     - 46.5
+     - 55.6
+     - 52.2
+     - 58.7
+   * - ff_cold_low
+     - 53.5
+     - 61.6
+     - 58.6
+     - 64.1
+   * - ff_cold_high
+     - 52.4
+     - 60.6
+     - 57.6
+     - 63.3
+   * - sf
+     - 51.5
+     - 60.3
+     - 57.5
+     - 63.5
+   * - fs
+     - 50.5
+     - 59.3
+     - 56.5
+     - 62.5
+   * - ss_passives_bcs
+     - 53.4
+     - 61.4
+     - 58.5
+     - 64.0
+   * - ss_passives_bcs, 85 C
+     - 46.6
+     - 55.7
+     - 52.3
+     - 58.9
+   * - ff_passives_wcs
+     - 48.0
+     - 57.3
+     - 54.9
+     - 61.2
+
+The other figures of the regulator hardly move. The rows below come from the same schematic
+before and after, through ``signoff sim signoff/ldo.toml`` with ``--schematic`` and the bench
+named, at tt, slow and fast (dropout at slow, -20 and 85 C). Each gives the worst value over those
+runs and where it fell.
+
+.. list-table:: Other figures, schematic
+   :header-rows: 1
+
+   * - Bench and figure
+     - Before
+     - After
+   * - iq, tt (uA)
+     - 26.5
+     - 42.2
+   * - loopgain at 200 uA, least phase margin (deg)
+     - 74.1 (fast)
+     - 74.9 (fast)
+   * - loopgain at 2 mA, least phase margin (deg)
+     - 90.4 (fast)
+     - 90.5 (fast)
+   * - loadstep undershoot (mV)
+     - 110.3 (fast)
+     - 101.7 (fast)
+   * - loadstep release overshoot (mV)
+     - 193.8 (slow)
+     - 180.5 (slow)
+   * - linestep deviation at 10 uA (mV)
+     - 87.0 (fast)
+     - 86.1 (slow)
+   * - linestep deviation at 2 mA (mV)
+     - 111.6 (slow)
+     - 112.0 (slow)
+   * - psr at 10 kHz, 2 mA (dB)
+     - 61.19 (slow, 85 C, 3.6 V)
+     - 61.23 (slow, 85 C, 3.6 V)
+   * - psr at 100 kHz, 2 mA (dB)
+     - 36.43 (slow, 85 C, 3.6 V)
+     - 36.48 (slow, 85 C, 3.6 V)
+   * - dropout at 2 mA (mV)
+     - 110.35 (slow, 85 C)
+     - 111.09 (slow, 85 C)
+   * - function start-up (us)
+     - 11.91 (slow)
+     - 11.90 (slow)
+
+The dropout grows by 0.74 mV because the pass array, in triode at about 55 Ohm, carries 15.6 uA
+more. The line deviation at 2 mA grows by 0.5 mV, and at 10 uA the added load damps the rise after
+a VIN step, which takes the fast corner from 87.0 to 63.2 mV.
 
 Load release and line transients
 --------------------------------
