@@ -140,8 +140,8 @@ Error amplifier and pass device
        every other corner rose steadily with load (schematic, loopgain at 0, 10, 50, 100 and
        200 uA and 2 mA). xrmin went to VSS through a 4u/0.5u NMOS, whose gate a PMOS mirror on
        VOUT pulled up with 0.25 uA from NBIAS and a 4u/1u NMOS on ISNS, 1/400 of the pass
-       current, pulled down. It held 54.7 degrees at fast with no load, the margins of the plain
-       resistor at 200 uA and 2 mA and its dropout, for 0.3 uA more at tt.
+       current, pulled down. It held 54.7 degrees at fast with no load and gave back the margins
+       from before xrmin at 200 uA and 2 mA, for 0.3 uA more at tt. Its dropout was not run.
      - Near its threshold the comparison has a high gain. The resistor's current then falls as
        the pass current rises, which adds to the pass device's transconductance inside the loop,
        with a slow pole on the comparison's gate.

@@ -320,7 +320,8 @@ passives, the resistor takes 17.2 uA. The bias resistor is low there too and rai
 f_u and p2 move together. The resistor needs no bias, adds no node and no pole, and conducts before
 the bias starts. It does not hand over, so at 2 mA it still takes about 0.8% of the load. A current
 that turns off as the load rises needs a comparison against the sense current, which is a second
-loop around the pass device, and this cut leaves it out.
+loop around the pass device. One such handover was tried and not kept (design notes, Error
+amplifier and pass device).
 
 You choose the size from the phase margin against the pass current. A load sweep at fast gives
 45.6, 51.2, 53.4, 55.2, 56.8 and 58.2 degrees at 0, 10, 15, 20, 25 and 30 uA of external load, so
