@@ -315,7 +315,7 @@ longer bends the gain below f_u and the load-tracking tail takes 1/400 of the ad
 
 A resistor on the regulated output draws a current that moves with rppd alone. The added supply
 current at tt is 15.7 uA at -20 C, 15.6 uA at 27 C and 15.5 uA at 85 C. A copy of NBIAS would rise
-with temperature as the bias does, and add least where p2 is lowest. At the fast corner, with bcs
+with temperature as the bias current does, and the quiescent current with it. At the fast corner, with bcs
 passives, the resistor takes 17.2 uA. The bias resistor is low there too and raises the tail, so
 f_u and p2 move together. The resistor needs no bias, adds no node and no pole, and conducts before
 the bias starts. It does not hand over, so at 2 mA it still takes about 0.8% of the load. A current
@@ -335,7 +335,7 @@ tt,slow,fast --at iload=0,10u,200u,2m`` and ``signoff sim crossings/crossings.to
 iload=0,10u`` at the crossings, run on 2026-12-25 on the schematic of every block, before and
 after commit 2baef45, which adds xrmin. The locked corners' runs include the project's points at
 VIN 2.1 V and 85 C. ss_passives_bcs at 85 C is that crossing with ``--at temp=85``. Every
-operating point read VOUT between 1.7982 and 1.8019 V with the comparator's latch resolved. The
+operating point read VOUT between 1.7977 and 1.8019 V with the comparator's latch resolved. The
 drawn core does not hold xrmin yet, so the benches of the extracted core still give the figures
 from before.
 
