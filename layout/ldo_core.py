@@ -406,6 +406,39 @@ stack(5.0, vout_y - 3.0, 53.0, vout_y, "Metal4", "Metal5", "VOUT")
 box("Metal3", PASS_X - 4.0, vout_y - 3.0, PASS_X - 1.5, pass_top, "VOUT")
 stack(PASS_X - 4.0, vout_y - 3.0, PASS_X - 1.5, vout_y, "Metal3", "Metal4", "VOUT")
 
+# Draw the minimum load right of Cff: five rppd segments in series, VSS at the top
+# LVS merges the series segments into the schematic's one resistor of 233 um.
+RMIN_X = CFF_X + 32.0
+RMIN_PITCH = 1.5
+RMIN_SEGMENT = 46.6
+rmin_bottom = ff_top - 54.0
+rmin_nets = ["VSS", "RMIN1", "RMIN2", "RMIN3", "RMIN4", "VOUT"]
+for k in range(5):
+    x = RMIN_X + k * RMIN_PITCH
+    place("rppd", x, rmin_bottom, w="0.5u", l=f"{RMIN_SEGMENT}u", b=0)
+    lower_net, upper_net = (rmin_nets[k + 1], rmin_nets[k]) if k % 2 == 0 else (rmin_nets[k], rmin_nets[k + 1])
+    box("Metal1", x + 0.02, rmin_bottom - 0.43, x + 0.48, rmin_bottom - 0.13, lower_net)
+    box("Metal1", x + 0.02, rmin_bottom + RMIN_SEGMENT + 0.13, x + 0.48, rmin_bottom + RMIN_SEGMENT + 0.43,
+        upper_net)
+
+# Join the segments' heads alternately at the bottom and the top
+for k in range(4):
+    x = RMIN_X + k * RMIN_PITCH
+    y = rmin_bottom - 0.43 if k % 2 == 0 else rmin_bottom + RMIN_SEGMENT + 0.13
+    box("Metal1", x + 0.02, y, x + RMIN_PITCH + 0.48, y + 0.3, rmin_nets[k + 1])
+
+# Take the top head to the VSS tab of Cff's bottom plate, the bottom head to the VOUT bus
+rmin_top = rmin_bottom + RMIN_SEGMENT + 0.13
+box("Metal1", RMIN_X + 0.02, rmin_top, RMIN_X + 0.62, rmin_top + 0.9, "VSS")
+stack(RMIN_X + 0.02, rmin_top + 0.3, RMIN_X + 0.62, rmin_top + 0.9, "Metal1", "Metal4", "VSS")
+box("Metal4", CFF_X + 27.6, ff_top - 3.0, RMIN_X + 0.62, ff_top - 1.0, "VSS")
+box("Metal4", RMIN_X + 0.02, rmin_top + 0.3, RMIN_X + 0.62, ff_top - 1.0, "VSS")
+rmin_end = RMIN_X + 4 * RMIN_PITCH
+box("Metal1", rmin_end - 0.12, rmin_bottom - 1.03, rmin_end + 0.48, rmin_bottom - 0.13, "VOUT")
+stack(rmin_end - 0.12, rmin_bottom - 1.03, rmin_end + 0.48, rmin_bottom - 0.43, "Metal1", "Metal4", "VOUT")
+box("Metal4", rmin_end - 0.12, vout_y - 3.0, rmin_end + 0.48, rmin_bottom - 0.43, "VOUT")
+box("Metal4", CC_X + 14.0, vout_y - 3.0, rmin_end + 0.48, vout_y, "VOUT")
+
 # Draw the tracks, and Metal4 columns for nets in more than one channel
 channels = ((CHANNEL_A, channel_a_bottom), (CHANNEL_B, channel_b_bottom),
             (CHANNEL_C, channel_c_bottom))
