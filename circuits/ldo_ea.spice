@@ -57,6 +57,28 @@ xpb1 PDRN DDRN VIN VIN sg13_hv_pmos w=5u l=1u
 xna PDRN PDRN VSS VSS sg13_hv_nmos w=4u l=1u
 xnb TAIL PDRN VSS VSS sg13_hv_nmos w=4u l=1u
 
+* Release boost and shunt
+* A rise of VOUT lifts the detector's source, and XCLAMP's current grows with it. XRM copies
+* that current against XRTH, so that at rest XRD, the boost and the shunt carry nothing. Above
+* the threshold the excess joins the tail through XNA and XNB, where the pair steers it to M4
+* while VOUT is above its set point and to M3 during a start-up, and it opens the shunt XSH.
+* eight copies of XCLAMP
+xrm RTHR DSRC VSS VSS sg13_hv_nmos w=8u l=4u
+* twelve copies of XDPA, about 240 nA, above eight times XCLAMP's rest current
+xrth RTHR DREF VIN VIN sg13_hv_pmos w=12u l=4u
+* takes the excess above the threshold
+xrd RTHR RTHR VIN VIN sg13_hv_pmos w=1u l=1u
+* ten times the excess into PDRN, as strong as the pull-down detector's mirror
+xrp PDRN RTHR VIN VIN sg13_hv_pmos w=10u l=1u
+* ten times the excess into XSN
+xsp SDRN RTHR VIN VIN sg13_hv_pmos w=10u l=1u
+xsn SDRN SDRN VSS VSS sg13_hv_nmos w=2u l=0.5u
+* 100 times XSN, about 2 mA with 0.9 V on its gate at ss and 85 C
+xsh VOUT SDRN VSS VSS sg13_hv_nmos w=200u l=0.5u ng=10
+* Hold SDRN at VSS at rest. Without it SDRN rested at 0.26 V and still stood at 0.36 V 10 us
+* after a release (ss, 2.1 V, 85 C). Its 0.25 uA is a second threshold for the shunt.
+xsoff SDRN NBIAS VSS VSS sg13_hv_nmos w=1u l=4u
+
 * Detector gate from a replica stack
 * With its gate on NCASC the stack's rest current rose fivefold from 27 to 85 C, and ten times
 * it went into the tail. The replica sets the rest current from the bias current instead.
