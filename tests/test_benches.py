@@ -87,6 +87,56 @@ def test_loadstep_short_run_fails(tmp_path):
     assert "overshoot_mv" not in figures
 
 
+
+# Load release with a set edge and settling
+RELEASE = "0 1.8 60u 1.8 62u 1.68 70u 1.8 100u 1.8 101u 1.95 {tail} 140u {end}"
+
+
+def release_run(folder, tail, tstop="140u", end=1.8):
+    signal = RELEASE.format(tail=tail, end=end)
+    return simulate(folder, "release", f"vout VOUT 0 pwl({signal})\n.tran 20n {tstop}")
+
+
+def test_release_overshoot_and_settling(tmp_path):
+    print("checking a 150 mV peak that falls back into the 1% band 4.52 us after the release")
+    figures, errors = release_run(tmp_path, "105u 1.8")
+    assert not errors
+    assert figures["undershoot_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["overshoot_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["settle_us"] == pytest.approx(4.52, abs=0.05)
+
+
+def test_release_settling_after_a_later_dip(tmp_path):
+    print("checking that a dip below the band after the peak sets the settling time, 6.2 us")
+    figures, errors = release_run(tmp_path, "103u 1.8 104u 1.76 108u 1.8")
+    assert not errors
+    assert figures["overshoot_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["settle_us"] == pytest.approx(6.2, abs=0.05)
+
+
+def test_release_inside_the_band(tmp_path):
+    print("checking a 10 mV bump that never leaves the band")
+    signal = "0 1.8 100u 1.8 101u 1.81 105u 1.8 140u 1.8"
+    figures, errors = simulate(tmp_path, "release", f"vout VOUT 0 pwl({signal})\n.tran 20n 140u")
+    assert not errors
+    assert figures["overshoot_mv"] == pytest.approx(10, abs=0.5)
+    assert figures["settle_us"] == pytest.approx(0, abs=1e-9)
+
+
+def test_release_unsettled_fails(tmp_path):
+    print("checking that an output still rising over the last 6 us prints no settling time")
+    figures, errors = release_run(tmp_path, "105u 1.8 134u 1.8", end=1.9)
+    assert errors
+    assert "settle_us" not in figures
+
+
+def test_release_short_run_fails(tmp_path):
+    print("checking that a run which ends before the release prints no overshoot")
+    figures, errors = release_run(tmp_path, "105u 1.8", tstop="90u")
+    assert errors
+    assert "overshoot_mv" not in figures
+
+
 # Loop gain and phase margin
 def latch(prefix, held, held_n):
     """Sources on the comparator latch's outputs, which the operating-point benches print."""
