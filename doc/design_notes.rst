@@ -125,6 +125,59 @@ Error amplifier and pass device
        margin at fast, 2.1 V, 85 C and no load is 46.5 degrees against 47.0 without the
        feedforward, and PSR at 2 mA rises by 17 to 20 dB at 10 kHz and by 9 dB at 100 kHz (tt,
        schematic).
+   * - Load release from 2 mA to 10 uA in 1 us overshot by 184 to 232 mV (loadstep, schematic,
+       tt, slow, fast and ss, 2.1 V, 85 C), with the pass gate 0.6 V short of its light-load
+       level at ss, 2.1 V, 85 C.
+     - The load-tracking tail falls with the pass current, so the second stage lifts the last
+       part of the gate on a light-load current, and VOUT takes the pass current meanwhile.
+     - Mended by the release boost and shunt in the next rows.
+   * - A boost of five times the excess of two copies of XCLAMP over three copies of XDPA, fed
+       into PDRN, cut the overshoot only from 231.7 to 179.6 mV (loadstep, schematic, ss, 2.1 V,
+       85 C), and the undershoot rose from 124.3 to 126.5 mV.
+     - XCLAMP's current grows only once the detector's source has risen several n UT above its
+       rest, so the boost woke late, at about 90 mV of overshoot, and it was weak.
+     - Gain raised and a shunt added, in the next rows.
+   * - With the boost at twenty times the excess the overshoot fell to 147.6 mV, but the gate
+       went on to 1.75 V against its settled 1.51 V and VOUT fell to 1.736 V 2 us after the peak
+       (loadstep, schematic, ss, 2.1 V, 85 C).
+     - The boost lasts while the detector's source stays high, which is while VOUT stays above
+       its set point, so the pair keeps lifting the gate. With the pass off, VOUT falls at the
+       30 uA of load and divider into 200 pF.
+     - Boost at ten times the excess, and a shunt on VOUT that drains the excess charge instead
+       of moving the gate further.
+   * - A shunt of 1000 times the excess (10u/1u into a 2u/0.5u diode, 200u/0.5u on VOUT) with
+       the boost at ten times gave 137.2 mV. SDRN rested at 0.26 V and stood at 0.36 V 10 us
+       after the release (loadstep, schematic, ss, 2.1 V, 85 C).
+     - With two copies of XCLAMP the threshold was still passed late. SDRN had no path to VSS
+       but the diode's own subthreshold current.
+     - Eight copies of XCLAMP against twelve of XDPA, which pass the threshold earlier, and
+       XSOFF on NBIAS holding SDRN at VSS. This gives 84.9 mV at ss, 2.1 V, 85 C and is kept.
+   * - With the kept circuit the undershoot rose by 3.8 to 4.6 mV at every corner (loadstep,
+       schematic: 124.3 to 128.9 mV at ss, 2.1 V, 85 C). XRM at 2u/1u in place of 8u/4u gave
+       125.9 mV of undershoot but 147.6 mV of overshoot.
+     - XRM's gate, about 32 um2, loads the detector's source beside the 2 pF coupling
+       capacitor and shrinks the pull-down's swing. A shorter XRM no longer copies XCLAMP, and
+       the threshold moves.
+     - Open. 8u/4u kept. A rise detector with its own coupling capacitor and clamp would leave
+       the pull-down's node alone.
+   * - With the kept circuit the loop-gain bench found no operating point at ff, 3.6 V, 85 C and
+       10 uA: "Transient op failed, timestep too small" (schematic). A plain transient of the
+       same deck from a 50 us supply ramp settles at 1.8012 V with XRD and the shunt off.
+       Removing XSH, then XRP, then XSP, XSN and XSOFF, then XRD from the deck did not help.
+     - Not found. The plain transient suggests the supply-ramp operating point, not the
+       circuit, but that is not shown.
+     - Open, and the phase margin at that point is unmeasured. The same transient showed
+       VIN - RTHR at 75 mV, so eight copies of XCLAMP at rest carry about 0.9 of XRTH's current
+       there. XRTH should grow to about 20u/4u.
+   * - With the kept circuit the line transient at slow and 2 mA rose from 111.6 to 143.8 mV
+       (linestep, schematic), the peak after the VIN fall, 1.942 V at 61.6 us. The same deck
+       rerun with more nodes saved followed another path, with VOUT at 1.720 V at 61.5 us and a
+       peak of 1.820 V at 63.4 us, where the shunt opened.
+     - Not found. The peak follows the bias collapse on the VIN fall (section Bias), when DREF
+       and with it XRTH's threshold fall with the bias current, and the solution at that point
+       depends on the step history.
+     - Open. A threshold that does not collapse with the bias, or the bias start-up change
+       that the line transient already needs, should be tried first.
 
 Divider
 -------

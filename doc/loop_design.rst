@@ -301,9 +301,147 @@ gains only about 1 dB.
 Load release and line transients
 --------------------------------
 
-No row judges the load release. The line transient has a project row, line_transient, on the
-extracted core, and you should know both when you place the regulator. ``make transients`` runs
-the loadstep bench and the linestep bench (``benches/linestep.spice``, VIN from 3.6 to 2.4 V and
+When the load falls from 2 mA, the pass device keeps its current until the gate has risen by up
+to 0.6 V, and the load-tracking tail shrinks with the pass current, so the second stage lifts the
+last part of the gate on a light-load current. The release boost and shunt in ldo_ea carry that
+part. A rise of VOUT lifts the pull-down detector's source, and XCLAMP's current grows with it.
+XRM, eight copies of XCLAMP, compares that current with XRTH, twelve copies of the replica's
+XDPA. At rest XRTH wins, RTHR sits within about 50 to 75 mV of VIN, and XRD, XRP, XSP and the
+shunt carry nothing. Above the threshold the excess flows in XRD, and two mirrors copy it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - XRM
+     - 8u/4u NMOS, gate on DSRC
+     - Eight copies of XCLAMP, so the threshold is passed a few n U_T after the detector's
+       source starts to rise
+   * - XRTH
+     - 12u/4u PMOS, gate on DREF
+     - Threshold, twelve copies of XDPA, so it follows the bias current like the detector
+   * - XRD
+     - 1u/1u PMOS diode on RTHR
+     - Takes the excess above the threshold
+   * - XRP
+     - 10u/1u PMOS into PDRN
+     - Ten times the excess joins the tail through XNA and XNB. The pair sends it to M4 while
+       VOUT is above its set point, so M5 lifts the gate, and to M3 during a start-up
+   * - XSP, XSN
+     - 10u/1u PMOS into a 2u/0.5u NMOS diode
+     - Ten times the excess drives the shunt's gate
+   * - XSH
+     - 200u/0.5u NMOS, ten fingers, VOUT to VSS
+     - Shunt of 100 times XSN, 1000 times the excess, drains the pass current that the gate
+       has not yet cut
+   * - XSOFF
+     - 1u/4u NMOS on NBIAS, 0.25 uA
+     - Holds SDRN at VSS at rest, and is a second threshold for the shunt
+
+The table below compares the circuit before and after the change. Every figure comes from the
+schematic of the whole regulator (every block as transistors) at the commit of this branch that
+added the boost and shunt, simulated on 2026-12-25. The overshoot row is the loadstep bench
+(``signoff sim studies/studies.toml loadstep --schematic``). The other rows come from the release
+study bench (``benches/release.spice`` in ``studies/studies.toml``), which steps the load from
+10 uA to 2 mA and releases it with an edge of ``tedge`` to ``ilow``, and prints the overshoot
+over the level just before the release and the time from the release until VOUT stays within 1%
+of its final level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+     - ss, 2.1 V, 85 C before
+     - ss, 2.1 V, 85 C after
+   * - Overshoot, 2 mA to 10 uA in 1 us, loadstep (mV)
+     - 185.8
+     - 61.9
+     - 193.8
+     - 68.3
+     - 187.7
+     - 65.7
+     - 231.7
+     - 84.9
+   * - Overshoot, 2 mA to no load in 1 us (mV)
+     - 197.7
+     - 63.5
+     - 205.6
+     - 69.6
+     - 200.5
+     - 68.3
+     - 244.7
+     - 86.9
+   * - Overshoot, 2 mA to 10 uA in 100 ns (mV)
+     - 344.2
+     - 179.1
+     - 286.8
+     - 188.6
+     - 358.3
+     - 179.4
+     - 289.4
+     - 209.2
+   * - Overshoot, 2 mA to no load in 100 ns (mV)
+     - 355.6
+     - 179.9
+     - 291.2
+     - 189.4
+     - 369.6
+     - 179.9
+     - 292.9
+     - 210.1
+   * - Settling to 1%, 2 mA to 10 uA in 1 us (us)
+     - 4.02
+     - 2.42
+     - 4.59
+     - 2.62
+     - 3.67
+     - 2.27
+     - 5.25
+     - 3.02
+   * - Settling to 1%, 2 mA to no load in 1 us (us)
+     - 5.27
+     - 2.66
+     - 6.16
+     - 2.91
+     - 4.67
+     - 2.47
+     - 7.22
+     - 3.40
+   * - Undershoot, 10 uA to 2 mA in 1 us, loadstep (mV)
+     - 102.2
+     - 106.1
+     - 100.6
+     - 104.3
+     - 110.3
+     - 114.6
+     - 124.3
+     - 128.9
+
+The undershoot rises by about 4 mV because XRM's gate loads the detector's source beside the 2 pF
+coupling capacitor (design notes, Error amplifier and pass device). With 100 ns edges the release
+still overshoots by 179 to 210 mV, since the detector first has to rise before the threshold is
+passed. The quiescent current at tt rises from 26.55 to 26.72 uA (iq bench, schematic).
+
+The light-load phase margins did not fall: 45.76 degrees at no load and ff, 3.6 V, 85 C (45.55
+before), 46.67 and 52.33 degrees at no load and 10 uA at ff, 2.1 V, 85 C (46.54 and 52.20), and
+49.17 and 56.01 degrees at ss, 2.1 V, 85 C (49.14 and 55.98), from the loopgain bench of
+``signoff/ldo.toml`` on the schematic. At ff, 3.6 V, 85 C and 10 uA the bench found no operating
+point with the change, so that margin is not measured. The line transient after the change
+reads 70.4, 79.2 and 78.7 mV at 10 uA and 42.9, 143.8 and 32.9 mV at 2 mA (tt, slow, fast,
+linestep, schematic), and the 143.8 mV at slow and 2 mA against 111.6 mV before is an open
+item of the design notes (Error amplifier and pass device).
+
+The figures that follow predate the release boost and shunt. The line transient has a project
+row, line_transient, on the extracted core. ``make transients`` runs the loadstep bench and the
+linestep bench (``benches/linestep.spice``, VIN from 3.6 to 2.4 V and
 back with 1 us edges) through ``studies/studies.toml``. The figures below come from the run of
 2026-12-25 on the schematic of this release. The largest excursion is the largest swing either
 way after either edge, which the row judges.
