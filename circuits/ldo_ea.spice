@@ -73,7 +73,7 @@ xrp PDRN RTHR VIN VIN sg13_hv_pmos w=10u l=1u
 * ten times the excess into XSN
 xsp SDRN RTHR VIN VIN sg13_hv_pmos w=10u l=1u
 xsn SDRN SDRN VSS VSS sg13_hv_nmos w=2u l=0.5u
-* 100 times XSN, about 2 mA with 0.9 V on its gate at ss and 85 C
+* 100 times XSN, short for speed, its gate reached 0.69 V on a release at ss, 2.1 V, 85 C
 xsh VOUT SDRN VSS VSS sg13_hv_nmos w=200u l=0.5u ng=10
 * Hold SDRN at VSS at rest. Without it SDRN rested at 0.26 V and still stood at 0.36 V 10 us
 * after a release (ss, 2.1 V, 85 C). Its 0.25 uA is a second threshold for the shunt.
