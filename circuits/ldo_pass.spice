@@ -32,4 +32,8 @@ xsense ISNS GATE VIN VIN sg13_hv_pmos w=4u l=0.4u ng=2
 xcm MILLER VOUT cap_cmim w=57.7u l=57.7u
 * 15 kOhm keeps R_Z Cg near 5 ns, zero near 2.1 MHz
 xrz GATE MILLER VSS rppd w=1u l=57u
+
+* Minimum load
+* about 115 kOhm, 15.6 uA at tt, raises the output pole at no load
+xrmin VOUT VSS VSS rppd w=0.5u l=233u
 .ends ldo_pass
