@@ -57,27 +57,28 @@ xpb1 PDRN DDRN VIN VIN sg13_hv_pmos w=5u l=1u
 xna PDRN PDRN VSS VSS sg13_hv_nmos w=4u l=1u
 xnb TAIL PDRN VSS VSS sg13_hv_nmos w=4u l=1u
 
-* Release boost and shunt
-* A rise of VOUT lifts the detector's source, and XCLAMP's current grows with it. XRM copies
-* that current against XRTH, so that at rest XRD, the boost and the shunt carry nothing. Above
-* the threshold the excess joins the tail through XNA and XNB, where the pair steers it to M4
-* while VOUT is above its set point and to M3 during a start-up, and it opens the shunt XSH.
-* eight copies of XCLAMP
-xrm RTHR DSRC VSS VSS sg13_hv_nmos w=8u l=4u
-* twelve copies of XDPA, about 240 nA, above eight times XCLAMP's rest current
-xrth RTHR DREF VIN VIN sg13_hv_pmos w=12u l=4u
-* takes the excess above the threshold
-xrd RTHR RTHR VIN VIN sg13_hv_pmos w=1u l=1u
-* ten times the excess into PDRN, as strong as the pull-down detector's mirror
-xrp PDRN RTHR VIN VIN sg13_hv_pmos w=10u l=1u
-* ten times the excess into XSN
-xsp SDRN RTHR VIN VIN sg13_hv_pmos w=10u l=1u
-xsn SDRN SDRN VSS VSS sg13_hv_nmos w=2u l=0.5u
-* 100 times XSN, short for speed, its gate reached 0.69 V on a release at ss, 2.1 V, 85 C
-xsh VOUT SDRN VSS VSS sg13_hv_nmos w=200u l=0.5u ng=10
-* Hold SDRN at VSS at rest. Without it SDRN rested at 0.26 V and still stood at 0.36 V 10 us
-* after a release (ss, 2.1 V, 85 C). Its 0.25 uA is a second threshold for the shunt.
-xsoff SDRN NBIAS VSS VSS sg13_hv_nmos w=1u l=4u
+* Release shunt
+* The pair drives a shunt on VOUT that carries nothing at rest. Above the set point M4 takes
+* nearly the whole tail, and once a quarter of I4 exceeds half of I3 the excess flows in XHD
+* and XHS drains VOUT until the gate has cut the pass device. With I4/I3 = 2 the comparator
+* trips about 35 mV above the set point, never while VOUT is low.
+* a quarter of M4, 2 um2 on OUT2
+xha SX OUT2 VIN VIN sg13_hv_pmos w=1u l=2u
+* half of M8, 4 um2 on OUT3
+xhb SX OUT3 VSS VSS sg13_hv_nmos w=2u l=2u
+* takes the excess
+xhd SX SX VSS VSS sg13_hv_nmos w=1u l=1u
+* twenty times the excess
+xhm SY SX VSS VSS sg13_hv_nmos w=20u l=1u
+xhy SY SY VIN VIN sg13_hv_pmos w=2u l=1u
+* 1.5 times XHY, 3000 times the excess in XHS in all. With 4 times XHY the release rang (tt).
+xhq SZ SY VIN VIN sg13_hv_pmos w=3u l=1u
+xhn SZ SZ VSS VSS sg13_hv_nmos w=2u l=0.5u
+* 100 times XHN, short for speed
+xhs VOUT SZ VSS VSS sg13_hv_nmos w=200u l=0.5u ng=10
+* Hold SZ at VSS at rest. Without it the VIN ramp at start-up left SZ at 0.46 V through XHQ
+* while XHY lagged, and the shunt still leaked 10 us later (tt).
+xhoff SZ NBIAS VSS VSS sg13_hv_nmos w=1u l=4u
 
 * Detector gate from a replica stack
 * With its gate on NCASC the stack's rest current rose fivefold from 27 to 85 C, and ten times
