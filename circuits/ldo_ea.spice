@@ -63,16 +63,22 @@ xnb TAIL PDRN VSS VSS sg13_hv_nmos w=4u l=1u
 * and XHS drains VOUT until the gate has cut the pass device. With I4/I3 = 2 the comparator
 * trips about 35 mV above the set point, never while VOUT is low.
 * a quarter of M4, 2 um2 on OUT2
-xha SX OUT2 VIN VIN sg13_hv_pmos w=1u l=2u
+xha SXA OUT2 VIN VIN sg13_hv_pmos w=1u l=2u
+* cascode, keeps XHA's gate-drain voltage under 3.3 V at VIN 3.6 V
+xhac SX PCASC SXA VIN sg13_hv_pmos w=1u l=1u
 * half of M8, 4 um2 on OUT3
 xhb SX OUT3 VSS VSS sg13_hv_nmos w=2u l=2u
 * takes the excess
 xhd SX SX VSS VSS sg13_hv_nmos w=1u l=1u
 * twenty times the excess
-xhm SY SX VSS VSS sg13_hv_nmos w=20u l=1u
+xhm SYM SX VSS VSS sg13_hv_nmos w=20u l=1u
+* cascode, keeps XHM's gate-drain voltage under 3.3 V while SY rests near VIN
+xhmc SY NCASC SYM VSS sg13_hv_nmos w=20u l=1u
 xhy SY SY VIN VIN sg13_hv_pmos w=2u l=1u
 * 1.5 times XHY, 3000 times the excess in XHS in all. With 4 times XHY the release rang (tt).
-xhq SZ SY VIN VIN sg13_hv_pmos w=3u l=1u
+xhq SZQ SY VIN VIN sg13_hv_pmos w=3u l=1u
+* cascode, keeps XHQ's gate-drain voltage under 3.3 V while SZ rests at VSS
+xhqc SZ PCASC SZQ VIN sg13_hv_pmos w=6u l=1u
 xhn SZ SZ VSS VSS sg13_hv_nmos w=2u l=0.5u
 * 100 times XHN, short for speed
 xhs VOUT SZ VSS VSS sg13_hv_nmos w=200u l=0.5u ng=10
