@@ -130,7 +130,8 @@ Error amplifier and pass device
        level at ss, 2.1 V, 85 C.
      - The load-tracking tail falls with the pass current, so the second stage lifts the last
        part of the gate on a light-load current, and VOUT takes the pass current meanwhile.
-     - Mended by the release boost and shunt in the next rows.
+     - Mended first by the release boost and shunt in the next rows, then by the release shunt
+       driven from the input pair, in the last three rows.
    * - A boost of five times the excess of two copies of XCLAMP over three copies of XDPA, fed
        into PDRN, cut the overshoot only from 231.7 to 179.6 mV (loadstep, schematic, ss, 2.1 V,
        85 C), and the undershoot rose from 124.3 to 126.5 mV.
@@ -151,24 +152,25 @@ Error amplifier and pass device
      - With two copies of XCLAMP the threshold was still passed late. SDRN had no path to VSS
        but the diode's own subthreshold current.
      - Eight copies of XCLAMP against twelve of XDPA, which pass the threshold earlier, and
-       XSOFF on NBIAS holding SDRN at VSS. This gives 84.9 mV at ss, 2.1 V, 85 C and is kept.
+       XSOFF on NBIAS holding SDRN at VSS. This gave 84.9 mV at ss, 2.1 V, 85 C and was kept in
+       the first cut, which the next three rows fault.
    * - With the kept circuit the undershoot rose by 3.8 to 4.6 mV at every corner (loadstep,
        schematic: 124.3 to 128.9 mV at ss, 2.1 V, 85 C). XRM at 2u/1u in place of 8u/4u gave
        125.9 mV of undershoot but 147.6 mV of overshoot.
      - XRM's gate, about 32 um2, loads the detector's source beside the 2 pF coupling
        capacitor and shrinks the pull-down's swing. A shorter XRM no longer copies XCLAMP, and
        the threshold moves.
-     - Open. 8u/4u kept. A rise detector with its own coupling capacitor and clamp would leave
-       the pull-down's node alone.
+     - Boost and detector copy removed. The release shunt driven from the input pair loads no
+       detector node.
    * - With the kept circuit the loop-gain bench found no operating point at ff, 3.6 V, 85 C and
        10 uA: "Transient op failed, timestep too small" (schematic). A plain transient of the
        same deck from a 50 us supply ramp settles at 1.8012 V with XRD and the shunt off.
        Removing XSH, then XRP, then XSP, XSN and XSOFF, then XRD from the deck did not help.
      - Not found. The plain transient suggests the supply-ramp operating point, not the
        circuit, but that is not shown.
-     - Open, and the phase margin at that point is unmeasured. The same transient showed
-       VIN - RTHR at 75 mV, so eight copies of XCLAMP at rest carry about 0.9 of XRTH's current
-       there. XRTH should grow to about 20u/4u.
+     - Not mended in that circuit. The same transient showed VIN - RTHR at 75 mV, so eight
+       copies of XCLAMP at rest carried about 0.9 of XRTH's current there. The circuit was
+       replaced by the release shunt driven from the input pair.
    * - With the kept circuit the line transient at slow and 2 mA rose from 111.6 to 143.8 mV
        (linestep, schematic), the peak after the VIN fall, 1.942 V at 61.6 us. The same deck
        rerun with more nodes saved followed another path, with VOUT at 1.720 V at 61.5 us and a
@@ -176,8 +178,46 @@ Error amplifier and pass device
      - Not found. The peak follows the bias collapse on the VIN fall (section Bias), when DREF
        and with it XRTH's threshold fall with the bias current, and the solution at that point
        depends on the step history.
-     - Open. A threshold that does not collapse with the bias, or the bias start-up change
-       that the line transient already needs, should be tried first.
+     - Not mended in that circuit, which was replaced by the release shunt driven from the
+       input pair. That shunt's threshold is a ratio of the pair's currents and does not
+       collapse with the bias.
+   * - A release shunt driven from the input pair, with a quarter of I4 (XHA 1u/2u) against I3
+       (XHB 4u/2u), ten times the excess into SY and 100 times that into XHS, gave 165.9, 163.8
+       and 170.5 mV of overshoot (loadstep, schematic, tt, slow, fast, with the minimum load).
+       SZ rested at 0.30 V before the release and stood at 0.39 V 8 us after it (tt).
+     - With I4/I3 = 4 the comparator tripped only about 54 mV above the set point, and ten times
+       the excess charged the shunt's 100 um2 gate slowly. During the VIN ramp at start-up XHQ
+       charged SZ while XHY lagged VIN, and only XHN's subthreshold current discharged it.
+     - XHB at 2u/2u, half of I3, so the trip falls to about 35 mV. XHOFF on NBIAS holds SZ at
+       VSS. More mirror gain, in the next rows.
+   * - With half of I3, XHOFF and ten times the excess into SY, VOUT still reached 1.911 V,
+       at least 112 mV of overshoot in samples 0.25 us apart. With twenty times (XHM 20u/1u) the
+       overshoot was 106.4 mV (runs of the loadstep deck with more nodes saved, schematic, tt).
+     - SZ took about 0.25 us after the trip to reach the shunt's threshold.
+     - XHQ at 1.5 times XHY, 30 times the excess into SZ and 3000 times into XHS, gave 98.1 mV
+       at tt and is kept.
+   * - With XHQ at four times XHY (XHY 1u/1u, XHQ 4u/1u) the overshoot was 129.9 mV and VOUT
+       swung between 1.776 and 1.917 V for 2 us after the release. At eight times it was
+       167.4 mV and still swinging 1.8 us after the release (same runs, schematic, tt).
+     - The pair, the mirrors and XHS close a local loop on VOUT. With that gain the shunt pulls
+       VOUT below the set point before SZ has discharged, the main loop opens the pass device
+       again, and the comparator trips again.
+     - 1.5 times kept, 2.7 times below the lowest gain that rang.
+   * - The kept shunt without cascodes put up to 3.32 V between gate and drain on XHA, 3.44 V on
+       XHM and 3.47 V on XHQ at ff, 3.6 V, 85 C (loadstep deck with node voltages saved,
+       schematic, commit 7520dae).
+     - At rest SX and SZ sit at VSS while OUT2 and SY sit less than a volt below VIN, and XHM's
+       drain rests at SY.
+     - Cascodes XHAC and XHQC on PCASC and XHMC on NCASC, which leave at most 2.26 V. They
+       raised the overshoot from 98.1, 87.1, 103.3 and 102.4 mV to 109.9, 94.9, 114.5 and
+       102.9 mV (loadstep, schematic, tt, slow, fast and ss, 2.1 V, 85 C).
+   * - With the cascodes the line excursion at slow and 2 mA rose from 89.5 to 114.1 mV against
+       111.6 mV before the release shunt (linestep, schematic), the peak after the VIN fall.
+     - Not checked with node voltages. PCASC and NCASC follow the bias current, which collapses
+       on a VIN fall (section Bias), so the cascodes probably turn the shunt off just when VOUT
+       rises.
+     - Open. Gates that do not follow the bias, XHMC on VOUT and XHAC and XHQC on VSS, would keep
+       the oxide margin at every VIN and should be tried next.
 
 Divider
 -------

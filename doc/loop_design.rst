@@ -303,51 +303,89 @@ Load release and line transients
 
 When the load falls from 2 mA, the pass device keeps its current until the gate has risen by up
 to 0.6 V, and the load-tracking tail shrinks with the pass current, so the second stage lifts the
-last part of the gate on a light-load current. The release boost and shunt in ldo_ea carry that
-part. A rise of VOUT lifts the pull-down detector's source, and XCLAMP's current grows with it.
-XRM, eight copies of XCLAMP, compares that current with XRTH, twelve copies of the replica's
-XDPA. At rest XRTH wins, RTHR sits within about 50 to 75 mV of VIN, and XRD, XRP, XSP and the
-shunt carry nothing. Above the threshold the excess flows in XRD, and two mirrors copy it.
+last part of the gate on a light-load current while VOUT takes the excess. The release shunt in
+ldo_ea drains that excess from VOUT. It takes its drive from the input pair and carries nothing
+at rest, so it adds no current to the tail.
+
+At rest the pair splits the tail evenly between M3 and M4. While VOUT is above its set point, M4
+takes most of the tail and M3 little, and in weak inversion I4/I3 = exp(beta dVOUT / (n U_T)).
+XHA, a quarter of M4, sources I4/4 into SX, and XHB, half of M8, sinks I3/2 from it. At rest XHB
+wins and holds SX near VSS. Once I4/I3 passes 2, about 35 mV above the set point, the excess flows
+in the diode XHD. XHM and the PMOS mirror XHY and XHQ pass 30 times that excess to the diode XHN,
+and XHS, 100 times XHN, drains VOUT. During a start-up or a load step VOUT sits low, M3 carries the
+tail and the shunt stays off. Since the tail follows the pass current, the drive scales with the
+current that the shunt has to take, and it ends when the gate has cut the pass device and VOUT is
+back within 35 mV of its set point.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Size
+     - Nets (drain, gate, source, bulk)
      - Reason
-   * - XRM
-     - 8u/4u NMOS, gate on DSRC
-     - Eight copies of XCLAMP, so the threshold is passed a few n U_T after the detector's
-       source starts to rise
-   * - XRTH
-     - 12u/4u PMOS, gate on DREF
-     - Threshold, twelve copies of XDPA, so it follows the bias current like the detector
-   * - XRD
-     - 1u/1u PMOS diode on RTHR
-     - Takes the excess above the threshold
-   * - XRP
-     - 10u/1u PMOS into PDRN
-     - Ten times the excess joins the tail through XNA and XNB. The pair sends it to M4 while
-       VOUT is above its set point, so M5 lifts the gate, and to M3 during a start-up
-   * - XSP, XSN
-     - 10u/1u PMOS into a 2u/0.5u NMOS diode
-     - Ten times the excess drives the shunt's gate
-   * - XSH
-     - 200u/0.5u NMOS, ten fingers, VOUT to VSS
-     - Shunt of 100 times XSN, 1000 times the excess, drains the pass current that the gate
-       has not yet cut
-   * - XSOFF
-     - 1u/4u NMOS on NBIAS, 0.25 uA
-     - Holds SDRN at VSS at rest, and is a second threshold for the shunt
+   * - XHA
+     - 1u/2u PMOS
+     - SXA, OUT2, VIN, VIN
+     - A quarter of M4, 2 um2 more on OUT2
+   * - XHAC
+     - 1u/1u PMOS
+     - SX, PCASC, SXA, VIN
+     - Cascode, keeps XHA's gate-drain voltage under 3.3 V
+   * - XHB
+     - 2u/2u NMOS
+     - SX, OUT3, VSS, VSS
+     - Half of M8, which carries I3 through M7, 4 um2 more on OUT3. With I4/4 against I3/2 the
+       comparator trips at I4/I3 = 2
+   * - XHD
+     - 1u/1u NMOS diode
+     - SX, SX, VSS, VSS
+     - Takes the excess of XHA over XHB
+   * - XHM
+     - 20u/1u NMOS
+     - SYM, SX, VSS, VSS
+     - Twenty times the excess
+   * - XHMC
+     - 20u/1u NMOS
+     - SY, NCASC, SYM, VSS
+     - Cascode, keeps XHM's gate-drain voltage under 3.3 V while SY rests near VIN
+   * - XHY
+     - 2u/1u PMOS diode
+     - SY, SY, VIN, VIN
+     - Turns the excess back towards VSS
+   * - XHQ
+     - 3u/1u PMOS
+     - SZQ, SY, VIN, VIN
+     - 1.5 times XHY, 30 times the excess into SZ. With four times XHY the release rang
+   * - XHQC
+     - 6u/1u PMOS
+     - SZ, PCASC, SZQ, VIN
+     - Cascode, keeps XHQ's gate-drain voltage under 3.3 V while SZ rests at VSS
+   * - XHN
+     - 2u/0.5u NMOS diode
+     - SZ, SZ, VSS, VSS
+     - Sets the shunt's gate
+   * - XHS
+     - 200u/0.5u NMOS, ten fingers
+     - VOUT, SZ, VSS, VSS
+     - Shunt of 100 times XHN, 3000 times the excess, short for speed
+   * - XHOFF
+     - 1u/4u NMOS
+     - SZ, NBIAS, VSS, VSS
+     - Holds SZ at VSS at rest and through the VIN ramp at start-up, about 0.25 uA when SZ rises
 
-The table below compares the circuit before and after the change. Every figure comes from the
-schematic of the whole regulator (every block as transistors) at the commit of this branch that
-added the boost and shunt, simulated on 2026-12-25. The overshoot row is the loadstep bench
-(``signoff sim studies/studies.toml loadstep --schematic``). The other rows come from the release
-study bench (``benches/release.spice`` in ``studies/studies.toml``), which steps the load from
-10 uA to 2 mA and releases it with an edge of ``tedge`` to ``ilow``, and prints the overshoot
-over the level just before the release and the time from the release until VOUT stays within 1%
-of its final level.
+No device of the shunt sees more than 2.26 V between gate and source or drain at VIN 3.6 V (ff,
+85 C, loadstep deck from its supply ramp through the release). Without the cascodes XHA, XHM and
+XHQ saw up to 3.47 V between gate and drain (design notes, Error amplifier and pass device).
+
+The figures below compare the regulator before the change (commit 24cb4ab, no release circuit)
+with the release shunt and the minimum load of ldo_pass (commit b881065). Every figure comes from
+the schematic of the whole regulator, with every block as transistors, simulated on 2026-12-25.
+The overshoot and undershoot rows come from the loadstep bench of ``signoff/ldo.toml``. The other
+rows come from the release study bench (``benches/release.spice`` in ``studies/studies.toml``),
+which steps the load from 10 uA to 2 mA and releases it with an edge of ``tedge`` to ``ilow``,
+and prints the overshoot over the level just before the release and the time from the release
+until VOUT stays within 1% of its final level.
 
 .. list-table::
    :header-rows: 1
@@ -363,83 +401,198 @@ of its final level.
      - ss, 2.1 V, 85 C after
    * - Overshoot, 2 mA to 10 uA in 1 us, loadstep (mV)
      - 185.8
-     - 61.9
+     - 109.9
      - 193.8
-     - 68.3
+     - 94.9
      - 187.7
-     - 65.7
+     - 114.5
      - 231.7
-     - 84.9
-   * - Overshoot, 2 mA to no load in 1 us (mV)
-     - 197.7
-     - 63.5
-     - 205.6
-     - 69.6
-     - 200.5
-     - 68.3
-     - 244.7
-     - 86.9
-   * - Overshoot, 2 mA to 10 uA in 100 ns (mV)
-     - 344.2
-     - 179.1
-     - 286.8
-     - 188.6
-     - 358.3
-     - 179.4
-     - 289.4
-     - 209.2
-   * - Overshoot, 2 mA to no load in 100 ns (mV)
-     - 355.6
-     - 179.9
-     - 291.2
-     - 189.4
-     - 369.6
-     - 179.9
-     - 292.9
-     - 210.1
-   * - Settling to 1%, 2 mA to 10 uA in 1 us (us)
-     - 4.02
-     - 2.42
-     - 4.59
-     - 2.62
-     - 3.67
-     - 2.27
-     - 5.25
-     - 3.02
-   * - Settling to 1%, 2 mA to no load in 1 us (us)
-     - 5.27
-     - 2.66
-     - 6.16
-     - 2.91
-     - 4.67
-     - 2.47
-     - 7.22
-     - 3.40
+     - 102.9
    * - Undershoot, 10 uA to 2 mA in 1 us, loadstep (mV)
      - 102.2
-     - 106.1
+     - 95.5
      - 100.6
-     - 104.3
+     - 94.7
      - 110.3
-     - 114.6
+     - 102.3
      - 124.3
-     - 128.9
+     - 116.8
+   * - Overshoot, 2 mA to no load in 1 us (mV)
+     - 197.7
+     - 110.8
+     - 205.6
+     - 98.5
+     - 200.5
+     - 116.3
+     - 244.7
+     - 107.1
+   * - Overshoot, 2 mA to 10 uA in 100 ns (mV)
+     - 344.2
+     - 286.9
+     - 286.8
+     - 258.3
+     - 358.3
+     - 289.8
+     - 289.4
+     - 262.7
+   * - Overshoot, 2 mA to no load in 100 ns (mV)
+     - 355.6
+     - 290.7
+     - 291.2
+     - 260.9
+     - 369.6
+     - 293.1
+     - 292.9
+     - 264.8
+   * - Settling to 1%, 2 mA to 10 uA in 1 us (us)
+     - 4.02
+     - 2.87
+     - 4.59
+     - 3.29
+     - 3.67
+     - 2.58
+     - 5.25
+     - 3.63
+   * - Settling to 1%, 2 mA to no load in 1 us (us)
+     - 5.27
+     - 3.06
+     - 6.16
+     - 3.53
+     - 4.67
+     - 2.72
+     - 7.22
+     - 3.90
+   * - Settling to 1%, 2 mA to no load in 100 ns (us)
+     - 6.55
+     - 2.33
+     - 7.76
+     - 2.76
+     - 5.28
+     - 2.13
+     - 7.55
+     - 3.40
 
-The undershoot rises by about 4 mV because XRM's gate loads the detector's source beside the 2 pF
-coupling capacitor (design notes, Error amplifier and pass device). With 100 ns edges the release
-still overshoots by 179 to 210 mV, since the detector first has to rise before the threshold is
-passed. The quiescent current at tt rises from 26.55 to 26.72 uA (iq bench, schematic).
+With 1 us edges the shunt holds the overshoot at 95 to 117 mV at the four corners, against 186 to
+245 mV before. With 100 ns edges it still reaches 258 to 294 mV, since the chain from the trip to
+the shunt's gate took about 0.25 us on a 1 us release at tt. The settling times show no ringing
+after the shunt lets go. The minimum load alone (commit 24cb4ab with it added, loadstep bench)
+gives 171.9, 180.5, 172.7 and 217.8 mV of overshoot and 95.0, 94.2, 101.7 and 116.3 mV of
+undershoot at tt, slow, fast and ss, 2.1 V, 85 C. Against it the shunt adds 0.5 mV of undershoot
+at every corner, through XHA and XHB on OUT2 and OUT3.
 
-The light-load phase margins did not fall: 45.76 degrees at no load and ff, 3.6 V, 85 C (45.55
-before), 46.67 and 52.33 degrees at no load and 10 uA at ff, 2.1 V, 85 C (46.54 and 52.20), and
-49.17 and 56.01 degrees at ss, 2.1 V, 85 C (49.14 and 55.98), from the loopgain bench of
-``signoff/ldo.toml`` on the schematic. At ff, 3.6 V, 85 C and 10 uA the bench found no operating
-point with the change, so that margin is not measured. The line transient after the change
-reads 70.4, 79.2 and 78.7 mV at 10 uA and 42.9, 143.8 and 32.9 mV at 2 mA (tt, slow, fast,
-linestep, schematic), and the 143.8 mV at slow and 2 mA against 111.6 mV before is an open
-item of the design notes (Error amplifier and pass device).
+The loop-gain figures below come from two benches on the schematic. The phase margin is read by
+the loopgain bench of ``signoff/ldo.toml``, which injects a voltage at VFB. The gain margin, and
+the phase margin in brackets, come from the newer loop-gain bench of the main line, which injects
+a voltage and a current at VFB and prints the gain margin. This branch does not carry that bench
+yet, so it ran on a copy of the branch's circuits. The margins at light load rise with the minimum load, which lifts the output pole.
+With the minimum load alone the second bench reads 54.33 and 57.46 degrees and 36.2 and 34.9 dB at
+no load and 10 uA at ff, 3.6 V, 85 C. Against it XHA and XHB, 6 um2 more on OUT2 and OUT3, which
+carry the amplifier's inner poles, cost 0.3 degrees and 0.8 dB there, and the margin at 2 mA and
+tt falls by 0.9 degrees against the circuit before.
 
-The figures that follow predate the release boost and shunt. The line transient has a project
+.. list-table::
+   :header-rows: 1
+
+   * - Load and corner
+     - Phase margin before (deg)
+     - Phase margin after (deg)
+     - Gain margin before (dB)
+     - Gain margin after (dB)
+   * - No load, ff, 3.6 V, 85 C
+     - 45.55 (45.35)
+     - 54.36 (54.05)
+     - 38.9
+     - 35.4
+   * - 10 uA, ff, 3.6 V, 85 C
+     - 51.23 (50.96)
+     - 57.52 (57.17)
+     - 37.1
+     - 34.3
+   * - No load, ff, 2.1 V, 85 C
+     - 46.54 (46.33)
+     - 55.31 (55.00)
+     - 38.6
+     - 35.3
+   * - 10 uA, ff, 2.1 V, 85 C
+     - 52.20 (51.92)
+     - 58.42 (58.06)
+     - 37.0
+     - 34.2
+   * - No load, ss, 2.1 V, 85 C
+     - 49.14 (48.91)
+     - 58.17 (57.84)
+     - 42.9
+     - 38.9
+   * - 10 uA, ss, 2.1 V, 85 C
+     - 55.98 (55.68)
+     - 61.97 (61.58)
+     - 40.2
+     - 37.2
+   * - 200 uA, tt
+     - 77.99 (77.13)
+     - 78.25 (77.36)
+     - 26.4
+     - 25.7
+   * - 2 mA, tt
+     - 91.62 (83.83)
+     - 90.75 (82.92)
+     - 12.4
+     - 12.0
+
+Every operating point of these runs lies between 1.7988 and 1.8019 V with the comparator latch
+split by more than 1.79 V. The circuit without the cascodes (commit 7520dae) gave the same
+margins within 0.01 degrees and 0.01 dB.
+
+The other figures of the regulator moved as follows (schematic). With the minimum load alone the
+start-up takes 5.23 and 11.90 us at tt and slow with 0.10 and 0.04 mV of overshoot, so the shorter
+start-up and the 14 mV at slow come with the shunt. Why they do is not yet known, since XHS's gate
+stays below 0.25 V through the start-up of the loadstep deck at slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Largest line excursion at 10 uA, tt, slow, fast (mV)
+     - 82, 84, 87
+     - 54.5, 85.6, 63.3
+   * - Largest line excursion at 2 mA, tt, slow, fast (mV)
+     - 42, 112, 33
+     - 44.5, 114.1, 33.1
+   * - Quiescent current, tt (uA)
+     - 26.55
+     - 42.28
+   * - Start-up time with a 10 us ramp, tt, slow, fast (us)
+     - 5.28, 11.91, 1.72
+     - 1.54, 5.29, 0.83
+   * - Start-up overshoot with a 10 us ramp, tt, slow, fast (mV)
+     - 0.10, 0.04, 0.28
+     - 0.09, 14.0, 0.16
+   * - PSR at 2 mA, tt, 10 kHz, 100 kHz, 1 MHz, worst of 2.4 and 3.6 V and -20 to 85 C (dB)
+     - 61.8, 38.5, 10.6
+     - 61.9, 38.5, 10.6
+   * - Dropout at 2 mA, slow, -20 C and 85 C (mV)
+     - 88.7, 110.4
+     - 89.3, 111.1
+
+The PSR and dropout rows come from the circuit without the cascodes (commit 7520dae). The
+quiescent current rises by 15.6 uA in the minimum load and by 0.09 uA in the shunt, which is
+XHA's share of half the tail from VIN (42.19 uA with the minimum load alone). The PSR at 1 MHz
+misses its row both before and after.
+
+The first cut of this change copied the pull-down detector's clamp current against a threshold
+and fed the excess into the tail and into a shunt. It gave 62 to 85 mV of overshoot with 1 us
+edges and 179 to 210 mV with 100 ns edges, without the minimum load, but the loop-gain bench
+found no operating point at ff, 3.6 V, 85 C and 10 uA, the line excursion at slow and 2 mA rose
+to 143.8 mV, the undershoot rose by about 4 mV, and its threshold followed the bias through the
+bias collapse on a VIN fall (design notes, Error amplifier and pass device). The shunt driven from
+the pair overshoots by 18 to 48 mV more, but it keeps the operating point and the margins at
+light load, loads no detector node, and its threshold is a ratio of the pair's currents. It costs
+0.9 degrees at 2 mA, 2.5 mV of line excursion at slow and 2 mA through its cascodes, and 14 mV of
+start-up overshoot at slow (design notes, Error amplifier and pass device).
+
+The figures that follow predate the release shunt. The line transient has a project
 row, line_transient, on the extracted core. ``make transients`` runs the loadstep bench and the
 linestep bench (``benches/linestep.spice``, VIN from 3.6 to 2.4 V and
 back with 1 us edges) through ``studies/studies.toml``. The figures below come from the run of
