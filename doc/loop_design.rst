@@ -576,8 +576,7 @@ stays below 0.25 V through the start-up of the loadstep deck at slow and fast.
      - 88.7, 110.4
      - 89.3, 111.1
 
-The PSR and dropout rows come from the circuit without the cascodes (commit 7520dae). The
-quiescent current rises by 15.6 uA in the minimum load and by 0.09 uA in the shunt, which is
+The quiescent current rises by 15.6 uA in the minimum load and by 0.09 uA in the shunt, which is
 XHA's share of half the tail from VIN (42.19 uA with the minimum load alone). The PSR at 1 MHz
 misses its row both before and after.
 
