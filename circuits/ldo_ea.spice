@@ -71,17 +71,17 @@ xhb SX OUT3 VSS VSS sg13_hv_nmos w=2u l=2u
 * takes the excess
 xhd SX SX VSS VSS sg13_hv_nmos w=1u l=1u
 * twenty times the excess
-xhm SYM SX VSS VSS sg13_hv_nmos w=20u l=1u
+xhm SYM SX VSS VSS sg13_hv_nmos w=20u l=1u ng=4
 * cascode, keeps XHM's gate-drain voltage under 3.3 V while SY rests near VIN
-xhmc SY NCASC SYM VSS sg13_hv_nmos w=20u l=1u
+xhmc SY NCASC SYM VSS sg13_hv_nmos w=20u l=1u ng=4
 xhy SY SY VIN VIN sg13_hv_pmos w=2u l=1u
 * 1.5 times XHY, 3000 times the excess in XHS in all. With 4 times XHY the release rang (tt).
 xhq SZQ SY VIN VIN sg13_hv_pmos w=3u l=1u
 * cascode, keeps XHQ's gate-drain voltage under 3.3 V while SZ rests at VSS
 xhqc SZ PCASC SZQ VIN sg13_hv_pmos w=6u l=1u
 xhn SZ SZ VSS VSS sg13_hv_nmos w=2u l=0.5u
-* 100 times XHN, short for speed
-xhs VOUT SZ VSS VSS sg13_hv_nmos w=200u l=0.5u ng=10
+* 100 times XHN, short for speed, in forty 5 um fingers to fit the amplifier's row
+xhs VOUT SZ VSS VSS sg13_hv_nmos w=200u l=0.5u ng=40
 * Hold SZ at VSS at rest. Without it the VIN ramp at start-up left SZ at 0.46 V through XHQ
 * while XHY lagged, and the shunt still leaked 10 us later (tt).
 xhoff SZ NBIAS VSS VSS sg13_hv_nmos w=1u l=4u

@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through the plan's equations by hand and by small numerical solves, and reported only faults
 that they could show with a failing case. A second review of the plan later added the cases S1 to S3,
 a review of the first landed design added V1 to V10, each seen in a simulation of the landed
-netlists, and a review of the plan for the model and the trim logic added V11 and V12.
+netlists, and a review of the plan for the model and the trim logic added V11 and V12. Once the
+specification was met, runs of the landed design at the corners and crossings added W1 to W6, and a
+review of the plan for the work beyond the specification added P4, the one of its cases that the
+margin and release work must not fall into.
 The table keeps each case, its severity, the fix that the design carries, the row or run that covers
 it, and its status in the design as it stands. A row that is not built yet says so.
 
@@ -247,3 +250,66 @@ it, and its status in the design as it stands. A row that is not built yet says 
        for a lost ``load``
      - Built. ``signoff sim signoff/ldo.toml trim`` found codes 14 to 19 within one step of the
        prediction at every corner, and codes 3 and 29 at VTRIM 1.755 and 1.845 V (extracted core)
+   * - W1
+     - With no external load the phase margin was 44.6 degrees at the fast corner itself (ff,
+       3.6 V, 85 C), 45.6 at fast, 2.1 V, 85 C and 50.1 at tt. No row held no load at the locked
+       corners.
+     - Below 45 degrees at a locked corner
+     - xrmin, an rppd resistor of about 115 kOhm from VOUT to VSS, adds 15.6 uA of pass current
+       that stays flat over temperature, so p2 rises and the light-load Gm and Cm stay as they were
+       (P4).
+     - phase_margin_no_load at tt, slow and fast, phase_margin_hot_low, gain_margin, project rows;
+       ``make crossings``
+     - @W1_STATUS@
+   * - W2
+     - A release from 2 mA to 10 uA in 1 us overshot by 184 to 192 mV at the locked corners and
+       231 mV at slow and 85 C, 195 to 242 mV to no load, and 286 to 354 mV with 100 ns edges. The
+       pass array kept its 2 mA while the light-load loop lifted its gate.
+     - No row; 13% on the column supply
+     - A shunt from VOUT to VSS driven by the input pair. It conducts only while a quarter of M4's
+       current exceeds half of M3's, about 35 mV above the set point, so it carries nothing at rest,
+       in a start-up or in a load step (P4).
+     - release_overshoot at every corner and release_overshoot_hot at slow and 85 C, project rows
+       on the extracted core; ``make transients`` for the no-load release and 100 ns edges
+     - @W2_STATUS@
+   * - W3
+     - No bench printed the output noise, 58.6 uV rms from 10 Hz to 100 kHz at tt and 200 uA with
+       VREF noiseless.
+     - Unreported
+     - The noise bench, with its operating point from the supply ramp and VREF noiseless.
+     - noise_total, noise_density_1k, noise_density_10k and noise_density_100k at 10 uA, 200 uA and
+       2 mA at every corner, printed; noise_total_aim, a stretch row of 40 uV at 200 uA; the datasheet
+     - @W3_STATUS@
+   * - W4
+     - A series source at VFB read the gate's capacitance against the divider's tap impedance as
+       loop gain, so the gain flattened near -4 dB above 100 MHz and no gain margin could be read.
+     - Voids the gain margin
+     - The loop-gain benches and the model bench combine a voltage and a current injection at VFB
+       (Tian) and print the gain margin.
+     - gain_margin and core_gain_margin, project rows of at least 10 dB; measure tests with a
+       loaded input and a known gain margin
+     - @W4_STATUS@
+   * - W5
+     - The crossings record and the sensitivity table predated the slew feedforward and the
+       supply-ramp operating points.
+     - Stale records
+     - Both rerun after the changes of W1 and W2.
+     - ``make crossings``, ``make sensitivity``; the crossings record and the loop design
+     - @W5_STATUS@
+   * - W6
+     - The bias start-up capacitor from PGATE to VSS lets the bias collapse for about 2 us on a 1 us
+       VIN fall, which gives the largest line excursion at 2 mA (112 mV at slow).
+     - Degrades line transient
+     - Recorded here before and after the changes of W1 and W2. The start-up is reworked with
+       power-down, which replaces the capacitor.
+     - line_transient at 2 mA
+     - @W6_STATUS@
+   * - P4
+     - Lowering the light-load Gm/Cm for phase margin, a rise detector's rest current in the tail
+       and a wake-up that is slew-limited near 20 us at slow all pull the light-load tail.
+     - Costs phase margin or wake-up
+     - The margin comes from p2 through xrmin, the release from a shunt that carries nothing at
+       rest and adds nothing to the tail, and the light-load tail stays as it was for the wake-up.
+     - phase_margin_no_load, release_overshoot and quiescent, measured together in every sign-off
+       run
+     - @P4_STATUS@

@@ -166,6 +166,14 @@ UPPER = [
     ("p", "xfd", 8, 1, 1, "FFG", "FFG", "VIN"),
     ("p", "xfp", 24, 1, 3, "PSRC", "FFG", "VIN"),
     ("ntap", "VIN"),
+    # release shunt, PMOS side
+    ("gap", 1.0),
+    ("p", "xha", 1, 2, 1, "SXA", "OUT2", "VIN"),
+    ("p", "xhac", 1, 1, 1, "SX", "PCASC", "SXA"),
+    ("p", "xhy", 2, 1, 1, "SY", "SY", "VIN"),
+    ("p", "xhq", 3, 1, 1, "SZQ", "SY", "VIN"),
+    ("p", "xhqc", 6, 1, 1, "SZ", "PCASC", "SZQ"),
+    ("ntap", "VIN"),
     ("gap", 5.0),
     ("n", "xleak", 0.5, 48, 1, "DSRC", "NBIAS", "VSS"),
     ("n", "xdref", 0.5, 24, 1, "DREF", "NBIAS", "VSS"),
@@ -209,14 +217,26 @@ LOWER = [
     ("n", "xfq", 12, 1, 3, "NSRC", "FFD", "VSS"),
     ("n", "xfn", 4, 1, 1, "FFD", "FFD", "VSS"),
     ("n", "xfq", 12, 1, 3, "NSRC", "FFD", "VSS"),
+    ("gap", 2.0),
+    # release shunt, NMOS side, the shunt itself last
+    ("n", "xhb", 2, 2, 1, "SX", "OUT3", "VSS"),
+    ("n", "xhd", 1, 1, 1, "SX", "SX", "VSS"),
+    ("n", "xhm", 20, 1, 4, "SYM", "SX", "VSS"),
+    ("n", "xhmc", 20, 1, 4, "SY", "NCASC", "SYM"),
+    ("n", "xhoff", 1, 4, 1, "SZ", "NBIAS", "VSS"),
+    ("n", "xhn", 2, 0.5, 1, "SZ", "SZ", "VSS"),
+    ("n", "xhs", 200, 0.5, 40, "VOUT", "SZ", "VSS"),
 ]
 
 # Order the Metal3 tracks of each channel, bottom to top
 CHANNEL_C = ["GATE", "ISNS", "VIN", "DSRC", "VSS", "TAIL", "NSRC", "OUT1", "OUT2", "VREF", "VFB",
-             "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN", "DGATE", "RSRC", "FFD", "FFG", "VB"]
-CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN", "RSRC", "VB1", "FFG"]
+             "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN", "DGATE", "RSRC", "FFD", "FFG", "VB", "SX",
+             "SY", "SZ", "SYM", "VOUT"]
+CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN", "RSRC", "VB1", "FFG", "SXA", "SZQ",
+             "SYM"]
 CHANNEL_A = ["VIN", "OUT1", "OUT2", "OUT3", "GATE", "PSRC", "PCASC", "DDRN", "PDRN", "DSRC", "NBIAS",
-             "DREF", "DGATE", "VB1", "VB", "FFD", "FFG"]
+             "DREF", "DGATE", "VB1", "VB", "FFD", "FFG", "SX", "SY", "SZ",
+             "SXA", "SZQ"]
 TRACK = 1.0
 
 channel_c_bottom = 0.0
@@ -331,8 +351,11 @@ stack(gate_x - 0.3, pass_top - 1.5, gate_x + 0.3, pass_top - 0.47, "Metal1", "Me
 vin_x = right_edge + 2.35
 box("Metal3", right_edge + 1.1, pass_bottom - 1.6, right_edge + 3.6, pass_top + 0.32, "VIN")
 stack(right_edge + 1.1, pass_top - 1.2, right_edge + 3.6, pass_top, "Metal3", "Metal4", "VIN")
+# Raise VOUT from the top of its strap for the release shunt's drain
+vout_x = PASS_X - 3.0
+stack(PASS_X - 4.0, pass_top - 1.2, PASS_X - 2.0, pass_top, "Metal3", "Metal4", "VOUT")
 for net, x, y in (("GATE", gate_x, pass_top - 1.5), ("ISNS", sense_x, sense_y - 0.1),
-                  ("VIN", vin_x, pass_top - 1.2)):
+                  ("VIN", vin_x, pass_top - 1.2), ("VOUT", vout_x, pass_top - 1.2)):
     y_track = track_y(CHANNEL_C, channel_c_bottom, net)
     half = 1.0 if net == "VIN" else 0.25
     box("Metal4", x - half, y, x + half, y_track + 0.25, net)
@@ -416,7 +439,7 @@ rmin_nets = ["VSS", "RMIN1", "RMIN2", "RMIN3", "RMIN4", "VOUT"]
 for k in range(5):
     x = RMIN_X + k * RMIN_PITCH
     place("rppd", x, rmin_bottom, w="0.5u", l=f"{RMIN_SEGMENT}u", b=0)
-    lower_net, upper_net = (rmin_nets[k + 1], rmin_nets[k]) if k % 2 == 0 else (rmin_nets[k], rmin_nets[k + 1])
+    lower_net, upper_net = rmin_nets[k + 1 - k % 2], rmin_nets[k + k % 2]
     box("Metal1", x + 0.02, rmin_bottom - 0.43, x + 0.48, rmin_bottom - 0.13, lower_net)
     box("Metal1", x + 0.02, rmin_bottom + RMIN_SEGMENT + 0.13, x + 0.48, rmin_bottom + RMIN_SEGMENT + 0.43,
         upper_net)
@@ -450,7 +473,7 @@ shared = [net for net in dict.fromkeys(CHANNEL_A + CHANNEL_B + CHANNEL_C)
 # No column may fall on the VSS riser of Cff's bottom plate.
 columns = {"GATE": gate_x, "VIN": vin_x, "DSRC": CC_X + 34.5,
            "VB": plate_risers["VB"][0], "FFG": plate_risers["FFG"][0]}
-taken = list(columns.values()) + [plate_risers["VSS"][0]]
+taken = list(columns.values()) + [plate_risers["VSS"][0], vout_x]
 middle = {}
 for net in shared:
     xs = sorted(x for (_, name), pins in ends.items() if name == net for x in pins)
