@@ -34,11 +34,13 @@ bench:
 sensitivity:
 	$(PYTHON) tools/sensitivity.py
 
-# Load release and line transients at the corners, outside CI
+# Load release, release to no load with 1 us and 100 ns edges, and line transients, outside CI
 transients:
 	signoff sim studies/studies.toml loadstep --corner tt,slow,fast -j 2 --out $(BUILD)/studies/loadstep
 	signoff sim studies/studies.toml loadstep --corner slow --at temp=85 -j 2 --out $(BUILD)/studies/loadstep_hot
 	signoff sim studies/studies.toml linestep --corner tt,slow,fast --at iload=10u,2m -j 2 --out $(BUILD)/studies/linestep
+	signoff sim studies/studies.toml release --corner tt,slow,fast --at tedge=1u,100n --at ilow=10u,0 -j 2 --out $(BUILD)/studies/release
+	signoff sim studies/studies.toml release --corner slow --at temp=85 --at tedge=1u,100n --at ilow=10u,0 -j 2 --out $(BUILD)/studies/release_hot
 
 clean:
 	rm -rf $(BUILD) spec

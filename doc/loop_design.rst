@@ -518,8 +518,9 @@ iload=0,10u`` at the crossings, run on 2026-12-25 on the schematic of every bloc
 after commit 2baef45, which adds xrmin. The locked corners' runs include the project's points at
 VIN 2.1 V and 85 C. ss_passives_bcs at 85 C is that crossing with ``--at temp=85``. Every
 operating point read VOUT between 1.7977 and 1.8019 V with the comparator's latch resolved. The
-drawn core does not hold xrmin yet, so the benches of the extracted core still give the figures
-from before.
+loop-gain bench then read the loop gain from one series source at VFB, which at these loads reads
+0.2 to 0.4 degrees above the two-injection probe. The drawn core carries xrmin as five rppd
+segments in series, and the extracted figures stand in the results of the sign-off run.
 
 .. list-table:: Phase margin in degrees, schematic
    :header-rows: 1
@@ -712,7 +713,7 @@ back within 35 mV of its set point.
      - SZ, SZ, VSS, VSS
      - Sets the shunt's gate
    * - XHS
-     - 200u/0.5u NMOS, ten fingers
+     - 200u/0.5u NMOS, forty fingers
      - VOUT, SZ, VSS, VSS
      - Shunt of 100 times XHN, 3000 times the excess, short for speed
    * - XHOFF
@@ -826,12 +827,12 @@ gives 171.9, 180.5, 172.7 and 217.8 mV of overshoot and 95.0, 94.2, 101.7 and 11
 undershoot at tt, slow, fast and ss, 2.1 V, 85 C. Against it the shunt adds 0.5 mV of undershoot
 at every corner, through XHA and XHB on OUT2 and OUT3.
 
-The loop-gain figures below come from two benches on the schematic. The phase margin is read by
-the loopgain bench of ``signoff/ldo.toml``, which injects a voltage at VFB. The gain margin, and
-the phase margin in brackets, come from the newer loop-gain bench of the main line, which injects
-a voltage and a current at VFB and prints the gain margin. This branch does not carry that bench
-yet, so it ran on a copy of the branch's circuits. The margins at light load rise with the minimum load, which lifts the output pole.
-With the minimum load alone the second bench reads 54.33 and 57.46 degrees and 36.2 and 34.9 dB at
+The loop-gain figures below come from the schematic, with the release shunt built in its first
+state at commit b881065. The phase margin outside brackets was read by the loop-gain bench as it
+then stood, with one series source at VFB. The phase margin in brackets and the gain margin come
+from the two-injection bench (section Equations and figures), run on a copy of the same circuits.
+The margins at light load rise with the minimum load, which lifts the output pole.
+With the minimum load alone the two-injection bench reads 54.33 and 57.46 degrees and 36.2 and 34.9 dB at
 no load and 10 uA at ff, 3.6 V, 85 C. Against it XHA and XHB, 6 um2 more on OUT2 and OUT3, which
 carry the amplifier's inner poles, cost 0.3 degrees and 0.8 dB there, and the margin at 2 mA and
 tt falls by 0.9 degrees against the circuit before.
