@@ -30,13 +30,13 @@ xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM C
 iload VOUT 0 200u
 ccmp CMP 0 10f
 
-* Tighten the truncation error and allow 20 ns steps
+* Tighten the truncation error and hold steps to 10 ns
 * The divider's level shifters flip slowly while VDD_DIG rises, and at the slow corner the run
-* stopped there with "timestep too small", at the default trtol with an earlier core and at
-* trtol 1 and 10 ns steps with the planted divider fault. This pair ran clean and faulted at
-* tt, slow and fast.
+* stopped there with "timestep too small", at the default trtol with an earlier core, at trtol 1
+* and 10 ns steps with the planted divider fault, and at trtol 1 and 20 ns steps once the release
+* shunt was built.
 .option trtol=1
-.tran 10n 120u 0 20n
+.tran 10n 120u 0 10n
 .control
 save v(vout)
 run

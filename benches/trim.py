@@ -55,9 +55,10 @@ DRIFT_WINDOW = 0.5e-6
 UNTRIMMED_RUN = 5e-6
 
 # Largest transient steps, in seconds. The search at 20 ns read the same decisions and levels
-# to 1 uV as at 5 ns in four fifths of the time, and the held points at 500 ns the same output
-# to 10 uV as at 50 ns, in a sixth of the time.
-SEARCH_STEP = 20e-9
+# to 1 uV as at 5 ns in four fifths of the time, but with the release shunt built one search in
+# twenty stopped with "timestep too small" at the first comparator clock, which 10 ns ran clean.
+# The held points at 500 ns give the same output to 10 uV as at 50 ns, in a sixth of the time.
+SEARCH_STEP = 10e-9
 HELD_STEP = 500e-9
 
 # Logic levels as fractions of VDD_DIG: below LOW_LEVEL reads 0, above HIGH_LEVEL reads 1
@@ -493,10 +494,10 @@ ccmp CMP 0 10f
 set num_threads=1
 option temp={temp}
 
-* Keep the default truncation error, which ngspice cuts to 1 for any XSPICE device
-* The bridges switch only in the first microsecond here, and at 1 the run took 27 s against
-* 17 s with the same points to 10 uV.
-set xtrtol=7
+* Keep the truncation error at 1, which ngspice sets for any XSPICE device
+* With the default of 7 the run stopped with "timestep too small" where the release shunt
+* switched on at a load release, in 4 of 20 samples at tt and slow. At 1 it took 27 s against
+* 38 s to that stop.
 
 save v(vout) {' '.join(f'v({pin})' for pin in PINS)}
 tran 100n {end:.9g} 0 {max_step:.9g}

@@ -74,6 +74,11 @@ xhd SX SX VSS VSS sg13_hv_nmos w=1u l=1u
 xhm SYM SX VSS VSS sg13_hv_nmos w=20u l=1u ng=4
 * cascode, keeps XHM's gate-drain voltage under 3.3 V while SY rests near VIN
 xhmc SY NCASC SYM VSS sg13_hv_nmos w=20u l=1u ng=4
+* Keep about 40 nA in XHMC, XHY and XHQ at rest. Left to leakage, SY, SYM and SZQ moved
+* between the solver's iterations, and the trim search's operating point stopped on too many
+* analog and event-driven alternations at slow.
+* 1/12 of the bias unit
+xhbl SYM NBIAS VSS VSS sg13_hv_nmos w=0.5u l=12u
 xhy SY SY VIN VIN sg13_hv_pmos w=2u l=1u
 * 1.5 times XHY, 3000 times the excess in XHS in all. With 4 times XHY the release rang (tt).
 xhq SZQ SY VIN VIN sg13_hv_pmos w=3u l=1u

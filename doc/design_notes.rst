@@ -239,8 +239,24 @@ Error amplifier and pass device
      - Not checked with node voltages. PCASC and NCASC follow the bias current, which collapses
        on a VIN fall (section Bias), so the cascodes probably turn the shunt off just when VOUT
        rises.
-     - Open. Gates that do not follow the bias, XHMC on VOUT and XHAC and XHQC on VSS, would keep
-       the oxide margin at every VIN and should be tried next.
+     - Open. XHMC's gate on VOUT would not follow the bias and keeps its oxide within 3.3 V. XHAC
+       and XHQC would need a level of their own, since a PMOS gate on VSS puts VIN across its
+       oxide. On the extracted core the line_transient row reads 114.6 mV at slow and 2 mA against
+       112.4 mV before (sign-off run of commit 2093672).
+   * - In the first whole sign-off run with the shunt (commit 2093672, extracted core) the trim
+       bench lost 11 of 30 samples. Eight trim searches (slow samples 3, 4 and 6 to 10, tt sample
+       7) stopped in their operating point with "too many analog/event-driven solution
+       alternations" and a convergence problem at the CMP bridge, although every analog node
+       there held a regulating state.
+     - With the shunt off XHM, XHMC, XHY and XHQ carry nothing, so SY, SYM and SZQ were set by
+       leakage alone and moved between the solver's iterations. The d_cosim bridges take any
+       change of the analog solution as a new event, and the alternation never ended. The
+       mismatch draw decided the leakage balance, which is why some samples failed.
+     - XHBL, 0.5u/12u on NBIAS, keeps about 40 nA in XHMC and XHY at rest, and XHQ passes 1.5
+       times it to XHOFF, whose 0.25 uA holds SZ near VSS. Every node of the shunt then has a
+       defined current. The ten slow searches ran clean after it, and the release overshoot on the
+       extracted core fell from 142.0 to 128.3 mV at tt and from 142.8 to 130.8 mV at fast, since
+       SY now rests nearer its working level.
 
 Divider
 -------
@@ -450,6 +466,16 @@ Benches
      - The guards of the noise and loop-gain decks act on vectors made by ``let`` first, which
        fails with an error when its input is missing. The noise deck also checks the sweep's
        length and the frequencies at the indices that it reads.
+   * - Once the release shunt was built, three held decks of the trim bench (tt samples 4 and 5,
+       slow sample 5, all at -20 C) stopped with "timestep too small" at 190.8 or 430.9 us, a
+       release from 2 mA to 200 uA, and the supply_order deck at slow stopped at 66.0 us while
+       VDD_DIG rose (sign-off run of commit 2093672, extracted core).
+     - The shunt switches on within a few hundred nanoseconds at a release, and the held decks ran
+       at ngspice's default truncation error of 7 with 0.5 us steps. In supply_order the divider's
+       level shifters flip while VDD_DIG rises, as before.
+     - The held decks keep the truncation error at 1, which ran the failing deck of tt sample 4 in
+       27 s. supply_order holds its steps to 10 ns. A run at slow with 10 ns steps, one with a
+       gmin of 1e-11 and one with 5 ns steps and a tighter charge tolerance all ran clean.
 
 Comparator
 ----------

@@ -224,6 +224,7 @@ LOWER = [
     ("n", "xhm", 20, 1, 4, "SYM", "SX", "VSS"),
     ("n", "xhmc", 20, 1, 4, "SY", "NCASC", "SYM"),
     ("n", "xhoff", 1, 4, 1, "SZ", "NBIAS", "VSS"),
+    ("n", "xhbl", 0.5, 12, 1, "SYM", "NBIAS", "VSS"),
     ("n", "xhn", 2, 0.5, 1, "SZ", "SZ", "VSS"),
     ("n", "xhs", 200, 0.5, 40, "VOUT", "SZ", "VSS"),
 ]

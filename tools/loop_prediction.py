@@ -18,6 +18,7 @@ TAIL_RATIO = 1 / 8
 TAIL_FIXED = 0.29e-6
 TAIL_REST = 0.23e-6
 DIVIDER = 20e-6
+MINIMUM_LOAD = 15.6e-6
 
 
 def pass_gm(current):
@@ -28,7 +29,7 @@ def pass_gm(current):
 
 
 def predict(load):
-    pass_current = load + DIVIDER
+    pass_current = load + DIVIDER + MINIMUM_LOAD
     tail = TAIL_FIXED + TAIL_REST + pass_current * SENSE * TAIL_RATIO
     gm1 = tail / (2 * N * UT)
     gm_p = pass_gm(pass_current)

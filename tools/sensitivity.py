@@ -99,7 +99,8 @@ def gate_travel():
         specific = 2 * loop_prediction.N * loop_prediction.KP * loop_prediction.PASS_W_OVER_L \
             * loop_prediction.UT ** 2
         return 2 * loop_prediction.N * loop_prediction.UT * math.log(math.exp(math.sqrt(current / specific)) - 1)
-    return overdrive(2e-3 + loop_prediction.DIVIDER) - overdrive(10e-6 + loop_prediction.DIVIDER)
+    rest = loop_prediction.DIVIDER + loop_prediction.MINIMUM_LOAD
+    return overdrive(2e-3 + rest) - overdrive(10e-6 + rest)
 
 
 def predict(name, factor):

@@ -27,11 +27,14 @@ drives the gate of the PMOS pass array. Cm (5 pF) in series with R_Z (15 kOhm) r
 gate. The amplifier's tail has a fixed part, a part that tracks the load through a sense unit of the
 pass array, and a transient part from a detector coupled to VOUT, so the loop gets faster as the load
 rises and during a fast fall of VOUT. A feedforward of VIN's slew drives the pass gate with VIN
-during supply edges, which the light-load second stage cannot slew on its own.
+during supply edges, which the light-load second stage cannot slew on its own. An rppd resistor of
+about 115 kOhm from VOUT to VSS keeps 15.6 uA in the pass array with no external load, which lifts
+the output pole, and a shunt driven by the input pair drains VOUT after a load release while VOUT
+stands more than about 35 mV above its set point. The shunt carries nothing at rest.
 `doc/loop_design.rst` gives the loop equations and sizes.
 
-The core (ldo_ea and ldo_pass) is drawn by `layout/ldo_core.py` with the kit's PCells, about 191 by
-145 um. It passes the kit's DRC and LVS, and every bench of the regulator simulates its extracted
+The core (ldo_ea and ldo_pass) is drawn by `layout/ldo_core.py` with the kit's PCells, about 210 by
+158 um. It passes the kit's DRC and LVS, and every bench of the regulator simulates its extracted
 netlist. The bias, the divider, the comparator and the 200 pF output capacitor stay schematic.
 
 ## Results
