@@ -63,8 +63,9 @@ Equations and figures
 ``tools/loop_prediction.py`` evaluates the equations of the architecture with the sizes above, the
 pass array's gm from an EKV interpolation (k' of 30 uA/V2, n of 1.3), a gate capacitance of 0.35 pF,
 and a tail of 0.29 uA fixed, 0.23 uA of detector rest current and 1/400 of the pass current. The
-fixed tail and the rest current are the ones that an operating point of the whole regulator gives
-at tt, 3.3 V, 27 C (0.294 uA through xtail and 0.233 uA through xnb).
+pass current is the load plus 20 uA of divider and comparator and the 15.6 uA of the minimum load.
+The fixed tail and the rest current are the ones that an operating point of the whole regulator
+gives at tt, 3.3 V, 27 C (0.294 uA through xtail and 0.233 uA through xnb).
 
 * f_u = beta K gm1 / (2 pi Cm), gm1 = I_tail / (2 n U_T)
 * p2 = gm_p / (2 pi Cout (1 + Cg/Cm))
@@ -72,13 +73,9 @@ at tt, 3.3 V, 27 C (0.294 uA through xtail and 0.233 uA through xnb).
 * p3 = 1 / (2 pi R_Z Cg)
 * PM = 90 - atan(f_u/p2) - atan(f_u/p3) + atan(f_u/z)
 
-The simulated figures come from ``signoff sim crossings/crossings.toml loopgain_idle loopgain_open
---corner tt,slow,fast --at iload=0,10u,200u,2m -j 3``, started on 2026-12-25 at 08:29, on the schematic
-of the whole regulator with every block as transistors and the loop opened at VFB by a series
-source. The table gives the tt figures of ``loopgain_open``, which leaves the comparator out. In
-those runs the sign-off bench's operating point could leave the comparator's latch midway, loading
-VOUT with about 22 uA, and at 10 uA it read 64.5 degrees at 325 kHz in that state. The sign-off
-benches now take their operating point from a supply ramp, which resolves the latch.
+The simulated figures are the tt figures of the loopgain bench in @SIGNOFF_RUN@, on the
+whole regulator with the core extracted from its layout and the loop gain read from two
+injections at VFB.
 
 .. list-table::
    :header-rows: 1
@@ -94,43 +91,42 @@ benches now take their operating point from a supply ramp, which resolves the la
      - f_u simulated (kHz)
      - PM simulated (deg)
    * - 10 uA
-     - 0.59
-     - 0.53
-     - 386
-     - 2.43
+     - 0.63
+     - 0.71
+     - 515
+     - 2.34
      - 30.3
-     - 378
-     - 53.7
-     - 301
-     - 57.7
+     - 403
+     - 61.0
+     - @FU10@
+     - @PM10@
    * - 200 uA
-     - 1.07
-     - 1.90
-     - 1379
+     - 1.11
+     - 1.98
+     - 1435
      - 2.20
      - 30.3
-     - 680
-     - 79.7
-     - 623
-     - 78.6
+     - 704
+     - 80.3
+     - @FU200@
+     - @PM200@
    * - 2 mA
-     - 5.57
-     - 6.45
-     - 4682
+     - 5.61
+     - 6.48
+     - 4701
      - 2.14
      - 30.3
-     - 3538
-     - 105.0
-     - 3718
-     - 90.2
+     - 3563
+     - 105.1
+     - @FU2M@
+     - @PM2M@
 
-With the measured tail the equations place f_u 26% high at 10 uA, 9% high at 200 uA and 5% low at
-2 mA. The earlier agreement at 10 uA rested on an assumed rest current of 0.1 uA, about half of the
-one that the operating point gives. The simulated f_u per microampere of tail is about 500 kHz at
-light load against the 640 kHz of the equation. A pair short of weak inversion or a first-stage
-gain gm1/gm3 below 1 would each do that, and neither is traced yet, so take the equation's f_u as
-an upper bound at light load. At 2 mA the equations overestimate the phase margin by 15 degrees, because the first stage's pole and
-the sense mirror's pole come closer to f_u as the tail grows, and the equations leave both out.
+With the measured tail the equations place f_u @E10@ at 10 uA, @E200@ at 200 uA and @E2M@ at
+2 mA. The simulated f_u per microampere of tail is lower than the equation's at light load. A pair
+short of weak inversion or a first-stage gain gm1/gm3 below 1 would each do that, and neither is
+traced yet, so take the equation's f_u as an upper bound at light load. At 2 mA the equations
+overestimate the phase margin by @PMOVER@ degrees, because the first stage's pole and the sense
+mirror's pole come closer to f_u as the tail grows, and the equations leave both out.
 
 Since the loop-gain benches read the loop gain from two injections at VFB, a series voltage source
 and a shunt current source combined by Tian's method, they also print the gain margin. A series

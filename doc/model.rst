@@ -119,7 +119,9 @@ capacitor as schematics. The bench passes its own figures to the model on every 
    * - BLEED
      - 19.83
      - uA
-     - Divider deck: current at code 10000
+     - Divider deck: current at code 10000. It leaves out the minimum load xrmin of ldo_pass,
+       about 15.6 uA at tt, which the loop runs see and the fitted p2 carries, but which the
+       model's release decay and dropout interpolation do not
    * - COUT
      - 201.35
      - pF
