@@ -12,7 +12,10 @@ The loop is a two-stage error amplifier driving a PMOS pass array, compensated b
 a nulling resistor R_Z from VOUT to the pass gate. The amplifier's tail follows the load through a
 sense unit of the pass array, and a detector coupled to VOUT adds tail current during a fast fall of
 the output, so the loop speeds up as the load rises and during a load step. A feedforward of VIN's
-slew moves the pass gate with VIN during supply edges.
+slew moves the pass gate with VIN during supply edges. A resistor of about 115 kOhm keeps 15.6 uA in
+the pass array with no external load, which holds the phase margin where a column bank is switched
+off, and a shunt driven by the amplifier's input pair drains VOUT after a load release while VOUT
+stands more than about 35 mV above its set point.
 
 Block diagram
 -------------
@@ -199,8 +202,8 @@ You trim each part once, at VIN 3.3 V, 200 uA and 27 C, with the tester's 1.8 V 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI sign-off run of 2026-12-25 on commit dd39220 (``signoff run
-signoff/ldo.toml``, SIGNOFF PASS), except where the source says otherwise. Minimum and maximum are
+Every figure below comes from the CI sign-off run of 2026-12-26 on commit 27a2276 (``signoff run
+signoff/ldo.toml``), except where the source says otherwise. Minimum and maximum are
 taken over the tt, slow and fast corners and the conditions of each row, and the typical figure is
 the tt corner at 3.3 V and 27 C. The source column says where a figure comes from:
 
@@ -223,14 +226,14 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
    * - Output voltage after trim, error over VIN, temperature and load
      -
      -
-     - 0.34
+     - 0.36
      - %
      - within 1%, 30 samples at tt, slow and fast
      - (1)
    * - Output error before trim, at 3.3 V, 200 uA and 27 C
-     - -0.59
+     - -0.45
      -
-     - 0.69
+     - 0.72
      - %
      - 30 samples at tt, slow and fast
      - (1)
@@ -248,115 +251,171 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - code
      - tt
      - (1)
+   * - Phase margin, no load
+     - 52.3
+     - 57.6
+     - 62.2
+     - deg
+     - at least 45
+     - (2)
    * - Phase margin, 10 uA
-     - 50.2
-     - 56.1
-     - 61.4
+     - 55.3
+     - 60.7
+     - 65.2
      - deg
      - at least 45
      - (2)
    * - Phase margin, 200 uA
-     - 72.9
-     - 76.9
-     - 79.7
+     - 71.6
+     - 75.4
+     - 78.1
      - deg
-     -
+     - at least 45
      - (2)
    * - Phase margin, 2 mA
-     - 88.9
-     - 90.2
-     - 98.0
+     - 78.7
+     - 78.7
+     - 86.2
      - deg
-     -
+     - at least 45
      - (2)
    * - Phase margin, no load and 10 uA at VIN 2.1 V and 85 C
-     - 45.6
+     - 53.3
      -
-     - 55.1
+     - 60.1
      - deg
      - fast and slow
      - (2)
+   * - Gain margin, 2 mA
+     - 11.0
+     - 11.0
+     - 12.2
+     - dB
+     - at least 10
+     - (2)
+   * - Gain margin, no load to 200 uA
+     - 23.7
+     -
+     - 35.3
+     - dB
+     - at least 10
+     - (2)
    * - Unity-gain frequency at 10 uA, 200 uA and 2 mA
      -
-     - 299, 620, 3576
+     - 337, 645, 3879
      -
      - kHz
      - model bench at tt
      - (3)
    * - Undershoot, 10 uA to 2 mA in 1 us
-     - 101.4
-     - 104.1
-     - 113.1
+     - 97.8
+     - 99.6
+     - 107.4
      - mV
      - at most 150
      - (2)
+   * - Overshoot on a release, 2 mA to 10 uA in 1 us
+     - 107.9
+     - 128.3
+     - 130.8
+     - mV
+     - at most 150, also at slow and 85 C (113.5)
+     - (2)
    * - Largest output excursion after VIN steps of 1.2 V in 1 us, 10 uA
      -
-     - 98.0
-     - 125.4
+     - 79.4
+     - 135.6
      - mV
      - 3.6 to 2.4 V and back, at most 150
      - (2)
    * - Largest output excursion after VIN steps of 1.2 V in 1 us, 2 mA
      -
-     - 43.2
-     - 112.4
+     - 48.3
+     - 118.6
      - mV
      - 3.6 to 2.4 V and back, at most 150
      - (2)
    * - Dropout at 2 mA
-     - 88.7
+     - 89.3
      -
-     - 110.4
+     - 111.1
      - mV
      - slow corner, -20 and 85 C, at most 250
      - (1)
    * - PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V
-     - 60.6
+     - 60.3
      -
-     - 66.1
+     - 65.9
      - dB
      - at least 40
      - (1)
    * - PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V
-     - 35.7
+     - 35.5
      -
-     - 42.4
+     - 42.3
      - dB
      - at least 20
      - (1)
    * - PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V
-     - 9.4
+     - 9.3
      -
-     - 13.0
+     - 12.9
      - dB
      - stretch aim 30, missed
      - (1)
+   * - Output noise, 10 Hz to 100 kHz, 10 uA
+     - 69.7
+     - 71.8
+     - 75.1
+     - uV rms
+     - VREF noiseless
+     - (2)
+   * - Output noise, 10 Hz to 100 kHz, 200 uA
+     - 54.4
+     - 58.0
+     - 62.8
+     - uV rms
+     - VREF noiseless, aim 40, missed
+     - (2)
+   * - Output noise, 10 Hz to 100 kHz, 2 mA
+     - 42.9
+     - 44.6
+     - 48.1
+     - uV rms
+     - VREF noiseless
+     - (2)
+   * - Output noise density at 10 kHz, 200 uA
+     - 171.9
+     - 183.4
+     - 198.5
+     - nV/rtHz
+     - VREF noiseless
+     - (2)
    * - Quiescent current from VIN, no load
      -
-     - 26.5
+     - 42.3
      -
      - uA
-     - tt, at most 120
+     - tt, at most 120, 15.6 of it in the minimum load
      - (1)
    * - Start-up after a 10 us VIN ramp, to within 1%
-     - 1.46
-     - 5.00
-     - 11.84
+     - 0.82
+     - 1.30
+     - 5.15
      - us
      - at most 100
      - (1)
    * - Output with the default code, after VIN ramps
-     - 1.7983
-     - 1.7996
-     - 1.8012
+     - 1.798
+     - 1.800
+     - 1.801
      - V
      -
      - (1)
    * - Highest output while VDD_DIG is absent or rising
      -
      - 1.803
-     - 1.809
+     - 1.811
      - V
      - at most 1.854
      - (1)
@@ -376,7 +435,7 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - (1)
    * - Model undershoot against the transistors
      -
-     - 8.7
+     - 11.5
      -
      - %
      - tt, at most 15
@@ -430,12 +489,20 @@ before you place the regulator.
 * PSR at 1 MHz is a stretch row and is missed. It reads 9.4 to 13.0 dB at 2 mA against the aim of
   30 dB, because the loop has no gain left at 1 MHz and the slew feedforward's node no longer
   follows VIN there.
-* A load release from 2 mA to 10 uA in 1 us overshoots by 186 to 194 mV at the three corners
-  and by 232 mV at slow and 85 C. The output then decays at the 30 uA that the load
-  and the divider draw, about 6 us for the first 100 mV.
-* A VIN edge of 1.2 V in 1 us moves the output by at most 125 mV (above). The largest excursion at
-  2 mA follows a falling edge at the slow corner, where the bias block's start-up capacitor lets the
-  bias current collapse for about 2 us. How slow a VIN edge keeps it small has not been simulated.
+* A load release from 2 mA to 10 uA in 1 us overshoots by 108 to 131 mV, where the release shunt
+  takes the pass device's excess current. With 100 ns edges the release overshoots by 258 to 294 mV
+  on the schematic, since the shunt needs about 0.25 us to switch on (loop design, Load release and
+  line transients).
+* A VIN edge of 1.2 V in 1 us moves the output by at most 136 mV (above). The largest excursions
+  follow a falling edge at the slow corner. At 2 mA the bias block's start-up capacitor lets the bias
+  current collapse for about 2 us there. How slow a VIN edge keeps them small has not been
+  simulated.
+* The output noise from 10 Hz to 100 kHz is 54 to 63 uV rms at 200 uA with a noiseless reference,
+  mostly the input pair's thermal noise at its light-load tail times 1/beta. Add your reference's
+  noise times 1.5.
+* With a 10 us VIN ramp at slow the output overshoots its final level by 12.8 mV, where it did not
+  before the release shunt was built. Why the shunt shortens the start-up and adds this overshoot
+  has not been traced.
 * The start-up capacitor of the bias block is a trade. With a 1 ms VIN ramp at ss and -20 C the
   output reaches 1 V at VIN of 1.64 V (schematic).
 * Near dropout at -20 C the output rises by up to 24 mV before it falls (dropout curve above).
@@ -448,6 +515,6 @@ before you place the regulator.
   the logic in your top level and patch those landings.
 * Before its first reset, trim_sar's cmp_clk and done are unknown. Hold rst_n low while VDD_DIG
   comes up.
-* The release figures above come from the schematic (``make transients``, run of 2026-12-25). The
-  model leaves out load regulation, the amplifier's and comparator's offsets, and start-up from
-  0 V.
+* The 100 ns release figures come from the schematic (release study bench, commit b881065). The
+  model leaves out load regulation, the amplifier's and comparator's offsets, start-up from 0 V,
+  and the minimum load's 15.6 uA in its bleed.

@@ -254,9 +254,9 @@ Error amplifier and pass device
        mismatch draw decided the leakage balance, which is why some samples failed.
      - XHBL, 0.5u/12u on NBIAS, keeps about 40 nA in XHMC and XHY at rest, and XHQ passes 1.5
        times it to XHOFF, whose 0.25 uA holds SZ near VSS. Every node of the shunt then has a
-       defined current. The ten slow searches ran clean after it, and the release overshoot on the
-       extracted core fell from 142.0 to 128.3 mV at tt and from 142.8 to 130.8 mV at fast, since
-       SY now rests nearer its working level.
+       defined current. Every search of ten samples at slow then ran clean, and the release
+       overshoot on the extracted core fell from 142.0 to 128.3 mV at tt and from 142.8 to
+       130.8 mV at fast, since SY now rests nearer its working level.
 
 Divider
 -------
@@ -476,6 +476,12 @@ Benches
      - The held decks keep the truncation error at 1, which ran the failing deck of tt sample 4 in
        27 s. supply_order holds its steps to 10 ns. A run at slow with 10 ns steps, one with a
        gmin of 1e-11 and one with 5 ns steps and a tighter charge tolerance all ran clean.
+   * - With XHBL in place and the held decks at a truncation error of 1, the search of tt sample 8
+       stopped with "timestep too small" at its first comparator clock, 10.57 us (trim bench at
+       tt and slow, commit 9066b2e before its search step changed, extracted core).
+     - The search ran with steps of up to 20 ns, chosen before the release shunt existed.
+     - The search's steps are held to 10 ns, which ran that deck clean. A gmin of 1e-11 did not.
+       The search takes about a fifth longer.
 
 Comparator
 ----------
@@ -598,7 +604,12 @@ than one channel joins them with a Metal4 column beside its pins. The fixed tail
 pull-down detector's devices (xpa, xpb0, xpb1, xdpa, xdpb, xleak and xdref above, xtail,
 xclamp, xdet, xrdet, xrclamp, xna and xnb below) close both rows on the right, each placed by one line with its size. Below the amplifier lie Cm with R_Z beside it, the
 pass device and, under it, the detector's coupling capacitor. A VOUT bus on Metal4 runs under the
-capacitors to the pass device's VOUT strap.
+capacitors to the pass device's VOUT strap. The release shunt's devices close both rows on the right,
+the shunt itself as forty 5 um fingers at the end of the NMOS row, and its drain reaches VOUT
+through a Metal4 riser from the top of the pass device's VOUT strap to a track of its own. The
+minimum load lies right of Cff as five rppd segments of 46.6 um joined in series, which LVS merges
+into the schematic's one resistor, from the VSS tab of Cff's bottom plate to the VOUT bus. The core
+now measures 209.7 by 158.4 um.
 
 .. figure:: ldo_core_layout.png
    :width: 90%

@@ -260,7 +260,10 @@ it, and its status in the design as it stands. A row that is not built yet says 
        (P4).
      - phase_margin_no_load at tt, slow and fast, phase_margin_hot_low, gain_margin, project rows;
        ``make crossings``
-     - @W1_STATUS@
+     - Built; met on the extracted core. With no load the margin reads 57.6, 62.2 and 52.3
+       degrees at tt, slow and fast, and 53.3 and 56.4 degrees at fast and slow with 2.1 V and
+       85 C, against 49.8, 55.1, 44.4 and 45.4 before (two-injection probe, CI run of 2026-12-26
+       on commit 27a2276 against runs of commit 24cb4ab)
    * - W2
      - A release from 2 mA to 10 uA in 1 us overshot by 184 to 192 mV at the locked corners and
        231 mV at slow and 85 C, 195 to 242 mV to no load, and 286 to 354 mV with 100 ns edges. The
@@ -268,10 +271,13 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - No row; 13% on the column supply
      - A shunt from VOUT to VSS driven by the input pair. It conducts only while a quarter of M4's
        current exceeds half of M3's, about 35 mV above the set point, so it carries nothing at rest,
-       in a start-up or in a load step (P4).
+       in a start-up or in a load step. The chain keeps about 0.1 uA from VIN at rest and adds
+       nothing to the tail (P4).
      - release_overshoot at every corner and release_overshoot_hot at slow and 85 C, project rows
        on the extracted core; ``make transients`` for the no-load release and 100 ns edges
-     - @W2_STATUS@
+     - Built; met on the extracted core at 128.3, 107.9 and 130.8 mV at tt, slow and fast
+       and 113.5 mV at slow and 85 C (CI run on commit 27a2276). The aim of 100 mV is missed.
+       Two earlier circuits are in the design notes
    * - W3
      - No bench printed the output noise, 58.6 uV rms from 10 Hz to 100 kHz at tt and 200 uA with
        VREF noiseless.
@@ -279,7 +285,9 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - The noise bench, with its operating point from the supply ramp and VREF noiseless.
      - noise_total, noise_density_1k, noise_density_10k and noise_density_100k at 10 uA, 200 uA and
        2 mA at every corner, printed; noise_total_aim, a stretch row of 40 uV at 200 uA; the datasheet
-     - @W3_STATUS@
+     - Built. 71.8, 58.0 and 44.6 uV rms at tt for 10 uA, 200 uA and 2 mA, 42.9 to
+       75.1 uV over the corners (CI run on commit 27a2276). The aim of 40 uV at 200 uA is missed,
+       54.4 to 62.8 uV, and listed as pending
    * - W4
      - A series source at VFB read the gate's capacitance against the divider's tap impedance as
        loop gain, so the gain flattened near -4 dB above 100 MHz and no gain margin could be read.
@@ -288,7 +296,10 @@ it, and its status in the design as it stands. A row that is not built yet says 
        (Tian) and print the gain margin.
      - gain_margin and core_gain_margin, project rows of at least 10 dB; measure tests with a
        loaded input and a known gain margin
-     - @W4_STATUS@
+     - Built. The gain margin is least at 2 mA, 11.0 to 12.2 dB, and 30.7 to 35.3 dB at
+       light load (CI run on commit 27a2276). At tt and 10 uA the new phase margin agrees with the
+       single source within 0.4 degrees. At 2 mA the single source read 9.4 degrees high, which a
+       probe at the divider's top confirmed (loop design)
    * - W5
      - The crossings record and the sensitivity table predated the slew feedforward and the
        supply-ramp operating points.
@@ -303,7 +314,9 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Recorded here before and after the changes of W1 and W2. The start-up is reworked with
        power-down, which replaces the capacitor.
      - line_transient at 2 mA
-     - @W6_STATUS@
+     - Recorded, not mended. The largest excursion at slow and 2 mA is 112.4 mV before
+       (commit 24cb4ab) and 118.6 mV after (CI run on commit 27a2276), both on the extracted core.
+       The lost margin is listed as pending
    * - P4
      - Lowering the light-load Gm/Cm for phase margin, a rise detector's rest current in the tail
        and a wake-up that is slew-limited near 20 us at slow all pull the light-load tail.
@@ -312,4 +325,8 @@ it, and its status in the design as it stands. A row that is not built yet says 
        rest and adds nothing to the tail, and the light-load tail stays as it was for the wake-up.
      - phase_margin_no_load, release_overshoot and quiescent, measured together in every sign-off
        run
-     - @P4_STATUS@
+     - Built. In the CI run on commit 27a2276 the no-load margin is at least 52.3
+       degrees, the release overshoot at most 130.8 mV and the quiescent current 42.3 uA at tt
+       (26.5 uA before, 15.6 uA of it in xrmin). The light-load tail is unchanged, and f_u at tt
+       and 10 uA rose from about 300 to 338 kHz through the tail's share of the added pass
+       current

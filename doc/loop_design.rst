@@ -73,9 +73,9 @@ gives at tt, 3.3 V, 27 C (0.294 uA through xtail and 0.233 uA through xnb).
 * p3 = 1 / (2 pi R_Z Cg)
 * PM = 90 - atan(f_u/p2) - atan(f_u/p3) + atan(f_u/z)
 
-The simulated figures are the tt figures of the loopgain bench in @SIGNOFF_RUN@, on the
-whole regulator with the core extracted from its layout and the loop gain read from two
-injections at VFB.
+The simulated figures are the tt figures of the loopgain bench in the CI run of 2026-12-26 on
+commit 27a2276, on the whole regulator with the core extracted from its layout and the loop gain
+read from two injections at VFB.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +98,8 @@ injections at VFB.
      - 30.3
      - 403
      - 61.0
-     - @FU10@
-     - @PM10@
+     - 338
+     - 60.7
    * - 200 uA
      - 1.11
      - 1.98
@@ -108,8 +108,8 @@ injections at VFB.
      - 30.3
      - 704
      - 80.3
-     - @FU200@
-     - @PM200@
+     - 646
+     - 75.4
    * - 2 mA
      - 5.61
      - 6.48
@@ -118,14 +118,14 @@ injections at VFB.
      - 30.3
      - 3563
      - 105.1
-     - @FU2M@
-     - @PM2M@
+     - 3883
+     - 78.7
 
-With the measured tail the equations place f_u @E10@ at 10 uA, @E200@ at 200 uA and @E2M@ at
+With the measured tail the equations place f_u 19% high at 10 uA, 9% high at 200 uA and 8% low at
 2 mA. The simulated f_u per microampere of tail is lower than the equation's at light load. A pair
 short of weak inversion or a first-stage gain gm1/gm3 below 1 would each do that, and neither is
 traced yet, so take the equation's f_u as an upper bound at light load. At 2 mA the equations
-overestimate the phase margin by @PMOVER@ degrees, because the first stage's pole and the sense
+overestimate the phase margin by 26 degrees, because the first stage's pole and the sense
 mirror's pole come closer to f_u as the tail grows, and the equations leave both out.
 
 Since the loop-gain benches read the loop gain from two injections at VFB, a series voltage source
@@ -313,19 +313,21 @@ far below the sweep's end at 1 GHz.
 Sensitivity
 -----------
 
-The table below predates the VIN slew feedforward and the benches' operating points from a supply
-ramp, and it has not been run again since. The feedforward sits outside the loop and left the
-margin at fast, 2.1 V, 85 C with no load within 0.5 degrees (VIN slew feedforward, below).
-
 ``make sensitivity`` (``tools/sensitivity.py``) copies the schematics, scales one size by 0.7 or 1.3,
 and runs the loopgain bench at 10 uA and 2 mA and the loadstep bench at tt through
-``studies/studies.toml``. Beside each simulated figure stands the one that ``tools/loop_prediction.py``
-gives for the same change. The tail current is the fixed tail alone (xtail), the sense ratio scales
-xst, the pass width scales every pass unit with the sense unit (so N stays 50), Cm scales the plate
-area and R_Z the resistor's length. The undershoot column on the right is the class-A bound
-dVg / (1 + 2 pi f_u T) with f_u at 10 uA and the gate travel from the EKV interpolation. It leaves
-out the transient pull-down, so it lies 45 to 90% above the simulation. The table comes from the run
-of 2026-12-25 on the schematic (all blocks as transistors, no mismatch).
+``studies/studies.toml``, four variants at a time. Beside each simulated figure stands the one that
+``tools/loop_prediction.py`` gives for the same change. The tail current is the fixed tail alone
+(xtail), the sense ratio scales xst, the pass width scales every pass unit with the sense unit (so
+N stays 50), Cm scales the plate area and R_Z the resistor's length. The undershoot column on the
+right is the class-A bound dVg / (1 + 2 pi f_u T) with f_u at 10 uA and the gate travel from the
+EKV interpolation. It leaves out the transient pull-down, so it lies above the simulation.
+
+The table comes from ``make sensitivity`` run on 2026-12-26 on commit 9066b2e, with the minimum
+load, the release shunt and the two-injection probe, on the schematic of every block with no
+mismatch. The equations count the minimum load's 15.6 uA in the pass current. One variant failed:
+with the input pair 1.3 times wider the loadstep deck stopped with "timestep too small" at 9.15 us
+of its supply ramp, at node VIN, and the table says so. The same variant ran clean on commit
+2093672, before XHBL, and gave 62.0 and 78.7 degrees and 95.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -340,122 +342,120 @@ of 2026-12-25 on the schematic (all blocks as transistors, no mismatch).
      - Undershoot bound (mV)
    * - nominal
      - 1
-     - 59.4
-     - 53.7
-     - 91.9
-     - 105.0
-     - 101.9
-     - 162.2
+     - 62.4
+     - 61.0
+     - 82.9
+     - 105.1
+     - 95.5
+     - 148.9
    * - tail current
      - 0.7
-     - 62.8
-     - 57.0
-     - 92.3
+     - 64.6
+     - 63.8
+     - 83.5
      - 105.2
-     - 102.8
-     - 180.8
+     - 96.5
+     - 165.1
    * - tail current
      - 1.3
-     - 54.9
-     - 51.0
-     - 91.5
-     - 104.9
-     - 100.9
-     - 147.1
+     - 60.5
+     - 58.6
+     - 82.4
+     - 105.0
+     - 94.5
+     - 135.6
    * - sense ratio
      - 0.7
-     - 57.7
-     - 54.5
-     - 97.1
+     - 63.2
+     - 62.1
+     - 90.5
      - 106.6
-     - 103.2
-     - 166.6
+     - 97.1
+     - 154.9
    * - sense ratio
      - 1.3
-     - 58.7
-     - 53.0
-     - 85.1
+     - 61.6
+     - 60.0
+     - 74.9
      - 102.2
-     - 100.4
-     - 158.0
+     - 93.9
+     - 143.3
    * - pass width
      - 0.7
-     - 62.8
-     - 51.2
-     - 90.2
-     - 102.8
-     - 107.7
-     - 190.4
-   * - pass width
-     - 1.3
-     - 60.3
-     - 55.1
-     - 92.6
-     - 105.9
-     - 98.5
-     - 144.8
-   * - input pair width
-     - 0.7
-     - 57.5
-     - 53.7
-     - 94.4
-     - 105.0
+     - 60.8
+     - 58.3
+     - 82.1
      - 102.9
-     - 162.2
+     - 101.6
+     - 175.3
+   * - pass width
+     - 1.3
+     - 63.4
+     - 62.6
+     - 83.0
+     - 106.0
+     - 92.0
+     - 132.5
+   * - input pair width
+     - 0.7
+     - 63.0
+     - 61.0
+     - 88.3
+     - 105.1
+     - 97.0
+     - 148.9
    * - input pair width
      - 1.3
-     - 56.7
-     - 53.7
-     - 90.4
-     - 105.0
-     - 101.4
-     - 162.2
+     - failed
+     - 61.0
+     - failed
+     - 105.1
+     - failed
+     - 148.9
    * - Cm
      - 0.7
+     - 52.7
      - 50.0
-     - 42.8
-     - 76.9
-     - 91.5
-     - 99.1
-     - 124.6
+     - 68.6
+     - 91.6
+     - 93.0
+     - 113.9
    * - Cm
      - 1.3
-     - 67.8
-     - 61.5
-     - 101.5
-     - 113.7
-     - 103.4
-     - 193.6
+     - 69.0
+     - 68.4
+     - 92.3
+     - 113.8
+     - 97.0
+     - 178.4
    * - R_Z
      - 0.7
-     - 57.4
-     - 50.9
-     - 87.4
-     - 97.2
-     - 108.0
-     - 162.2
+     - 60.0
+     - 58.0
+     - 81.5
+     - 97.3
+     - 101.3
+     - 148.9
    * - R_Z
      - 1.3
-     - 59.2
-     - 56.5
-     - 81.9
+     - 64.8
+     - 63.9
+     - 70.5
      - 109.4
-     - 97.3
-     - 162.2
+     - 91.2
+     - 148.9
 
-Cm is the strongest lever at both ends. At 10 uA it moves the phase margin by about 9 degrees for
-30% in either direction, and the equations follow it with an offset of 6 to 7 degrees. At 2 mA it
-moves the margin by 12 to 15 degrees. The fixed tail comes next at 10 uA, 3 to 5 degrees for 30%,
-with the sign that the equations give. At 2 mA a sense ratio 30% higher costs 7 degrees, and R_Z
-lowers the margin in both directions (87.4 and 81.9 degrees), which the equations do not show
-because they leave out the first stage's pole and the sense mirror's pole. The pass width and the
-input pair width move the margin by at most 3.4 degrees, with no consistent sign, which is within
-the scatter between the operating points that the solver reached in those runs, before the
-benches took their operating point from a supply ramp. Changes under about
-2 degrees in this table are therefore not significant. The undershoot hardly moves with any of
-these sizes (97 to 108 mV), because the pull-down, not the linear loop, carries the load step.
+Cm is the strongest lever at both ends. At 10 uA it moves the phase margin by 7 to 10 degrees for
+30% in either direction, and the equations now follow it within 3 degrees. At 2 mA it moves the
+margin by 9 to 14 degrees. The fixed tail comes next at 10 uA, 2 degrees for 30%, with the sign
+that the equations give. At 2 mA a sense ratio 30% higher costs 8 degrees and 30% lower gains 7.6,
+and R_Z 30% longer costs 12 degrees, which the equations do not show because they leave out the
+first stage's pole and the sense mirror's pole, and the two-injection probe reads them. The pass
+width moves the margin at 10 uA by 1 to 1.6 degrees. The undershoot hardly moves with
+any of these sizes (91 to 102 mV), because the pull-down, not the linear loop, carries the load
+step.
 
-The sizes stay as they are. Cm of 5 pF keeps 50 degrees at 10 uA even at -30%, and a larger Cm
+The sizes stay as they are. Cm of 5 pF keeps 52.7 degrees at 10 uA even at -30%, and a larger Cm
 would cost f_u, and with it PSR at 2 mA, in proportion.
 
 VIN slew feedforward
@@ -716,10 +716,23 @@ back within 35 mV of its set point.
      - 1u/4u NMOS
      - SZ, NBIAS, VSS, VSS
      - Holds SZ at VSS at rest and through the VIN ramp at start-up, about 0.25 uA when SZ rises
+   * - XHBL
+     - 0.5u/12u NMOS
+     - SYM, NBIAS, VSS, VSS
+     - Keeps about 40 nA in XHMC, XHY and XHQ at rest, so that no node of the chain rests on
+       leakage (design notes, Error amplifier and pass device)
 
 No device of the shunt sees more than 2.26 V between gate and source or drain at VIN 3.6 V (ff,
 85 C, loadstep deck from its supply ramp through the release). Without the cascodes XHA, XHM and
 XHQ saw up to 3.47 V between gate and drain (design notes, Error amplifier and pass device).
+
+On the extracted core the CI run of 2026-12-26 on commit 27a2276, with XHBL, gives a release
+overshoot of 128.3, 107.9 and 130.8 mV at tt, slow and fast and 113.5 mV at slow and 85 C, against
+184.5, 192.4, 186.3 and 230.6 mV before (commit 24cb4ab). The undershoot reads 99.6, 97.8, 107.4
+and 122.3 mV against 104.1, 101.4, 113.1 and 126.7 mV. The largest line excursion reads 79.4, 135.6
+and 77.8 mV at 10 uA and 48.3, 118.6 and 36.0 mV at 2 mA, against at most 125.4 and 112.4 mV before.
+The extracted core overshoots by 11 to 18 mV more than the schematic of commit b881065 below, and
+the cause was not traced. The aim of 100 mV is missed.
 
 The figures below compare the regulator before the change (commit 24cb4ab, no release circuit)
 with the release shunt and the minimum load of ldo_pass (commit b881065). Every figure comes from

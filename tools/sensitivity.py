@@ -3,6 +3,7 @@
 
 import csv
 import math
+from concurrent.futures import ThreadPoolExecutor
 import re
 import shutil
 import subprocess
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sensitivity"
 CONFIG = "studies/studies.toml"
 FACTORS = (0.7, 1.3)
+WORKERS = 4
 UNDERSHOOT_EDGE = 1e-6
 
 
@@ -119,32 +121,51 @@ def predict(name, factor):
         loop_prediction.COUT = 200e-12 + loop_prediction.CM
 
 
+def attempt(name, factor):
+    """Simulated figures of one variant, or None where a run failed, which the table records."""
+    print(f"sensitivity: {name} times {factor:g}", flush=True)
+    try:
+        if name == "nominal":
+            folder = BUILD / "nominal"
+            shutil.rmtree(folder, ignore_errors=True)
+            shutil.copytree(ROOT / "circuits", folder)
+        else:
+            folder = variant(name, factor)
+        return measure(folder)
+    except SystemExit as failure:
+        print(f"sensitivity: {name} times {factor:g} failed\n{failure}", flush=True)
+        return None
+
+
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    print("sensitivity: nominal sizes", flush=True)
-    nominal = BUILD / "nominal"
-    shutil.rmtree(nominal, ignore_errors=True)
-    shutil.copytree(ROOT / "circuits", nominal)
-    simulated = {("nominal", 1.0): measure(nominal)}
-    predicted = {("nominal", 1.0): predict("input pair width", 1.0)}
-    for name in PARAMETERS:
-        for factor in FACTORS:
-            print(f"sensitivity: {name} times {factor:g}", flush=True)
-            simulated[(name, factor)] = measure(variant(name, factor))
-            predicted[(name, factor)] = predict(name, factor)
+    keys = [("nominal", 1.0)] + [(name, factor) for name in PARAMETERS for factor in FACTORS]
+
+    # Run each variant in its own folder, four at a time
+    with ThreadPoolExecutor(WORKERS) as pool:
+        simulated = dict(zip(keys, pool.map(lambda key: attempt(*key), keys)))
+    predicted = {key: predict("input pair width" if key[0] == "nominal" else key[0], key[1]) for key in keys}
 
     header = ["Parameter", "Factor", "PM 10 uA sim", "PM 10 uA eq", "PM 2 mA sim", "PM 2 mA eq",
               "Undershoot sim (mV)", "Undershoot bound (mV)"]
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + [[name, f"{factor:g}"] + [f"{value:.1f}" for pair in zip(simulated[key], predicted[key])
-                                                       for value in pair]
-                           for key in simulated for name, factor in [key]]:
+    rows = [header]
+    for key in keys:
+        figures = simulated[key] or (None, None, None)
+        cells = [f"{value:.1f}" if value is not None else "failed"
+                 for pair in zip(figures, predicted[key]) for value in pair]
+        rows.append([key[0], f"{key[1]:g}"] + cells)
+    for row in rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     table = "\n".join(lines) + "\n"
     (BUILD / "table.rst").write_text(table)
     print(table)
     print(f"sensitivity: table written to {(BUILD / 'table.rst').relative_to(ROOT)}")
+    failed = [key for key in keys if simulated[key] is None]
+    if failed:
+        print(f"sensitivity: {len(failed)} of {len(keys)} variants failed: {failed}")
+        return 1
     return 0
 
 

@@ -39,68 +39,79 @@ netlist. The bias, the divider, the comparator and the 200 pF output capacitor s
 
 ## Results
 
-The table below is `spec/table.md` as the CI sign-off run of 2026-12-25 on commit dd39220 wrote it
+The table below is `spec/table.md` as the CI sign-off run of 2026-12-26 on commit 27a2276 wrote it
 for `signoff/ldo.toml`, which ended in SIGNOFF PASS. In that run every bench simulated the core
 (ldo_ea and ldo_pass) from the netlist extracted from its layout, with the bias, the divider, the
 comparator and the output capacitor as schematics. Sign-off's status column says "on the schematic"
-for those rows because of the schematic blocks, so the phase margin, undershoot and line transient
-rows are the extracted core's figures in the whole regulator. The model row compares the model with
-that regulator, and the logic and flow rows come from Icarus and the OpenROAD flow. Items still
-open are listed in `signoff/pending`, each with its reason. The circuits and the benches of
-`signoff/ldo.toml` are those of this release.
+for those rows because of the schematic blocks, so the rows marked "extracted core" are the
+extracted core's figures in the whole regulator. The model row compares the model with that
+regulator, and the logic and flow rows come from Icarus and the OpenROAD flow. Items still open
+are listed in `signoff/pending`, each with its reason, among them two margins that the minimum
+load and the release shunt did not keep (line transient and PSR) and the missed noise aim.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin at 10 uA, 200 uA and 2 mA load (extracted core) | at least 45 | 50.196 | deg | fast iload=10u | 50.196 | 97.971 | met on the schematic |
-| Undershoot for a 10 uA to 2 mA step with a 1 us edge (extracted core) | at most 150 | 113.14 | mV | fast | 101.42 | 113.14 | met on the schematic |
-| Dropout at 2 mA, output 18 mV below its value at 3.3 V (transistors) | at most 250 | 110.35 | mV | slow temp=85 | 88.671 | 110.35 | met on the schematic |
-| PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 40 | 60.553 | dB | slow temp=85 vdd=3.6 | 60.553 | 66.109 | met on the schematic |
-| PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 20 | 35.673 | dB | slow temp=85 vdd=3.6 | 35.673 | 42.435 | met on the schematic |
-| PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 30 | 9.3657 | dB | slow temp=85 vdd=2.4 | 9.3657 | 12.971 | missed on the schematic (stretch) |
-| Output error after trim, worst over VIN 2.1 to 3.6 V, -20 to 85 C and 10 uA to 2 mA (transistors) | at most 1 | 0.335 | % | slow sample 2 | 0.1222 | 0.335 | met on the schematic |
-| Output error before trim, at 3.3 V, 200 uA and 27 C (transistors) | no limit | 0.3107 | % | tt sample 1 | -0.5924 | 0.692 | measured on the schematic (stretch) |
+| Phase margin at 10 uA, 200 uA and 2 mA load (extracted core) | at least 45 | 55.333 | deg | fast iload=10u | 55.333 | 86.169 | met on the schematic |
+| Undershoot for a 10 uA to 2 mA step with a 1 us edge (extracted core) | at most 150 | 107.39 | mV | fast | 97.833 | 107.39 | met on the schematic |
+| Dropout at 2 mA, output 18 mV below its value at 3.3 V (transistors) | at most 250 | 111.08 | mV | slow temp=85 | 89.27 | 111.08 | met on the schematic |
+| PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 40 | 60.339 | dB | slow temp=85 vdd=3.6 | 60.339 | 65.884 | met on the schematic |
+| PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 20 | 35.546 | dB | slow temp=85 vdd=3.6 | 35.546 | 42.255 | met on the schematic |
+| PSR at 1 MHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 30 | 9.2998 | dB | slow temp=85 vdd=2.4 | 9.2998 | 12.923 | missed on the schematic (stretch) |
+| Output error after trim, worst over VIN 2.1 to 3.6 V, -20 to 85 C and 10 uA to 2 mA (transistors) | at most 1 | 0.3572 | % | slow sample 2 | 0.1083 | 0.3572 | met on the schematic |
+| Output error before trim, at 3.3 V, 200 uA and 27 C (transistors) | no limit | 0.1911 | % | tt sample 1 | -0.4453 | 0.7189 | measured on the schematic (stretch) |
 | Trim comparator input offset, sigma of 30 samples at 1.8 V common mode (transistors) | at most 3 | 1.3909 | mV | tt, sigma of 30 samples | 1.3909 | 1.3909 | met on the schematic |
-| Quiescent current from VIN with no external load (transistors) | at most 120 | 26.545 | uA | tt | 26.545 | 26.545 | met on the schematic |
-| Quiescent current, stretch goal (transistors) | at most 60 | 26.545 | uA | tt | 26.545 | 26.545 | met on the schematic (stretch) |
+| Quiescent current from VIN with no external load (transistors) | at most 120 | 42.295 | uA | tt | 42.295 | 42.295 | met on the schematic |
+| Quiescent current, stretch goal (transistors) | at most 60 | 42.295 | uA | tt | 42.295 | 42.295 | met on the schematic (stretch) |
 | Output at 200 uA with the default trim code, whole regulator (transistors) | at least 1.782, at most 1.818 | 1.7996 | V | tt | 1.7996 | 1.7996 | met on the schematic |
 | Output at 200 uA with the default trim code after a fast and a slow VIN ramp, inside the trim span (transistors) | at least 1.746, at most 1.854 | 1.7983 | V | slow tramp=10u | 1.7983 | 1.8012 | met on the schematic |
-| Start-up: from the end of a 10 us VIN ramp until the output stays within 1% (transistors) | at most 100 | 11.841 | us | slow | 1.4643 | 11.841 | met on the schematic |
-| Model load-step undershoot against the transistors' (model) | at most 15 | 8.6643 | % | tt | 8.6643 | 8.6643 | met on the schematic |
+| Start-up: from the end of a 10 us VIN ramp until the output stays within 1% (transistors) | at most 100 | 5.1506 | us | slow | 0.82225 | 5.1506 | met on the schematic |
+| Model load-step undershoot against the transistors' (model) | at most 15 | 11.48 | % | tt | 11.48 | 11.48 | met on the schematic |
 | Self-checking trim-search bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic through the kit's OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 398.12 | ns | tt | 398.12 | 398.12 | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1059 | ns | tt | 0.1059 | 0.1059 | met |
-| Highest output while VIN is up and VDD_DIG is still 0 V, then while VDD_DIG rises (transistors) | at most 1.854 | 1.8089 | V | fast | 1.8005 | 1.8089 | met on the schematic |
-| Output with VDD_DIG at 0 V, held at the default code 10000 (transistors) | at least 1.746, at most 1.854 | 1.7983 | V | slow | 1.7983 | 1.8012 | met on the schematic |
-| Output step from the default code to code 01000 once VDD_DIG rises, eight trim steps (transistors) | at least 20, at most 35 | 27.608 | mV | tt | 27.59 | 27.608 | met on the schematic |
-| Output at the loop-gain bench's operating point, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7978 | V | slow iload=2m | 1.7978 | 1.8019 | met on the schematic |
-| Output at the PSR bench's operating point, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7978 | V | slow temp=-20 vdd=2.4 | 1.7978 | 1.8 | met on the schematic |
+| Highest output while VIN is up and VDD_DIG is still 0 V, then while VDD_DIG rises (transistors) | at most 1.854 | 1.811 | V | slow | 1.8029 | 1.811 | met on the schematic |
+| Output with VDD_DIG at 0 V, held at the default code 10000 (transistors) | at least 1.746, at most 1.854 | 1.7983 | V | slow | 1.7983 | 1.8011 | met on the schematic |
+| Output step from the default code to code 01000 once VDD_DIG rises, eight trim steps (transistors) | at least 20, at most 35 | 27.606 | mV | tt | 27.59 | 27.606 | met on the schematic |
+| Output at the loop-gain bench's operating point, no load to 2 mA, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7978 | V | slow iload=2m | 1.7978 | 1.8019 | met on the schematic |
+| Output at the PSR bench's operating point, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7978 | V | slow temp=-20 vdd=2.4 | 1.7978 | 1.7999 | met on the schematic |
 | Output at the dropout bench's first point, VIN 3.3 V, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7981 | V | slow temp=-20 | 1.7981 | 1.7992 | met on the schematic |
 | Comparator latch outputs apart by at least 1.6 V at the loop-gain bench's operating point (transistors) | at least 1.6 | 1.7978 | V | slow iload=2m | 1.7978 | 1.8019 | met on the schematic |
-| Comparator latch outputs apart by at least 1.6 V at the loop-gain bench's operating point, VIN 2.1 V and 85 C (transistors) | at least 1.6 | 1.8002 | V | slow iload=10u temp=85 vdd=2.1 | 1.8002 | 1.8014 | met on the schematic |
-| Comparator latch outputs apart by at least 1.6 V at the PSR bench's operating point (transistors) | at least 1.6 | 1.7978 | V | slow temp=-20 vdd=2.4 | 1.7978 | 1.8 | met on the schematic |
+| Comparator latch outputs apart by at least 1.6 V at the loop-gain bench's operating point, VIN 2.1 V and 85 C (transistors) | at least 1.6 | 1.8002 | V | slow iload=10u temp=85 vdd=2.1 | 1.8002 | 1.8013 | met on the schematic |
+| Comparator latch outputs apart by at least 1.6 V at the PSR bench's operating point (transistors) | at least 1.6 | 1.7978 | V | slow temp=-20 vdd=2.4 | 1.7978 | 1.7999 | met on the schematic |
 | Comparator latch outputs apart by at least 1.6 V at the dropout bench's first point (transistors) | at least 1.6 | 1.7981 | V | slow temp=-20 | 1.7981 | 1.7992 | met on the schematic |
-| Largest output excursion after VIN steps from 3.6 to 2.4 V and back in 1 us, at 10 uA and 2 mA (extracted core) | at most 150 | 125.37 | mV | slow iload=10u | 34.65 | 125.37 | met on the schematic |
-| Phase margin at no external load and 10 uA, VIN 2.1 V and 85 C, fast and slow (transistors) | at least 45 | 45.608 | deg | fast iload=0 temp=85 vdd=2.1 | 45.608 | 55.125 | met on the schematic |
-| Code found by trim_sar against the code that the untrimmed error and the measured trim step predict (transistors) | at most 1 | 1 | steps | tt sample 1 | 0 | 1 | met on the schematic |
+| Largest output excursion after VIN steps from 3.6 to 2.4 V and back in 1 us, at 10 uA and 2 mA (extracted core) | at most 150 | 135.59 | mV | slow iload=10u | 35.951 | 135.59 | met on the schematic |
+| Phase margin at no external load and 10 uA, VIN 2.1 V and 85 C, fast and slow (transistors) | at least 45 | 53.262 | deg | fast iload=0 temp=85 vdd=2.1 | 53.262 | 60.087 | met on the schematic |
+| Phase margin at no external load (extracted core) | at least 45 | 52.275 | deg | fast iload=0 | 52.275 | 62.216 | met on the schematic |
+| Gain margin at no load, 10 uA, 200 uA and 2 mA, from voltage and current injection (extracted core) | at least 10 | 11.001 | dB | tt iload=2m | 11.001 | 33.761 | met on the schematic |
+| Overshoot for a 2 mA to 10 uA release with a 1 us edge (extracted core) | at most 150 | 130.84 | mV | fast | 107.9 | 130.84 | met on the schematic |
+| Overshoot for a 2 mA to 10 uA release with a 1 us edge, slow at 85 C (extracted core) | at most 150 | 113.51 | mV | slow temp=85 | 113.51 | 113.51 | met on the schematic |
+| Output noise from 10 Hz to 100 kHz at 10 uA, 200 uA and 2 mA, VREF noiseless (extracted core) | no limit | 71.822 | uV | tt iload=10u | 42.879 | 75.049 | measured on the schematic (stretch) |
+| Output noise from 10 Hz to 100 kHz at 200 uA, design aim (extracted core) | at most 40 | 62.831 | uV | fast iload=200u | 54.355 | 62.831 | missed on the schematic (stretch) |
+| Output noise density at 1 kHz (extracted core) | no limit | 546.73 | nV/rtHz | tt iload=10u | 382.64 | 578.29 | measured on the schematic (stretch) |
+| Output noise density at 10 kHz (extracted core) | no limit | 225.95 | nV/rtHz | tt iload=10u | 136.13 | 236.09 | measured on the schematic (stretch) |
+| Output noise density at 100 kHz (extracted core) | no limit | 172.4 | nV/rtHz | tt iload=10u | 80.353 | 178.06 | measured on the schematic (stretch) |
+| Output at the noise bench's operating point, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7978 | V | slow iload=2m | 1.7978 | 1.8018 | met on the schematic |
+| Code found by trim_sar against the code that the untrimmed error and the measured trim step predict (transistors) | at most 1 | 1 | steps | tt sample 3 | 0 | 1 | met on the schematic |
 | Code found by trim_sar against the predicted code, VTRIM 2.5% below and above 1.8 V, search only (transistors) | at most 1 | 0 | steps | tt vtrim=1.755 | 0 | 0 | met on the schematic |
 | Code found by trim_sar with VTRIM 2.5% below 1.8 V, near code 3 (transistors) | at least 0, at most 6 | 3 |  | tt vtrim=1.755 | 3 | 3 | met on the schematic |
 | Code found by trim_sar with VTRIM 2.5% above 1.8 V, near code 29 (transistors) | at least 26, at most 31 | 29 |  | tt vtrim=1.845 | 29 | 29 | met on the schematic |
 
-The loop-gain, PSR and dropout benches take their operating point from a supply ramp rather than
-from Newton, so sign-off notes for each that "an operating point converged only by ngspice's
+The loop-gain, PSR, dropout and noise benches take their operating point from a supply ramp rather
+than from Newton, so sign-off notes for each that "an operating point converged only by ngspice's
 transient fallback". The ramp is deliberate: Newton can land on the comparator latch's metastable
-point. The latch rows show that the latch is resolved at every such point, and at fast, 2.1 V, 85 C
-with no load a ramp settled ten times as long gives the same phase margin to 0.001 degree.
+point. The latch rows show that the latch is resolved at every such point, and at fast, 2.1 V,
+85 C with no load a ramp settled ten times as long gives the same phase margin to 0.001 degree.
 
-The drawn core's own configuration, `signoff/ldo_core.toml`, passes the kit's DRC and LVS. In the
-CI run on dd39220 its own row, the core's operating point, failed at slow and 10 uA (1.759 V),
-because its bench still asked Newton for the operating point and took ngspice's 10 us fallback.
-The bench now takes it from the same supply ramp. In the CI run of 2026-12-25 on commit 325e46c
-both configurations signed off with SIGNOFF PASS, `signoff/ldo.toml` with the same table as above,
-and the core's rows read 1.7978 to 1.8019 V and a phase margin of at least 51.2 degrees (fast,
-10 uA).
+The loop-gain benches read the loop gain from a voltage and a current injection at VFB (Tian's
+method), which gives a true gain margin. Against the single series source of earlier releases the
+phase margin agrees within 0.4 degrees at 10 uA, but at 2 mA the single source read about 9 degrees
+high (`doc/loop_design.rst`).
+
+The drawn core's own configuration, `signoff/ldo_core.toml`, passes the kit's DRC and LVS, and in
+the same CI run its rows read a phase margin of at least 56.3 degrees (fast, 10 uA), a gain margin of
+at least 10.8 dB (tt, 2 mA) and an operating point of 1.7978 to 1.8018 V. It ended in SIGNOFF PASS.
 
 ## Ports
 
@@ -204,28 +215,31 @@ recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (reco
 datasheet's curves), `make model` (the model bench at tt) and `make flow` (the trim search through
 the flow into `build/flow`).
 
-A whole CI run took 17 min 49 s on 8 cores (run of 2026-12-25 on commit 325e46c, 147 tests
-passed). In the run on commit dd39220 the sign-off of `signoff/ldo.toml` took 938 s for its benches
-and 111 s for its three planted faults. The benches ran eight at a time. The table gives each
-bench's share of the summed wall time of all its runs in that run (7224 s), read from the run
-folders. A trim sample took 112 s on average (97 to 136 s), against 6 to 8 minutes before the trim
-bench was cut.
+A whole CI run took 29 min 49 s on 8 cores (run of 2026-12-26 on commit 27a2276, 163 tests
+passed). For about its last 12 minutes `make crossings` and `make sensitivity` shared the cores, so
+a run alone takes less. The sign-off of `signoff/ldo.toml` took 1447 s for its benches and 236 s for
+its three planted faults, with the benches eight at a time. The table gives each bench's share of
+the summed wall time of all its runs in that run (11138 s), read from the run folders. A trim
+sample took 169 s on average, against 112 s before the search's steps were held to 10 ns and the
+held decks' truncation error to 1 (`doc/design_notes.rst`, Benches). The noise bench is new, and
+the loop-gain bench now runs two AC sweeps at each point.
 
 | Bench | Runs | Summed wall time (s) | Share |
 |---|---|---|---|
-| trim | 32 | 3482 | 48% |
-| function | 9 | 1719 | 24% |
-| linestep | 6 | 408 | 5.6% |
-| psr | 18 | 356 | 4.9% |
-| offset | 30 | 316 | 4.4% |
-| loopgain | 13 | 261 | 3.6% |
-| supply_order | 3 | 198 | 2.7% |
-| loadstep | 3 | 190 | 2.6% |
-| model | 1 | 149 | 2.1% |
-| flow | 1 | 50 | 0.7% |
-| logic | 1 | 39 | 0.5% |
-| dropout | 2 | 35 | 0.5% |
-| iq | 1 | 19 | 0.3% |
+| trim | 32 | 5411 | 48.6% |
+| function | 9 | 2106 | 18.9% |
+| loopgain | 16 | 744 | 6.7% |
+| psr | 18 | 567 | 5.1% |
+| supply_order | 3 | 466 | 4.2% |
+| linestep | 6 | 463 | 4.2% |
+| loadstep | 4 | 398 | 3.6% |
+| offset | 30 | 328 | 2.9% |
+| noise | 9 | 253 | 2.3% |
+| model | 1 | 212 | 1.9% |
+| dropout | 2 | 66 | 0.6% |
+| flow | 1 | 55 | 0.5% |
+| logic | 1 | 46 | 0.4% |
+| iq | 1 | 21 | 0.2% |
 
 ## Files
 
