@@ -451,9 +451,8 @@ Curves
 
 The curves come from ``make plots``, which runs copies of the sign-off benches with the core
 extracted from its layout and the other blocks as schematics. ``tools/plots.py`` generates the
-pictures, and they were last made on 2026-12-25 from the circuits of this release (commit
-dd39220). The loop-gain and noise curves were drawn again after the loop-gain bench moved to two
-injections at VFB, with the same circuits.
+pictures, and they were last made on 2026-12-26 from the circuits of this release (commit
+9066b2e, the same circuits as the CI run on commit 27a2276).
 
 .. figure:: datasheet_loopgain.png
 
@@ -464,12 +463,13 @@ injections at VFB, with the same circuits.
 .. figure:: datasheet_noise.png
 
    Output noise density at tt for 10 uA, 200 uA and 2 mA with a noiseless VREF. From 10 Hz to
-   100 kHz it integrates to 74.3, 58.6 and 44.6 uV rms.
+   100 kHz it integrates to 71.8, 58.0 and 44.6 uV rms.
 
 .. figure:: datasheet_loadstep.png
 
    Output for a load step from 10 uA to 2 mA at 60 us and back at 100 us, 1 us edges, at tt,
-   slow and fast.
+   slow and fast. At fast the release shunt switches on and off a few times in the first 2 us
+   after the release before the output settles.
 
 .. figure:: datasheet_psr.png
 
@@ -490,7 +490,9 @@ before you place the regulator.
   30 dB, because the loop has no gain left at 1 MHz and the slew feedforward's node no longer
   follows VIN there.
 * A load release from 2 mA to 10 uA in 1 us overshoots by 108 to 131 mV, where the release shunt
-  takes the pass device's excess current. With 100 ns edges the release overshoots by 258 to 294 mV
+  takes the pass device's excess current. At fast the shunt switches on and off a few times within
+  2 us of the release (load-step curve), and how far it rings at other crossings has not been
+  simulated. With 100 ns edges the release overshoots by 258 to 294 mV
   on the schematic, since the shunt needs about 0.25 us to switch on (loop design, Load release and
   line transients).
 * A VIN edge of 1.2 V in 1 us moves the output by at most 136 mV (above). The largest excursions

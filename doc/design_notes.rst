@@ -256,7 +256,15 @@ Error amplifier and pass device
        times it to XHOFF, whose 0.25 uA holds SZ near VSS. Every node of the shunt then has a
        defined current. Every search of ten samples at slow then ran clean, and the release
        overshoot on the extracted core fell from 142.0 to 128.3 mV at tt and from 142.8 to
-       130.8 mV at fast, since SY now rests nearer its working level.
+       130.8 mV at fast.
+   * - At fast on the extracted core the output switches between about 1.93 and 1.81 V a few times
+       in the first 2 us after a release before it settles (loadstep, ``make plots`` on commit
+       9066b2e). tt and slow settle without it.
+     - Not traced. The shunt and the pair close a loop around VOUT, with the chain's gain and a
+       delay of about 0.25 us from the trip to the shunt's gate, and its damping at fast was not
+       measured.
+     - Open. A lower gain in XHQ or a slower SZ would damp it and raise the overshoot. The release
+       row is met at 130.8 mV there.
 
 Divider
 -------
