@@ -815,6 +815,15 @@ blocks as schematics.
        transistors are not modelled.
      - Supply ripple reaches the pass device's VSG times k, set from the three PSR figures (1.45
        at tt). Slow supply changes still move VSG one to one, so the dropout limit holds.
+   * - With its defaults refreshed from the model bench of the CI run on commit 27a2276 (the loop
+       fitted from two injections, so P2_2M fell from 2.18 to 1.29 MHz and FU_2M rose from 3.57
+       to 6.11 MHz), the model's own dropout test ran VOUT to 0 V at VIN 1.85 V and 2 mA, where
+       it expects VIN less the dropout. Every other model test passed.
+     - Not traced. The model bench passes its own fitted figures on every run and met
+       model_agreement with them (11.5%), so only the defaults and the tests that use them are
+       affected.
+     - Open. The defaults stay those of commit 7f4e4e6, from the single-source probe, and
+       ``tests/test_model.py`` keeps its assertions.
 
 Trim search in d_cosim
 ----------------------
