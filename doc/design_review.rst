@@ -263,7 +263,8 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Built; met on the extracted core. With no load the margin reads 57.6, 62.2 and 52.3
        degrees at tt, slow and fast, and 53.3 and 56.4 degrees at fast and slow with 2.1 V and
        85 C, against 49.8, 55.1, 44.4 and 45.4 before (two-injection probe, CI run of 2026-12-26
-       on commit 27a2276 against runs of commit 24cb4ab)
+       on commit 27a2276 against runs of commit 24cb4ab). The aim of 52 degrees holds at 0 and
+       10 uA at the locked corners and, on the schematic, at every crossing
    * - W2
      - A release from 2 mA to 10 uA in 1 us overshot by 184 to 192 mV at the locked corners and
        231 mV at slow and 85 C, 195 to 242 mV to no load, and 286 to 354 mV with 100 ns edges. The
@@ -306,7 +307,10 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - Stale records
      - Both rerun after the changes of W1 and W2.
      - ``make crossings``, ``make sensitivity``; the crossings record and the loop design
-     - @W5_STATUS@
+     - Done. ``make crossings`` on commit 9066b2e met phase_margin at every crossing, the least
+       55.0 degrees at ff_hot_low with no load, and failed on one psr run whose operating point
+       stopped at ff_passives_wcs, -20 C, 3.6 V (crossings record). ``make sensitivity`` on the
+       same commit recorded one failed variant, the input pair 1.3 times wider (loop design)
    * - W6
      - The bias start-up capacitor from PGATE to VSS lets the bias collapse for about 2 us on a 1 us
        VIN fall, which gives the largest line excursion at 2 mA (112 mV at slow).
