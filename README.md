@@ -215,15 +215,16 @@ recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (reco
 datasheet's curves), `make model` (the model bench at tt) and `make flow` (the trim search through
 the flow into `build/flow`).
 
-A whole CI run took 29 min 49 s on 8 cores (run of 2026-12-26 on commit 27a2276, 163 tests
-passed). For about its last 12 minutes `make crossings` and `make sensitivity` shared the cores, so
-a run alone takes less. A second run on commit 8351292, with `make crossings` sharing the cores for
-its first 13 minutes, took 28 min 19 s with the same verdicts and 163 tests passed. The sign-off of `signoff/ldo.toml` took 1447 s for its benches and 236 s for
-its three planted faults, with the benches eight at a time. The table gives each bench's share of
-the summed wall time of all its runs in that run (11138 s), read from the run folders. A trim
-sample took 169 s on average, against 112 s before the search's steps were held to 10 ns and the
-held decks' truncation error to 1 (`doc/design_notes.rst`, Benches). The noise bench is new, and
-the loop-gain bench now runs two AC sweeps at each point.
+A whole CI run took 29 min 49 s on 8 cores (run of 2026-12-26 on commit 27a2276, 163 tests passed).
+For about its last 12 minutes `make crossings` and `make sensitivity` shared the cores, so a run
+alone takes less. A second run on commit 8351292, with `make crossings` sharing the cores for its
+first 13 minutes, took 28 min 19 s with the same verdicts and 163 tests passed. The sign-off of
+`signoff/ldo.toml` took 1447 s for its benches and 236 s for its three planted faults, with the
+benches eight at a time. The table gives each bench's share of the summed wall time of all its runs
+in that run (11138 s), read from the run folders. A trim sample took 169 s on average, against 112 s
+before the search's steps were held to 10 ns and the held decks' truncation error to 1
+(`doc/design_notes.rst`, Benches). The noise bench is new, and the loop-gain bench now runs two AC
+sweeps at each point.
 
 | Bench | Runs | Summed wall time (s) | Share |
 |---|---|---|---|
