@@ -41,6 +41,17 @@ module ldo_model #(
     // Output capacitance (divider deck, the output capacitor alone)
     parameter real COUT = 201.35e-12,
 
+    // Power-down and current limit. Each default is a design target of the architecture (Beyond
+    // the specification), not yet a run: the 20 us wake-up bound, the 1 uA power-down bound, and
+    // the middle of the 5 to 10 mA limit. The powerdown bench's VIN current in power-down and
+    // wake-up time, and the short bench's settled current, will replace them at each corner.
+    parameter real WAKE_TIME = 20.0e-6,
+    parameter real PD_CURRENT = 1.0e-6,
+    parameter real CURRENT_LIMIT = 7.5e-3,
+    // Minimum load from VOUT to VSS in ldo_pass, its design value. It and the divider discharge
+    // VOUT in power-down.
+    parameter real MINIMUM_LOAD = 115.0e3,
+
     // Design sizes of the core, not from a run
     parameter real CM = 5.0e-12,
     parameter real RZ = 15.0e3,
@@ -67,7 +78,9 @@ module ldo_model #(
     input  logic [4:0] trim,
     input  logic       trim_half,
     input  logic       cmp_clk,
+    input  logic       pd,
     output real        vout,     // V
+    output real        iin,      // A
     output logic       cmp
 );
 
@@ -83,6 +96,8 @@ module ldo_model #(
     real pass_current;
     real detector_tail;
     real vout_previous;
+    real limit_source_gate;
+    bit waking = 0;
 
     // Pass device: ln(I) on a grid of VSG
     real log_current [0:TABLE_SIZE - 1];
@@ -123,8 +138,12 @@ module ldo_model #(
     endfunction
 
     // Pass device below the lightest load: gm_p / I held, an exponential characteristic
+    // Above the heaviest load gm_p rises as the square root of I, a square-law characteristic,
+    // so that the pass device can reach the current limit.
     function automatic real pass_gm_per_current(input real current);
         if (current < LOAD_LOW + BLEED) return pass_gm(LOAD_LOW + BLEED) / (LOAD_LOW + BLEED);
+        if (current > LOAD_HIGH + BLEED)
+            return pass_gm(LOAD_HIGH + BLEED) / $sqrt(current * (LOAD_HIGH + BLEED));
         return pass_gm(current) / current;
     endfunction
 
@@ -192,9 +211,26 @@ module ldo_model #(
         supply_coupling = $pow(10.0, sum / 3.0);
     end
 
+    // Power-down only on a high PD, since an unknown PD stands for VDD_DIG absent, which runs
+    logic asleep;
+    assign asleep = pd === 1'b1;
+
     // Comparator: sample VOUT > VTRIM on the rising clock edge and hold
+    // In power-down the comparator loses its supply with VOUT and its output reads high, as the
+    // transistors' does with VOUT at 0 V. It keeps reading high until the first clock after PD falls.
     initial cmp = 1'b0;
-    always @(posedge cmp_clk) cmp <= (vout > vtrim);
+    always @(posedge cmp_clk or posedge asleep) cmp <= asleep ? 1'b1 : (vout > vtrim);
+
+    // Settle the loop at the set point, the gate where the pass device carries the present load
+    task automatic settle(input real target, input real limit, input real load);
+        real gate;
+        vout = target < limit ? target : limit;
+        vout_previous = vout;
+        pass_current = load + BLEED * vout / 1.8;
+        gate = vin - source_gate_of(pass_current);
+        cm_voltage = gate - vout;
+        detector_tail = 0.0;
+    endtask
 
     // Advance the loop
     always #(STEP_NS) begin : advance
@@ -210,19 +246,49 @@ module ldo_model #(
         // Dropout: VOUT at most VIN less the dropout at the present load
         limit = vin - by_current(load, DROPOUT_10U, DROPOUT_200U, DROPOUT_2M, 0.0);
 
-        // Start settled at the set point
+        // Start settled at the set point, or discharged in power-down
         if (!started) begin
-            vout = target < limit ? target : limit;
-            vout_previous = vout;
-            pass_current = load + BLEED * vout / 1.8;
-            gate = vin - source_gate_of(pass_current);
-            cm_voltage = gate - vout;
-            detector_tail = 0.0;
+            settle(target, limit, load);
+            if (asleep) begin
+                vout = 0.0;
+                vout_previous = 0.0;
+            end
             supply_settled = vin;
+            limit_source_gate = source_gate_of(CURRENT_LIMIT);
             started = 1;
         end
 
         for (step = 0; step < SUBSTEPS; step = step + 1) begin
+            supply_settled = supply_settled + (vin - supply_settled) * DT / SUPPLY_TAU;
+
+            // Power-down: pass off, VOUT drained by the load, the divider and the minimum load
+            if (asleep) begin
+                pass_current = 0.0;
+                detector_tail = 0.0;
+                cm_voltage = vin - vout;
+                vout = vout - (load + BLEED * vout / 1.8 + vout / MINIMUM_LOAD) * DT / COUT;
+                if (vout < 0.0) vout = 0.0;
+                vout_previous = vout;
+                iin = PD_CURRENT;
+                waking = 1;
+                continue;
+            end
+
+            // Wake-up: VOUT rises at VOUT_set / WAKE_TIME, then the loop takes over settled
+            if (waking) begin
+                slew = target / WAKE_TIME;
+                if (vout + slew * DT >= (target < limit ? target : limit)) begin
+                    settle(target, limit, load);
+                    waking = 0;
+                end else begin
+                    vout = vout + slew * DT;
+                    vout_previous = vout;
+                    pass_current = COUT * slew + load + BLEED * vout / 1.8;
+                end
+                iin = pass_current;
+                continue;
+            end
+
             gm = amplifier_gm(pass_current, beta);
 
             // Pull-down: the detector's tail current follows the fall rate with a lag
@@ -247,8 +313,15 @@ module ldo_model #(
             end
 
             // Supply: VIN less its ripple, which reaches VSG times k
-            supply_settled = supply_settled + (vin - supply_settled) * DT / SUPPLY_TAU;
             source_gate = vin - gate + (supply_coupling - 1.0) * (vin - supply_settled);
+
+            // Current limit: hold the gate where the pass device carries the limit
+            if (source_gate > limit_source_gate) begin
+                gate = gate + source_gate - limit_source_gate;
+                source_gate = limit_source_gate;
+                cm_voltage = gate - vout;
+                amplifier = 0.0;
+            end
 
             // Pass device: I = I(VSG)
             pass_current = pass_of(source_gate);
@@ -259,6 +332,8 @@ module ldo_model #(
 
             // Hold the output at the dropout limit, where the pass device leaves saturation
             if (vout > limit) vout = limit;
+
+            iin = pass_current;
         end
     end
 

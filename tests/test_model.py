@@ -338,11 +338,11 @@ def simulate(tmp_path, body, overrides=""):
     bench = tmp_path / "bench.sv"
     bench.write_text(f"""`timescale 1ns / 1ps
 module bench;
-    real vin = 3.3, vref = 1.2, vtrim = 1.8, iload = 200.0e-6, vout;
+    real vin = 3.3, vref = 1.2, vtrim = 1.8, iload = 200.0e-6, vout, iin;
     logic [4:0] trim = 5'd16;
-    logic trim_half = 1'b0, cmp_clk = 1'b0, cmp;
+    logic trim_half = 1'b0, cmp_clk = 1'b0, pd = 1'b0, cmp;
     ldo_model #({overrides}) dut (.vin(vin), .vref(vref), .vtrim(vtrim), .iload(iload), .trim(trim),
-        .trim_half(trim_half), .cmp_clk(cmp_clk), .vout(vout), .cmp(cmp));
+        .trim_half(trim_half), .cmp_clk(cmp_clk), .pd(pd), .vout(vout), .iin(iin), .cmp(cmp));
     initial begin
 {body}
         $finish;
@@ -452,3 +452,84 @@ def test_model_settles_after_a_code_change(tmp_path):
         #20000 $display("at_settled %.7f", vout);""")
     assert found["at_settled"][0] - found["at_start"][0] > 0.02
     assert found["at_five"][0] == pytest.approx(found["at_settled"][0], abs=0.25e-3)
+
+
+# Power-down, wake-up and current limit
+
+# Divider and minimum load at their defaults, in parallel on the output capacitor
+DISCHARGE_TAU = 201.35e-12 / (19.83e-6 / 1.8 + 1 / 115.0e3)
+
+
+def test_model_power_down_discharges_vout(tmp_path):
+    print(f"checking that VOUT decays with {DISCHARGE_TAU * 1e6:.2f} us in power-down, CMP high, VIN current 1 uA")
+    found = simulate(tmp_path, """
+        iload = 0.0; #20000 $display("at_running %.7f %.7g %0d", vout, iin, cmp);
+        pd = 1'b1; #10 $display("at_asleep %.7f %.7g %0d", vout, iin, cmp);
+        #9990 $display("at_ten %.7f", vout);
+        vtrim = 0.0; cmp_clk = 1; #100 cmp_clk = 0; $display("at_clocked %0d", cmp);
+        #39900 $display("at_fifty %.7f %.7g", vout, iin);""")
+    start = found["at_running"][0]
+    assert found["at_running"][1] == pytest.approx(19.83e-6 * start / 1.8, rel=0.01)
+    assert found["at_asleep"][1:] == [pytest.approx(1.0e-6), 1]
+    assert found["at_ten"][0] == pytest.approx(start * math.exp(-10e-6 / DISCHARGE_TAU), rel=0.01)
+    assert found["at_clocked"] == [1]
+    assert found["at_fifty"][0] == pytest.approx(start * math.exp(-50e-6 / DISCHARGE_TAU), abs=1e-3)
+    assert found["at_fifty"][1] == pytest.approx(1.0e-6)
+
+
+def test_model_discharge_follows_minimum_load(tmp_path):
+    print("checking that halving the minimum load shortens the discharge")
+    body = """
+        iload = 0.0; #20000 pd = 1'b1; #10000 $display("at_ten %.7f", vout);"""
+    default = simulate(tmp_path, body)["at_ten"][0]
+    halved = simulate(tmp_path, body, ".MINIMUM_LOAD(57.5e3)")["at_ten"][0]
+    tau = 201.35e-12 / (19.83e-6 / 1.8 + 1 / 57.5e3)
+    assert halved == pytest.approx(default * math.exp(-10e-6 / tau + 10e-6 / DISCHARGE_TAU), rel=0.01)
+
+
+def test_model_wakes_over_wake_time(tmp_path):
+    print("checking that VOUT rises from 0 to its set point over WAKE_TIME of 10 us after PD falls")
+    found = simulate(tmp_path, """
+        #20000 $display("at_set %.7f", vout);
+        pd = 1'b1; #150000 $display("at_low %.7f", vout);
+        pd = 1'b0; #5000 $display("at_half %.7f %.7g %0d", vout, iin, cmp);
+        #4500 $display("at_before %.7f", vout);
+        #1500 $display("at_after %.7f %.7g", vout, iin);
+        vtrim = 1.9; cmp_clk = 1; #100 cmp_clk = 0; $display("at_clocked %0d", cmp);""",
+                     ".WAKE_TIME(10.0e-6)")
+    target = found["at_set"][0]
+    assert found["at_low"][0] < 1e-3
+    assert found["at_half"][0] == pytest.approx(target / 2, rel=0.02)
+    assert found["at_half"][1] == pytest.approx(201.35e-12 * target / 10e-6 + 200e-6 + 19.83e-6 * target / 3.6,
+                                                rel=0.02)
+    assert found["at_half"][2] == 1
+    assert found["at_before"][0] == pytest.approx(0.95 * target, rel=0.005)
+    assert found["at_after"][0] == pytest.approx(target, abs=0.5e-3)
+    assert found["at_after"][1] == pytest.approx(200e-6 + 19.83e-6 * target / 1.8, rel=0.02)
+    assert found["at_clocked"] == [0]
+
+
+def test_model_unknown_pd_runs(tmp_path):
+    print("checking that an unknown PD, VDD_DIG absent, runs the regulator")
+    found = simulate(tmp_path, """
+        pd = 1'bz; #20000 $display("at_z %.7f", vout);
+        pd = 1'bx; #20000 $display("at_x %.7f %0d", vout, cmp);""")
+    assert found["at_z"][0] == pytest.approx(1.8, abs=0.02)
+    assert found["at_x"] == [pytest.approx(found["at_z"][0], abs=1e-6), 0]
+
+
+def test_model_current_limit(tmp_path):
+    print("checking that a 20 mA load draws the 7.5 mA limit from VIN, and 5 mA with the limit at 5 mA")
+    body = """
+        iload = 2.0e-3; #20000 $display("at_load %.7f %.7g", vout, iin);
+        iload = 20.0e-3; #20000 $display("at_short %.7f %.7g", vout, iin);
+        iload = 200.0e-6; #30000 $display("at_back %.7f %.7g", vout, iin);"""
+    found = simulate(tmp_path, body)
+    limited = simulate(tmp_path, body, ".CURRENT_LIMIT(5.0e-3)")
+    print(f"short: {found['at_short'][1] * 1e3:.3f} mA, then {limited['at_short'][1] * 1e3:.3f} mA")
+    assert found["at_load"][1] == pytest.approx(2.0e-3 + 19.83e-6 * found["at_load"][0] / 1.8, rel=0.01)
+    assert found["at_short"] == [0.0, pytest.approx(7.5e-3, rel=1e-3)]
+    assert limited["at_short"] == [0.0, pytest.approx(5.0e-3, rel=1e-3)]
+    for run in (found, limited):
+        assert run["at_back"][0] == pytest.approx(1.8, abs=0.02)
+        assert run["at_back"][1] == pytest.approx(200e-6 + 19.83e-6 * run["at_back"][0] / 1.8, rel=0.02)
