@@ -43,6 +43,16 @@ def figures(text, names):
     return {name: found[name] for name in names}
 
 
+def check_counts(search):
+    """The search testbench checked something, the power-down cases included."""
+    if search["checks"] == 0:
+        raise BenchError("the search testbench made no checks")
+    if search["powerdown_checks"] == 0:
+        raise BenchError("the search testbench made no power-down checks")
+    if search["powerdown_checks"] > search["checks"]:
+        raise BenchError(f"{search['powerdown_checks']} power-down checks of {search['checks']} in all")
+
+
 def run(command, folder):
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -74,14 +84,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     print("logic: trim search around the model", flush=True)
-    search = figures(simulate("search", root, folder), ["checks", "failures"])
-    if search["checks"] == 0:
-        raise BenchError("the search testbench made no checks")
+    search = figures(simulate("search", root, folder), ["checks", "powerdown_checks", "failures"])
+    check_counts(search)
 
     print("logic: reset test", flush=True)
     reset = figures(simulate("reset", root, folder), ["unknown_outputs"])
 
     print(f"checks = {search['checks']}")
+    print(f"powerdown_checks = {search['powerdown_checks']}")
     print(f"failures = {search['failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     return 0

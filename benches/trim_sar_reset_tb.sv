@@ -10,6 +10,7 @@ module trim_sar_reset_tb;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
     logic       load = 1'b0;
+    logic       pd = 1'b0;
     logic [4:0] code_in = 5'd0;
     logic [4:0] trim;
     logic       trim_half;
@@ -25,6 +26,7 @@ module trim_sar_reset_tb;
         .start    (start),
         .cmp      (cmp),
         .load     (load),
+        .pd       (pd),
         .code_in  (code_in),
         .trim     (trim),
         .trim_half(trim_half),
@@ -68,6 +70,19 @@ module trim_sar_reset_tb;
         repeat (5) begin
             @(negedge clk);
             sample("idle after reset");
+        end
+
+        // Power down and wake up
+        $display("reset: PD high, then low");
+        pd = 1'b1;
+        repeat (5) begin
+            @(negedge clk);
+            sample("with PD high");
+        end
+        pd = 1'b0;
+        repeat (30) begin
+            @(negedge clk);
+            sample("after PD fell");
         end
 
         $display("unknown_outputs = %0d", $countones(unknown));

@@ -6,6 +6,9 @@ module trim_sar_tb;
     localparam realtime CLOCK_PERIOD = 1000ns;
     localparam int SETTLE_CYCLES = 5;
     localparam int SEARCH_CYCLES = 40;
+    localparam int WAKE_CYCLES = 25;
+    // Two synchroniser stages and the edge that acts on them
+    localparam int PD_LATENCY = 3;
     localparam real VTRIM_NOMINAL = 1.8;
 
     // Model settling residual allowed when two codes are compared, in volts
@@ -15,6 +18,7 @@ module trim_sar_tb;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       load = 1'b0;
+    logic       pd = 1'b0;
     logic [4:0] code_in = 5'd0;
     logic [4:0] trim;
     logic       trim_half;
@@ -37,6 +41,7 @@ module trim_sar_tb;
         .start    (start),
         .cmp      (cmp),
         .load     (load),
+        .pd       (pd),
         .code_in  (code_in),
         .trim     (trim),
         .trim_half(trim_half),
@@ -52,7 +57,9 @@ module trim_sar_tb;
         .trim     (trim),
         .trim_half(trim_half),
         .cmp_clk  (cmp_clk),
+        .pd       (pd),
         .vout     (vout),
+        .iin      (),
         .cmp      (cmp)
     );
 
@@ -98,12 +105,9 @@ module trim_sar_tb;
         level = vout;
     endtask
 
-    // Run one search from a start pulse
-    task automatic run_search(output logic [4:0] found);
+    // Run one search from a start pulse, with load already low
+    task automatic search_now(output logic [4:0] found);
         int cycles;
-        @(negedge clk);
-        load = 1'b0;
-        repeat (20) @(negedge clk);
         decisions = 0;
         start = 1'b1;
         @(negedge clk);
@@ -123,25 +127,55 @@ module trim_sar_tb;
         check(trim === found && done === 1'b1, "code or done moved after the search");
     endtask
 
-    // Trim one part and check that the code is the nearest
-    task automatic trim_part(input real untrimmed_pct, output logic [4:0] found);
-        real at_code, below, above;
-        vref = 1.2 * (1.0 + untrimmed_pct / 100.0);
-        vtrim = VTRIM_NOMINAL;
-        run_search(found);
+    // Run one search after load falls
+    task automatic run_search(output logic [4:0] found);
+        @(negedge clk);
+        load = 1'b0;
+        repeat (20) @(negedge clk);
+        search_now(found);
+    endtask
+
+    // Check that no code lies nearer VTRIM than the one found
+    task automatic check_nearest(input logic [4:0] found, input string what, output real at_code);
+        real below, above;
         level_at(found, at_code);
         if (found > 0) begin
             level_at(found - 5'd1, below);
             check(at_code - vtrim <= vtrim - below + LEVEL_TOLERANCE,
-                  $sformatf("untrimmed %0.2f%%: code %0d is farther than code %0d",
-                            untrimmed_pct, found, found - 1));
+                  $sformatf("%s: code %0d is farther than code %0d", what, found, found - 1));
         end
         if (found < 31) begin
             level_at(found + 5'd1, above);
             check(vtrim - at_code <= above - vtrim + LEVEL_TOLERANCE,
-                  $sformatf("untrimmed %0.2f%%: code %0d is farther than code %0d",
-                            untrimmed_pct, found, found + 1));
+                  $sformatf("%s: code %0d is farther than code %0d", what, found, found + 1));
         end
+    endtask
+
+    // Pulse start and check that no search follows
+    task automatic start_ignored(input logic [4:0] held, input string when);
+        decisions = 0;
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        repeat (SEARCH_CYCLES) @(negedge clk);
+        check(decisions == 0, $sformatf("%0d comparator clocks after a start %s", decisions, when));
+        check(trim === held && trim_half === 1'b0 && done === 1'b1,
+              $sformatf("TRIM, TRIM_HALF or done moved after a start %s", when));
+    endtask
+
+    // Power down long enough to discharge VOUT
+    task automatic power_down();
+        pd = 1'b1;
+        repeat (60) @(negedge clk);
+        check(cmp === 1'b1 && vout < 0.05, "VOUT not discharged or CMP not high in power-down");
+    endtask
+    // Trim one part and check that the code is the nearest
+    task automatic trim_part(input real untrimmed_pct, output logic [4:0] found);
+        real at_code;
+        vref = 1.2 * (1.0 + untrimmed_pct / 100.0);
+        vtrim = VTRIM_NOMINAL;
+        run_search(found);
+        check_nearest(found, $sformatf("untrimmed %0.2f%%", untrimmed_pct), at_code);
         $display("part at %+0.2f%% untrimmed: code %0d, VOUT %0.5f V", untrimmed_pct, found, at_code);
     endtask
 
@@ -161,6 +195,10 @@ module trim_sar_tb;
 
     initial begin
         logic [4:0] found;
+        logic [4:0] reference;
+        int before_powerdown;
+        int at_abort;
+        real level;
 
         $display("logic: reset");
         #(CLOCK_PERIOD * 2.3);
@@ -213,6 +251,98 @@ module trim_sar_tb;
         load = 1'b0;
         #1;
         check(trim === 5'b10000, "TRIM after the load fell is not the reset code");
+
+        // Trim one part as reference for the power-down cases
+        $display("logic: power-down, part at +1.2%% untrimmed");
+        before_powerdown = checks;
+        trim_part(1.2, reference);
+        @(negedge clk);
+        load = 1'b0;
+        repeat (20) @(negedge clk);
+        search_now(found);
+        check(found === reference, $sformatf("second search found %0d, first %0d", found, reference));
+
+        // Ignore a start in power-down
+        $display("logic: start during power-down");
+        power_down();
+        start_ignored(reference, "in power-down");
+
+        // Ignore a start within the wake-up, then search from the earliest start taken
+        $display("logic: start within the wake-up");
+        pd = 1'b0;
+        repeat (WAKE_CYCLES) @(negedge clk);
+        start_ignored(reference, $sformatf("%0d cycles after PD fell", WAKE_CYCLES));
+        power_down();
+        pd = 1'b0;
+        repeat (WAKE_CYCLES + PD_LATENCY) @(negedge clk);
+        search_now(found);
+        check(found === reference, $sformatf("search %0d cycles after PD fell found %0d, expected %0d",
+                                             WAKE_CYCLES + PD_LATENCY, found, reference));
+        check_nearest(found, "search after the wake-up", level);
+        $display("search %0d cycles after PD fell: code %0d, VOUT %0.5f V", WAKE_CYCLES + PD_LATENCY,
+                 found, level);
+
+        // Abort a search when PD rises, load low
+        $display("logic: power-down during a search, load low");
+        @(negedge clk);
+        load = 1'b0;
+        repeat (20) @(negedge clk);
+        decisions = 0;
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        repeat (2 * (SETTLE_CYCLES + 1) + 2) @(negedge clk);
+        check(decisions == 2 && trim !== 5'b10000 && trim_half === 1'b1,
+              $sformatf("search not under way before PD rose: %0d decisions, code %0d", decisions, trim));
+        pd = 1'b1;
+        repeat (PD_LATENCY) @(negedge clk);
+        at_abort = decisions;
+        check(trim === 5'b10000 && trim_half === 1'b0 && cmp_clk === 1'b0 && done === 1'b0,
+              $sformatf("after PD rose in a search: code %0d, TRIM_HALF %b, cmp_clk %b, done %b",
+                        trim, trim_half, cmp_clk, done));
+        repeat (SEARCH_CYCLES) @(negedge clk);
+        check(decisions == at_abort && trim === 5'b10000 && done === 1'b0,
+              "the search went on after PD rose");
+        code_in = 5'd21;
+        load = 1'b1;
+        #1;
+        check(trim === 5'd21 && trim_half === 1'b0, "load in power-down did not put code_in on TRIM");
+        @(negedge clk);
+        load = 1'b0;
+        #1;
+        check(trim === 5'b10000, "the aborted search left a code behind load");
+
+        // Abort a search when PD and load rise together
+        $display("logic: power-down during a search, load high");
+        pd = 1'b0;
+        repeat (WAKE_CYCLES + PD_LATENCY) @(negedge clk);
+        decisions = 0;
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        repeat (SETTLE_CYCLES + 3) @(negedge clk);
+        check(decisions == 1, $sformatf("search not under way before PD rose: %0d decisions", decisions));
+        code_in = 5'd21;
+        load = 1'b1;
+        pd = 1'b1;
+        repeat (PD_LATENCY) @(negedge clk);
+        at_abort = decisions;
+        check(trim === 5'd21 && trim_half === 1'b0 && cmp_clk === 1'b0 && done === 1'b0,
+              $sformatf("after PD and load rose in a search: code %0d, TRIM_HALF %b, cmp_clk %b, done %b",
+                        trim, trim_half, cmp_clk, done));
+        repeat (SEARCH_CYCLES) @(negedge clk);
+        check(decisions == at_abort && trim === 5'd21 && done === 1'b0, "the search went on after PD rose");
+
+        // Search again after the wake-up
+        $display("logic: search after the aborted searches");
+        pd = 1'b0;
+        load = 1'b0;
+        repeat (WAKE_CYCLES + PD_LATENCY) @(negedge clk);
+        search_now(found);
+        check(found === reference, $sformatf("search after an abort found %0d, expected %0d", found, reference));
+        check_nearest(found, "search after an abort", level);
+        $display("search after the aborts: code %0d, VOUT %0.5f V", found, level);
+        $display("powerdown_checks = %0d", checks - before_powerdown);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

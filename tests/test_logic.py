@@ -47,3 +47,32 @@ def test_unfinished_run_fails():
     print("checking that a run without $finish fails")
     with pytest.raises(logic.BenchError, match="finish"):
         logic.figures("checks = 4\nfailures = 0\n", ["checks", "failures"])
+
+
+def test_counts_accept_a_full_run():
+    print("checking that 984 checks with 131 of power-down pass the counts")
+    logic.check_counts({"checks": 984, "powerdown_checks": 131, "failures": 0})
+
+
+def test_counts_fail_without_power_down_checks():
+    print("checking that a run with no power-down checks, or none at all, fails")
+    with pytest.raises(logic.BenchError, match="power-down"):
+        logic.check_counts({"checks": 853, "powerdown_checks": 0, "failures": 0})
+    with pytest.raises(logic.BenchError, match="no checks"):
+        logic.check_counts({"checks": 0, "powerdown_checks": 0, "failures": 0})
+
+
+def test_counts_fail_when_swapped():
+    print("checking that power-down checks above the total fail, as swapped figures would")
+    with pytest.raises(logic.BenchError):
+        logic.check_counts({"checks": 131, "powerdown_checks": 984, "failures": 0})
+
+
+def test_figures_read_power_down_checks():
+    print("checking that powerdown_checks is read apart from checks")
+    text = "\n".join(["logic: start during power-down", "powerdown_checks = 131", "checks = 984",
+                      "failures = 0", FINISH])
+    found = logic.figures(text, ["checks", "powerdown_checks", "failures"])
+    assert found == {"checks": 984, "powerdown_checks": 131, "failures": 0}
+    with pytest.raises(logic.BenchError, match="no powerdown_checks"):
+        logic.figures("checks = 984\nfailures = 0\n" + FINISH, ["checks", "powerdown_checks", "failures"])
