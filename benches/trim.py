@@ -341,11 +341,12 @@ ctrim VTRIM 0 10p"""
 def logic_block(program, vdd_dig):
     """trim_sar in d_cosim between input bridges from the deck's sources and the regulator's pins.
 
-    The sources CLKSRC, RSTSRC, STARTSRC, LOADSRC and CODESRC4 to CODESRC0 feed only the input
-    bridges. Each output drives its pin through 1 kOhm at VDD_DIG's level.
+    The sources CLKSRC, RSTSRC, STARTSRC, LOADSRC, PDSRC and CODESRC4 to CODESRC0 feed only the
+    input bridges. Each output drives its pin through 1 kOhm at VDD_DIG's level.
     """
     threshold = vdd_dig / 2
-    inputs = ["CLKSRC", "RSTSRC", "STARTSRC", "CMP", "LOADSRC"] + [f"CODESRC{bit}" for bit in range(BITS - 1, -1, -1)]
+    inputs = (["CLKSRC", "RSTSRC", "STARTSRC", "CMP", "LOADSRC", "PDSRC"]
+              + [f"CODESRC{bit}" for bit in range(BITS - 1, -1, -1)])
     digital_in = [f"d_{node.lower()}" for node in inputs]
     digital_out = [f"d_{pin.lower()}" for pin in PINS]
     cosim_out = ["~" + digital_out[0]] + digital_out[1:]
@@ -384,11 +385,12 @@ def deck(header, netlist, ldo, program, vdd_dig, vtrim, max_step, wave_path):
 vin VIN 0 {TRIM_POINT['vin']}
 {reference_sources(vdd_dig, vtrim, str)}
 
-* Trim clock, reset and start, with load low
+* Trim clock, reset and start, with load and PD low
 vclock CLKSRC 0 pulse(0 {vdd_dig} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})
 vreset RSTSRC 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + CLOCK_EDGE:g} {vdd_dig})
 vstart STARTSRC 0 pwl(0 0 {START_AT:g} 0 {START_AT + CLOCK_EDGE:g} {vdd_dig})
 vload LOADSRC 0 0
+vpd PDSRC 0 0
 {chr(10).join(f"vcode{bit} CODESRC{bit} 0 0" for bit in range(BITS))}
 
 * Trim logic
@@ -473,13 +475,14 @@ def held_deck(header, netlist, ldo, program, vdd_dig, code, temp, max_step):
 vin VIN 0 {stepped_pwl(schedule, 0, RAMP)}
 {reference_sources(vdd_dig, TARGET_V, lambda value: f"pwl(0 0 {RAMP} {value})")}
 
-* Logic inputs: reset once, load high with code_in at the held code, no clock
+* Logic inputs: reset once, load high with code_in at the held code, PD low, no clock
 * load gives trim_sar's outputs the code without a clock edge, and clock edges would only bound
 * the step of the long run.
 vclock CLKSRC 0 0
 vreset RSTSRC 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + CLOCK_EDGE:g} {vdd_dig})
 vstart STARTSRC 0 0
 vload LOADSRC 0 {vdd_dig}
+vpd PDSRC 0 0
 {chr(10).join(code_sources)}
 
 * Trim logic

@@ -2,19 +2,20 @@
 `timescale 1ns / 1ps
 
 module trim_sar_cosim (
-    input  logic [9:0] pins_in,
-    output logic [7:0] pins_out
+    input  logic [10:0] pins_in,
+    output logic [7:0]  pins_out
 );
 
     logic [4:0] trim;
 
-    // Unpack clk, rst_n, start, cmp, load and code_in[4:0], first bit on top
+    // Unpack clk, rst_n, start, cmp, load, pd and code_in[4:0], first bit on top
     trim_sar sar (
-        .clk      (pins_in[9]),
-        .rst_n    (pins_in[8]),
-        .start    (pins_in[7]),
-        .cmp      (pins_in[6]),
-        .load     (pins_in[5]),
+        .clk      (pins_in[10]),
+        .rst_n    (pins_in[9]),
+        .start    (pins_in[8]),
+        .cmp      (pins_in[7]),
+        .load     (pins_in[6]),
+        .pd       (pins_in[5]),
         .code_in  (pins_in[4:0]),
         .trim     (trim),
         .trim_half(pins_out[2]),

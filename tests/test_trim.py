@@ -374,6 +374,7 @@ def test_held_deck_loads_the_code():
     print("checking that the held deck loads code 9 into trim_sar, with no clock")
     text = trim.held_deck("header.spice", "cells.spice", "* ldo", "sar.vvp", 1.2, 9, -20.0, trim.HELD_STEP)
     assert "vload LOADSRC 0 1.2" in text
+    assert "vpd PDSRC 0 0\n" in text
     assert [f"vcode{bit} CODESRC{bit} 0 {level}" in text for bit, level in enumerate([1.2, 0, 0, 1.2, 0])] == [True] * 5
     assert "vclock CLKSRC 0 0" in text
     assert "vreset RSTSRC 0 pwl(0 0 1e-06 0 1.005e-06 1.2)" in text
@@ -388,7 +389,7 @@ def test_held_deck_loads_the_code():
 def test_logic_block_bridges():
     print("checking the bridges, the d_cosim model and the pins' source resistance")
     text = trim.logic_block("/run/sar.vvp", 1.08)
-    assert ("ainputs [CLKSRC RSTSRC STARTSRC CMP LOADSRC CODESRC4 CODESRC3 CODESRC2 CODESRC1 CODESRC0]"
+    assert ("ainputs [CLKSRC RSTSRC STARTSRC CMP LOADSRC PDSRC CODESRC4 CODESRC3 CODESRC2 CODESRC1 CODESRC0]"
             in text)
     assert ".model logic_in adc_bridge in_low=0.54 in_high=0.54 rise_delay=1e-10 fall_delay=1e-10" in text
     assert "[~d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim_half d_clk d_done] trim_sar" in text
@@ -408,6 +409,7 @@ def test_search_deck_runs_one_transient_from_reset():
     assert "vclock CLKSRC 0 pulse(0 1.2 5e-07 5e-09 5e-09 4.95e-07 1e-06)" in text
     assert "vstart STARTSRC 0 pwl(0 0 5.2e-06 0 5.205e-06 1.2)" in text
     assert "vload LOADSRC 0 0" in text
+    assert "vpd PDSRC 0 0\n" in text
     assert "vtrim TRIMSRC 0 1.755" in text
     assert "wrdata w.data v(VOUT) v(CMP) v(TRIM4)" in text
     assert "reset\n" not in text and "alter" not in text
@@ -549,3 +551,17 @@ def test_cosim_held_deck_without_load_reads_the_reset_code(tmp_path):
         trim.check_held_pins(output, 9, VDD_DIG)
     trim.check_held_pins(trim.run_deck(text, path), 9, VDD_DIG)
 
+
+
+def test_cosim_search_with_pd_high_fails(tmp_path):
+    print("checking that trim_sar ignores the start with PD high, so the search read fails on CLK")
+    program = trim.compile_logic(ROOT, tmp_path)
+    (tmp_path / "empty.spice").write_text("* no models\n")
+    ldo = STAND_IN.format(untrimmed=1.8 + 7 * STEP, step=STEP)
+    text = trim.deck("empty.spice", "empty.spice", ldo, program.name, VDD_DIG, 1.8, trim.SEARCH_STEP, "w.data")
+    assert "vpd PDSRC 0 0\n" in text
+    trim.run_deck(text.replace("vpd PDSRC 0 0", f"vpd PDSRC 0 {VDD_DIG}"), tmp_path / "search.spice",
+                  fallback_after=ngspice_run.FROM_START)
+    wave = trim.read_waveform(tmp_path / "w.data", ["VOUT", "CMP"] + trim.PINS)
+    with pytest.raises(trim.MeasureError, match="CLK edges at \\[\\]"):
+        trim.read_search(wave, VDD_DIG)
