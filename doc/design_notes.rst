@@ -824,6 +824,15 @@ blocks as schematics.
        affected.
      - Open. The defaults stay those of commit 7f4e4e6, from the single-source probe, and
        ``tests/test_model.py`` keeps its assertions.
+   * - With the current limit added at 7.5 mA, a 20 mA load on the model drew only 6.89 mA from
+       VIN at 3.3 V (default parameters), with the gate held at VSS.
+     - Above the heaviest load the model held gm_p at its fitted value at 2 mA, about half the
+       device's, so the current rose only linearly with VSG and the characteristic ran out of
+       gate before the limit.
+     - Above the heaviest load gm_p rises as the square root of I. The model now reaches 7.5 mA at
+       3.3 and 3.6 V, but only 3.9 mA at 2.1 V and 5.1 mA at 2.4 V, which is listed in the model's
+       limits. The load step's undershoot and rest gates are unchanged, and its output after the
+       lowest point moves by at most 22 uV.
 
 Trim search in d_cosim
 ----------------------

@@ -4,10 +4,11 @@ Real-number model
 ``model/ldo_model.sv`` is a real-number SystemVerilog model of the regulator for testbenches of
 the trim logic and for runs too long for the transistors. It holds the divider and its trim, the
 loop with a load-dependent bandwidth and output pole, the dropout, the supply rejection, the
-transient pull-down that carries the load step, and the trim comparator. It runs in Icarus Verilog
-13 (``iverilog -g2012``). Its state advances every 10 ns in ten Euler steps of 1 ns, so your
-testbench only drives the inputs. Apart from the core's design sizes and the model's own time
-constants, every parameter comes from a block simulation that the model bench
+transient pull-down that carries the load step, the trim comparator, the power-down mode with its
+wake-up, and the output current limit. It runs in Icarus Verilog 13 (``iverilog -g2012``). Its
+state advances every 10 ns in ten Euler steps of 1 ns, so your testbench only drives the inputs.
+Apart from the core's design sizes, the model's own time constants and the power-down and limit
+parameters, every parameter comes from a block simulation that the model bench
 (``benches/model.py``) makes at the same corner, and the bench compares the model's load-step
 undershoot with the transistors'.
 
@@ -52,14 +53,24 @@ form.
      - input logic
      -
      - Comparator clock
+   * - pd
+     - input logic
+     -
+     - High powers the regulator down. Low or unknown (VDD_DIG absent) runs it
    * - vout
      - output real
      - V
      - Regulated output, valid from the first update at 10 ns
+   * - iin
+     - output real
+     - A
+     - Current from VIN: the pass device's current while running, PD_CURRENT in power-down. The
+       bias and amplifier's own current is left out while running
    * - cmp
      - output logic
      -
-     - High when VOUT was above VTRIM at the last rising edge of cmp_clk, low until the first edge
+     - High when VOUT was above VTRIM at the last rising edge of cmp_clk, low until the first edge.
+       High from PD rising until the first rising edge of cmp_clk after PD falls
 
 Equations
 ---------
@@ -77,6 +88,8 @@ present load. Each step then applies these equations in order:
    is held, an exponential characteristic.
 #. Pass device: I_pass = I(VSG), tabulated once by integrating d(ln I) = (gm_p / I) dVSG from the
    regulator deck's operating point at 10 uA, so that the current is a function of VSG alone.
+   Above the heaviest load gm_p rises as the square root of I, so that the device can reach the
+   current limit.
 #. Pull-down: the detector's extra tail current I_pd follows PULLDOWN_GAIN times the fall rate
    of VOUT with a first-order lag PULLDOWN_TAU, and is zero while VOUT rises.
 #. Amplifier: i = (Gm V_lin + K I_pd) tanh(beta (VOUT - VOUT_set) / V_lin), a weak-inversion
@@ -85,12 +98,29 @@ present load. Each step then applies these equations in order:
    VIN, where the amplifier's output saturates and i is zero.
 #. Supply: VSG = VIN - gate + (k - 1) times the supply ripple. The ripple is VIN less its 1 ms
    average, so slow supply changes move VSG one to one.
+#. Current limit: where I(VSG) would exceed CURRENT_LIMIT, the gate is held where the pass
+   device carries CURRENT_LIMIT, and the amplifier's current is zero.
 #. Output node: Cout dVOUT/dt = I_pass + i - I_load - I_divider, with I_divider proportional to
    VOUT.
 #. Supply rejection: k is set once so that the loop's own supply gain at 2 mA,
    \|VOUT/VIN\| = gm_p k / \|jw Cout + gm_p + Gm beta (gm_p R_Z - 1) + Gm beta gm_p / (jw Cm)\|,
    meets the three PSR figures on average in dB.
 #. Comparator: on each rising edge of cmp_clk, cmp takes (VOUT > VTRIM) and holds it.
+
+While pd is high the loop is replaced by the power-down equations:
+
+#. Pass device off: I_pass = 0, the gate at VIN, the detector's tail current zero.
+#. Discharge: Cout dVOUT/dt = -(I_load + I_divider + VOUT / MINIMUM_LOAD), with VOUT held at or
+   above 0.
+#. VIN current: iin = PD_CURRENT.
+#. Comparator: cmp is high, as the transistors' output is with VOUT at 0 V, and stays high until
+   the first clock edge after pd falls.
+
+When pd falls, VOUT rises at VOUT_set / WAKE_TIME, so that from 0 V it reaches its set point
+WAKE_TIME after PD falls and is within 1% of it from 0.99 WAKE_TIME. The pass device then carries
+Cout VOUT_set / WAKE_TIME on top of the load and the divider. Once VOUT reaches the set point, or
+the dropout limit below it, the loop starts settled there as it does at time 0. A model that
+starts with pd high starts at 0 V.
 
 The loop is the integrator and zero of the loop design with one output pole,
 T(s) = beta Gm / (s Cm) (1 + s Cm (R_Z - 1/gm_p)) / (1 + s Cout / gm_p). The bench fits Gm and
@@ -158,6 +188,29 @@ capacitor as schematics. The bench passes its own figures to the model on every 
      - 1 ms, 10, 10
      -
      - Not a run: the model's own time constants
+   * - WAKE_TIME
+     - 20
+     - us
+     - Not yet a run: the wake-up bound of the architecture (Beyond the specification). It is to
+       come from the powerdown bench's wake-up time
+   * - PD_CURRENT
+     - 1
+     - uA
+     - Not yet a run: the power-down current bound of the architecture. It is to come from the
+       powerdown bench's VIN current in power-down
+   * - CURRENT_LIMIT
+     - 7.5
+     - mA
+     - Not yet a run: the middle of the architecture's 5 to 10 mA limit. It is to come from the
+       short bench's settled current with VOUT shorted
+   * - MINIMUM_LOAD
+     - 115
+     - kOhm
+     - Not a run: the design value of the minimum load xrmin of ldo_pass
+
+The three defaults WAKE_TIME, PD_CURRENT and CURRENT_LIMIT are design targets, not figures from a
+run. The model bench does not yet pass them, so every run of the model uses these defaults until
+the bench takes them from the powerdown and short benches at the same corner.
 
 Running the bench
 -----------------
@@ -250,6 +303,18 @@ Limits
 The bench is meant for tt, where its row stands. It once stopped at the slow corner on a fallback
 operating point, and it has not been run there since its regulator deck took its operating points
 from a supply ramp.
+
+The power-down, the wake-up and the current limit have been checked only against their own
+equations (``tests/test_model.py``) and in the logic bench, not against the transistors. The
+wake-up is a ramp from the moment PD falls, with no delay for the bias to start, and the comparator
+reads high at once when PD rises, where the transistors' output does so only once VOUT has fallen.
+
+The model's pass device reaches the current limit only with enough VSG. With the gate at VSS it
+carries 3.9 mA at VIN 2.1 V, 5.1 mA at 2.4 V and the full 7.5 mA at 3.3 V (default parameters),
+because its fitted gm_p at 2 mA is about half the device's (see below). A short at low VIN therefore
+draws less than CURRENT_LIMIT in the model. The square-law part of the characteristic above 2 mA
+leaves the load step's undershoot and its rest gates unchanged to every printed digit, and moves
+the output after its lowest point by at most 22 uV (default parameters at 3.3 V).
 
 The model leaves out the load regulation (1.2 mV from 10 uA to 2 mA in the transistors), the
 amplifier's offset and the comparator's offset, and the start-up from 0 V. Its gate travels about
