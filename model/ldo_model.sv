@@ -41,15 +41,15 @@ module ldo_model #(
     // Output capacitance (divider deck, the output capacitor alone)
     parameter real COUT = 201.35e-12,
 
-    // Power-down and current limit. Each default is a design target of the architecture (Beyond
-    // the specification), not yet a run: the 20 us wake-up bound, the 1 uA power-down bound, and
-    // the middle of the 5 to 10 mA limit. The powerdown bench's VIN current in power-down and
-    // wake-up time, and the short bench's settled current, will replace them at each corner.
+    // Power-down and current limit, design targets of the architecture (Beyond the
+    // specification) and not yet from a run. The powerdown and short benches are to give them.
+    // Wake-up from PD falling to VOUT at its set point: the 20 us bound (powerdown bench)
     parameter real WAKE_TIME = 20.0e-6,
+    // VIN current in power-down: the 1 uA bound (powerdown bench)
     parameter real PD_CURRENT = 1.0e-6,
+    // Pass current with VOUT shorted: the middle of 5 to 10 mA (short bench, settled current)
     parameter real CURRENT_LIMIT = 7.5e-3,
-    // Minimum load from VOUT to VSS in ldo_pass, its design value. It and the divider discharge
-    // VOUT in power-down.
+    // Minimum load xrmin of ldo_pass, which discharges VOUT with the divider: design value
     parameter real MINIMUM_LOAD = 115.0e3,
 
     // Design sizes of the core, not from a run
@@ -211,13 +211,14 @@ module ldo_model #(
         supply_coupling = $pow(10.0, sum / 3.0);
     end
 
-    // Power-down only on a high PD, since an unknown PD stands for VDD_DIG absent, which runs
+    // Power down only on a high PD
+    // An unknown PD stands for VDD_DIG absent, which runs the regulator.
     logic asleep;
     assign asleep = pd === 1'b1;
 
     // Comparator: sample VOUT > VTRIM on the rising clock edge and hold
     // In power-down the comparator loses its supply with VOUT and its output reads high, as the
-    // transistors' does with VOUT at 0 V. It keeps reading high until the first clock after PD falls.
+    // transistors' does with VOUT at 0 V. It reads high until the first clock after PD falls.
     initial cmp = 1'b0;
     always @(posedge cmp_clk or posedge asleep) cmp <= asleep ? 1'b1 : (vout > vtrim);
 
