@@ -145,6 +145,13 @@ The search keeps no code over a power cycle. You read trim[4:0] after `done`, st
 non-volatile storage, and in use hold `load` high with the stored code on `code_in`. TRIM then takes
 the stored code without a clock edge and keeps it through every reset of trim_sar.
 
+Drive trim_sar's `pd` from the same signal as the regulator's PD. A search in power-down would read
+CMP high at every bit, since the comparator's output is high with VOUT at 0 V, and store 00000. So
+trim_sar ignores `start` while PD is high and for 25 clock cycles after it falls, which with the
+synchroniser makes the first start that it takes 27 or 28 cycles after PD falls. PD rising during a
+search aborts it, with `done`, TRIM_HALF and the comparator clock low and TRIM at code_in (load
+high) or 10000. Start the search again after the wake-up.
+
 | trim_sar port | Direction | Use |
 |---|---|---|
 | clk | input | Search clock, 1 MHz at most |
@@ -152,6 +159,7 @@ the stored code without a clock edge and keeps it through every reset of trim_sa
 | start | input | A rising edge starts the search |
 | cmp | input | CMP of the comparator |
 | load | input | While high, TRIM is code_in and TRIM_HALF is low |
+| pd | input | Power-down of the regulator, synchronised by two flip-flops; holds off and aborts a search |
 | code_in[4:0] | input | Stored production code |
 | trim[4:0] | output | To TRIM[4:0] |
 | trim_half | output | To TRIM_HALF |
@@ -172,7 +180,9 @@ fails the bench.
 The logic bench (`benches/logic.py`) runs `benches/trim_sar_tb.sv` in Icarus around the model. It
 trims parts whose untrimmed error spans -4 to +4%, codes 0 and 31 and half-step cases included,
 checks that each code is the nearest one, that every comparator clock follows at least five periods
-of settling and comes from a clock edge, and that a reset followed by a load keeps the stored code.
+of settling and comes from a clock edge, that a reset followed by a load keeps the stored code,
+and that a start during power-down or within 25 cycles after it is ignored and PD during a search
+aborts it.
 It prints `failures`. `benches/trim_sar_reset_tb.sv` prints how many outputs are unknown after an
 asynchronous reset. `flow/run.py` takes trim_sar through the kit's OpenROAD flow at the slow and
 fast corners with a 5% derate and stops after detailed routing, since the flow's `make lvs` fails as
