@@ -124,4 +124,40 @@ xfcap FFG VSS cap_cmim w=26u l=26u
 * six fingers of XFD and of XFN
 xfp PSRC FFG VIN VIN sg13_hv_pmos w=48u l=1u ng=6
 xfq NSRC FFD VSS VSS sg13_hv_nmos w=24u l=1u ng=6
+
+* Current limit
+* The limit acts only while VOUT sits below the threshold of XLK, far below the set point, so
+* the saturated sense unit never clamps the gate while the pass array is in triode near dropout.
+* 2u/2u holds 1/28 of XSD within 2% over the corners, where 1u/1u moved by 30%
+xln LSP ISNS VSS VSS sg13_hv_nmos w=2u l=2u
+xlsp LSP LSP VIN VIN sg13_hv_pmos w=2u l=1u
+xlsq LSQ LSP VIN VIN sg13_hv_pmos w=2u l=1u
+* cascode, keeps XLSQ's gate-drain voltage under 3.3 V while LK rests at VSS
+xlsqc LK PCASC LSQ VIN sg13_hv_pmos w=4u l=1u
+
+* Limit reference, about 5 uA into LK at tt
+* The bias current rises by 70% from slow to fast and LK/XLRES falls by 20%, so the sum holds
+* the limit within 10% over the corners. Both carry nothing while XLK holds LK at VSS.
+* 3.8 bias units
+xlr LK NBIAS VSS VSS sg13_hv_nmos w=7.6u l=4u
+* about 315 kOhm
+xlres LK VSS VSS rppd w=0.5u l=630u
+* enable, holds LK at VSS while VOUT is above about 0.7 V
+xlk LK VOUT VSS VSS sg13_hv_nmos w=2u l=1u
+
+* Excess into the amplifier
+* takes the excess over the reference
+xld LK LK VSS VSS sg13_hv_nmos w=1u l=4u
+* ten times the excess pulls OUT2 down, and M5 lifts the gate by twice that
+xlm LMC LK VSS VSS sg13_hv_nmos w=10u l=4u
+* cascode, keeps XLM's gate-drain voltage under 3.3 V while OUT2 rests near VIN
+xlmc OUT2 NCASC LMC VSS sg13_hv_nmos w=10u l=1u
+
+* Tail feedback cut while limiting
+* With VOUT shorted the load-tracking tail is a positive feedback on the gate, about 1.3 at 7 mA
+* above the zero of Cm and R_Z, and the limit rang or latched at 44 mA against it. While LK is
+* up, XLE takes most of M7's current beside M8, so M6 sinks about a ninth of it.
+* W/L 30, fifteen times M8 in 6 um2, so OUT3 carries little more capacitance in regulation
+xle OUT3 OUT3 LSW VSS sg13_hv_nmos w=13.5u l=0.45u
+xlsw LSW LK VSS VSS sg13_hv_nmos w=20u l=0.5u
 .ends ldo_ea
