@@ -433,3 +433,67 @@ def test_linestep_short_run_fails(tmp_path):
     figures, errors = simulate(tmp_path, "linestep", "vout VOUT 0 1.8\n.tran 20n 90u")
     assert errors
     assert "rise_mv" not in figures
+
+
+# Current limit
+def short_circuit(vout_pwl, current_pwl, tstop="68u", sense="vsense"):
+    return f"""vout VOUT 0 pwl({vout_pwl})
+isrc 0 SENSE pwl({current_pwl})
+{sense} SENSE 0 0
+.tran 20n {tstop}"""
+
+
+SHORT_CURRENT = "0 0.2m 30u 0.2m 30.01u 7m 38u 7m 38.01u 0.2m 68u 0.2m"
+
+
+def test_short_current_recovery_and_overshoot(tmp_path):
+    print("checking 7 mA in the short, a 50 mV peak and a return into the band 2.5 us after it ends")
+    signal = "0 1.8 30u 1.8 30.01u 0.007 38u 0.007 38.5u 1.85 41u 1.81 45u 1.8 68u 1.8"
+    figures, errors = simulate(tmp_path, "short", short_circuit(signal, SHORT_CURRENT))
+    assert not errors
+    assert figures["vout_op_v"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["short_current_ma"] == pytest.approx(7.0, abs=0.01)
+    assert figures["short_recovery_us"] == pytest.approx(2.5, abs=0.05)
+    assert figures["short_overshoot_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_short_slow_recovery_from_below(tmp_path):
+    print("checking a ramp back from below that enters the band 9.9 us after the short and never overshoots")
+    signal = "0 1.8 30u 1.8 30.01u 0.007 38u 0.007 48u 1.8 68u 1.8"
+    figures, errors = simulate(tmp_path, "short", short_circuit(signal, SHORT_CURRENT))
+    assert not errors
+    assert figures["short_recovery_us"] == pytest.approx(9.90, abs=0.05)
+    assert figures["short_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_short_current_still_moving_fails(tmp_path):
+    print("checking that a current still rising through the end of the short prints no figure")
+    signal = "0 1.8 30u 1.8 30.01u 0.007 38u 0.007 38.5u 1.8 68u 1.8"
+    current = "0 0.2m 30u 0.2m 30.01u 4m 38u 8m 38.01u 0.2m 68u 0.2m"
+    figures, errors = simulate(tmp_path, "short", short_circuit(signal, current))
+    assert errors
+    assert "short_current_ma" not in figures
+
+
+def test_short_unrecovered_fails(tmp_path):
+    print("checking that an output still 30 mV low at the end of the run prints no recovery time")
+    signal = "0 1.8 30u 1.8 30.01u 0.007 38u 0.007 40u 1.77 68u 1.77"
+    figures, errors = simulate(tmp_path, "short", short_circuit(signal, SHORT_CURRENT))
+    assert errors
+    assert "short_recovery_us" not in figures
+
+
+def test_short_short_run_fails(tmp_path):
+    print("checking that a run which ends during the recovery prints no figure")
+    signal = "0 1.8 30u 1.8 30.01u 0.007 38u 0.007 38.5u 1.8 68u 1.8"
+    figures, errors = simulate(tmp_path, "short", short_circuit(signal, SHORT_CURRENT, tstop="50u"))
+    assert errors
+    assert "short_current_ma" not in figures
+
+
+def test_short_missing_sense_fails(tmp_path):
+    print("checking that a deck without the current sense source prints no figure")
+    signal = "0 1.8 30u 1.8 30.01u 0.007 38u 0.007 38.5u 1.8 68u 1.8"
+    figures, errors = simulate(tmp_path, "short", short_circuit(signal, SHORT_CURRENT, sense="vother"))
+    assert errors
+    assert "short_current_ma" not in figures
