@@ -28,7 +28,7 @@ bshort LOADNODE 0 i = v(loadnode) * v(shortctl)
 
 .tran 20n 68u
 .control
-save v(vout) i(vsense)
+save v(vout) i(vsense) v(vin) v(xdut.xcore.gate)
 run
 
 * Fail a run that ends before the recovery window, since meas then reads zero without an error
@@ -74,6 +74,10 @@ let short_recovery_us = 1e6 * (recovered_at - 38e-6)
 meas tran vout_peak max v(vout) from=38u to=68u
 let peak_mv = 1000 * (vout_peak - vout_op_v)
 let short_overshoot_mv = (peak_mv gt 0) * abs(peak_mv)
-print vout_op_v short_current_ma short_recovery_us short_overshoot_mv
+
+* Largest source-gate voltage of the pass array from the short on, against the oxide's 3.3 V
+let pass_vsg = v(vin) - v(xdut.xcore.gate)
+meas tran short_vsg_max_v max pass_vsg from=30u to=68u
+print vout_op_v short_current_ma short_recovery_us short_overshoot_mv short_vsg_max_v
 .endc
 .end

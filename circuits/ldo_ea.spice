@@ -135,9 +135,9 @@ xlsq LSQ LSP VIN VIN sg13_hv_pmos w=2u l=1u
 * cascode, keeps XLSQ's gate-drain voltage under 3.3 V while LK rests at VSS
 xlsqc LK PCASC LSQ VIN sg13_hv_pmos w=4u l=1u
 
-* Limit reference, about 5 uA into LK at tt
-* The bias current rises by 70% from slow to fast and LK/XLRES falls by 20%, so the sum holds
-* the limit within 10% over the corners. Both carry nothing while XLK holds LK at VSS.
+* Limit reference, about 4 uA into LK at tt
+* The bias current rises by 70% from slow to fast while LK falls by 0.18 V, so the sum of the two
+* sinks holds the limit within 10% over the corners. Both carry nothing while XLK holds LK at VSS.
 * 3.8 bias units
 xlr LK NBIAS VSS VSS sg13_hv_nmos w=7.6u l=4u
 * about 315 kOhm
@@ -148,16 +148,17 @@ xlk LK VOUT VSS VSS sg13_hv_nmos w=2u l=1u
 * Excess into the amplifier
 * takes the excess over the reference
 xld LK LK VSS VSS sg13_hv_nmos w=1u l=4u
-* ten times the excess pulls OUT2 down, and M5 lifts the gate by twice that
-xlm LMC LK VSS VSS sg13_hv_nmos w=10u l=4u
-* cascode, keeps XLM's gate-drain voltage under 3.3 V while OUT2 rests near VIN
-xlmc OUT2 NCASC LMC VSS sg13_hv_nmos w=10u l=1u
+* sixteen times the excess pulls OUT2 down, and M5 lifts the gate by twice that
+xlm LMC LK VSS VSS sg13_hv_nmos w=16u l=4u
+* cascode, keeps XLM's gate-drain voltage under 3.3 V while OUT2 rests near VIN. It is narrow
+* because its drain junction on OUT2 costs gain margin at 2 mA.
+xlmc OUT2 NCASC LMC VSS sg13_hv_nmos w=2u l=1u
 
 * Tail feedback cut while limiting
 * With VOUT shorted the load-tracking tail is a positive feedback on the gate, about 1.3 at 7 mA
 * above the zero of Cm and R_Z, and the limit rang or latched at 44 mA against it. While LK is
-* up, XLE takes most of M7's current beside M8, so M6 sinks about a ninth of it.
-* W/L 30, fifteen times M8 in 6 um2, so OUT3 carries little more capacitance in regulation
-xle OUT3 OUT3 LSW VSS sg13_hv_nmos w=13.5u l=0.45u
+* up, XLE takes about three quarters of M7's current beside M8, so M6 sinks only the rest.
+* W/L 15 in 3 um2, so that OUT3 carries little more capacitance in regulation
+xle OUT3 OUT3 LSW VSS sg13_hv_nmos w=6.75u l=0.45u
 xlsw LSW LK VSS VSS sg13_hv_nmos w=20u l=0.5u
 .ends ldo_ea

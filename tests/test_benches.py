@@ -437,7 +437,9 @@ def test_linestep_short_run_fails(tmp_path):
 
 # Current limit
 def short_circuit(vout_pwl, current_pwl, tstop="68u", sense="vsense"):
-    return f"""vout VOUT 0 pwl({vout_pwl})
+    return f"""vin VIN 0 3.3
+vgate xdut.xcore.gate 0 pwl(0 2.5 30u 2.5 30.02u 0.6 31u 2.2 38u 2.2 39u 2.5 68u 2.5)
+vout VOUT 0 pwl({vout_pwl})
 isrc 0 SENSE pwl({current_pwl})
 {sense} SENSE 0 0
 .tran 20n {tstop}"""
@@ -455,6 +457,7 @@ def test_short_current_recovery_and_overshoot(tmp_path):
     assert figures["short_current_ma"] == pytest.approx(7.0, abs=0.01)
     assert figures["short_recovery_us"] == pytest.approx(2.5, abs=0.05)
     assert figures["short_overshoot_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["short_vsg_max_v"] == pytest.approx(2.7, abs=1e-3)
 
 
 def test_short_slow_recovery_from_below(tmp_path):
