@@ -150,9 +150,11 @@ xlk LK VOUT VSS VSS sg13_hv_nmos w=2u l=1u
 xld LK LK VSS VSS sg13_hv_nmos w=1u l=4u
 * sixteen times the excess pulls OUT2 down, and M5 lifts the gate by twice that
 xlm LMC LK VSS VSS sg13_hv_nmos w=16u l=4u
-* cascode, keeps XLM's gate-drain voltage under 3.3 V while OUT2 rests near VIN. It is narrow
-* because its drain junction on OUT2 costs gain margin at 2 mA.
-xlmc OUT2 NCASC LMC VSS sg13_hv_nmos w=2u l=1u
+* cascode, keeps XLM's gate-drain voltage under 3.3 V while OUT2 rests near VIN
+* LMC floats between two devices that are off at rest. With the cascode at 8u or narrower, the
+* dropout sweep at slow and 85 C fell back to transient operating points at up to 56 of its
+* points. Two fingers keep the drain junction on OUT2 small.
+xlmc OUT2 NCASC LMC VSS sg13_hv_nmos w=12u l=1u ng=2
 
 * Tail feedback cut while limiting
 * With VOUT shorted the load-tracking tail is a positive feedback on the gate, about 1.3 at 7 mA
