@@ -128,7 +128,7 @@ xfq NSRC FFD VSS VSS sg13_hv_nmos w=24u l=1u ng=6
 * Current limit
 * The limit acts only while VOUT sits below the threshold of XLK, far below the set point, so
 * the saturated sense unit never clamps the gate while the pass array is in triode near dropout.
-* 2u/2u holds 1/28 of XSD within 2% over the corners, where 1u/1u moved by 30%
+* 2u/2u holds 1/28 of XSD within 3% over the corners, where 1u/1u moved by 30%
 xln LSP ISNS VSS VSS sg13_hv_nmos w=2u l=2u
 xlsp LSP LSP VIN VIN sg13_hv_pmos w=2u l=1u
 xlsq LSQ LSP VIN VIN sg13_hv_pmos w=2u l=1u

@@ -879,3 +879,67 @@ input and one output vector, and the bench compiles it in each run's folder.
      - The deck names the compiled logic without its folder, and ngspice runs in that folder.
        ``signoff sim signoff/ldo.toml trim --corner tt --samples 2`` then passed in the same clone,
        and a test runs trim_sar in d_cosim from a folder named ci-clone.7Kz2.
+
+Current limit
+-------------
+
+The current limit is a section of ``ldo_ea``. XLN copies 1/28 of the sense unit's current, about
+1/1400 of the pass current, and the mirror XLSP and XLSQ hands it to LK. Two sinks take the
+reference from LK: XLR, 3.8 bias units from NBIAS, and XLRES, about 315 kOhm to VSS. What they
+cannot take flows in XLD, and XLM pulls sixteen times that out of OUT2, so that M5 lifts the pass
+gate. While LK is up, XLSW also connects XLE beside M8, so M6 sinks only about a quarter of M7's
+current. XLK holds LK at VSS while VOUT is above about 0.7 V. The limit therefore never acts near
+dropout or during a load step, and its reference and gain stages carry no current at rest. The
+copy in XLN and XLSQ does flow at rest, 0.15 uA at 10 uA and 3.3 uA at 2 mA (tt), and the
+quiescent current rose from 42.37 to 42.49 uA.
+
+With VOUT shorted to VSS through 1 Ohm at 200 uA, the schematic settles at 6.81, 6.72 and
+7.34 mA at slow, tt and fast (``short`` bench). A current of 0.5 uA injected into the gate during
+the short moves the pass current by 65 to 77 uA, so a doubling of the amplifier's sink of 7.2 to
+7.6 uA would move the limit by 7 to 8.5%, a loop gain of 11.9 to 14.2. After the short ends, VOUT is
+back within 18 mV in 1.7 to 3.2 us with at most 0.31 mV of overshoot. During the first 20 ns of
+the short, Cm couples the gate down and the pass array's VSG reaches 3.15 V at fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The first cut, a copy of the sense current against an NBIAS reference whose excess pulled
+       OUT2 down, held 44.3 mA in the short (tt, schematic).
+     - Cm coupled the gate down as VOUT fell and the pass array took 44 mA. The load-tracking tail
+       then carried about 110 uA, so M6 could sink more than M5 sources through M5C with its gate
+       on PCASC. That is a second stable state.
+     - The limit also acts on the sink, first by taking current from OUT3 (next row), then by
+       the switched diode XLE.
+   * - With a device on LK that took current from OUT3, the short current oscillated between 2.1
+       and 12.8 mA at 3.5 MHz. With 2 or 6 pF added on LK it switched between zero and 44 mA every
+       few microseconds (tt, schematic).
+     - With VOUT shorted the load-tracking tail is a positive feedback on the gate, 2 gm_p/400
+       times R_Z, about 1.3 at 7 mA above the zero of Cm and R_Z. A limit slow enough to be stable
+       leaves that loop uncovered, and one fast enough has a gain of about 20 there.
+     - XLE, a diode of W/L 15 beside M8 switched by LK, takes about three quarters of M7's current
+       while limiting. XLM at three to sixteen times the excess is then stable with no added
+       capacitor, and the catch settles within about 1 us.
+   * - The short current read 3.85, 5.27 and 8.00 mA at slow, tt and fast, a spread wider than
+       the 5 to 10 mA window.
+     - The reference came from NBIAS alone, which rises by 71% from slow to fast. XLN at 1u/1u
+       copied 1/17.6 to 1/23.3 of XSD over the corners.
+     - XLN at 2u/2u copies 1/28 of XSD within 3%. XLRES takes about half of the reference, and
+       its current, LK over the resistor, falls with temperature while the bias current rises.
+   * - With XLM at four times the excess, 0.5 uA into the gate moved the limit by 174 uA, so a
+       doubling of the amplifier's sink would have moved it by 18%, a loop gain of 5.7 (tt).
+     - Too little gain after the sink's cut.
+     - XLM at sixteen times the excess.
+   * - With XLE at 13.5u/0.45u and XLMC at 10u/1u the phase margin at tt and 2 mA fell from 82.93
+       to 82.41 degrees and the gain margin from 12.03 to 11.86 dB (loopgain, schematic).
+     - Their drain junctions load OUT3 and OUT2, the nodes of M8 and M4.
+     - XLE at 6.75u/0.45u. XLMC went to 2u/1u, which the next row undid in part.
+   * - With XLMC at 2u/1u the dropout sweep at slow and 85 C fell back to transient operating
+       points at 56 of its points and took 385 s instead of 9 s, with the same dropout. At 4u, 6u
+       and 4u/0.5u it did not finish in 90 s, and at 8u it fell back four times.
+     - LMC floats between XLM and XLMC, both off at rest, and its level is left to leakage.
+     - XLMC at 12u/1u in two fingers, which falls back once, like the circuit without the limit.
+       The phase margin at tt and 2 mA is now 82.63 degrees and the gain margin 11.91 dB.

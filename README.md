@@ -30,7 +30,9 @@ rises and during a fast fall of VOUT. A feedforward of VIN's slew drives the pas
 during supply edges, which the light-load second stage cannot slew on its own. An rppd resistor of
 about 115 kOhm from VOUT to VSS keeps 15.6 uA in the pass array with no external load, which lifts
 the output pole, and a shunt driven by the input pair drains VOUT after a load release while VOUT
-stands more than about 35 mV above its set point. The shunt carries nothing at rest.
+stands more than about 35 mV above its set point. The shunt carries nothing at rest. A current
+limit holds the pass current near 7 mA while VOUT is shorted. It acts only while VOUT is below
+about 0.7 V, so it never clamps the gate near dropout.
 `doc/loop_design.rst` gives the loop equations and sizes.
 
 The core (ldo_ea and ldo_pass) is drawn by `layout/ldo_core.py` with the kit's PCells, about 210 by
