@@ -15,7 +15,7 @@ vtrim TRIMSRC 0 1.8
 rvtrim TRIMSRC VTRIM 1k
 
 * Regulator at 2 mA
-xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 2m
 
 .dc vin 3.3 1.8 -5m

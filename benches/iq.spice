@@ -17,7 +17,7 @@ vtrim TRIMSRC 0 pwl(0 0 10u 1.8)
 rvtrim TRIMSRC VTRIM 1k
 
 * Regulator with no load
-xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 
 * Start from 0 V and settle, since a failed operating point leaves latches undecided
 .tran 50n 100u

@@ -19,7 +19,7 @@ vtrim TRIMSRC 0 pwl(0 0 10u 1.8)
 rvtrim TRIMSRC VTRIM 1k
 
 * Regulator at a fixed load
-xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 pwl(0 0 10u {iload})
 
 .tran 20n 140u

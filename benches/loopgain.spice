@@ -16,8 +16,8 @@ vtrim TRIMSRC 0 1.8
 rvtrim TRIMSRC VTRIM 1k
 
 * Regulator blocks, wired as in ldo with the loop opened at VFB
-xbias VIN 0 NBIAS NCASC PCASC ldo_bias
-xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC ldo_core
+xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF VOUT HOLD ldo_bias
+xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
 xcomparator VOUT 0 VDD_DIG LOW VTRIM CMP ldo_comparator
 xcout0 VOUT 0 cap_cmim w=183u l=183u
@@ -28,6 +28,7 @@ cvfb VFB 0 15f
 cnbias NBIAS 0 30f
 cncasc NCASC 0 30f
 cpcasc PCASC 0 30f
+chold HOLD 0 30f
 cvout VOUT 0 300f
 
 * Probe: a series source between the divider and the amplifier's gate, and a shunt source at VFB

@@ -403,8 +403,8 @@ destroy all""")
 {bench_sources(vdd, vdd_dig)}
 
 * Regulator blocks with the loop opened at VFB
-xbias VIN 0 NBIAS NCASC PCASC ldo_bias
-xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC ldo_core
+xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF VOUT HOLD ldo_bias
+xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
 xcomparator VOUT 0 VDD_DIG LOW VTRIM CMP ldo_comparator
 xcout0 VOUT 0 cap_cmim w=183u l=183u
@@ -439,7 +439,7 @@ wrdata dropout_{name}.txt vout_sweep
 destroy all""")
     return preamble("model dropout, VIN swept down", header, netlist, ldo) + f"""
 {bench_sources(DROPOUT_START, vdd_dig)}
-xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 10u
 """ + control("".join(sweeps))
 
@@ -503,7 +503,7 @@ def detector_deck(header, netlist, ldo, vdd, vdd_dig, device):
     current = f"@n.{device}.nsg13_hv_nmos[ids]"
     return preamble("model pull-down detector on a forced VOUT", header, netlist, ldo) + f"""
 {ramped_sources(vdd, vdd_dig)}
-xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 10u
 
 * Forced output, above regulation throughout so that the pass device stays off
@@ -519,7 +519,7 @@ wrdata detector.txt vout_forced tail_extra""")
 def loadstep_deck(header, netlist, ldo, vdd, vdd_dig):
     return preamble("model comparison: transistor load step", header, netlist, ldo) + f"""
 {ramped_sources(vdd, vdd_dig)}
-xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 pwl(0 10u {STEP_AT:.9g} 10u {STEP_AT + STEP_EDGE:.9g} 2m)
 """ + control(f"""save v(vout)
 tran 20n {STEP_END:.9g}

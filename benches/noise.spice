@@ -16,7 +16,7 @@ vcode0 LOW 0 0
 vtrim VTRIM 0 1.8
 
 * Regulator with its loop closed
-xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 {iload}
 
 .control

@@ -26,7 +26,7 @@ vtrim TRIMSRC 0 pwl(0 0 10u 1.8)
 rvtrim TRIMSRC VTRIM 1k
 
 * Regulator and 200 uA load
-xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP 0 ldo
 iload VOUT 0 200u
 ccmp CMP 0 10f
 

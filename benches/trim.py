@@ -395,7 +395,7 @@ vload LOADSRC 0 0
 {logic_block(program, vdd_dig)}
 
 * Regulator at the trim point
-xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP 0 ldo
 iload VOUT 0 {TRIM_POINT['iload']}
 ccmp CMP 0 10f
 
@@ -486,7 +486,7 @@ vload LOADSRC 0 {vdd_dig}
 {logic_block(program, vdd_dig)}
 
 * Regulator through the supply and load grid
-xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP 0 ldo
 iload VOUT 0 {stepped_pwl(schedule, 1, RAMP)}
 ccmp CMP 0 10f
 

@@ -5,9 +5,9 @@
 .include ldo_divider.spice
 .include ldo_comparator.spice
 
-.subckt ldo VIN VSS VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP
-xbias VIN VSS NBIAS NCASC PCASC ldo_bias
-xcore VIN VSS VREF VFB VOUT NBIAS NCASC PCASC ldo_core
+.subckt ldo VIN VSS VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP PD
+xbias VIN VSS NBIAS NCASC PCASC PD VDD_DIG VREF VOUT HOLD ldo_bias
+xcore VIN VSS VREF VFB VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT VSS VFB VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF ldo_divider
 xcomparator VOUT VSS VDD_DIG CLK VTRIM CMP ldo_comparator
 
@@ -23,5 +23,6 @@ cvfb VFB VSS 15f
 cnbias NBIAS VSS 30f
 cncasc NCASC VSS 30f
 cpcasc PCASC VSS 30f
+chold HOLD VSS 30f
 cvout VOUT VSS 300f
 .ends ldo

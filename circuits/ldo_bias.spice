@@ -1,6 +1,6 @@
 * ldo_bias: cascode constant-gm bias
 
-.subckt ldo_bias VIN VSS NBIAS NCASC PCASC
+.subckt ldo_bias VIN VSS NBIAS NCASC PCASC PD VDD_DIG VREF VOUT HOLD
 
 * Mirror the core current
 * 0.5 uA units, moderate inversion for matching, long L for output resistance
@@ -44,7 +44,12 @@ xr3 NSHIFT NCASC VSS rppd w=0.5u l=940u
 * 0.26 V above the replica at tt
 xrn NCASC NREPLICA VSS rppd w=0.5u l=500u
 * replica of 4u/2u at 10 uA, scaled to 1 uA
-xmnr NREPLICA NREPLICA VSS VSS sg13_hv_nmos w=1u l=5u
+xmnr NREPLICA NREPLICA NRSOURCE VSS sg13_hv_nmos w=1u l=5u
+* RUN closes the string only while the part runs. In power-down the start-up device charges
+* NSHIFT and NCASC to near VIN and then carries nothing, and NCASC there keeps the oxide of
+* the NCASC cascodes under 1 V while their drains sit at VIN.
+* wide, about 2 mV at 1 uA with RUN near 1 V at ss, -20 C
+xmnrc NRSOURCE RUN VSS VSS sg13_hv_nmos w=20u l=0.5u
 
 * Generate PCASC
 * replica of 4u/2u at 8 uA, scaled to 1 uA
@@ -70,4 +75,54 @@ xmst PGATE PSHIFT NSHIFT VSS sg13_hv_nmos w=10u l=1u
 * 0.5 pF started the 1 ms ramp at 1.23 V and let a 1.2 V fall at 2 mA lift VOUT by 208 mV
 * (ss, -20 C), 0.25 pF gives 1.64 V and 112 mV, and 0.1 pF 2.01 V and 78 mV.
 xcst PGATE VSS cap_cmim w=13u l=13u
+
+* Hold the bias off in power-down
+* PGATE at VIN turns every PMOS mirror off, and the NMOS side then carries nothing
+* wide, since HOLD sits only 0.9 V below VIN at 2.1 V
+xpgh PGATE HOLD VIN VIN sg13_hv_pmos w=20u l=0.5u
+xnbh NBIAS SLEEP VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* Restart when PD falls
+* The rise of PDB_DIG kicks KICK up through 0.2 pF, and XKICK pulls PGATE down for a few
+* hundred nanoseconds. The start-up device alone took over 20 us at 2.1 V, ss, -20 C. PD
+* returns KICK to VSS after the fall of PDB_DIG has taken it below.
+xckick PDB_DIG KICK cap_cmim w=11.5u l=11.5u
+xkickd KICK KICK VSS VSS sg13_hv_nmos w=0.5u l=20u
+xkickr KICK PD VSS VSS sg13_hv_nmos w=0.5u l=1u
+* cascode on VREF, keeps XKICK's drain under VREF
+xkickc PGATE VREF KICKMID VSS sg13_hv_nmos w=2u l=0.5u
+* weak, a few microamps at most. An 8u/0.5u device drove PGATE to 0.5 V and the output to
+* 3.4 V at ff, 3.6 V, 85 C.
+xkick KICKMID KICK VSS VSS sg13_hv_nmos w=1u l=4u
+
+* Power-down level shifter on VIN
+* PD and its complement on VDD_DIG
+xpdinvp PDB_DIG PD VDD_DIG VDD_DIG sg13_hv_pmos w=1u l=0.4u
+xpdinvn PDB_DIG PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* Detect missing VDD_DIG on VOUT, as the divider does, so that PD then reads low
+xnodigp NODIG VDD_DIG VOUT VOUT sg13_hv_pmos w=0.5u l=20u
+xnodign NODIG VDD_DIG VSS VSS sg13_hv_nmos w=1u l=0.45u
+* Inputs: set with PD while VDD_DIG is present, reset with PD low or VDD_DIG missing
+xset RUN PD SETMID VSS sg13_hv_nmos w=4u l=0.45u
+xsetdig SETMID VDD_DIG VSS VSS sg13_hv_nmos w=4u l=0.45u
+xreset SLEEP PDB_DIG VSS VSS sg13_hv_nmos w=4u l=0.45u
+xnodig SLEEP NODIG VSS VSS sg13_hv_nmos w=4u l=0.45u
+* LATCH and LATCHB swing from VSS to VIN. Every device on them is cascoded from VREF or has
+* its other terminals at VREF or above, so no oxide sees more than VIN less VREF.
+* RUN and SLEEP, below the NMOS cascodes, stay under VREF.
+xsetc LATCH VREF RUN VSS sg13_hv_nmos w=2u l=0.5u
+xresetc LATCHB VREF SLEEP VSS sg13_hv_nmos w=2u l=0.5u
+* weak pull-ups, so that the inputs win
+xlu LATCHU HOLDB VIN VIN sg13_hv_pmos w=0.5u l=2u
+xluc LATCH VREF LATCHU LATCHU sg13_hv_pmos w=1u l=0.5u
+xlbu LATCHBU HOLD VIN VIN sg13_hv_pmos w=0.5u l=2u
+xlbuc LATCHB VREF LATCHBU LATCHBU sg13_hv_pmos w=1u l=0.5u
+* HOLD and HOLDB swing from VREF to VIN and drive every PMOS on VIN. Each pull-down is a PMOS
+* to VREF gated from the full-swing pair, in its own well, so it carries nothing once there.
+xhu HOLD HOLDB VIN VIN sg13_hv_pmos w=0.5u l=2u
+xhd VREF LATCH HOLD HOLD sg13_hv_pmos w=2u l=0.5u
+xhbu HOLDB HOLD VIN VIN sg13_hv_pmos w=0.5u l=2u
+xhbd VREF LATCHB HOLDB HOLDB sg13_hv_pmos w=2u l=0.5u
+* Power up in run: LATCHB held low while VIN ramps
+xpwrup LATCHB VSS cap_cmim w=6u l=6u
 .ends ldo_bias
