@@ -41,17 +41,29 @@ end
 
 * Regulating, then powered down
 meas tran vout_op_v avg v(vout) from=25u to=30u
-meas tran pd_current_a avg i(vsupply) from=105u to=110u
 meas tran pd_vout_v avg v(vout) from=105u to=110u
 meas tran pd_gate_v avg v(xdut.xcore.gate) from=105u to=110u
+meas tran pd_early_a avg i(vsupply) from=100u to=105u
+meas tran pd_current_a avg i(vsupply) from=105u to=110u
 let pd_current_ua = -1e6 * pd_current_a
+let pd_drift_ua = 1e6 * abs(pd_current_a - pd_early_a)
+
+* Fail a power-down current that still moves by more than a tenth of its 1 uA limit
+if pd_drift_ua > 0.1
+  echo Error: the power-down current still moves by $&pd_drift_ua uA between 100 and 110 us
+  quit 1
+end
 print vout_op_v pd_current_ua pd_vout_v pd_gate_v
 
 * Wake-up: last entry into the 1% band after PD falls, and the peak above the set point
 let wake = time ge 110u
-let outside = time * wake * (abs(v(vout) - vout_op_v) gt 0.018)
-let t_last = vecmax(outside)
-let wake_us = 1e6 * (t_last - 110e-6)
+let outside = wake * (abs(v(vout) - vout_op_v) gt 0.018)
+if outside[length(outside) - 1] > 0
+  echo Error: the output is still outside the 1% band at the end of the run
+  quit 1
+end
+let t_last = vecmax(time * outside)
+let wake_us = 1e6 * (t_last gt 110e-6) * (t_last - 110e-6)
 let peak_mv = 1000 * (vecmax(wake * v(vout)) - vout_op_v)
 let wake_overshoot_mv = (peak_mv gt 0) * abs(peak_mv)
 print wake_us wake_overshoot_mv
@@ -76,6 +88,17 @@ let kickmid = v(xdut.xbias.kickmid)
 let nrsource = v(xdut.xbias.nrsource)
 let sleep = v(xdut.xbias.sleep)
 let run_v = v(xdut.xbias.run)
+
+* Fail a deck that lacks any of these nodes. A let on a missing node fails, and the if below
+* then reads a missing vector as false.
+let nodes_found = length(gate) * length(hold) * length(nbias) * length(holdb) * length(latch)
++ * length(latchb) * length(latchu) * length(latchbu) * length(pgate) * length(kick)
++ * length(kickmid) * length(nrsource) * length(sleep) * length(run_v)
+if nodes_found > 0
+else
+  echo Error: a node of the oxide check is missing
+  quit 1
+end
 let oxide = vector(27)
 let oxide[0] = vecmax(abs(gate - vin_v))
 let oxide[1] = vecmax(abs(gate - vout_v))
@@ -105,6 +128,7 @@ let oxide[24] = vecmax(abs(ref - kickmid))
 let oxide[25] = vecmax(abs(kick - kickmid))
 let oxide[26] = vecmax(abs(kick))
 let oxide_max_v = vecmax(oxide)
-print oxide_max_v
+let pass_oxide_v = oxide[1]
+print oxide_max_v pass_oxide_v
 .endc
 .end

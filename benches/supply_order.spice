@@ -3,6 +3,7 @@
 .include circuits/ldo.spice
 
 .param vdd_dig=1.2
+.param pd=0
 
 * VIN ramps in 10 us, VDD_DIG follows at 60 us
 vsupply VSUPPLY 0 pwl(0 0 10u {vdd})
@@ -25,9 +26,16 @@ rclk CODE0 CLK 1k
 vtrim TRIMSRC 0 pwl(0 0 10u 1.8)
 rvtrim TRIMSRC VTRIM 1k
 
+* PD held at its level from the start, before VDD_DIG exists
+vpd PDSRC 0 {pd * vdd_dig}
+rpd PDSRC PD 1k
+
 * Regulator and 200 uA load
-xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP 0 ldo
-iload VOUT 0 200u
+* With PD high the load is a resistor, which stops drawing once the output has fallen, where a
+* current source would pull it below VSS.
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP PD ldo
+iload VOUT 0 {200u * (1 - pd)}
+rload VOUT 0 {1e12 - pd * (1e12 - 9k)}
 ccmp CMP 0 10f
 
 * Tighten the truncation error and hold steps to 10 ns
@@ -44,6 +52,7 @@ meas tran vout_max_v max v(vout) from=10u to=120u
 meas tran vout_nodig_v avg v(vout) from=50u to=60u
 meas tran vout_code8_v avg v(vout) from=110u to=120u
 let code_step_mv = 1000 * (vout_nodig_v - vout_code8_v)
-print code_step_mv
+let vout_late_v = vout_code8_v
+print code_step_mv vout_late_v
 .endc
 .end

@@ -433,3 +433,92 @@ def test_linestep_short_run_fails(tmp_path):
     figures, errors = simulate(tmp_path, "linestep", "vout VOUT 0 1.8\n.tran 20n 90u")
     assert errors
     assert "rise_mv" not in figures
+
+
+# Power-down and wake-up
+POWERDOWN_NODES = ("holdb", "latch", "latchb", "latchu", "latchbu", "pgate", "kick", "kickmid", "nrsource",
+                   "sleep", "run")
+
+
+def powerdown_circuit(vout_pwl, current_pwl, tstop="140u", kick="1.0", hold_node="xdut.hold"):
+    """Sources on every node that the powerdown bench reads, with the supply current drawn by a load."""
+    lines = [
+        "vsupply VIN 0 3.3",
+        f"idraw VIN 0 pwl({current_pwl})",
+        f"vout VOUT 0 pwl({vout_pwl})",
+        "vref VREF 0 1.2",
+        "vgate xdut.xcore.gate 0 pwl(0 2.7 30u 2.7 31u 3.3 110u 3.3 111u 2.7 140u 2.7)",
+        f"vhold {hold_node} 0 pwl(0 3.3 30u 3.3 30.1u 1.2 110u 1.2 110.1u 3.3 140u 3.3)",
+        "vnbias xdut.nbias 0 0.7",
+    ]
+    for node in POWERDOWN_NODES:
+        level = kick if node == "kick" else "1.0"
+        lines.append(f"v{node} xdut.xbias.{node} 0 {level}")
+    return "\n".join(lines) + f"\n.tran 20n {tstop}"
+
+
+# 1.8 V, discharged to 2 mV in power-down, then back with a 50 mV peak that re-enters the band
+# at 118.2 us: 1.818 V on the fall from 1.85 V at 115 us to 1.8 V at 120 us.
+WAKE = "0 1.8 30u 1.8 40u 0.002 110u 0.002 115u 1.85 120u 1.8 140u 1.8"
+DRAW = "0 50u 30u 50u 30.1u 0.5u 110u 0.5u 110.1u 50u 140u 50u"
+
+
+def test_powerdown_figures(tmp_path):
+    print("checking 0.5 uA in power-down, a wake-up of 8.2 us with a 50 mV peak, and 3.298 V on the pass array")
+    figures, errors = simulate(tmp_path, "powerdown", powerdown_circuit(WAKE, DRAW))
+    assert not errors
+    assert figures["vout_op_v"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["pd_current_ua"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["pd_vout_v"] == pytest.approx(0.002, abs=1e-6)
+    assert figures["pd_gate_v"] == pytest.approx(3.3, abs=1e-6)
+    assert figures["wake_us"] == pytest.approx(8.2, abs=0.05)
+    assert figures["wake_overshoot_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["pass_oxide_v"] == pytest.approx(3.298, abs=1e-3)
+    assert figures["oxide_max_v"] == pytest.approx(3.298, abs=1e-3)
+
+
+def test_powerdown_oxide_takes_the_worst_device(tmp_path):
+    print("checking that 3.5 V on the restart device's gate outranks 3.298 V on the pass array")
+    figures, errors = simulate(tmp_path, "powerdown", powerdown_circuit(WAKE, DRAW, kick="3.5"))
+    assert not errors
+    assert figures["pass_oxide_v"] == pytest.approx(3.298, abs=1e-3)
+    assert figures["oxide_max_v"] == pytest.approx(3.5, abs=1e-3)
+
+
+def test_powerdown_wake_without_overshoot(tmp_path):
+    print("checking a wake-up that enters the band from below at 119.9 us and never overshoots")
+    signal = "0 1.8 30u 1.8 40u 0.002 110u 0.002 120u 1.8 140u 1.8"
+    figures, errors = simulate(tmp_path, "powerdown", powerdown_circuit(signal, DRAW))
+    assert not errors
+    assert figures["wake_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["wake_us"] == pytest.approx(9.9, abs=0.05)
+
+
+def test_powerdown_unsettled_output_fails(tmp_path):
+    print("checking that an output still outside the band at the end prints no wake-up time")
+    signal = "0 1.8 30u 1.8 40u 0.002 110u 0.002 115u 1.9 140u 1.9"
+    figures, errors = simulate(tmp_path, "powerdown", powerdown_circuit(signal, DRAW))
+    assert errors
+    assert "wake_us" not in figures
+
+
+def test_powerdown_drifting_current_fails(tmp_path):
+    print("checking that a power-down current still falling from 0.5 to 0.1 uA prints no figure")
+    draw = "0 50u 30u 50u 30.1u 0.5u 100u 0.5u 110u 0.1u 110.1u 50u 140u 50u"
+    figures, errors = simulate(tmp_path, "powerdown", powerdown_circuit(WAKE, draw))
+    assert errors
+    assert "pd_current_ua" not in figures
+
+
+def test_powerdown_short_run_fails(tmp_path):
+    print("checking that a run which ends before the wake-up window prints no wake-up time")
+    figures, errors = simulate(tmp_path, "powerdown", powerdown_circuit(WAKE, DRAW, tstop="100u"))
+    assert errors
+    assert "wake_us" not in figures
+
+
+def test_powerdown_missing_hold_fails(tmp_path):
+    print("checking that a deck without the hold node prints no oxide figure")
+    figures, errors = simulate(tmp_path, "powerdown", powerdown_circuit(WAKE, DRAW, hold_node="other"))
+    assert errors
+    assert "oxide_max_v" not in figures
