@@ -69,8 +69,9 @@ let wake_overshoot_mv = (peak_mv gt 0) * abs(peak_mv)
 print wake_us wake_overshoot_mv
 
 * Largest gate oxide voltage of the pass array and of every device that PD drives
-* pass array; holds XHOLD and XPGH; cut XMNRC; NBIAS clamp XNBH; shifter XLU, XLUC, XLBU, XLBUC,
-* XHU, XHD, XHBU, XHBD, XSETC and XRESETC; restart XKICKC and XKICK
+* pass array; holds XHOLD and XPGH; cut XMNRC; NBIAS clamp XNBH; shifter XLATCHUP, XLATCHCASC,
+* XLATCHBUP, XLATCHBCASC, XHOLDUP, XHOLDDOWN, XHOLDBUP, XHOLDBDOWN, XSETC and XRESETC; restart
+* XKICKC and XKICK
 let vin_v = v(vin)
 let vout_v = v(vout)
 let ref = v(vref)

@@ -113,16 +113,19 @@ xnodig SLEEP NODIG VSS VSS sg13_hv_nmos w=4u l=0.45u
 xsetc LATCH VREF RUN VSS sg13_hv_nmos w=2u l=0.5u
 xresetc LATCHB VREF SLEEP VSS sg13_hv_nmos w=2u l=0.5u
 * weak pull-ups, so that the inputs win
-xlu LATCHU HOLDB VIN VIN sg13_hv_pmos w=0.5u l=2u
-xluc LATCH VREF LATCHU LATCHU sg13_hv_pmos w=1u l=0.5u
-xlbu LATCHBU HOLD VIN VIN sg13_hv_pmos w=0.5u l=2u
-xlbuc LATCHB VREF LATCHBU LATCHBU sg13_hv_pmos w=1u l=0.5u
+xlatchup LATCHU HOLDB VIN VIN sg13_hv_pmos w=0.5u l=2u
+xlatchcasc LATCH VREF LATCHU LATCHU sg13_hv_pmos w=1u l=0.5u
+xlatchbup LATCHBU HOLD VIN VIN sg13_hv_pmos w=0.5u l=2u
+xlatchbcasc LATCHB VREF LATCHBU LATCHBU sg13_hv_pmos w=1u l=0.5u
 * HOLD and HOLDB swing from VREF to VIN and drive every PMOS on VIN. Each pull-down is a PMOS
 * to VREF gated from the full-swing pair, in its own well, so it carries nothing once there.
-xhu HOLD HOLDB VIN VIN sg13_hv_pmos w=0.5u l=2u
-xhd VREF LATCH HOLD HOLD sg13_hv_pmos w=2u l=0.5u
-xhbu HOLDB HOLD VIN VIN sg13_hv_pmos w=0.5u l=2u
-xhbd VREF LATCHB HOLDB HOLDB sg13_hv_pmos w=2u l=0.5u
+* The pull-ups hold HOLD at VIN against the hold's gate-drain capacitance to the pass gate.
+* At 0.5u/2u the start-up edge of the gate pulled HOLD down, and the loop-gain bench's supply
+* ramp stopped with "timestep too small" at tt, 2 mA.
+xholdup HOLD HOLDB VIN VIN sg13_hv_pmos w=2u l=0.5u
+xholddown VREF LATCH HOLD HOLD sg13_hv_pmos w=8u l=0.5u
+xholdbup HOLDB HOLD VIN VIN sg13_hv_pmos w=2u l=0.5u
+xholdbdown VREF LATCHB HOLDB HOLDB sg13_hv_pmos w=8u l=0.5u
 * Power up in run: LATCHB held low while VIN ramps
 xpwrup LATCHB VSS cap_cmim w=6u l=6u
 .ends ldo_bias

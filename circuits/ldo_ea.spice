@@ -125,23 +125,10 @@ xfcap FFG VSS cap_cmim w=26u l=26u
 xfp PSRC FFG VIN VIN sg13_hv_pmos w=48u l=1u ng=6
 xfq NSRC FFD VSS VSS sg13_hv_nmos w=24u l=1u ng=6
 
-* Power-down and wake-up
+* Power-down
 * HOLD low holds the pass gate at VIN while the bias, and with it every tail, is off
-xhold GATE HOLD VIN VIN sg13_hv_pmos w=2u l=0.5u
-* Wake-up boost. While VFB sits far below VREF, M1 takes the whole tail and I4 falls. Once I4
-* drops below an eighth of I3, XWD carries the difference, and XWM passes twice it to PDRN,
-* which XNB copies into the tail, a third more tail while the gate slews. In regulation I4 is
-* near I3, XWA holds WX at VIN and the boost is off. Six times the difference took the wake-up
-* at ff, 3.6 V, 85 C to 133 mV of overshoot.
-* one unit of M4, I4 into WX
-xwa WXA OUT2 VIN VIN sg13_hv_pmos w=4u l=2u
-xwac WX PCASC WXA VIN sg13_hv_pmos w=4u l=1u
-* an eighth of M8, I3/8 out of WX
-xwbc WX NCASC WXB VSS sg13_hv_nmos w=1u l=1u
-xwb WXB OUT3 VSS VSS sg13_hv_nmos w=1u l=4u
-* takes the deficit
-xwd WX WX VIN VIN sg13_hv_pmos w=1u l=1u
-* twice the deficit into PDRN
-xwm WMA WX VIN VIN sg13_hv_pmos w=2u l=1u
-xwmc PDRN PCASC WMA VIN sg13_hv_pmos w=2u l=1u
+* Wide, since at 2 mA the sense unit keeps up to about 20 uA of sink on the gate until the gate
+* rises, and HOLD sits only 0.9 V below VIN at 2.1 V. At 2u/0.5u the loop won at ss, 2.1 V,
+* -20 C and 2 mA, and the output stayed at 1.9 V with PD high.
+xhold GATE HOLD VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2
 .ends ldo_ea

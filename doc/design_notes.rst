@@ -825,6 +825,84 @@ blocks as schematics.
      - Open. The defaults stay those of commit 7f4e4e6, from the single-source probe, and
        ``tests/test_model.py`` keeps its assertions.
 
+Power-down
+----------
+
+PD (VDD_DIG logic) raises a level shifter on VIN in ldo_bias. HOLD, its output, sits at VIN while
+the part runs and at VREF in power-down, where it turns on XPGH, which holds PGATE and with it every
+mirror off, and XHOLD, which holds the pass gate at VIN. RUN opens the NCASC replica string in
+power-down, and SLEEP holds NBIAS at VSS. When PD falls, a 0.2 pF kick from PDB_DIG restarts the
+bias, and a boost in ldo_ea adds a third to the tail while VFB sits far below VREF. Figures come
+from the powerdown bench on the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - With the holds' gates between VIN and a PMOS limiter on VREF, HOLD stopped at 2.0 V at
+       slow, the latch never flipped and the regulator went on running with PD high, drawing
+       48.5 uA.
+     - The limiter stops its node a threshold above VREF, 0.8 V at ss, -20 C, with body effect on
+       top, which leaves the cross-coupled PMOS no VSG at 2.1 V.
+     - HOLD and HOLDB are pulled down by a PMOS straight to VREF, gated from a second pair that
+       swings from VSS to VIN behind cascodes on VREF. HOLD sits at VREF in power-down, 0.9 V
+       below VIN at 2.1 V.
+   * - A floor for HOLD from a stack of diodes carrying no current is not one: three NMOS diodes
+       fed by an off PMOS settled at 0.15, 0.36 and 0.25 V at ss, -20 C, tt and ff, 85 C (3.6 V).
+     - At leakage currents each diode drops well under 0.2 V.
+     - Not used. A level with no static current needs a rail, and VREF is the one above 0.3 V in
+       every mode. VDD_DIG is absent while the part runs after a supply order with VIN first.
+   * - With the start-up device cut from NSHIFT by a series NMOS on RUN, the bias never started
+       at tt and the output sat at 1.36 V.
+     - RUN sits only 0.6 to 0.8 V above VSS, and the cut held NSHIFT, and with it the start-up
+       current, near zero.
+     - The cut moved to the bottom of the NCASC replica string (XMNRC). In power-down the
+       start-up device charges the open string to near VIN and then carries nothing.
+   * - The bias took over 20 us to start at 2.1 V, ss, -20 C, after a wake-up and, with the
+       start-up capacitor removed, after the 10 us supply ramp.
+     - The start-up device's current runs through the 740 kOhm NSHIFT string and falls to
+       nanoamps near the bias's lowest supply.
+     - XKICK pulls PGATE down for a few hundred nanoseconds after PD falls. The start-up
+       capacitor stays (next row).
+   * - A start-up capacitor from PGATE to a node SOFT, two diodes fed by a mirror unit, was meant
+       to let go of PGATE once the bias runs. The bias then started only at 29 us on the 10 us
+       ramp at slow, with the output at 1.39 V at 30 us.
+     - Two diodes hold SOFT only above about 1.4 V at ss, -20 C, so SOFT followed PGATE up the
+       ramp and the capacitor never held PGATE low.
+     - Not kept, and the capacitor to VSS stays. W6 is not mended by this change.
+   * - The first kick, with XKICK at 8u/0.5u, drove PGATE to 0.53 V and NBIAS to 2.4 V, and the
+       output overshot to 3.4 V at ff, 3.6 V, 85 C.
+     - The bias ran far above its set point while the kick lasted, and so did the tail.
+     - XKICK at 1u/4u, a few microamps.
+   * - The kick did nothing after the first power-down: KICK started the wake-up at -0.52 V.
+     - The fall of PDB_DIG at PD's rise takes KICK below VSS, where its diode does not conduct.
+     - XKICKR on PD returns KICK to VSS during power-down.
+   * - A boost of six times the deficit gave 133 mV of wake-up overshoot at ff, 3.6 V, 85 C,
+       against 6.8 mV without the boost. Without it the wake-up took 13.0 us at slow.
+     - The tail grew fourfold and the gate overshot its regulating level before VFB came within
+       70 mV of VREF.
+     - Twice the deficit: 2.3 us and 15 mV at fast, 9.9 us and 5 mV at slow (10 uA).
+   * - Right after PD rose the supply current read about 2 uA and fell with the output.
+     - VOUT falls through the divider and the load with a time constant near 8 us at 10 uA, and
+       the transient pull-down's coupling capacitor turns that fall into tail current, which
+       XHOLD then carries.
+     - The bench holds PD high for 80 us and reads the current over its last 5 us. It fails a run
+       whose current moves by more than 0.1 uA between the last two 5 us windows.
+   * - The pass array's gate-drain reads VIN, 3.6 V at the fast corner, in power-down.
+     - XHOLD holds the gate at VIN and the divider and xrmin discharge VOUT to near 0 V.
+     - Not mended (next row).
+   * - A gate held low enough to keep the pass array's gate-drain at 3.3 V at 3.6 V leaks too much
+       at ff, 85 C. The array alone with the divider and xrmin on its drain (DC sweep of its gate,
+       scratch deck) draws 1.09 uA at the gate level that gives 3.29 V, and 0.71 uA at 3.30 V with
+       xrmin switched off, where a gate 10 mV higher or lower gives 3.32 V or 0.88 uA.
+     - The W/L 500 array leaks 6.6 nA at VSG 0 and 2.5 uA at 0.3 V at ff, 85 C, 3.6 V, and VOUT
+       can only rise by that current in the 50 kOhm of the divider and xrmin.
+     - None found in three attempts (the built gate at VIN and the two sweeps). The gate stays at
+       VIN, which keeps the current row, and powerdown_oxide stays unmet at 3.6 V.
+
 Trim search in d_cosim
 ----------------------
 
