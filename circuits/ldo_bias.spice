@@ -45,11 +45,14 @@ xr3 NSHIFT NCASC VSS rppd w=0.5u l=940u
 xrn NCASC NREPLICA VSS rppd w=0.5u l=500u
 * replica of 4u/2u at 10 uA, scaled to 1 uA
 xmnr NREPLICA NREPLICA NRSOURCE VSS sg13_hv_nmos w=1u l=5u
-* RUN closes the string only while the part runs. In power-down the start-up device charges
+* The string is closed only while the part runs. In power-down the start-up device charges
 * NSHIFT and NCASC to near VIN and then carries nothing, and NCASC there keeps the oxide of
 * the NCASC cascodes under 1 V while their drains sit at VIN.
-* wide, about 2 mV at 1 uA with RUN near 1 V at ss, -20 C
+* PDB_DIG closes it once VDD_DIG is up. RUN, which sits only 0.66 V above VSS at ss, -20 C,
+* closes it before that. On RUN alone the string dropped 0.55 V there, NCASC stood 0.7 V high,
+* and a 1.2 V fall of VIN lifted the output by 256 mV at 2 mA.
 xmnrc NRSOURCE RUN VSS VSS sg13_hv_nmos w=20u l=0.5u
+xmnrd NRSOURCE PDB_DIG VSS VSS sg13_hv_nmos w=20u l=0.5u
 
 * Generate PCASC
 * replica of 4u/2u at 8 uA, scaled to 1 uA

@@ -832,8 +832,8 @@ PD (VDD_DIG logic) raises a level shifter on VIN in ldo_bias. HOLD, its output, 
 the part runs and at VREF in power-down, where it turns on XPGH, which holds PGATE and with it every
 mirror off, and XHOLD, which holds the pass gate at VIN. RUN opens the NCASC replica string in
 power-down, and SLEEP holds NBIAS at VSS. When PD falls, a 0.2 pF kick from PDB_DIG restarts the
-bias, and a boost in ldo_ea adds a third to the tail while VFB sits far below VREF. Figures come
-from the powerdown bench on the schematic unless a row says otherwise.
+bias, and the loop brings the output up at the light-load tail's slew. Figures come from the
+powerdown bench on the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -880,11 +880,32 @@ from the powerdown bench on the schematic unless a row says otherwise.
    * - The kick did nothing after the first power-down: KICK started the wake-up at -0.52 V.
      - The fall of PDB_DIG at PD's rise takes KICK below VSS, where its diode does not conduct.
      - XKICKR on PD returns KICK to VSS during power-down.
-   * - A boost of six times the deficit gave 133 mV of wake-up overshoot at ff, 3.6 V, 85 C,
-       against 6.8 mV without the boost. Without it the wake-up took 13.0 us at slow.
-     - The tail grew fourfold and the gate overshot its regulating level before VFB came within
-       70 mV of VREF.
-     - Twice the deficit: 2.3 us and 15 mV at fast, 9.9 us and 5 mV at slow (10 uA).
+   * - A wake-up boost, a copy of I3 against I4 that fed PDRN while I4 fell below an eighth of
+       I3, gave 133 mV of wake-up overshoot at ff, 3.6 V, 85 C with six times the deficit, and
+       15 mV with twice it. With twice it the wake-up at slow took 9.9 us at 10 uA, but overshot
+       by 86.5 mV at 2 mA. A threshold of a thirty-second with eight times the deficit gave 10.3 us
+       and 73.5 mV there.
+     - At 2 mA the gate must travel about 1.2 V, and with the extra tail it reaches the 2 mA
+       level while the output is still low. The load-tracking tail then has to lift it back.
+     - Boost removed. Without it the wake-up at slow takes 13.0 us with 4.0 mV of overshoot at
+       10 uA, and 6.1 us with 20.3 mV at 2 mA, so the 10 us aim is missed at slow.
+   * - With the gate hold at 2u/0.5u the regulator did not power down at ss, 2.1 V, -20 C and
+       2 mA: the output stayed at 1.90 V, the gate at 0.80 V, and VIN gave 2.2 mA.
+     - The load-tracking tail does not depend on the bias. At 2 mA it keeps about 10 uA of sink
+       on the gate, more than the hold gives with HOLD at VREF, 0.9 V below VIN.
+     - XHOLD at 20u/0.5u. The output then falls to 0.8 uV.
+   * - With XHOLD at 100u/0.5u the loop-gain bench's supply ramp stopped with "timestep too small"
+       at tt and 2 mA, and the run named VREF.
+     - The hold's gate-drain capacitance couples the start-up edge of the pass gate into HOLD,
+       which a 0.5u/2u pull-up held only weakly.
+     - XHOLD at 20u/0.5u, the pull-ups of HOLD and HOLDB at 2u/0.5u and their pull-downs at
+       8u/0.5u, which ran the same ramp to its end.
+   * - With the wake-up boost still in place, a load that draws its full current down to about
+       0.2 V (a current source shaped by a tanh of VOUT) raised the wake-up overshoot at slow and
+       2 mA from 86.5 to 119 mV.
+     - While the output rises, a resistor draws less than 2 mA, so the charge left over is smaller.
+     - The bench keeps the resistive load, which stops drawing once the output has fallen and
+       needs no source that pulls VOUT below VSS in power-down.
    * - Right after PD rose the supply current read about 2 uA and fell with the output.
      - VOUT falls through the divider and the load with a time constant near 8 us at 10 uA, and
        the transient pull-down's coupling capacitor turns that fall into tail current, which

@@ -120,17 +120,54 @@ at least 10.8 dB (tt, 2 mA) and an operating point of 1.7978 to 1.8018 V. It end
 | VIN | supply | 2.1 to 3.6 V | Input rail of ldo_bias and ldo_core |
 | VSS | ground | 0 V | |
 | VOUT | output | 1.8 V | 10 uA to 2 mA; also supplies the divider's switches and the comparator |
-| VREF | input | 1.2 V | Reference, drives only the gate of M1 |
+| VREF | input | 1.2 V | Reference for the gate of M1; also the low level of the power-down drive, which draws current from it only while PD changes |
 | VDD_DIG | supply | 1.08 to 1.32 V | Trim logic and level-shifter inputs; may come up after VIN |
 | TRIM[4:0] | input | VDD_DIG logic | Tap code, 10000 nominal, a higher code gives a higher VOUT |
 | TRIM_HALF | input | VDD_DIG logic | High while the comparator decides; selects the tap half a step lower |
 | CLK | input | VDD_DIG logic | Comparator clock, low outside trim |
 | VTRIM | input | 1.8 V | Tester reference for the comparator |
 | CMP | output | VDD_DIG logic | High when VOUT is above VTRIM |
+| PD | input | VDD_DIG logic | High powers the regulator down; reads low while VDD_DIG is absent |
 
 While VDD_DIG is absent the divider holds code 10000 with TRIM_HALF low, so VOUT regulates near
 1.8 V whatever the supply order. The trim clock runs at 1 MHz at most. Every decision of the search
 follows at least 5 us after the last code change, and the comparator is clocked once per decision.
+
+## Power-down
+
+You raise PD to power the regulator down, for example while the column banks are off between
+frames. PD is VDD_DIG logic and reads low while VDD_DIG is absent, so the regulator runs at code
+10000 whatever the supply order. A level shifter on VIN in ldo_bias turns PD into HOLD, which sits
+at VIN while the part runs and at VREF in power-down. HOLD turns on two PMOS holds, one on the bias
+block's mirror gate, which stops every bias current, and one on the pass gate, which holds the pass
+array off whatever the amplifier does. The divider and the minimum load then discharge VOUT, with
+no switch in the divider's string. When PD falls, a short kick restarts the bias, and the loop brings
+VOUT back at the light-load tail's slew. The shifter draws no static current from VIN, and the supply
+current in power-down is the leakage of the pass array and the blocks.
+
+The `powerdown` bench regulates from a supply ramp, raises PD at 30 us, holds it for 80 us and
+lowers it at 110 us, with a resistive load of 10 uA or 2 mA at 1.8 V. It prints the supply current
+over the last 5 us of power-down, the wake-up time to within 1% of the output before power-down,
+the wake-up overshoot and the largest gate oxide voltage of the pass array and of every device that
+PD drives. The figures below come from `signoff sim signoff/ldo.toml powerdown --schematic` on
+commit 1fa285c.
+
+| Corner | Load | Current in power-down (uA) | Wake-up (us) | Overshoot (mV) | Largest oxide voltage (V) |
+|---|---|---|---|---|---|
+| tt | 10 uA | 0.034 | 6.71 | 2.4 | 3.333 |
+| tt | 2 mA | 0.004 | 2.77 | 0.2 | 3.333 |
+| slow | 10 uA | 0.043 | 12.90 | 2.5 | 2.101 |
+| slow | 2 mA | 0.003 | 6.14 | 19.4 | 2.102 |
+| fast | 10 uA | 0.038 | 3.49 | 6.0 | 3.634 |
+| fast | 2 mA | 0.014 | 1.83 | 0.2 | 3.634 |
+| tt, 3.6 V, 85 C | 10 uA | 0.042 | 4.96 | 4.1 | 3.635 |
+| slow, 3.6 V, 85 C | 10 uA | 0.061 | 6.96 | 2.9 | 3.635 |
+
+Two items stay open. The pass array's gate-drain voltage reaches VIN in power-down, 3.6 V at the
+fast corner, because the hold keeps the gate at VIN and VOUT falls to 0 V. A gate held low enough to
+keep it at 3.3 V makes the W/L 500 array leak 0.7 to 1.1 uA at ff, 85 C, against the 1 uA limit on
+the whole part (design notes, section Power-down). The wake-up at slow and 10 uA takes 12.9 us,
+which misses the aim of 10 us.
 
 ## Trim
 
