@@ -17,7 +17,7 @@ vtrim TRIMSRC 0 pwl(0 0 10u 1.8)
 rvtrim TRIMSRC VTRIM 1k
 
 * Regulator, load and short behind one sense source
-xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 vsense VOUT LOADNODE 0
 iload LOADNODE 0 200u
 

@@ -397,7 +397,7 @@ vpd PDSRC 0 0
 {logic_block(program, vdd_dig)}
 
 * Regulator at the trim point
-xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP PDSRC ldo
 iload VOUT 0 {TRIM_POINT['iload']}
 ccmp CMP 0 10f
 
@@ -489,7 +489,7 @@ vpd PDSRC 0 0
 {logic_block(program, vdd_dig)}
 
 * Regulator through the supply and load grid
-xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP ldo
+xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP PDSRC ldo
 iload VOUT 0 {stepped_pwl(schedule, 1, RAMP)}
 ccmp CMP 0 10f
 
