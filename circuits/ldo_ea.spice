@@ -125,7 +125,6 @@ xfcap FFG VSS cap_cmim w=26u l=26u
 xfp PSRC FFG VIN VIN sg13_hv_pmos w=48u l=1u ng=6
 xfq NSRC FFD VSS VSS sg13_hv_nmos w=24u l=1u ng=6
 
-<<<<<<< HEAD
 * Current limit
 * The limit acts only while VOUT sits below the threshold of XLK, far below the set point, so
 * the saturated sense unit never clamps the gate while the pass array is in triode near dropout.
@@ -164,12 +163,11 @@ xlmc OUT2 NCASC LMC VSS sg13_hv_nmos w=12u l=1u ng=2
 * W/L 15 in 3 um2, so that OUT3 carries little more capacitance in regulation
 xle OUT3 OUT3 LSW VSS sg13_hv_nmos w=6.75u l=0.45u
 xlsw LSW LK VSS VSS sg13_hv_nmos w=20u l=0.5u
-=======
+
 * Power-down
 * HOLD low holds the pass gate at VIN while the bias, and with it every tail, is off
 * Wide, since at 2 mA the sense unit keeps up to about 20 uA of sink on the gate until the gate
 * rises, and HOLD sits only 0.9 V below VIN at 2.1 V. At 2u/0.5u the loop won at ss, 2.1 V,
 * -20 C and 2 mA, and the output stayed at 1.9 V with PD high.
 xhold GATE HOLD VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2
->>>>>>> work-pd
 .ends ldo_ea
