@@ -33,6 +33,12 @@ BEFORE_WINDOW = (55e-6, 60e-6)
 LOW_WINDOW = (60e-6, 100e-6)
 MODEL_SAMPLE_NS = 20
 
+# Block simulations for the modes: the project's powerdown bench at 10 uA and its short bench
+MODE_BENCHES = {"powerdown": ["pd_current_ua", "wake_us"], "short": ["short_current_ma"]}
+MODE_LOAD = "10u"
+BENCH_INCLUDE = ".include circuits/ldo.spice"
+PRINTED = re.compile(r"(?m)^(\w+) = (\S+)$")
+
 # Detector ramps: VOUT forced from 2.15 V down in steps of 100 mV at each rate, in V/s, with a
 # hold after each, so that every ramp starts from a settled detector
 FORCED_LEVEL = 2.15
@@ -527,6 +533,29 @@ let vout_step = v(vout)
 wrdata loadstep.txt vout_step""")
 
 
+def mode_deck(root, bench, header, netlist, ldo):
+    """A bench deck of the project run on the corner's models and cells, its own parameters dropped."""
+    text = (root / "benches" / f"{bench}.spice").read_text()
+    if text.count(BENCH_INCLUDE) != 1:
+        raise MeasureError(f"benches/{bench}.spice does not include circuits/ldo.spice exactly once")
+    lines = [line for line in text.splitlines() if not line.startswith(".param ")]
+    text = "\n".join(lines) + "\n"
+    return text.replace(BENCH_INCLUDE, f".include {header}\n.include {netlist}\n{ldo}\n.param iload={MODE_LOAD}")
+
+
+def printed_figures(text, names, bench):
+    """The named figures that a bench deck printed, each exactly once."""
+    found = {}
+    for name, value in PRINTED.findall(text):
+        if name in found:
+            raise MeasureError(f"{bench} printed {name} twice")
+        found[name] = number(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{bench} printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
 def model_testbench(parameters, vdd):
     overrides = ",\n        ".join(f".{name}({value:.8g})" for name, value in parameters.items())
     start_ns, edge_ns, end_ns = STEP_AT * 1e9, STEP_EDGE * 1e9, STEP_END * 1e9
@@ -659,6 +688,13 @@ def main():
     times, columns = read_columns(folder / "loadstep.txt", ["vout_step"])
     transistor = undershoot(times, columns["vout_step"])
 
+    # Power-down current, wake-up time and short-circuit current of the transistors
+    modes = {}
+    for bench, names in MODE_BENCHES.items():
+        print(f"model: {bench} bench at {MODE_LOAD}", flush=True)
+        text = run_deck(mode_deck(root, bench, header, netlist, ldo), folder / f"model_{bench}.spice")
+        modes.update(printed_figures(text, names, bench))
+
     # Model on the same step
     print("model: model load step in Icarus", flush=True)
     parameters = {
@@ -674,6 +710,8 @@ def main():
         "GATE_10U": operating["10u"][1], "GATE_VIN": vdd,
         "PULLDOWN_GAIN": gain, "PULLDOWN_TAU": lag,
         "COUT": cout, "CM": MILLER_CAP, "RZ": ZERO_RESISTOR,
+        "WAKE_TIME": modes["wake_us"] * 1e-6, "PD_CURRENT": modes["pd_current_ua"] * 1e-6,
+        "CURRENT_LIMIT": modes["short_current_ma"] * 1e-3,
     }
     (times, values), states = run_model(root, folder, parameters, vdd)
     modelled = undershoot(times, values)
@@ -714,6 +752,9 @@ def main():
     figure("pulldown_gain_pf", gain * 1e12)
     figure("pulldown_tau_ns", lag * 1e9)
     figure("pulldown_fit_residual", residual)
+    figure("wake_us", modes["wake_us"])
+    figure("pd_current_ua", modes["pd_current_ua"])
+    figure("short_current_ma", modes["short_current_ma"])
     print(f"model: finished in {time.monotonic() - started:.0f} s", flush=True)
     return 0
 

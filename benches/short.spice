@@ -56,18 +56,18 @@ let short_current_ma = 1000 * short_a
 
 * Recovery into 18 mV of the output before the short
 * A run outside the band over its last 5 us has not recovered, so it fails.
-let error_v = abs(v(vout) - vout_op_v) - 0.018
-meas tran error_short min error_v from=35u to=38u
-if error_short <= 0
+let excess_v = abs(v(vout) - vout_op_v) - 0.018
+meas tran excess_short min excess_v from=35u to=38u
+if excess_short <= 0
   echo Error: the short did not pull the output out of the band
   quit 1
 end
-meas tran error_end max error_v from=63u to=68u
-if error_end > 0
+meas tran excess_end max excess_v from=63u to=68u
+if excess_end > 0
   echo Error: the output is not back within 18 mV by the end of the run
   quit 1
 end
-meas tran recovered_at when error_v=0 cross=last from=38u to=68u
+meas tran recovered_at when excess_v=0 cross=last from=38u to=68u
 let short_recovery_us = 1e6 * (recovered_at - 38e-6)
 
 * Overshoot after the short ends, zero when the output stays below its level before the short
