@@ -887,8 +887,8 @@ powerdown bench on the schematic unless a row says otherwise.
        and 73.5 mV there.
      - At 2 mA the gate must travel about 1.2 V, and with the extra tail it reaches the 2 mA
        level while the output is still low. The load-tracking tail then has to lift it back.
-     - Boost removed. Without it the wake-up at slow takes 13.0 us with 4.0 mV of overshoot at
-       10 uA, and 6.1 us with 20.3 mV at 2 mA, so the 10 us aim is missed at slow.
+     - Boost removed. Without it the wake-up at slow takes 14.7 us with 0.8 mV of overshoot at
+       10 uA, and 6.5 us with 9.9 mV at 2 mA, so the 10 us aim is missed at slow.
    * - With the gate hold at 2u/0.5u the regulator did not power down at ss, 2.1 V, -20 C and
        2 mA: the output stayed at 1.90 V, the gate at 0.80 V, and VIN gave 2.2 mA.
      - The load-tracking tail does not depend on the bias. At 2 mA it keeps about 10 uA of sink
@@ -912,6 +912,19 @@ powerdown bench on the schematic unless a row says otherwise.
        XHOLD then carries.
      - The bench holds PD high for 80 us and reads the current over its last 5 us. It fails a run
        whose current moves by more than 0.1 uA between the last two 5 us windows.
+   * - With the string closed by RUN alone, NCASC stood 1.89 V at ss, 3.6 V, -20 C against
+       1.17 V before power-down was added, and a 1.2 V fall of VIN lifted the output by 256 mV at
+       2 mA (linestep, slow), against 113 mV before.
+     - RUN sits only 0.66 V above VSS at ss, -20 C, below the cut's threshold, so the cut dropped
+       0.55 V at 1 uA. The higher NCASC lengthened the bias collapse on the VIN fall.
+     - A second cut on PDB_DIG, which closes the string once VDD_DIG is up. The same step gives
+       111.6 mV.
+   * - At the wake-up the pass gate rose 33 mV above VIN for a few tens of nanoseconds, and the
+       pass array's gate-drain read 3.333 V at tt, 3.3 V.
+     - HOLD rises from VREF to VIN when PD falls and couples into the floating gate through the
+       hold's gate-drain capacitance.
+     - Not mended. The row on the pass array's oxide is unmet at the fast corner anyway (next
+       rows).
    * - The pass array's gate-drain reads VIN, 3.6 V at the fast corner, in power-down.
      - XHOLD holds the gate at VIN and the divider and xrmin discharge VOUT to near 0 V.
      - Not mended (next row).

@@ -150,24 +150,27 @@ lowers it at 110 us, with a resistive load of 10 uA or 2 mA at 1.8 V. It prints 
 over the last 5 us of power-down, the wake-up time to within 1% of the output before power-down,
 the wake-up overshoot and the largest gate oxide voltage of the pass array and of every device that
 PD drives. The figures below come from `signoff sim signoff/ldo.toml powerdown --schematic` on
-commit 1fa285c.
+commit ca54829.
 
 | Corner | Load | Current in power-down (uA) | Wake-up (us) | Overshoot (mV) | Largest oxide voltage (V) |
 |---|---|---|---|---|---|
-| tt | 10 uA | 0.034 | 6.71 | 2.4 | 3.333 |
-| tt | 2 mA | 0.004 | 2.77 | 0.2 | 3.333 |
-| slow | 10 uA | 0.043 | 12.90 | 2.5 | 2.101 |
-| slow | 2 mA | 0.003 | 6.14 | 19.4 | 2.102 |
-| fast | 10 uA | 0.038 | 3.49 | 6.0 | 3.634 |
-| fast | 2 mA | 0.014 | 1.83 | 0.2 | 3.634 |
-| tt, 3.6 V, 85 C | 10 uA | 0.042 | 4.96 | 4.1 | 3.635 |
-| slow, 3.6 V, 85 C | 10 uA | 0.061 | 6.96 | 2.9 | 3.635 |
+| tt | 10 uA | 0.034 | 6.56 | 2.4 | 3.333 |
+| tt | 2 mA | 0.004 | 2.66 | 0.1 | 3.333 |
+| slow | 10 uA | 0.042 | 14.70 | 0.8 | 2.101 |
+| slow | 2 mA | 0.003 | 6.54 | 9.9 | 2.102 |
+| fast | 10 uA | 0.038 | 3.49 | 6.0 | 3.636 |
+| fast | 2 mA | 0.014 | 1.82 | 0.2 | 3.637 |
+| tt, 3.6 V, 85 C | 10 uA | 0.042 | 4.91 | 4.1 | 3.636 |
+| tt, 3.6 V, 85 C | 2 mA | 0.007 | 2.41 | 0.3 | 3.636 |
+| slow, 3.6 V, 85 C | 10 uA | 0.061 | 6.76 | 2.9 | 3.635 |
+| slow, 3.6 V, 85 C | 2 mA | 0.006 | 3.18 | 0.5 | 3.636 |
 
 Two items stay open. The pass array's gate-drain voltage reaches VIN in power-down, 3.6 V at the
 fast corner, because the hold keeps the gate at VIN and VOUT falls to 0 V. A gate held low enough to
 keep it at 3.3 V makes the W/L 500 array leak 0.7 to 1.1 uA at ff, 85 C, against the 1 uA limit on
-the whole part (design notes, section Power-down). The wake-up at slow and 10 uA takes 12.9 us,
-which misses the aim of 10 us.
+the whole part (design notes, section Power-down). The pass gate also rises about 35 mV above VIN
+for a few tens of nanoseconds when PD falls, which gives 3.333 V at tt. The wake-up at slow and
+10 uA takes 14.7 us, which misses the aim of 10 us.
 
 ## Trim
 
