@@ -18,7 +18,7 @@ vcode0 LOW 0 0
 * Core under test, with the bias block, the divider and 200 pF of cap_cmim as its loads
 * The comparator stays out: its idle state is not defined at the operating point, and a
 * latch left midway draws microamps from VOUT that add to the 10 uA load.
-xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF VOUT HOLD ldo_bias
+xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF HOLD ldo_bias
 xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
 xcout0 VOUT 0 cap_cmim w=183u l=183u

@@ -403,7 +403,7 @@ destroy all""")
 {bench_sources(vdd, vdd_dig)}
 
 * Regulator blocks with the loop opened at VFB
-xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF VOUT HOLD ldo_bias
+xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF HOLD ldo_bias
 xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
 xcomparator VOUT 0 VDD_DIG LOW VTRIM CMP ldo_comparator

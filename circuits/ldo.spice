@@ -6,7 +6,7 @@
 .include ldo_comparator.spice
 
 .subckt ldo VIN VSS VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM CMP PD
-xbias VIN VSS NBIAS NCASC PCASC PD VDD_DIG VREF VOUT HOLD ldo_bias
+xbias VIN VSS NBIAS NCASC PCASC PD VDD_DIG VREF HOLD ldo_bias
 xcore VIN VSS VREF VFB VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT VSS VFB VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF ldo_divider
 xcomparator VOUT VSS VDD_DIG CLK VTRIM CMP ldo_comparator

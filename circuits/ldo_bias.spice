@@ -1,6 +1,6 @@
 * ldo_bias: cascode constant-gm bias
 
-.subckt ldo_bias VIN VSS NBIAS NCASC PCASC PD VDD_DIG VREF VOUT HOLD
+.subckt ldo_bias VIN VSS NBIAS NCASC PCASC PD VDD_DIG VREF HOLD
 
 * Mirror the core current
 * 0.5 uA units, moderate inversion for matching, long L for output resistance
@@ -48,10 +48,10 @@ xmnr NREPLICA NREPLICA NRSOURCE VSS sg13_hv_nmos w=1u l=5u
 * The string is closed only while the part runs. In power-down the start-up device charges
 * NSHIFT and NCASC to near VIN and then carries nothing, and NCASC there keeps the oxide of
 * the NCASC cascodes under 1 V while their drains sit at VIN.
-* PDB_DIG closes it once VDD_DIG is up. RUN, which sits only 0.66 V above VSS at ss, -20 C,
-* closes it before that. On RUN alone the string dropped 0.55 V there, NCASC stood 0.7 V high,
-* and a 1.2 V fall of VIN lifted the output by 256 mV at 2 mA.
-xmnrc NRSOURCE RUN VSS VSS sg13_hv_nmos w=20u l=0.5u
+* PDB_DIG closes it once VDD_DIG is up, NODIG before that. RUN, 0.66 V above VSS at ss,
+* -20 C, left 0.55 V across the cut there, NCASC 0.7 V high and a 1.2 V fall of VIN lifted the
+* output by 256 mV at 2 mA.
+xmnrc NRSOURCE NODIG VSS VSS sg13_hv_nmos w=20u l=0.5u
 xmnrd NRSOURCE PDB_DIG VSS VSS sg13_hv_nmos w=20u l=0.5u
 
 * Generate PCASC
@@ -102,8 +102,12 @@ xkick KICKMID KICK VSS VSS sg13_hv_nmos w=1u l=4u
 * PD and its complement on VDD_DIG
 xpdinvp PDB_DIG PD VDD_DIG VDD_DIG sg13_hv_pmos w=1u l=0.4u
 xpdinvn PDB_DIG PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-* Detect missing VDD_DIG on VOUT, as the divider does, so that PD then reads low
-xnodigp NODIG VDD_DIG VOUT VOUT sg13_hv_pmos w=0.5u l=20u
+* Detect missing VDD_DIG, so that PD then reads low and the string closes
+* On VREF, which is up whenever the part runs. A detector on VOUT, as in the divider, reads
+* nothing until the output is up, and at ss, -20 C the supply ramp without VDD_DIG then left
+* LATCHB floating and stopped with "timestep too small" in supply_order. With VDD_DIG at
+* 1.08 V the PMOS has 0.12 V of VSG and draws nanoamps at most.
+xnodigp NODIG VDD_DIG VREF VREF sg13_hv_pmos w=0.5u l=20u
 xnodign NODIG VDD_DIG VSS VSS sg13_hv_nmos w=1u l=0.45u
 * Inputs: set with PD while VDD_DIG is present, reset with PD low or VDD_DIG missing
 xset RUN PD SETMID VSS sg13_hv_nmos w=4u l=0.45u
@@ -117,18 +121,20 @@ xsetc LATCH VREF RUN VSS sg13_hv_nmos w=2u l=0.5u
 xresetc LATCHB VREF SLEEP VSS sg13_hv_nmos w=2u l=0.5u
 * weak pull-ups, so that the inputs win
 xlatchup LATCHU HOLDB VIN VIN sg13_hv_pmos w=0.5u l=2u
-xlatchcasc LATCH VREF LATCHU LATCHU sg13_hv_pmos w=1u l=0.5u
+xlatchcasc LATCH VREF LATCHU VIN sg13_hv_pmos w=1u l=0.5u
 xlatchbup LATCHBU HOLD VIN VIN sg13_hv_pmos w=0.5u l=2u
-xlatchbcasc LATCHB VREF LATCHBU LATCHBU sg13_hv_pmos w=1u l=0.5u
+xlatchbcasc LATCHB VREF LATCHBU VIN sg13_hv_pmos w=1u l=0.5u
 * HOLD and HOLDB swing from VREF to VIN and drive every PMOS on VIN. Each pull-down is a PMOS
-* to VREF gated from the full-swing pair, in its own well, so it carries nothing once there.
+* to VREF gated from the full-swing pair, so it carries nothing once there. Wells sit on VIN.
+* With each pull-down and cascode in a well of its own, tied to its source, the loop-gain bench's
+* operating point from a supply ramp went to NaN at tt.
 * The pull-ups hold HOLD at VIN against the hold's gate-drain capacitance to the pass gate.
 * At 0.5u/2u the start-up edge of the gate pulled HOLD down, and the loop-gain bench's supply
 * ramp stopped with "timestep too small" at tt, 2 mA.
 xholdup HOLD HOLDB VIN VIN sg13_hv_pmos w=2u l=0.5u
-xholddown VREF LATCH HOLD HOLD sg13_hv_pmos w=8u l=0.5u
+xholddown VREF LATCH HOLD VIN sg13_hv_pmos w=8u l=0.5u
 xholdbup HOLDB HOLD VIN VIN sg13_hv_pmos w=2u l=0.5u
-xholdbdown VREF LATCHB HOLDB HOLDB sg13_hv_pmos w=8u l=0.5u
+xholdbdown VREF LATCHB HOLDB VIN sg13_hv_pmos w=8u l=0.5u
 * Power up in run: LATCHB held low while VIN ramps
 xpwrup LATCHB VSS cap_cmim w=6u l=6u
 .ends ldo_bias

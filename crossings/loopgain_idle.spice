@@ -16,7 +16,7 @@ vtrim TRIMSRC 0 1.8
 rvtrim TRIMSRC VTRIM 1k
 
 * Regulator blocks, wired as in ldo with the loop opened at VFB
-xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF VOUT HOLD ldo_bias
+xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF HOLD ldo_bias
 xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
 xcomparator VOUT 0 VDD_DIG LOW VTRIM CMP ldo_comparator
