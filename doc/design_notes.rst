@@ -830,8 +830,9 @@ Power-down
 
 PD (VDD_DIG logic) raises a level shifter on VIN in ldo_bias. HOLD, its output, sits at VIN while
 the part runs and at VREF in power-down, where it turns on XPGH, which holds PGATE and with it every
-mirror off, and XHOLD, which holds the pass gate at VIN. RUN opens the NCASC replica string in
-power-down, and SLEEP holds NBIAS at VSS. When PD falls, a 0.2 pF kick from PDB_DIG restarts the
+mirror off, and XHOLD, which holds the pass gate at VIN. The NCASC replica string is closed by
+PDB_DIG, or by NODIG while VDD_DIG is absent, and opens in power-down, and SLEEP holds NBIAS at
+VSS. When PD falls, a 0.2 pF kick from PDB_DIG restarts the
 bias, and the loop brings the output up at the light-load tail's slew. Figures come from the
 powerdown bench on the schematic unless a row says otherwise.
 
@@ -917,8 +918,21 @@ powerdown bench on the schematic unless a row says otherwise.
        2 mA (linestep, slow), against 113 mV before.
      - RUN sits only 0.66 V above VSS at ss, -20 C, below the cut's threshold, so the cut dropped
        0.55 V at 1 uA. The higher NCASC lengthened the bias collapse on the VIN fall.
-     - A second cut on PDB_DIG, which closes the string once VDD_DIG is up. The same step gives
-       111.6 mV.
+     - The string is closed by PDB_DIG once VDD_DIG is up and by NODIG before that. The same step
+       gives 111.6 mV.
+   * - supply_order at slow with PD low stopped with "timestep too small" at 20.2 us, naming VIN,
+       while the output was still rising at 0.8 V.
+     - NODIG came from a detector on VOUT, as in the divider, so until the output was up nothing
+       held LATCHB, which floated at 0.21 V, and the string's cut on RUN kept the bias slow. NODIG
+       then rose with VOUT and snapped LATCHB to VSS.
+     - The detector runs on VREF, which is up whenever the part runs. The same run ends at
+       1.7983 V with VDD_DIG absent and a handover of 27.6 mV.
+   * - The loop-gain bench's operating point from its supply ramp went to NaN at tt, with
+       "timestep too small" naming VREF, while the powerdown and supply_order benches ran.
+     - The shifter's PMOS pull-downs and cascodes sat each in a well tied to its own source, all
+       at VSS when the ramp starts. Removing the latch, and keeping everything else, ran the ramp.
+     - Every well of the shifter on VIN. The pull-downs then leave HOLD a little above VREF at
+       3.6 V through body effect, which the holds do not need.
    * - At the wake-up the pass gate rose 33 mV above VIN for a few tens of nanoseconds, and the
        pass array's gate-drain read 3.333 V at tt, 3.3 V.
      - HOLD rises from VREF to VIN when PD falls and couples into the floating gate through the
