@@ -121,13 +121,14 @@ xsetc LATCH VREF RUN VSS sg13_hv_nmos w=2u l=0.5u
 xresetc LATCHB VREF SLEEP VSS sg13_hv_nmos w=2u l=0.5u
 * weak pull-ups, so that the inputs win
 xlatchup LATCHU HOLDB VIN VIN sg13_hv_pmos w=0.5u l=2u
-xlatchcasc LATCH VREF LATCHU VIN sg13_hv_pmos w=1u l=0.5u
+xlatchcasc LATCH VREF LATCHU LATCHU sg13_hv_pmos w=1u l=0.5u
 xlatchbup LATCHBU HOLD VIN VIN sg13_hv_pmos w=0.5u l=2u
-xlatchbcasc LATCHB VREF LATCHBU VIN sg13_hv_pmos w=1u l=0.5u
+xlatchbcasc LATCHB VREF LATCHBU LATCHBU sg13_hv_pmos w=1u l=0.5u
 * HOLD and HOLDB swing from VREF to VIN and drive every PMOS on VIN. Each pull-down is a PMOS
-* to VREF gated from the full-swing pair, so it carries nothing once there. Wells sit on VIN.
-* With each pull-down and cascode in a well of its own, tied to its source, the loop-gain bench's
-* operating point from a supply ramp went to NaN at tt.
+* to VREF gated from the full-swing pair, so it carries nothing once there. Its well sits on VIN:
+* in a well tied to HOLD the loop-gain bench's operating point from a supply ramp went to NaN at
+* tt. The cascodes above keep wells of their own, since on VIN the powerdown bench stopped with
+* "timestep too small" as PD rose at tt, 2 mA.
 * The pull-ups hold HOLD at VIN against the hold's gate-drain capacitance to the pass gate.
 * At 0.5u/2u the start-up edge of the gate pulled HOLD down, and the loop-gain bench's supply
 * ramp stopped with "timestep too small" at tt, 2 mA.

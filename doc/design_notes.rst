@@ -931,8 +931,10 @@ powerdown bench on the schematic unless a row says otherwise.
        "timestep too small" naming VREF, while the powerdown and supply_order benches ran.
      - The shifter's PMOS pull-downs and cascodes sat each in a well tied to its own source, all
        at VSS when the ramp starts. Removing the latch, and keeping everything else, ran the ramp.
-     - Every well of the shifter on VIN. The pull-downs then leave HOLD a little above VREF at
-       3.6 V through body effect, which the holds do not need.
+     - The wells of the two pull-downs on VIN, which ran the ramp. With the cascodes' wells on VIN
+       too, the powerdown bench stopped with "timestep too small" as PD rose (tt, 2 mA, and slow
+       at 3.6 V and 85 C), so they keep wells of their own. Through body effect the pull-downs
+       leave HOLD a little above VREF at 3.6 V, which the holds do not need.
    * - At the wake-up the pass gate rose 33 mV above VIN for a few tens of nanoseconds, and the
        pass array's gate-drain read 3.333 V at tt, 3.3 V.
      - HOLD rises from VREF to VIN when PD falls and couples into the floating gate through the
