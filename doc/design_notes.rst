@@ -839,8 +839,9 @@ Power-down
 
 PD (VDD_DIG logic) raises a level shifter on VIN in ldo_bias. HOLD, its output, sits at VIN while
 the part runs and at VREF in power-down, where it turns on XPGH, which holds PGATE and with it every
-mirror off, and XHOLD, which holds the pass gate at VIN. RUN opens the NCASC replica string in
-power-down, and SLEEP holds NBIAS at VSS. When PD falls, a 0.2 pF kick from PDB_DIG restarts the
+mirror off, and XHOLD, which holds the pass gate at VIN. The NCASC replica string is closed by
+PDB_DIG, or by NODIG while VDD_DIG is absent, and opens in power-down, and SLEEP holds NBIAS at
+VSS. When PD falls, a 0.2 pF kick from PDB_DIG restarts the
 bias, and the loop brings the output up at the light-load tail's slew. Figures come from the
 powerdown bench on the schematic unless a row says otherwise.
 
@@ -896,8 +897,8 @@ powerdown bench on the schematic unless a row says otherwise.
        and 73.5 mV there.
      - At 2 mA the gate must travel about 1.2 V, and with the extra tail it reaches the 2 mA
        level while the output is still low. The load-tracking tail then has to lift it back.
-     - Boost removed. Without it the wake-up at slow takes 13.0 us with 4.0 mV of overshoot at
-       10 uA, and 6.1 us with 20.3 mV at 2 mA, so the 10 us aim is missed at slow.
+     - Boost removed. Without it the wake-up at slow takes 14.7 us with 0.8 mV of overshoot at
+       10 uA, and 6.5 us with 9.9 mV at 2 mA, so the 10 us aim is missed at slow.
    * - With the gate hold at 2u/0.5u the regulator did not power down at ss, 2.1 V, -20 C and
        2 mA: the output stayed at 1.90 V, the gate at 0.80 V, and VIN gave 2.2 mA.
      - The load-tracking tail does not depend on the bias. At 2 mA it keeps about 10 uA of sink
@@ -921,6 +922,34 @@ powerdown bench on the schematic unless a row says otherwise.
        XHOLD then carries.
      - The bench holds PD high for 80 us and reads the current over its last 5 us. It fails a run
        whose current moves by more than 0.1 uA between the last two 5 us windows.
+   * - With the string closed by RUN alone, NCASC stood 1.89 V at ss, 3.6 V, -20 C against
+       1.17 V before power-down was added, and a 1.2 V fall of VIN lifted the output by 256 mV at
+       2 mA (linestep, slow), against 113 mV before.
+     - RUN sits only 0.66 V above VSS at ss, -20 C, below the cut's threshold, so the cut dropped
+       0.55 V at 1 uA. The higher NCASC lengthened the bias collapse on the VIN fall.
+     - The string is closed by PDB_DIG once VDD_DIG is up and by NODIG before that. The same step
+       gives 111.6 mV.
+   * - supply_order at slow with PD low stopped with "timestep too small" at 20.2 us, naming VIN,
+       while the output was still rising at 0.8 V.
+     - NODIG came from a detector on VOUT, as in the divider, so until the output was up nothing
+       held LATCHB, which floated at 0.21 V, and the string's cut on RUN kept the bias slow. NODIG
+       then rose with VOUT and snapped LATCHB to VSS.
+     - The detector runs on VREF, which is up whenever the part runs. The same run ends at
+       1.7983 V with VDD_DIG absent and a handover of 27.6 mV.
+   * - The loop-gain bench's operating point from its supply ramp went to NaN at tt, with
+       "timestep too small" naming VREF, while the powerdown and supply_order benches ran.
+     - The shifter's PMOS pull-downs and cascodes sat each in a well tied to its own source, all
+       at VSS when the ramp starts. Removing the latch, and keeping everything else, ran the ramp.
+     - The wells of the two pull-downs on VIN, which ran the ramp. With the cascodes' wells on VIN
+       too, the powerdown bench stopped with "timestep too small" as PD rose (tt, 2 mA, and slow
+       at 3.6 V and 85 C), so they keep wells of their own. Through body effect the pull-downs
+       leave HOLD a little above VREF at 3.6 V, which the holds do not need.
+   * - At the wake-up the pass gate rose 33 mV above VIN for a few tens of nanoseconds, and the
+       pass array's gate-drain read 3.333 V at tt, 3.3 V.
+     - HOLD rises from VREF to VIN when PD falls and couples into the floating gate through the
+       hold's gate-drain capacitance.
+     - Not mended. The row on the pass array's oxide is unmet at the fast corner anyway (next
+       rows).
    * - The pass array's gate-drain reads VIN, 3.6 V at the fast corner, in power-down.
      - XHOLD holds the gate at VIN and the divider and xrmin discharge VOUT to near 0 V.
      - Not mended (next row).
