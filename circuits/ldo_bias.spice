@@ -132,10 +132,13 @@ xlatchbcasc LATCHB VREF LATCHBU LATCHBU sg13_hv_pmos w=1u l=0.5u
 * The pull-ups hold HOLD at VIN against the hold's gate-drain capacitance to the pass gate.
 * At 0.5u/2u the start-up edge of the gate pulled HOLD down, and the loop-gain bench's supply
 * ramp stopped with "timestep too small" at tt, 2 mA.
+* The pull-downs are no wider than the pull-ups, so that HOLD falls over tens of nanoseconds. At
+* 8u/0.5u the holds closed so fast as PD rose at 3.6 V and 2 mA that the run stopped with
+* "timestep too small" (ff, 85 C, and ss, 85 C).
 xholdup HOLD HOLDB VIN VIN sg13_hv_pmos w=2u l=0.5u
-xholddown VREF LATCH HOLD VIN sg13_hv_pmos w=8u l=0.5u
+xholddown VREF LATCH HOLD VIN sg13_hv_pmos w=2u l=0.5u
 xholdbup HOLDB HOLD VIN VIN sg13_hv_pmos w=2u l=0.5u
-xholdbdown VREF LATCHB HOLDB VIN sg13_hv_pmos w=8u l=0.5u
+xholdbdown VREF LATCHB HOLDB VIN sg13_hv_pmos w=2u l=0.5u
 * Power up in run: LATCHB held low while VIN ramps
 xpwrup LATCHB VSS cap_cmim w=6u l=6u
 .ends ldo_bias

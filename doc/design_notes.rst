@@ -899,8 +899,8 @@ powerdown bench on the schematic unless a row says otherwise.
        at tt and 2 mA, and the run named VREF.
      - The hold's gate-drain capacitance couples the start-up edge of the pass gate into HOLD,
        which a 0.5u/2u pull-up held only weakly.
-     - XHOLD at 20u/0.5u, the pull-ups of HOLD and HOLDB at 2u/0.5u and their pull-downs at
-       8u/0.5u, which ran the same ramp to its end.
+     - XHOLD at 20u/0.5u and the pull-ups of HOLD and HOLDB at 2u/0.5u, which ran the same ramp
+       to its end.
    * - With the wake-up boost still in place, a load that draws its full current down to about
        0.2 V (a current source shaped by a tanh of VOUT) raised the wake-up overshoot at slow and
        2 mA from 86.5 to 119 mV.
@@ -935,6 +935,11 @@ powerdown bench on the schematic unless a row says otherwise.
        too, the powerdown bench stopped with "timestep too small" as PD rose (tt, 2 mA, and slow
        at 3.6 V and 85 C), so they keep wells of their own. Through body effect the pull-downs
        leave HOLD a little above VREF at 3.6 V, which the holds do not need.
+   * - With the pull-downs of HOLD and HOLDB at 8u/0.5u the powerdown bench stopped with
+       "timestep too small" as PD rose at 2 mA and 3.6 V (ff, 85 C and ss, 85 C), naming VIN.
+     - HOLD fell within nanoseconds and the 20 um hold closed on a gate that the amplifier was
+       still sinking, with milliamps of edge current from VIN.
+     - Pull-downs at 2u/0.5u, no wider than the pull-ups. The fast corner at 2 mA then runs.
    * - At the wake-up the pass gate rose 33 mV above VIN for a few tens of nanoseconds, and the
        pass array's gate-drain read 3.333 V at tt, 3.3 V.
      - HOLD rises from VREF to VIN when PD falls and couples into the floating gate through the
