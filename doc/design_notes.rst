@@ -700,6 +700,20 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
        undershoot of 99.9 mV.
      - The extracted core, which LVS requires without ideal capacitors, runs the bench and reads
        101.8 mV. The regulator's benches therefore take the drawn core together with this change.
+   * - After the current limit and the gate hold joined the rows, the layout script stopped with
+       "RSRC touches VIN on Metal2" in channel B.
+     - The new devices shifted the NMOS row further than the PMOS row, which put the riser of
+       xrdet's source (RSRC) less than 0.3 um from the riser of xhy's source (VIN). RSRC's track lay
+       above VIN's, so the two risers overlapped between the tracks. With xlmc and xle later moved
+       beside M6 and M8 the two risers stood 0.05 um apart, under the 0.21 um of M2.b, which the
+       script's own check misses because it looks only for touching shapes.
+     - RSRC's track is now below VIN's in channel B, and each riser stops short of the other.
+   * - In the first extraction with the current limit, OUT2 carried 61 fF and OUT3 58 fF of wiring,
+       against 40 and 38 fF before, and GATE 86 fF against 74 fF.
+     - xlmc (drain on OUT2) and xle (drain on OUT3) closed the NMOS row at its right end, and
+       xhold (drain on GATE) sat right of the release shunt, so those tracks ran across the core.
+     - xlmc and xle sit beside xm6c, and xhold beside xm5c. OUT2, OUT3 and GATE now carry 52, 45
+       and 80 fF.
 
 Flow
 ----

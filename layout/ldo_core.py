@@ -149,6 +149,11 @@ UPPER = [
     ("p", "dummy", 4, 2, 1, "VIN", "VIN", "VIN"),
     ("p", "xm5c", 8, 1, 1, "GATE", "PCASC", "PSRC"),
     ("ntap", "VIN"),
+    # gate hold beside the cascode
+    # xhold, xlm and xlsw are drawn with more fingers than the schematic gives, which keeps every
+    # finger within the rows' 8 um. LVS ignores ng.
+    ("p", "xhold", 20, 0.5, 4, "GATE", "HOLD", "VIN"),
+    ("ntap", "VIN"),
     ("gap", 2.0),
     # detector group, PMOS side
     ("ntap", "VIN"),
@@ -174,10 +179,16 @@ UPPER = [
     ("p", "xhq", 3, 1, 1, "SZQ", "SY", "VIN"),
     ("p", "xhqc", 6, 1, 1, "SZ", "PCASC", "SZQ"),
     ("ntap", "VIN"),
+    # current limit, PMOS side
+    ("p", "xlsp", 2, 1, 1, "LSP", "LSP", "VIN"),
+    ("p", "xlsq", 2, 1, 1, "LSQ", "LSP", "VIN"),
+    ("p", "xlsqc", 4, 1, 1, "LK", "PCASC", "LSQ"),
+    ("ntap", "VIN"),
     ("gap", 5.0),
     ("n", "xleak", 0.5, 48, 1, "DSRC", "NBIAS", "VSS"),
     ("n", "xdref", 0.5, 24, 1, "DREF", "NBIAS", "VSS"),
     ("n", "xfr", 1, 20, 1, "VB", "NBIAS", "VSS"),
+    ("n", "xlr", 7.6, 4, 1, "LK", "NBIAS", "VSS"),
 ]
 
 # Row N, mirrored: NMOS pair, sense mirror, sink mirror and tails; sources face channel B
@@ -197,12 +208,17 @@ LOWER = [
     ("n", "xst", 4, 1, 1, "TAIL", "ISNS", "VSS"),
     ("n", "xsd", 16, 1, 4, "ISNS", "ISNS", "VSS"),
     ("n", "dummy", 4, 1, 1, "VSS", "VSS", "VSS"),
+    ("n", "xln", 2, 2, 1, "LSP", "ISNS", "VSS"),
     ("n", "dummy", 4, 2, 1, "VSS", "VSS", "VSS"),
     ("n", "xm6a", 4, 2, 1, "NSRC", "OUT3", "VSS"),
     ("n", "xm8", 4, 2, 1, "OUT3", "OUT3", "VSS"),
     ("n", "xm6b", 4, 2, 1, "NSRC", "OUT3", "VSS"),
     ("n", "dummy", 4, 2, 1, "VSS", "VSS", "VSS"),
     ("n", "xm6c", 8, 1, 1, "GATE", "NCASC", "NSRC"),
+    # The limit's devices on OUT2 and OUT3 sit here, since longer tracks on those two nodes
+    # lower the amplifier's inner poles.
+    ("n", "xlmc", 12, 1, 2, "OUT2", "NCASC", "LMC"),
+    ("n", "xle", 6.75, 0.45, 1, "OUT3", "OUT3", "LSW"),
     ("gap", 2.0),
     # fixed tail and detector group, NMOS side
     ("n", "xtail", 1.2, 4, 1, "TAIL", "NBIAS", "VSS"),
@@ -227,17 +243,23 @@ LOWER = [
     ("n", "xhbl", 0.5, 12, 1, "SYM", "NBIAS", "VSS"),
     ("n", "xhn", 2, 0.5, 1, "SZ", "SZ", "VSS"),
     ("n", "xhs", 200, 0.5, 40, "VOUT", "SZ", "VSS"),
+    ("gap", 2.0),
+    # current limit, NMOS side
+    ("n", "xld", 1, 4, 1, "LK", "LK", "VSS"),
+    ("n", "xlm", 16, 4, 2, "LMC", "LK", "VSS"),
+    ("n", "xlk", 2, 1, 1, "LK", "VOUT", "VSS"),
+    ("n", "xlsw", 20, 0.5, 4, "LSW", "LK", "VSS"),
 ]
 
 # Order the Metal3 tracks of each channel, bottom to top
 CHANNEL_C = ["GATE", "ISNS", "VIN", "DSRC", "VSS", "TAIL", "NSRC", "OUT1", "OUT2", "VREF", "VFB",
              "NBIAS", "OUT3", "NCASC", "DDRN", "PDRN", "DGATE", "RSRC", "FFD", "FFG", "VB", "SX",
-             "SY", "SZ", "SYM", "VOUT"]
-CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "VIN", "RSRC", "VB1", "FFG", "SXA", "SZQ",
-             "SYM"]
+             "SY", "SZ", "SYM", "VOUT", "LSP", "LK", "LMC", "LSW"]
+CHANNEL_B = ["DSRC", "NSRC", "TAIL", "VSS", "PSRC", "RSRC", "VIN", "VB1", "FFG", "SXA", "SZQ",
+             "SYM", "LSQ", "LMC", "LSW"]
 CHANNEL_A = ["VIN", "OUT1", "OUT2", "OUT3", "GATE", "PSRC", "PCASC", "DDRN", "PDRN", "DSRC", "NBIAS",
              "DREF", "DGATE", "VB1", "VB", "FFD", "FFG", "SX", "SY", "SZ",
-             "SXA", "SZQ"]
+             "SXA", "SZQ", "LSP", "LSQ", "LK", "HOLD"]
 TRACK = 1.0
 
 channel_c_bottom = 0.0
@@ -463,6 +485,34 @@ stack(rmin_end - 0.12, rmin_bottom - 1.03, rmin_end + 0.48, rmin_bottom - 0.43, 
 box("Metal4", rmin_end - 0.12, vout_y - 3.0, rmin_end + 0.48, rmin_bottom - 0.43, "VOUT")
 box("Metal4", CC_X + 14.0, vout_y - 3.0, rmin_end + 0.48, vout_y, "VOUT")
 
+# Draw the limit's reference resistor right of the minimum load, both heads at the top
+# LVS merges the fourteen series segments into the schematic's one resistor of 630 um.
+LRES_X = RMIN_X + 9.0
+LRES_SEGMENT = 45.0
+lres_nets = ["LK"] + [f"LRES{k}" for k in range(1, 14)] + ["VSS"]
+for k in range(14):
+    x = LRES_X + k * RMIN_PITCH
+    place("rppd", x, rmin_bottom, w="0.5u", l=f"{LRES_SEGMENT}u", b=0)
+    lower_net, upper_net = lres_nets[k + 1 - k % 2], lres_nets[k + k % 2]
+    box("Metal1", x + 0.02, rmin_bottom - 0.43, x + 0.48, rmin_bottom - 0.13, lower_net)
+    box("Metal1", x + 0.02, rmin_bottom + LRES_SEGMENT + 0.13, x + 0.48,
+        rmin_bottom + LRES_SEGMENT + 0.43, upper_net)
+for k in range(13):
+    x = LRES_X + k * RMIN_PITCH
+    y = rmin_bottom - 0.43 if k % 2 == 0 else rmin_bottom + LRES_SEGMENT + 0.13
+    box("Metal1", x + 0.02, y, x + RMIN_PITCH + 0.48, y + 0.3, lres_nets[k + 1])
+
+# Raise both heads on Metal4 to their tracks in channel C
+lres_top = rmin_bottom + LRES_SEGMENT + 0.13
+lres_risers = {"LK": LRES_X + 0.18, "VSS": LRES_X + 13 * RMIN_PITCH + 0.32}
+for net, x in lres_risers.items():
+    box("Metal1", x - 0.3, lres_top, x + 0.3, lres_top + 0.9, net)
+    stack(x - 0.3, lres_top + 0.3, x + 0.3, lres_top + 0.9, "Metal1", "Metal4", net)
+    y_track = track_y(CHANNEL_C, channel_c_bottom, net)
+    box("Metal4", x - 0.3, lres_top + 0.3, x + 0.3, y_track + 0.3, net)
+    via("Via3", x, y_track, net)
+    ends.setdefault((id(CHANNEL_C), net), []).append(x)
+
 # Draw the tracks, and Metal4 columns for nets in more than one channel
 channels = ((CHANNEL_A, channel_a_bottom), (CHANNEL_B, channel_b_bottom),
             (CHANNEL_C, channel_c_bottom))
@@ -474,7 +524,7 @@ shared = [net for net in dict.fromkeys(CHANNEL_A + CHANNEL_B + CHANNEL_C)
 # No column may fall on the VSS riser of Cff's bottom plate.
 columns = {"GATE": gate_x, "VIN": vin_x, "DSRC": CC_X + 34.5,
            "VB": plate_risers["VB"][0], "FFG": plate_risers["FFG"][0]}
-taken = list(columns.values()) + [plate_risers["VSS"][0], vout_x]
+taken = list(columns.values()) + [plate_risers["VSS"][0], vout_x] + list(lres_risers.values())
 middle = {}
 for net in shared:
     xs = sorted(x for (_, name), pins in ends.items() if name == net for x in pins)
@@ -511,6 +561,7 @@ label("Metal4", 10.0, vout_y - 1.5, "VOUT")
 label("Metal3", *track_start(CHANNEL_C, channel_c_bottom, "NBIAS"), "NBIAS")
 label("Metal3", *track_start(CHANNEL_C, channel_c_bottom, "NCASC"), "NCASC")
 label("Metal3", *track_start(CHANNEL_A, channel_a_bottom, "PCASC"), "PCASC")
+label("Metal3", *track_start(CHANNEL_A, channel_a_bottom, "HOLD"), "HOLD")
 
 # Close gaps under the minimum space between pieces of one net, such as two risers that meet
 # one track from both sides (M1.b, M2.b)
