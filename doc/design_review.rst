@@ -7,8 +7,8 @@ that they could show with a failing case. A second review of the plan later adde
 a review of the first landed design added V1 to V10, each seen in a simulation of the landed
 netlists, and a review of the plan for the model and the trim logic added V11 and V12. Once the
 specification was met, runs of the landed design at the corners and crossings added W1 to W6, and a
-review of the plan for the work beyond the specification added P4, the one of its cases that the
-margin and release work must not fall into.
+review of the plan for the work beyond the specification added P1 to P5, the cases that the margin
+and release work, the power-down and the current limit must not fall into.
 The table keeps each case, its severity, the fix that the design carries, the row or run that covers
 it, and its status in the design as it stands. A row that is not built yet says so.
 
@@ -315,12 +315,52 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - The bias start-up capacitor from PGATE to VSS lets the bias collapse for about 2 us on a 1 us
        VIN fall, which gives the largest line excursion at 2 mA (112 mV at slow).
      - Degrades line transient
-     - Recorded here before and after the changes of W1 and W2. The start-up is reworked with
-       power-down, which replaces the capacitor.
+     - Recorded here before and after the changes of W1 and W2. The power-down adds a kick that
+       restarts the bias when PD falls, but the capacitor stays: a capacitor to a node that lets go
+       once the bias runs started the bias only at 29 us on the 10 us ramp at slow (design notes,
+       Power-down).
      - line_transient at 2 mA
      - Recorded, not mended. The largest excursion at slow and 2 mA is 112.4 mV before
-       (commit 24cb4ab) and 118.6 mV after (CI run on commit 27a2276), both on the extracted core.
+       (commit 24cb4ab) and 118.6 mV after W1 and W2 (CI run on commit 27a2276), both on the
+       extracted core. With power-down built the schematic reads 111.6 mV against 113 mV before it.
        The lost margin is listed as pending
+   * - P1
+     - A current limit that reads a saturated copy of the pass device while the array is in triode
+       clamps the gate near dropout, about 250 mV of dropout at slow and 2 mA with a 3 mA limit.
+     - Misses dropout
+     - The limit acts only while VOUT is below about 0.7 V, where XLK lets its node rise. A copy of
+       1/1400 of the pass current is compared with a reference from NBIAS and a 315 kOhm rppd, and
+       sixteen times the excess pulls OUT2 down, so M5 lifts the gate. While it acts, a switched
+       diode beside M8 cuts the load-tracking tail's positive feedback on the gate.
+     - dropout at slow, -20 and 85 C; short_current, short_recovery and short_overshoot, project
+       rows at every corner
+     - Built. Dropout at slow reads 89.3 and 111.1 mV at -20 and 85 C with and without the limit
+       (schematic). The short current is 6.7 to 7.3 mA (CI run, README)
+   * - P2
+     - A trim search in power-down reads CMP high at every bit and stores 00000 (-3%). PD during a
+       search clears the bits left, and a search started within a wake-up drifts toward 11111.
+     - Misses trim_accuracy in use
+     - trim_sar takes PD through two flip-flops. A start is ignored while PD is high and for 25
+       cycles after it falls, and PD during a search aborts it with done low and TRIM at code_in
+       (load high) or 10000.
+     - logic bench: a start during PD, a start within the wake-up, PD during a search with load
+       low and high, a search after the wake-up; the reset test with PD high; fault_logic
+     - Built. The logic bench passes every case with no failure and no unknown output
+   * - P3
+     - A full-swing PD drive on VIN at 3.6 V puts 3.6 V across the oxide of the gate hold, the
+       discharge and M6C, and the pass array sees 3.6 V gate-drain with VOUT at 0 V.
+     - Breaks R9 in power-down
+     - The shifter's latch swings from VSS to VIN behind NMOS and PMOS cascodes on VREF, and HOLD,
+       which drives the PMOS holds, swings from VREF to VIN. NCASC rises toward VIN in power-down,
+       so the NCASC cascodes see little. The pass array's gate-drain is not mended: a gate held low
+       enough for 3.3 V lets the W/L 500 array leak 0.7 to 1.1 uA at ff and 85 C, against the 1 uA
+       limit of the whole part.
+     - powerdown_oxide, a project row on the largest gate-source and gate-drain voltage of the pass
+       array and of every device that PD drives
+     - Partly built. Every device that PD drives stays within 3.3 V. The pass array reaches VIN,
+       3.64 V at fast, and 3.33 V at tt where the gate rises above VIN for a few tens of
+       nanoseconds at the wake-up. Three attempts are in the design notes, and the row stands in
+       pending
    * - P4
      - Lowering the light-load Gm/Cm for phase margin, a rise detector's rest current in the tail
        and a wake-up that is slew-limited near 20 us at slow all pull the light-load tail.
@@ -334,3 +374,11 @@ it, and its status in the design as it stands. A row that is not built yet says 
        (26.5 uA before, 15.6 uA of it in xrmin). The light-load tail is unchanged, and f_u at tt
        and 10 uA rose from about 300 to 338 kHz through the tail's share of the added pass
        current
+   * - P5
+     - A power-down switch in the divider's string sits inside the trimmed ratio, and a VIN-driven
+       NMOS of 0.5 to 1 kOhm that doubles from 3.6 to 2.1 V costs 0.1 to 0.3% after trim.
+     - Misses trim margin
+     - No switch in the string. With the pass held off, the divider and the minimum load discharge
+       VOUT to below 1 mV, and then carry nothing.
+     - trim_accuracy with power-down built; powerdown prints the output in power-down
+     - Built. See trim_accuracy in the README's results table

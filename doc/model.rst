@@ -191,17 +191,17 @@ capacitor as schematics. The bench passes its own figures to the model on every 
    * - WAKE_TIME
      - 20
      - us
-     - Not yet a run: the wake-up bound of the architecture (Beyond the specification). It is to
-       come from the powerdown bench's wake-up time
+     - Default: the wake-up bound of the architecture (Beyond the specification). The model bench
+       passes the powerdown bench's wake-up time at 10 uA
    * - PD_CURRENT
      - 1
      - uA
-     - Not yet a run: the power-down current bound of the architecture. It is to come from the
-       powerdown bench's VIN current in power-down
+     - Default: the power-down current bound of the architecture. The model bench passes the
+       powerdown bench's VIN current in power-down at 10 uA
    * - CURRENT_LIMIT
      - 7.5
      - mA
-     - Not yet a run: the middle of the architecture's 5 to 10 mA limit. It is to come from the
+     - Default: the middle of the architecture's 5 to 10 mA limit. The model bench passes the
        short bench's settled current with VOUT shorted
    * - MINIMUM_LOAD
      - 115
@@ -209,8 +209,10 @@ capacitor as schematics. The bench passes its own figures to the model on every 
      - Not a run: the design value of the minimum load xrmin of ldo_pass
 
 The three defaults WAKE_TIME, PD_CURRENT and CURRENT_LIMIT are design targets, not figures from a
-run. The model bench does not yet pass them, so every run of the model uses these defaults until
-the bench takes them from the powerdown and short benches at the same corner.
+run. The model bench runs the project's powerdown bench at 10 uA and its short bench at the same
+corner as block simulations, passes their wake-up time, power-down current and short-circuit
+current to the model, and prints them as wake_us, pd_current_ua and short_current_ma. A run of the
+model outside the bench, such as the logic bench, uses the defaults.
 
 Running the bench
 -----------------
@@ -251,6 +253,12 @@ in the load step of the transistors, and reports each deck's time as it goes.
    * - model_loadstep
      - Regulator with the sources of the loadstep bench, 10 uA to 2 mA with a 1 us edge at 60 us
      - The transistors' undershoot
+   * - model_powerdown
+     - The powerdown bench at 10 uA, its own sources and measures on the corner's netlists
+     - WAKE_TIME and PD_CURRENT
+   * - model_short
+     - The short bench, its own sources and measures on the corner's netlists
+     - CURRENT_LIMIT
    * - model_loadstep.sv
      - The model in Icarus on the same step at the corner's VIN
      - The model's undershoot

@@ -17,6 +17,7 @@ PLOTS = {
     "psr": "wrdata psr.dat rejection",
     "dropout": "wrdata dropout.dat v(vout)",
     "noise": "setplot noise1\nwrdata noise.dat onoise_spectrum",
+    "powerdown": "wrdata powerdown.dat v(vout)",
 }
 
 # Runs of each plot, as signoff sim arguments
@@ -26,6 +27,7 @@ RUNS = {
     "psr": ["--corner", "tt,slow,fast", "--at", "vdd=2.4", "--at", "temp=85"],
     "dropout": ["--corner", "slow", "--at", "temp=-20,85"],
     "noise": ["--corner", "tt", "--at", "iload=10u,200u,2m"],
+    "powerdown": ["--corner", "tt,slow,fast", "--at", "iload=10u"],
 }
 
 CONFIG = """# vielle-rail datasheet plots, written by tools/plots.py
@@ -129,6 +131,8 @@ SINGLE = {
                  "VOUT (V)"),
     "psr": ("log", 1.0, None, "Frequency (Hz)", "PSR at 2 mA (dB)"),
     "dropout": ("linear", 1.0, None, "VIN (V)", "VOUT at 2 mA (V)"),
+    "powerdown": ("linear", 1e6, (25e-6, 140e-6), "Time (us), PD high at 30 us, low at 110 us",
+                  "VOUT at 10 uA (V)"),
 }
 
 
