@@ -25,7 +25,7 @@ Block diagram
     VIN ─┬──────────────┬──────────────────────────────────────┐
          │              │               ldo_core               │
     ┌────┴─────┐  bias  ┌┴──────────────────┐ gate ┌───────────┴──────┐
-    │ ldo_bias ├───────►│ ldo_ea            ├─────►│ ldo_pass         ├──┬── VOUT ── 200 pF
+PD ►│ ldo_bias ├───────►│ ldo_ea            ├─────►│ ldo_pass         ├──┬── VOUT ── 200 pF
     └──────────┘ VREF ─►│ input pair,       │◄─────┤ 50 units, sense  │  │
                         │ load-tracking tail│ isns │ Cm ─ R_Z to VOUT │  │
                         └────────▲──────────┘      └──────────────────┘  │
@@ -38,7 +38,7 @@ Block diagram
                              │ CMP
                         ┌────┴─────────────────────────────┐
     clk, rst_n, start ─►│ trim_sar (VDD_DIG)               ├──► TRIM[4:0], TRIM_HALF, CLK
-    load, code_in ─────►│                                  ├──► done
+    load, code_in, pd ─►│                                  ├──► done
                         └──────────────────────────────────┘
 
 Ports
@@ -66,7 +66,8 @@ Ports
    * - VREF
      - input
      - 1.2 V
-     - Reference, drives one gate
+     - Reference for the input pair's gate, and the low level of the power-down drive, which draws
+       current from it only while PD changes
    * - VDD_DIG
      - supply
      - 1.08 to 1.32 V
@@ -91,6 +92,10 @@ Ports
      - output
      - VDD_DIG logic
      - High when VOUT is above VTRIM
+   * - PD
+     - input
+     - VDD_DIG logic
+     - High powers the regulator down. Reads low while VDD_DIG is absent
 
 .. list-table:: Trim search (trim_sar)
    :header-rows: 1
@@ -113,6 +118,9 @@ Ports
    * - load
      - input
      - While high, TRIM is code_in and TRIM_HALF is low, with or without a clock
+   * - pd
+     - input
+     - The regulator's PD, synchronised by two flip-flops. Holds off and aborts a search
    * - code_in[4:0]
      - input
      - The stored production code
@@ -183,6 +191,41 @@ edge, and keeps it through every reset of trim_sar. If trim_sar is in reset when
 steps. The supply-order bench measures 27.6 mV for eight steps (code 01000).
 
 CLK stays low outside trim. The comparator is then reset and draws no current.
+
+Power-down and wake-up
+----------------------
+
+Raise PD to power the regulator down, for example while the column banks are off between frames.
+A level shifter on VIN turns PD into HOLD, which turns on two PMOS holds. One holds the bias block's
+mirror gate at VIN, which stops every bias current and with it the amplifier. The other holds the
+pass gate at VIN, so the pass array stays off whatever the amplifier's nodes do. The divider and the
+115 kOhm minimum load then discharge VOUT to below 1 mV, and the supply current falls to leakage.
+There is no switch in the divider's string, since any device there would sit inside the trimmed
+ratio.
+
+Lower PD to wake the regulator. A short kick restarts the bias, and the loop brings VOUT back at
+the slew of the amplifier's light-load tail, with no more than a few millivolts of overshoot. Start
+a trim search only once the output is back. trim_sar ignores ``start`` while PD is high and for 25
+clock cycles after it falls, and PD rising during a search aborts it with ``done`` low and TRIM at
+code_in (``load`` high) or 10000.
+
+Supply order with PD
+~~~~~~~~~~~~~~~~~~~~
+
+PD is VDD_DIG logic. While VDD_DIG is absent PD reads low whatever its pin does, so the regulator
+runs at code 10000, as it does without power-down. Once VDD_DIG is up, PD high powers the part
+down. If you want the regulator off from the start, hold PD high while VDD_DIG rises. The output
+then regulates at code 10000 until VDD_DIG is up and then falls.
+
+Current limit
+~~~~~~~~~~~~~
+
+A short from VOUT to VSS is held at 5 to 10 mA. The limit compares a copy of the pass current with
+a reference and lifts the pass gate through the amplifier. It acts only while VOUT is below about
+0.7 V, so it never clamps the gate near dropout, in a load step or in normal operation. Once the
+short ends, VOUT returns to within 1% in a few microseconds with no measurable overshoot. The
+limit protects the regulator and the rail; a short that lasts longer heats the pass array by about
+25 mW at 3.6 V.
 
 Trim procedure
 --------------
@@ -499,6 +542,13 @@ before you place the regulator.
   follow a falling edge at the slow corner. At 2 mA the bias block's start-up capacitor lets the bias
   current collapse for about 2 us there. How slow a VIN edge keeps them small has not been
   simulated.
+* In power-down the pass array's gate-drain voltage reaches VIN, 3.6 V at the top of the supply
+  range, against the 3.3 V that every other device keeps in every mode. The gate is held at VIN
+  while VOUT falls to 0 V, and a gate held lower leaks up to about 1.1 uA through the W/L 500 array
+  at 85 C, more than the power-down current allows. When PD falls the gate also rises a few tens of
+  millivolts above VIN for a few tens of nanoseconds.
+* The wake-up takes up to about 15 us at the slow corner and 10 uA, against a design aim of 10 us,
+  since the amplifier's light-load tail slews the pass gate slowly there.
 * The output noise from 10 Hz to 100 kHz is 54 to 63 uV rms at 200 uA with a noiseless reference,
   mostly the input pair's thermal noise at its light-load tail times 1/beta. Add your reference's
   noise times 1.5.
