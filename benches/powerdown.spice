@@ -25,6 +25,9 @@ rpd PDSRC PD 1k
 xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP PD ldo
 rload VOUT 0 {1.8 / iload}
 
+* Tighten the truncation error, since at the default trtol the run stopped with "timestep too
+* small" a few hundred picoseconds after PD rose (ff, 10 uA and tt, 2 mA)
+.option trtol=1
 .tran 20n 140u
 .control
 save v(vin) v(vout) i(vsupply) v(vref) v(xdut.xcore.gate) v(xdut.hold) v(xdut.nbias)
