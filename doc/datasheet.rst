@@ -514,6 +514,13 @@ pictures, and they were last made on 2026-12-26 from the circuits of this releas
    slow and fast. At fast the release shunt switches on and off a few times in the first 2 us
    after the release before the output settles.
 
+.. figure:: datasheet_powerdown.png
+
+   Output at 10 uA with PD high from 30 to 110 us, at tt, slow and fast. The divider and the
+   minimum load discharge the output, and after PD falls the loop brings it back, slowest at the
+   slow corner. This curve was made with ``python3 tools/plots.py powerdown`` on the circuits of
+   commit 45c7276 (extracted core).
+
 .. figure:: datasheet_psr.png
 
    Supply rejection at 2 mA, VIN 2.4 V and 85 C, at tt, slow and fast.
