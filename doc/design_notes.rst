@@ -616,8 +616,11 @@ capacitors to the pass device's VOUT strap. The release shunt's devices close bo
 the shunt itself as forty 5 um fingers at the end of the NMOS row, and its drain reaches VOUT
 through a Metal4 riser from the top of the pass device's VOUT strap to a track of its own. The
 minimum load lies right of Cff as five rppd segments of 46.6 um joined in series, which LVS merges
-into the schematic's one resistor, from the VSS tab of Cff's bottom plate to the VOUT bus. The core
-now measures 209.7 by 158.4 um.
+into the schematic's one resistor, from the VSS tab of Cff's bottom plate to the VOUT bus. The
+gate hold xhold follows xm5c in the PMOS row. The current limit's mirror (xlsp, xlsq, xlsqc) closes
+the PMOS row after the release shunt, xln sits beside the sense mirror, xlmc and xle follow xm6c,
+and xld, xlm, xlk and xlsw close the NMOS row. The limit's 315 kOhm reference resistor lies right
+of the minimum load as fourteen rppd segments of 45 um. The core now measures 241.4 by 169.4 um.
 
 .. figure:: ldo_core_layout.png
    :width: 90%

@@ -35,8 +35,8 @@ limit holds the pass current near 7 mA while VOUT is shorted. It acts only while
 about 0.7 V, so it never clamps the gate near dropout.
 `doc/loop_design.rst` gives the loop equations and sizes.
 
-The core (ldo_ea and ldo_pass) is drawn by `layout/ldo_core.py` with the kit's PCells, about 210 by
-158 um. It passes the kit's DRC and LVS, and every bench of the regulator simulates its extracted
+The core (ldo_ea and ldo_pass) is drawn by `layout/ldo_core.py` with the kit's PCells, about 241 by
+169 um. It passes the kit's DRC and LVS, and every bench of the regulator simulates its extracted
 netlist. The bias, the divider, the comparator and the 200 pF output capacitor stay schematic.
 
 ## Results
