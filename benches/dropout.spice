@@ -18,6 +18,11 @@ rvtrim TRIMSRC VTRIM 1k
 xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 2m
 
+* Shunt every node with 100 GOhm in the sweep
+* LMC, between the current limit's XLM and XLMC, has no DC path while both are off, and on the
+* extracted core at slow and 85 C the sweep fell back to transient operating points for over
+* 15 minutes. 10 pA/V moves no node that the loop sets.
+.option rshunt=1e11
 .dc vin 3.3 1.8 -5m
 .control
 * Take the operating point from a supply ramp

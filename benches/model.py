@@ -447,6 +447,9 @@ destroy all""")
 {bench_sources(DROPOUT_START, vdd_dig)}
 xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 10u
+
+* Shunt every node with 100 GOhm, as the dropout bench does, for the current limit's LMC
+.option rshunt=1e11
 """ + control("".join(sweeps))
 
 

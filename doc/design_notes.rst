@@ -1105,3 +1105,11 @@ the short, Cm couples the gate down and the pass array's VSG reaches 3.15 V at f
      - LMC floats between XLM and XLMC, both off at rest, and its level is left to leakage.
      - XLMC at 12u/1u in two fingers, which falls back once, like the circuit without the limit.
        The phase margin at tt and 2 mA is now 82.63 degrees and the gain margin 11.91 dB.
+   * - On the extracted core the dropout sweep at slow and 85 C still fell back to transient
+       operating points, and was still running after 15 minutes of a CI run. The one at -20 C took
+       5 minutes against seconds before.
+     - LMC has no DC path while XLM and XLMC are off, and the extracted devices leak differently
+       from the schematic's.
+     - The dropout bench and the model bench's dropout deck shunt every node with 100 GOhm
+       (rshunt 1e11 against 1e14 elsewhere). The sweep at slow and 85 C then ran in 46 s and read
+       111.06 mV, against 111.08 mV on the schematic.
