@@ -141,4 +141,7 @@ xholdbup HOLDB HOLD VIN VIN sg13_hv_pmos w=2u l=0.5u
 xholdbdown VREF LATCHB HOLDB VIN sg13_hv_pmos w=2u l=0.5u
 * Power up in run: LATCHB held low while VIN ramps
 xpwrup LATCHB VSS cap_cmim w=6u l=6u
+* HOLDB held to VREF while VIN ramps. Without it the loop-gain bench's operating point from a
+* supply ramp stopped with "timestep too small" at tt.
+xpwrupb HOLDB VREF cap_cmim w=6u l=6u
 .ends ldo_bias

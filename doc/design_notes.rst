@@ -942,7 +942,9 @@ powerdown bench on the schematic unless a row says otherwise.
      - Pull-downs at 2u/0.5u, no wider than the pull-ups. The fast corner at 2 mA then ran, but
        the same stop moved to ff at 10 uA and tt at 2 mA, a few hundred picoseconds after PD rose.
        The bench now runs at a truncation error of 1, as supply_order and the trim decks do, and
-       both cases run to the end.
+       both cases run to the end. With the narrower pull-downs the loop-gain bench's operating
+       point at tt stopped again, and 36 fF from HOLDB to VREF, which holds HOLDB at its run level
+       while VIN ramps, ran it.
    * - At the wake-up the pass gate rose 33 mV above VIN for a few tens of nanoseconds, and the
        pass array's gate-drain read 3.333 V at tt, 3.3 V.
      - HOLD rises from VREF to VIN when PD falls and couples into the floating gate through the
