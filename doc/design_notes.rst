@@ -832,9 +832,9 @@ PD (VDD_DIG logic) raises a level shifter on VIN in ldo_bias. HOLD, its output, 
 the part runs and at VREF in power-down, where it turns on XPGH, which holds PGATE and with it every
 mirror off, and XHOLD, which holds the pass gate at VIN. The NCASC replica string is closed by
 PDB_DIG, or by NODIG while VDD_DIG is absent, and opens in power-down, and SLEEP holds NBIAS at
-VSS. When PD falls, a 0.2 pF kick from PDB_DIG restarts the
-bias, and the loop brings the output up at the light-load tail's slew. Figures come from the
-powerdown bench on the schematic unless a row says otherwise.
+VSS. When PD falls, a 0.2 pF kick from PDB_DIG restarts the bias, and the loop brings the output
+up at the light-load tail's slew. Figures come from the powerdown bench on the schematic unless a
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
