@@ -888,8 +888,8 @@ row says otherwise.
        and 73.5 mV there.
      - At 2 mA the gate must travel about 1.2 V, and with the extra tail it reaches the 2 mA
        level while the output is still low. The load-tracking tail then has to lift it back.
-     - Boost removed. Without it the wake-up at slow takes 14.7 us with 0.8 mV of overshoot at
-       10 uA, and 6.5 us with 9.9 mV at 2 mA, so the 10 us aim is missed at slow.
+     - Boost removed. Without it the wake-up at slow takes 13.5 us with 0.8 mV of overshoot at
+       10 uA, and 5.5 us with 10.3 mV at 2 mA, so the 10 us aim is missed at slow.
    * - With the gate hold at 2u/0.5u the regulator did not power down at ss, 2.1 V, -20 C and
        2 mA: the output stayed at 1.90 V, the gate at 0.80 V, and VIN gave 2.2 mA.
      - The load-tracking tail does not depend on the bias. At 2 mA it keeps about 10 uA of sink
@@ -945,8 +945,8 @@ row says otherwise.
        both cases run to the end. With the narrower pull-downs the loop-gain bench's operating
        point at tt stopped again, and 36 fF from HOLDB to VREF, which holds HOLDB at its run level
        while VIN ramps, ran it.
-   * - At the wake-up the pass gate rose 33 mV above VIN for a few tens of nanoseconds, and the
-       pass array's gate-drain read 3.333 V at tt, 3.3 V.
+   * - At the wake-up the pass gate rose up to 33 mV above VIN for a few tens of nanoseconds, and
+       the pass array's gate-drain read 3.325 V at tt, 3.3 V.
      - HOLD rises from VREF to VIN when PD falls and couples into the floating gate through the
        hold's gate-drain capacitance.
      - Not mended. The row on the pass array's oxide is unmet at the fast corner anyway (next

@@ -150,27 +150,28 @@ lowers it at 110 us, with a resistive load of 10 uA or 2 mA at 1.8 V. It prints 
 over the last 5 us of power-down, the wake-up time to within 1% of the output before power-down,
 the wake-up overshoot and the largest gate oxide voltage of the pass array and of every device that
 PD drives. The figures below come from `signoff sim signoff/ldo.toml powerdown --schematic` on
-commit ca54829.
+commit c10584c. One run took 51 s at tt and 10 uA, 107 s at tt and 2 mA, and 136 and 287 s at
+slow, on one thread with a second run beside it.
 
 | Corner | Load | Current in power-down (uA) | Wake-up (us) | Overshoot (mV) | Largest oxide voltage (V) |
 |---|---|---|---|---|---|
-| tt | 10 uA | 0.034 | 6.56 | 2.4 | 3.333 |
-| tt | 2 mA | 0.004 | 2.66 | 0.1 | 3.333 |
-| slow | 10 uA | 0.042 | 14.70 | 0.8 | 2.101 |
-| slow | 2 mA | 0.003 | 6.54 | 9.9 | 2.102 |
-| fast | 10 uA | 0.038 | 3.49 | 6.0 | 3.636 |
-| fast | 2 mA | 0.014 | 1.82 | 0.2 | 3.637 |
-| tt, 3.6 V, 85 C | 10 uA | 0.042 | 4.91 | 4.1 | 3.636 |
-| tt, 3.6 V, 85 C | 2 mA | 0.007 | 2.41 | 0.3 | 3.636 |
-| slow, 3.6 V, 85 C | 10 uA | 0.061 | 6.76 | 2.9 | 3.635 |
-| slow, 3.6 V, 85 C | 2 mA | 0.006 | 3.18 | 0.5 | 3.636 |
+| tt | 10 uA | 0.034 | 6.59 | 2.4 | 3.325 |
+| tt | 2 mA | 0.004 | 2.69 | 0.1 | 3.326 |
+| slow | 10 uA | 0.042 | 13.54 | 0.8 | 2.101 |
+| slow | 2 mA | 0.003 | 5.50 | 10.3 | 2.102 |
+| fast | 10 uA | 0.038 | 3.49 | 6.0 | 3.630 |
+| fast | 2 mA | 0.014 | 1.82 | 0.2 | 3.631 |
+| tt, 3.6 V, 85 C | 10 uA | 0.042 | 4.93 | 4.1 | 3.629 |
+| tt, 3.6 V, 85 C | 2 mA | 0.007 | 2.42 | 0.3 | 3.629 |
+| slow, 3.6 V, 85 C | 10 uA | 0.061 | 6.77 | 2.9 | 3.626 |
+| slow, 3.6 V, 85 C | 2 mA | 0.006 | 3.19 | 0.5 | 3.627 |
 
 Two items stay open. The pass array's gate-drain voltage reaches VIN in power-down, 3.6 V at the
 fast corner, because the hold keeps the gate at VIN and VOUT falls to 0 V. A gate held low enough to
 keep it at 3.3 V makes the W/L 500 array leak 0.7 to 1.1 uA at ff, 85 C, against the 1 uA limit on
 the whole part (design notes, section Power-down). The pass gate also rises about 35 mV above VIN
-for a few tens of nanoseconds when PD falls, which gives 3.333 V at tt. The wake-up at slow and
-10 uA takes 14.7 us, which misses the aim of 10 us.
+for a few tens of nanoseconds when PD falls, which gives 3.325 V at tt. The wake-up at slow and
+10 uA takes 13.5 us, which misses the aim of 10 us.
 
 ## Trim
 
