@@ -72,7 +72,7 @@ let wake_overshoot_mv = (peak_mv gt 0) * abs(peak_mv)
 print wake_us wake_overshoot_mv
 
 * Largest gate oxide voltage of the pass array and of every device that PD drives
-* pass array; holds XHOLD and XPGH; cut XMNRC; NBIAS clamp XNBH; shifter XLATCHUP, XLATCHCASC,
+* pass array; holds XHOLD and XPGH; NBIAS clamp XNBH; shifter XLATCHUP, XLATCHCASC,
 * XLATCHBUP, XLATCHBCASC, XHOLDUP, XHOLDDOWN, XHOLDBUP, XHOLDBDOWN, XSETC and XRESETC; restart
 * XKICKC and XKICK
 let vin_v = v(vin)
