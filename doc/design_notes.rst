@@ -989,6 +989,17 @@ row says otherwise.
      - None found in three attempts (the built gate at VIN and the two sweeps). The gate stays at
        VIN, which keeps the current row, and powerdown_oxide stays unmet at 3.6 V.
 
+   * - On the extracted core at VIN 3.6 V the supply-ramp operating point of the loop-gain bench
+       (fast, every load) and of the PSR bench (tt and fast at 3.6 V) stopped with "timestep too
+       small", naming VREF (CI run on commit 4ffadb0, stopped once these had failed). The same
+       benches ran at 2.1, 2.4 and 3.3 V, and the powerdown and supply_order benches ran at 3.6 V.
+     - Not traced. The shifter's latch and HOLD's pull-downs return to VREF, which the benches
+       feed through 1 kOhm. A truncation error of 1, a 100 GOhm shunt on every node, both, and a
+       ramp of 10 us instead of 50 us each stopped the same way (loop-gain deck at fast, no load).
+     - The ramp's steps held to 20 ns instead of 200 ns in the loop-gain, PSR, noise and core
+       loop-gain benches. The loop-gain deck at fast and no load then reads 1.8019 V, 52.0 degrees
+       and 30.4 dB, and its run takes about four times as long.
+
 Trim search in d_cosim
 ----------------------
 

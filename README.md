@@ -168,6 +168,11 @@ slow, on one thread with a second run beside it.
 | slow, 3.6 V, 85 C | 10 uA | 0.061 | 6.77 | 2.9 | 3.626 |
 | slow, 3.6 V, 85 C | 2 mA | 0.006 | 3.19 | 0.5 | 3.627 |
 
+On the extracted core (`signoff sim signoff/ldo.toml powerdown --corner tt,slow,fast`, commit
+6d840b8, before the HOLDB capacitor of c10584c) the wake-up is slower: 8.50, 16.04 and 5.00 us at
+10 uA and 3.89, 7.60 and 2.67 us at 2 mA at tt, slow and fast, with 34.0 mV of overshoot at slow and
+2 mA. The current in power-down stays at 0.005 to 0.066 uA and the pass array's oxide at 3.629 V.
+
 Two items stay open. The pass array's gate-drain voltage reaches VIN in power-down, 3.6 V at the
 fast corner, because the hold keeps the gate at VIN and VOUT falls to 0 V. A gate held low enough to
 keep it at 3.3 V makes the W/L 500 array leak 0.7 to 1.1 uA at ff, 85 C, against the 1 uA limit on
