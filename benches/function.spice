@@ -32,8 +32,10 @@ xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM C
 iload VOUT 0 200u
 ccmp CMP 0 10f
 
-* Keep the step under 60 ns, since the 1 ms ramp stops with "timestep too small" at 220 ns.
-.tran {tstop / 20000} {tstop}
+* Hold the step to a two-thousandth of the run and at most 100 ns
+* The 1 ms ramp stopped with "timestep too small" at 220 ns. At 55 ns the 10 us ramp at slow took
+* 583 s, against 126 s at 50 ns for the same start-up to 20 ns.
+.tran {min(tstop / 2000, 100n)} {tstop}
 
 .control
 save v(vin) v(vout) v(xdut.xcore.gate)

@@ -433,7 +433,11 @@ iload VOUT 0 10u
 
 
 def dropout_deck(header, netlist, ldo, vdd_dig):
-    sweeps = []
+    # Without the ramp the first sweep's fallback stopped with "timestep too small" at tt, and
+    # the sweeps took 8.5 minutes against 71 s with it.
+    sweeps = [f"""
+* Take the first operating point from a supply ramp
+{SUPPLY_RAMP}"""]
     for name, _ in LOADS:
         sweeps.append(f"""
 * Dropout at {name}

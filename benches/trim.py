@@ -414,6 +414,12 @@ option trtol=1
 * untrimmed read. The ramp runs once, inside the one analysis.
 {SUPPLY_RAMP}
 
+* Solve the operating point once, without analog and event passes in turn
+* trim_sar sits in reset there and d_cosim drives its outputs low, so a second pass changes
+* nothing. With the power-down shifter built, each pass reran the supply ramp, and every sample
+* stopped with "too many analog/event-driven solution alternations" after about 290 s.
+option noopalter
+
 * Search from reset, one analysis only
 * d_cosim loses its ports in a second analysis of the same deck.
 save {names}

@@ -73,11 +73,8 @@ xmnsb PSHIFT NSINK VSS VSS sg13_hv_nmos w=2u l=4u
 * the zero-current state. In operation its VGS stays 0.3 V or more below threshold.
 * wide, so that it pulls PGATE down within microseconds at ss, -20 C
 xmst PGATE PSHIFT NSHIFT VSS sg13_hv_nmos w=10u l=1u
-* 0.25 pF holds PGATE low while VIN ramps, so the mirror turns on early in the ramp. It also
-* holds PGATE when VIN falls in operation, and the bias current then collapses for about 2 us.
-* 0.5 pF started the 1 ms ramp at 1.23 V and let a 1.2 V fall at 2 mA lift VOUT by 208 mV
-* (ss, -20 C), 0.25 pF gives 1.64 V and 112 mV, and 0.1 pF 2.01 V and 78 mV.
-xcst PGATE VSS cap_cmim w=13u l=13u
+* No capacitor holds PGATE to VSS. One did so while VIN ramped, but it also held PGATE when VIN
+* fell in operation, and the bias current then collapsed for about 2 us.
 
 * Hold the bias off in power-down
 * PGATE at VIN turns every PMOS mirror off, and the NMOS side then carries nothing

@@ -546,8 +546,7 @@ before you place the regulator.
   on the schematic, since the shunt needs about 0.25 us to switch on (loop design, Load release and
   line transients).
 * A VIN edge of 1.2 V in 1 us moves the output by at most 136 mV (above). The largest excursions
-  follow a falling edge at the slow corner. At 2 mA the bias block's start-up capacitor lets the bias
-  current collapse for about 2 us there. How slow a VIN edge keeps them small has not been
+  follow a falling edge at the slow corner. How slow a VIN edge keeps them small has not been
   simulated.
 * In power-down the pass array's gate-drain voltage reaches VIN, 3.6 V at the top of the supply
   range, against the 3.3 V that every other device keeps in every mode. The gate is held at VIN
@@ -562,13 +561,13 @@ before you place the regulator.
 * With a 10 us VIN ramp at slow the output overshoots its final level by 12.8 mV, where it did not
   before the release shunt was built. Why the shunt shortens the start-up and adds this overshoot
   has not been traced.
-* The start-up capacitor of the bias block is a trade. With a 1 ms VIN ramp at ss and -20 C the
-  output reaches 1 V at VIN of 1.64 V (schematic).
+* With a 1 ms VIN ramp at ss and -20 C the output reaches 1 V at VIN of 1.50 V (schematic).
 * Near dropout at -20 C the output rises by up to 24 mV before it falls (dropout curve above).
 * ngspice's DC solver can fail on the divider's tree or land on the comparator latch's metastable
   point, which draws about 20 uA from VOUT. The sign-off benches take their operating point from a
-  supply ramp (``optran 0 0 0 200n 150u 50u``), and you should do the same in your own
-  simulations, or start the regulator with a supply ramp in a transient.
+  supply ramp (``optran 0 0 0 200n 150u 50u``, with 50 ns steps in the AC benches), and you
+  should do the same in your own simulations, or start the regulator with a supply ramp in a
+  transient.
 * The routed trim logic is clean in the flow's own reports, but the kit's full DRC deck finds 100
   minimum-area faults on Metal2 and Metal3 where the router stacks two vias. Run the kit's DRC on
   the logic in your top level and patch those landings.

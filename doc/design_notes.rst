@@ -600,6 +600,19 @@ Bias
        brings VOUT to 1 V only at VIN of 2.05 V, and an NMOS that connects the capacitor only in
        the zero-current state did no better (2.04 V). 0.25 pF gives 1.64 V and 112 mV, and is
        kept (0.1 pF: 2.01 V and 78 mV). On the extracted core the excursion at 2 mA is 112 mV.
+   * - With the power-down built, the 0.25 pF start-up capacitor still let the bias collapse on a
+       VIN fall. The line transient at slow read 135.6 mV at 10 uA and 118.6 mV at 2 mA (CI run
+       on commit 27a2276, extracted core).
+     - The capacitor holds PGATE to VSS while VIN falls (rows above).
+     - The capacitor is removed. The start-up device starts the bias on a supply ramp and the
+       kick after power-down, and both carry nothing once the bias runs. On the 1 ms ramp at
+       ss, -20 C the output reaches 1 V at VIN of 1.499 V against 1.436 V with the capacitor
+       (schematic, scratch copies of the function deck). Why the start-up device no longer needs
+       the capacitor there, where it needed 2.05 V before, was not traced. With the capacitor
+       gone the line transient at slow reads 60.9 mV at 10 uA and 30.5 mV at 2 mA, the 10 us ramp
+       at slow starts in 4.08 us with 12.5 mV of overshoot (``signoff sim`` of linestep and
+       function, extracted core), and PSR at 10 kHz falls by 0.93 dB at slow, 85 C, 3.6 V (59.00
+       against 59.93 dB, psr deck with and without the capacitor).
 
 Layout
 ------
@@ -850,6 +863,14 @@ blocks as schematics.
        3.3 and 3.6 V, but only 3.9 mA at 2.1 V and 5.1 mA at 2.4 V, which is listed in the model's
        limits. The load step's undershoot and rest gates are unchanged, and its output after the
        lowest point moves by at most 22 uV.
+   * - In the CI run on commit f82ac48 the model bench stopped in its dropout deck. Rerun from a
+       copy of that run's deck, the first sweep's operating point stopped with "Transient op
+       failed, timestep too small", and the deck took 8.5 minutes.
+     - The deck had no supply ramp, so ngspice's fallback ran its default transient from full
+       supply, and every point of the later sweeps fell back to it after Newton failed.
+     - The deck takes its first operating point from the supply ramp that the other decks use. The
+       same copy then ran in 71 s and read 1.88, 9.84 and 84.46 mV at 10 uA, 200 uA and 2 mA (tt,
+       extracted core), against 1.87, 9.83 and 84.39 mV with 5 mV steps in 150 s.
 
 Power-down
 ----------
@@ -999,6 +1020,15 @@ row says otherwise.
      - The ramp's steps held to 20 ns instead of 200 ns in the loop-gain, PSR, noise and core
        loop-gain benches. The loop-gain deck at fast and no load then reads 1.8019 V, 52.0 degrees
        and 30.4 dB, and its run takes about four times as long.
+   * - With the ramp's steps at 20 ns the loop-gain runs of a CI run took up to 636 s and the
+       planted fault on phase margin up to ten minutes more, and the run took 76 minutes in all
+       (CI run on commit f82ac48).
+     - The 150 us ramp of the whole regulator dominates each AC run.
+     - Steps of 50 ns. With the start-up capacitor removed, 100 ns ran every loop-gain point and
+       17 of 18 PSR points, but the PSR ramp at slow, 85 C, 3.6 V went to NaN, naming VREF again.
+       50 ns ran that point in 55 s. With the capacitor in place, 50 ns gives the same PSR there
+       as the 20 ns of the CI run to 0.01 dB, and the loop-gain deck at fast and no load ran in
+       81 s against 194 s at 20 ns with the same 51.99 degrees (scratch copies of the decks).
 
 Trim search in d_cosim
 ----------------------
@@ -1054,6 +1084,14 @@ input and one output vector, and the bench compiles it in each run's folder.
      - The deck names the compiled logic without its folder, and ngspice runs in that folder.
        ``signoff sim signoff/ldo.toml trim --corner tt --samples 2`` then passed in the same clone,
        and a test runs trim_sar in d_cosim from a folder named ci-clone.7Kz2.
+   * - In the CI run on commit f82ac48 every trim run stopped after about 290 s with "Too many
+       analog/event-driven solution alternations", before the search's transient began.
+     - The operating point alternates between the analog solution and the event-driven one, and
+       each analog pass reran the 150 us supply ramp. With the power-down shifter built, the
+       passes kept changing an event input. Which input changed was not traced.
+     - The search deck sets ``noopalter``, so the operating point is solved once. trim_sar is
+       in reset there and d_cosim drives its outputs low, so a second pass adds nothing. Two tt
+       samples and both offset runs then passed, the search in 91 s.
 
 Current limit
 -------------

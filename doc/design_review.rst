@@ -315,15 +315,16 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - The bias start-up capacitor from PGATE to VSS lets the bias collapse for about 2 us on a 1 us
        VIN fall, which gives the largest line excursion at 2 mA (112 mV at slow).
      - Degrades line transient
-     - Recorded here before and after the changes of W1 and W2. The power-down adds a kick that
-       restarts the bias when PD falls, but the capacitor stays: a capacitor to a node that lets go
-       once the bias runs started the bias only at 29 us on the 10 us ramp at slow (design notes,
-       Power-down).
-     - line_transient at 2 mA
-     - Recorded, not mended. The largest excursion at slow and 2 mA is 112.4 mV before
-       (commit 24cb4ab) and 118.6 mV after W1 and W2 (CI run on commit 27a2276), both on the
-       extracted core. With power-down built the schematic reads 111.6 mV against 113 mV before it.
-       The lost margin is listed as pending
+     - Recorded here before and after the changes of W1 and W2, then mended with the power-down.
+       The capacitor is removed. The start-up device starts the bias on a supply ramp, the kick
+       restarts it when PD falls, and both carry nothing once the bias runs (design notes, Bias).
+     - line_transient at 10 uA and 2 mA, startup on the 10 us and 1 ms ramps
+     - Mended. The largest excursion at slow and 2 mA was 112.4 mV before W1 and W2 (commit
+       24cb4ab) and 118.6 mV after them (CI run on commit 27a2276), and reads 30.5 mV without the
+       capacitor, 60.9 mV at 10 uA against 135.6 mV (signoff sim linestep at slow, all on the
+       extracted core). On the 1 ms ramp at ss, -20 C the output reaches 1 V at VIN of 1.499 V
+       against 1.436 V with the capacitor (schematic). PSR at 10 kHz loses 0.93 dB at slow, 85 C,
+       3.6 V, which is listed as pending
    * - P1
      - A current limit that reads a saturated copy of the pass device while the array is in triode
        clamps the gate near dropout, about 250 mV of dropout at slow and 2 mA with a 3 mA limit.

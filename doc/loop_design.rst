@@ -996,7 +996,9 @@ that the load and the divider draw, about 6 us for the first 100 mV.
 Before the slew feedforward the same bench gave a rise at 10 uA of 627 to 707 mV and a dip of 270
 to 324 mV. The detector's gate on NCASC had kept the rise at 69 mV, because a fast VIN rise made
 NCASC jump and the detector put a burst of tail current into the amplifier, but that gate cost the
-light-load phase margin at 85 C. At 2 mA the largest excursion follows the falling edge, when the
-bias block's start-up capacitor holds PGATE and the bias current collapses for about 2 us, so PCASC
-cuts M5C off (design notes, Bias). On the extracted core the CI run of 2026-12-25 on commit
-dd39220 gives 98 to 125 mV at 10 uA and 35 to 112 mV at 2 mA.
+light-load phase margin at 85 C. At 2 mA the largest excursion followed the falling edge, when the
+bias block's start-up capacitor held PGATE and the bias current collapsed for about 2 us, so PCASC
+cut M5C off (design notes, Bias). On the extracted core the CI run of 2026-12-25 on commit
+dd39220 gives 98 to 125 mV at 10 uA and 35 to 112 mV at 2 mA. The capacitor is now removed, and
+``signoff sim`` of linestep at slow on the extracted core reads 60.9 mV at 10 uA and 30.5 mV at
+2 mA, against 135.6 and 118.6 mV in the CI run on commit 27a2276.

@@ -189,27 +189,26 @@ capacitor as schematics. The bench passes its own figures to the model on every 
      -
      - Not a run: the model's own time constants
    * - WAKE_TIME
-     - 20
+     - 8.194
      - us
-     - Default: the wake-up bound of the architecture (Beyond the specification). The model bench
-       passes the powerdown bench's wake-up time at 10 uA
+     - Powerdown bench at 10 uA, run by the model bench at tt. The model bench passes the wake-up
+       time of its own corner
    * - PD_CURRENT
-     - 1
-     - uA
-     - Default: the power-down current bound of the architecture. The model bench passes the
-       powerdown bench's VIN current in power-down at 10 uA
+     - 37.59
+     - nA
+     - Powerdown bench at 10 uA, VIN current in power-down, run by the model bench at tt
    * - CURRENT_LIMIT
-     - 7.5
+     - 6.679
      - mA
-     - Default: the middle of the architecture's 5 to 10 mA limit. The model bench passes the
-       short bench's settled current with VOUT shorted
+     - Short bench, settled current with VOUT shorted, run by the model bench at tt
    * - MINIMUM_LOAD
      - 115
      - kOhm
      - Not a run: the design value of the minimum load xrmin of ldo_pass
 
-The three defaults WAKE_TIME, PD_CURRENT and CURRENT_LIMIT are design targets, not figures from a
-run. The model bench runs the project's powerdown bench at 10 uA and its short bench at the same
+The three defaults WAKE_TIME, PD_CURRENT and CURRENT_LIMIT come from ``signoff sim
+signoff/ldo.toml model --corner tt`` (extracted core, the bias block without its start-up
+capacitor). The model bench runs the project's powerdown bench at 10 uA and its short bench at the same
 corner as block simulations, passes their wake-up time, power-down current and short-circuit
 current to the model, and prints them as wake_us, pd_current_ua and short_current_ma. A run of the
 model outside the bench, such as the logic bench, uses the defaults.
@@ -318,7 +317,8 @@ wake-up is a ramp from the moment PD falls, with no delay for the bias to start,
 reads high at once when PD rises, where the transistors' output does so only once VOUT has fallen.
 
 The model's pass device reaches the current limit only with enough VSG. With the gate at VSS it
-carries 3.9 mA at VIN 2.1 V, 5.1 mA at 2.4 V and the full 7.5 mA at 3.3 V (default parameters),
+carries 3.9 mA at VIN 2.1 V, 5.1 mA at 2.4 V and the full 7.5 mA at 3.3 V (the defaults before
+the limit came from a run, with CURRENT_LIMIT at 7.5 mA),
 because its fitted gm_p at 2 mA is about half the device's (see below). A short at low VIN therefore
 draws less than CURRENT_LIMIT in the model. The square-law part of the characteristic above 2 mA
 leaves the load step's undershoot and its rest gates unchanged to every printed digit, and moves

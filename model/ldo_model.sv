@@ -41,14 +41,14 @@ module ldo_model #(
     // Output capacitance (divider deck, the output capacitor alone)
     parameter real COUT = 201.35e-12,
 
-    // Power-down and current limit, design targets of the architecture (Beyond the
-    // specification) and not yet from a run. The powerdown and short benches are to give them.
-    // Wake-up from PD falling to VOUT at its set point: the 20 us bound (powerdown bench)
-    parameter real WAKE_TIME = 20.0e-6,
-    // VIN current in power-down: the 1 uA bound (powerdown bench)
-    parameter real PD_CURRENT = 1.0e-6,
-    // Pass current with VOUT shorted: the middle of 5 to 10 mA (short bench, settled current)
-    parameter real CURRENT_LIMIT = 7.5e-3,
+    // Power-down and current limit, from the model bench's runs of the powerdown and short
+    // benches at tt, 10 uA (same command as above, after the bias start-up capacitor was removed)
+    // Wake-up from PD falling to VOUT within 1% of its set point (powerdown bench)
+    parameter real WAKE_TIME = 8.194e-6,
+    // VIN current in power-down (powerdown bench)
+    parameter real PD_CURRENT = 37.59e-9,
+    // Pass current with VOUT shorted through 1 Ohm (short bench, settled current)
+    parameter real CURRENT_LIMIT = 6.679e-3,
     // Minimum load xrmin of ldo_pass, which discharges VOUT with the divider: design value
     parameter real MINIMUM_LOAD = 115.0e3,
 

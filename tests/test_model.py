@@ -130,6 +130,16 @@ def test_dropout_fails_on_bad_sweeps():
         model.dropout(vin, [1.8] * len(vin))
 
 
+def test_dropout_deck_starts_from_a_supply_ramp():
+    print("checking that the dropout deck ramps the supply once, before three downward sweeps")
+    text = model.dropout_deck("header.spice", "cells.spice", "* ldo", 1.2)
+    lines = text.splitlines()
+    ramp = lines.index(ngspice_run.SUPPLY_RAMP)
+    sweeps = [index for index, line in enumerate(lines) if line.startswith("dc vin ")]
+    assert len(sweeps) == 3 and ramp < sweeps[0]
+    assert all(lines[index] == "dc vin 3.4 1.7 -20m" for index in sweeps)
+
+
 def tap_readings(code0, code31, nominal, half):
     return {"0_0": (code0 * 1.8, 1.8, 20e-6), "31_0": (code31 * 1.8, 1.8, 20e-6),
             "16_0": (nominal * 1.8, 1.8, 20e-6), "16_1": (half * 1.8, 1.8, 20e-6)}
@@ -461,7 +471,7 @@ DISCHARGE_TAU = 201.35e-12 / (19.83e-6 / 1.8 + 1 / 115.0e3)
 
 
 def test_model_power_down_discharges_vout(tmp_path):
-    print(f"checking that VOUT decays with {DISCHARGE_TAU * 1e6:.2f} us in power-down, CMP high, VIN current 1 uA")
+    print(f"checking that VOUT decays with {DISCHARGE_TAU * 1e6:.2f} us in power-down, CMP high, VIN current 37.59 nA")
     found = simulate(tmp_path, """
         iload = 0.0; #20000 $display("at_running %.7f %.7g %0d", vout, iin, cmp);
         pd = 1'b1; #10 $display("at_asleep %.7f %.7g %0d", vout, iin, cmp);
@@ -470,11 +480,11 @@ def test_model_power_down_discharges_vout(tmp_path):
         #39900 $display("at_fifty %.7f %.7g", vout, iin);""")
     start = found["at_running"][0]
     assert found["at_running"][1] == pytest.approx(19.83e-6 * start / 1.8, rel=0.01)
-    assert found["at_asleep"][1:] == [pytest.approx(1.0e-6), 1]
+    assert found["at_asleep"][1:] == [pytest.approx(37.59e-9), 1]
     assert found["at_ten"][0] == pytest.approx(start * math.exp(-10e-6 / DISCHARGE_TAU), rel=0.01)
     assert found["at_clocked"] == [1]
     assert found["at_fifty"][0] == pytest.approx(start * math.exp(-50e-6 / DISCHARGE_TAU), abs=1e-3)
-    assert found["at_fifty"][1] == pytest.approx(1.0e-6)
+    assert found["at_fifty"][1] == pytest.approx(37.59e-9)
 
 
 def test_model_discharge_follows_minimum_load(tmp_path):
@@ -519,7 +529,7 @@ def test_model_unknown_pd_runs(tmp_path):
 
 
 def test_model_current_limit(tmp_path):
-    print("checking that a 20 mA load draws the 7.5 mA limit from VIN, and 5 mA with the limit at 5 mA")
+    print("checking that a 20 mA load draws the 6.679 mA limit from VIN, and 5 mA with the limit at 5 mA")
     body = """
         iload = 2.0e-3; #20000 $display("at_load %.7f %.7g", vout, iin);
         iload = 20.0e-3; #20000 $display("at_short %.7f %.7g", vout, iin);
@@ -528,7 +538,7 @@ def test_model_current_limit(tmp_path):
     limited = simulate(tmp_path, body, ".CURRENT_LIMIT(5.0e-3)")
     print(f"short: {found['at_short'][1] * 1e3:.3f} mA, then {limited['at_short'][1] * 1e3:.3f} mA")
     assert found["at_load"][1] == pytest.approx(2.0e-3 + 19.83e-6 * found["at_load"][0] / 1.8, rel=0.01)
-    assert found["at_short"] == [0.0, pytest.approx(7.5e-3, rel=1e-3)]
+    assert found["at_short"] == [0.0, pytest.approx(6.679e-3, rel=1e-3)]
     assert limited["at_short"] == [0.0, pytest.approx(5.0e-3, rel=1e-3)]
     for run in (found, limited):
         assert run["at_back"][0] == pytest.approx(1.8, abs=0.02)

@@ -412,7 +412,9 @@ def test_search_deck_runs_one_transient_from_reset():
     assert "vpd PDSRC 0 0\n" in text
     assert "vtrim TRIMSRC 0 1.755" in text
     assert "wrdata w.data v(VOUT) v(CMP) v(TRIM4)" in text
-    assert "reset\n" not in text and "alter" not in text
+    commands = [line.split()[0] for line in text.splitlines() if line.strip()]
+    assert "reset" not in commands and "alter" not in commands
+    assert "option noopalter\n" in text
     assert "option trtol=1" in text and "xtrtol" not in text
 
 
