@@ -46,10 +46,7 @@ iload VOUT 0 {iload}
 * Take the operating point from a supply ramp
 * Newton often fails on the divider's tree here, and ngspice's default fallback, 10 us from 0 V
 * at full supply, left VOUT at 1.759 V at slow and 10 uA.
-* Hold the ramp's steps to 50 ns. At 200 ns the ramp stopped with "timestep too small" at VREF
-* at 3.6 V once the power-down shifter was built, which returns its latch to VREF, and at 100 ns
-* the PSR deck's ramp still did so at slow, 85 C, 3.6 V.
-optran 0 0 0 50n 150u 50u
+optran 0 0 0 200n 150u 50u
 
 op
 let vout_op_v = v(vout)

@@ -24,10 +24,7 @@ iload VOUT 0 {iload}
 * Newton can land on the comparator latch's metastable point, a DC solution that draws about
 * 20 uA from VOUT, or fail on the trim tree. A start-up from 0 V, a 50 us ramp settled for 100 us,
 * gives the state that the part powers up into.
-* Hold the ramp's steps to 50 ns. At 200 ns the ramp stopped with "timestep too small" at VREF
-* at 3.6 V once the power-down shifter was built, which returns its latch to VREF, and at 100 ns
-* the PSR deck's ramp still did so at slow, 85 C, 3.6 V.
-optran 0 0 0 50n 150u 50u
+optran 0 0 0 200n 150u 50u
 
 * Print the operating point first, since a false state gives a dead loop
 op

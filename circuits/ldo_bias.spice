@@ -141,4 +141,9 @@ xpwrup LATCHB VSS cap_cmim w=6u l=6u
 * HOLDB held to VREF while VIN ramps. Without it the loop-gain bench's operating point from a
 * supply ramp stopped with "timestep too small" at tt.
 xpwrupb HOLDB VREF cap_cmim w=6u l=6u
+* HOLD held to VIN, which slows the flip of the HOLD and HOLDB pair. Without it the supply-ramp
+* operating points of the loop-gain, PSR and trim decks went to NaN at some corners, and the
+* supply-order bench stopped with "timestep too small" as PD took effect. 96 fF still went to
+* NaN in the PSR deck at fast, 3.6 V.
+xholdc HOLD VIN cap_cmim w=16u l=16u
 .ends ldo_bias

@@ -565,9 +565,8 @@ before you place the regulator.
 * Near dropout at -20 C the output rises by up to 24 mV before it falls (dropout curve above).
 * ngspice's DC solver can fail on the divider's tree or land on the comparator latch's metastable
   point, which draws about 20 uA from VOUT. The sign-off benches take their operating point from a
-  supply ramp (``optran 0 0 0 200n 150u 50u``, with 50 ns steps in the AC benches), and you
-  should do the same in your own simulations, or start the regulator with a supply ramp in a
-  transient.
+  supply ramp (``optran 0 0 0 200n 150u 50u``), and you should do the same in your own
+  simulations, or start the regulator with a supply ramp in a transient.
 * The routed trim logic is clean in the flow's own reports, but the kit's full DRC deck finds 100
   minimum-area faults on Metal2 and Metal3 where the router stacks two vias. Run the kit's DRC on
   the logic in your top level and patch those landings.

@@ -349,6 +349,14 @@ Benches
      - The largest step was 220 ns, a five-thousandth of the run, too coarse where the bias and
        the tree switch on.
      - The step is a twenty-thousandth of the run, 55 ns on the 1 ms ramp, which completes.
+   * - The function bench's runs on the 10 us ramp took up to 583 s at slow, about as long as
+       the 1 ms ramp, and the bench took 43 CPU-minutes of a CI run.
+     - The step of a twenty-thousandth of the run is 5.5 ns on the 10 us ramp, far finer than the
+       start-up needs.
+     - The step is a two-thousandth of the run and at most 100 ns. At slow the 10 us ramp then
+       ran in 126 s with a start-up of 4.065 against 4.081 us and the same output to 1 uV, and
+       the 1 ms ramp in 382 s against 589 s with the same output and start-up (scratch copies of
+       the deck, schematic bias, extracted core).
    * - The operating point of the whole regulator failed with singular matrices on the string's
        nodes, and the solver fell back to slow transient operating points.
      - Hundreds of series rppd units whose internal nodes have almost no conductance to ground
@@ -1024,11 +1032,24 @@ row says otherwise.
        planted fault on phase margin up to ten minutes more, and the run took 76 minutes in all
        (CI run on commit f82ac48).
      - The 150 us ramp of the whole regulator dominates each AC run.
-     - Steps of 50 ns. With the start-up capacitor removed, 100 ns ran every loop-gain point and
-       17 of 18 PSR points, but the PSR ramp at slow, 85 C, 3.6 V went to NaN, naming VREF again.
-       50 ns ran that point in 55 s. With the capacitor in place, 50 ns gives the same PSR there
-       as the 20 ns of the CI run to 0.01 dB, and the loop-gain deck at fast and no load ran in
-       81 s against 194 s at 20 ns with the same 51.99 degrees (scratch copies of the decks).
+     - Steps of 50 ns first. With the start-up capacitor removed, 100 ns ran every loop-gain point
+       and 17 of 18 PSR points, but the PSR ramp at slow, 85 C, 3.6 V went to NaN, naming VREF
+       again, which 50 ns ran. The next row found the cause, and the ramps are back at 200 ns.
+   * - In the CI run on commit 47218df the trim search's supply ramp went to NaN at 4 of 10 fast
+       samples, and the supply-order bench stopped with "timestep too small" at tt with PD high,
+       at 65.6 us, as VDD_DIG rose and PD took effect. Rerun by hand, the same deck passed each
+       time ngspice's error output went to a file of its own and failed each time it shared the
+       log, so the run sat on a numerical knife edge.
+     - The HOLD and HOLDB pair regenerates with nothing but junctions on its nodes. Replacing its
+       cross-coupled pull-ups by weak fixed ones removed the NaN from a trim deck that showed it,
+       and so did about 100 fF on HOLD and HOLDB. The capacitors on VIN, on VREF, the kick, the
+       NODIG detector, the latch's pull-ups and a separate VREF for the bias did not.
+     - 384 fF from HOLD to VIN, which also holds HOLD at VIN on a VIN edge. 54 fF still went to
+       NaN in the trim deck, and 96 fF in the PSR deck at fast, 3.6 V, -20 and 27 C, which 216
+       and 384 fF ran with the same PSR to 0.01 dB. With 96 fF every trim deck that had gone to
+       NaN ran, the supply-order deck ran with the shared log, and the loop-gain deck at fast and
+       no load ran its 200 ns ramp in 30 s, where without the capacitor it went to NaN after
+       520 s. The AC benches' ramps are back at 200 ns.
 
 Trim search in d_cosim
 ----------------------
