@@ -38,13 +38,14 @@ iload VOUT 0 {200u * (1 - pd)}
 rload VOUT 0 {1e12 - pd * (1e12 - 9k)}
 ccmp CMP 0 10f
 
-* Tighten the truncation error and hold steps to 10 ns
-* The divider's level shifters flip slowly while VDD_DIG rises, and at the slow corner the run
-* stopped there with "timestep too small", at the default trtol with an earlier core, at trtol 1
-* and 10 ns steps with the planted divider fault, and at trtol 1 and 20 ns steps once the release
-* shunt was built.
+* Tighten the truncation error and hold steps to 20 ns
+* The level shifters flip slowly while VDD_DIG rises, and the run has stopped there with
+* "timestep too small" at one step or another as the circuit changed: at the default trtol with
+* an earlier core, at 10 ns with the planted divider fault, at 20 ns once the release shunt was
+* built, and at 10 ns at tt with PD high and with the planted model fault once HOLD had its
+* capacitor to VIN. 20 ns ran all nine of those runs then.
 .option trtol=1
-.tran 10n 120u 0 10n
+.tran 20n 120u 0 20n
 .control
 save v(vout)
 run
