@@ -204,7 +204,7 @@ There is no switch in the divider's string, since any device there would sit ins
 ratio.
 
 Lower PD to wake the regulator. A short kick restarts the bias, and the loop brings VOUT back at
-the slew of the amplifier's light-load tail, with no more than a few millivolts of overshoot. Start
+the slew of the amplifier's light-load tail, with at most 35 mV of overshoot (slow, 2 mA). Start
 a trim search only once the output is back. trim_sar ignores ``start`` while PD is high and for 25
 clock cycles after it falls, and PD rising during a search aborts it with ``done`` low and TRIM at
 code_in (``load`` high) or 10000.
@@ -245,7 +245,7 @@ You trim each part once, at VIN 3.3 V, 200 uA and 27 C, with the tester's 1.8 V 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI sign-off run of 2026-12-26 on commit 27a2276 (``signoff run
+Every figure below comes from the CI sign-off run of 2026-12-26 on commit 08dd0e9 (``signoff run
 signoff/ldo.toml``), except where the source says otherwise. Minimum and maximum are
 taken over the tt, slow and fast corners and the conditions of each row, and the typical figure is
 the tt corner at 3.3 V and 27 C. The source column says where a figure comes from:
@@ -269,14 +269,14 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
    * - Output voltage after trim, error over VIN, temperature and load
      -
      -
-     - 0.36
+     - 0.35
      - %
      - within 1%, 30 samples at tt, slow and fast
      - (1)
    * - Output error before trim, at 3.3 V, 200 uA and 27 C
-     - -0.45
+     - -0.52
      -
-     - 0.72
+     - 0.44
      - %
      - 30 samples at tt, slow and fast
      - (1)
@@ -295,86 +295,86 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - tt
      - (1)
    * - Phase margin, no load
-     - 52.3
-     - 57.6
-     - 62.2
+     - 52.0
+     - 57.3
+     - 61.9
      - deg
      - at least 45
      - (2)
    * - Phase margin, 10 uA
-     - 55.3
-     - 60.7
-     - 65.2
+     - 55.0
+     - 60.4
+     - 64.9
      - deg
      - at least 45
      - (2)
    * - Phase margin, 200 uA
-     - 71.6
-     - 75.4
-     - 78.1
+     - 71.1
+     - 74.9
+     - 77.7
      - deg
      - at least 45
      - (2)
    * - Phase margin, 2 mA
-     - 78.7
-     - 78.7
-     - 86.2
+     - 77.5
+     - 77.5
+     - 85.2
      - deg
      - at least 45
      - (2)
    * - Phase margin, no load and 10 uA at VIN 2.1 V and 85 C
-     - 53.3
+     - 53.0
      -
-     - 60.1
+     - 59.8
      - deg
      - fast and slow
      - (2)
    * - Gain margin, 2 mA
-     - 11.0
-     - 11.0
-     - 12.2
+     - 10.6
+     - 10.6
+     - 11.8
      - dB
      - at least 10
      - (2)
    * - Gain margin, no load to 200 uA
-     - 23.7
+     - 23.2
      -
-     - 35.3
+     - 32.8
      - dB
      - at least 10
      - (2)
    * - Unity-gain frequency at 10 uA, 200 uA and 2 mA
      -
-     - 337, 645, 3879
+     - 337, 645, 3858
      -
      - kHz
      - model bench at tt
      - (3)
    * - Undershoot, 10 uA to 2 mA in 1 us
-     - 97.8
-     - 99.6
-     - 107.4
+     - 103.5
+     - 103.8
+     - 111.1
      - mV
      - at most 150
      - (2)
    * - Overshoot on a release, 2 mA to 10 uA in 1 us
-     - 107.9
-     - 128.3
-     - 130.8
+     - 114.2
+     - 135.5
+     - 137.3
      - mV
-     - at most 150, also at slow and 85 C (113.5)
+     - at most 150, also at slow and 85 C (118.3)
      - (2)
    * - Largest output excursion after VIN steps of 1.2 V in 1 us, 10 uA
      -
-     - 79.4
-     - 135.6
+     - 87.3
+     - 114.6
      - mV
      - 3.6 to 2.4 V and back, at most 150
      - (2)
    * - Largest output excursion after VIN steps of 1.2 V in 1 us, 2 mA
      -
-     - 48.3
-     - 118.6
+     - 32.1
+     - 34.4
      - mV
      - 3.6 to 2.4 V and back, at most 150
      - (2)
@@ -386,16 +386,16 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - slow corner, -20 and 85 C, at most 250
      - (1)
    * - PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V
-     - 60.3
+     - 59.0
      -
-     - 65.9
+     - 64.2
      - dB
      - at least 40
      - (1)
    * - PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V
-     - 35.5
+     - 35.7
      -
-     - 42.3
+     - 42.1
      - dB
      - at least 20
      - (1)
@@ -436,15 +436,15 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - (2)
    * - Quiescent current from VIN, no load
      -
-     - 42.3
+     - 42.4
      -
      - uA
      - tt, at most 120, 15.6 of it in the minimum load
      - (1)
    * - Start-up after a 10 us VIN ramp, to within 1%
-     - 0.82
-     - 1.30
-     - 5.15
+     - 0.61
+     - 0.77
+     - 3.73
      - us
      - at most 100
      - (1)
@@ -457,15 +457,15 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - (1)
    * - Highest output while VDD_DIG is absent or rising
      -
-     - 1.803
      - 1.811
+     - 1.820
      - V
      - at most 1.854
      - (1)
    * - Handover from code 10000 to 01000
      - 27.6
      - 27.6
-     - 27.6
+     - 30.6
      - mV
      - 20 to 35
      - (1)
@@ -476,9 +476,65 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - mV
      - 30 samples at tt, at most 3
      - (1)
+   * - Current from VIN in power-down
+     - 0.005
+     - 0.038
+     - 0.066
+     - uA
+     - output discharged, also at 3.6 V and 85 C, at most 1
+     - (2)
+   * - Wake-up from PD falling to within 1%, 10 uA
+     - 4.87
+     - 8.26
+     - 14.74
+     - us
+     - at most 20, aim 10 missed at slow
+     - (2)
+   * - Wake-up from PD falling to within 1%, 2 mA
+     - 2.57
+     - 3.69
+     - 6.39
+     - us
+     - at most 20
+     - (2)
+   * - Wake-up overshoot
+     -
+     - 3.9
+     - 34.5
+     - mV
+     - at most 54, largest at slow and 2 mA
+     - (2)
+   * - Pass array gate-drain voltage in power-down
+     -
+     - 3.309
+     - 3.611
+     - V
+     - at most 3.3, missed at 3.3 and 3.6 V
+     - (2)
+   * - Current into a 1 Ohm short with 200 uA load
+     - 6.68
+     - 6.68
+     - 7.31
+     - mA
+     - 5 to 10
+     - (2)
+   * - Recovery after the short, to within 18 mV
+     - 1.69
+     - 2.42
+     - 3.14
+     - us
+     - at most 20
+     - (2)
+   * - Overshoot after the short
+     -
+     - 0.09
+     - 0.49
+     - mV
+     - at most 54
+     - (2)
    * - Model undershoot against the transistors
      -
-     - 11.5
+     - 12.3
      -
      - %
      - tt, at most 15
@@ -486,7 +542,7 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
 
 The corners are tt (3.3 V, 27 C), slow (ss, 2.1 V, -20 C, passives at their high end) and fast
 (ff, 3.6 V, 85 C, passives at their low end). The trim logic through the kit's OpenROAD flow has no
-routing or timing violation and a worst setup slack of 398 ns and hold slack of 0.106 ns at the
+routing or timing violation and a worst setup slack of 398.7 ns and hold slack of 0.091 ns at the
 slow and fast corners with a 5% derate, from the same run.
 
 Curves
@@ -519,7 +575,9 @@ pictures, and they were last made on 2026-12-26 from the circuits of this releas
    Output at 10 uA with PD high from 30 to 110 us, at tt, slow and fast. The divider and the
    minimum load discharge the output, and after PD falls the loop brings it back, slowest at the
    slow corner. This curve was made with ``python3 tools/plots.py powerdown`` on the circuits of
-   commit 45c7276 (extracted core).
+   commit 45c7276 (extracted core), before the bias start-up capacitor was removed and HOLD got
+   its capacitor to VIN. It was not remade after those changes, and the wake-up at slow is now
+   14.7 us against about 16 us in the curve (table above).
 
 .. figure:: datasheet_psr.png
 
@@ -545,20 +603,19 @@ before you place the regulator.
   simulated. With 100 ns edges the release overshoots by 258 to 294 mV
   on the schematic, since the shunt needs about 0.25 us to switch on (loop design, Load release and
   line transients).
-* A VIN edge of 1.2 V in 1 us moves the output by at most 136 mV (above). The largest excursions
-  follow a falling edge at the slow corner. How slow a VIN edge keeps them small has not been
-  simulated.
+* A VIN edge of 1.2 V in 1 us moves the output by at most 115 mV (above), at 10 uA and the fast
+  corner. How slow a VIN edge keeps the excursions small has not been simulated.
 * In power-down the pass array's gate-drain voltage reaches VIN, 3.6 V at the top of the supply
   range, against the 3.3 V that every other device keeps in every mode. The gate is held at VIN
   while VOUT falls to 0 V, and a gate held lower leaks up to about 1.1 uA through the W/L 500 array
-  at 85 C, more than the power-down current allows. When PD falls the gate also rises a few tens of
-  millivolts above VIN for a few tens of nanoseconds.
+  at 85 C, more than the power-down current allows. When PD falls the gate also rises about 9 mV
+  above VIN for a few tens of nanoseconds.
 * The wake-up takes up to about 15 us at the slow corner and 10 uA, against a design aim of 10 us,
   since the amplifier's light-load tail slews the pass gate slowly there.
 * The output noise from 10 Hz to 100 kHz is 54 to 63 uV rms at 200 uA with a noiseless reference,
   mostly the input pair's thermal noise at its light-load tail times 1/beta. Add your reference's
   noise times 1.5.
-* With a 10 us VIN ramp at slow the output overshoots its final level by 12.8 mV, where it did not
+* With a 10 us VIN ramp at slow the output overshoots its final level by 12.1 mV, where it did not
   before the release shunt was built. Why the shunt shortens the start-up and adds this overshoot
   has not been traced.
 * With a 1 ms VIN ramp at ss and -20 C the output reaches 1 V at VIN of 1.50 V (schematic).

@@ -1049,7 +1049,10 @@ row says otherwise.
        and 384 fF ran with the same PSR to 0.01 dB. With 96 fF every trim deck that had gone to
        NaN ran, the supply-order deck ran with the shared log, and the loop-gain deck at fast and
        no load ran its 200 ns ramp in 30 s, where without the capacitor it went to NaN after
-       520 s. The AC benches' ramps are back at 200 ns.
+       520 s. The AC benches' ramps are back at 200 ns. With 384 fF the supply-order deck at tt
+       with PD high stopped again at 64.9 us at 10 ns steps, and so did the planted model fault's
+       run at tt at 6.9 us (CI run on commit 2fc7a80). At 20 ns all six supply-order runs and the
+       fault's three ran by hand with the shared log, and the deck now takes 20 ns steps.
 
 Trim search in d_cosim
 ----------------------

@@ -187,7 +187,8 @@ it, and its status in the design as it stands. A row that is not built yet says 
        because the light-load second stage cannot slew the pass gate with VIN. A VIN slew
        feedforward in ldo_ea now drives the gate through the cascodes with six times the current
        of a 1 pF capacitor following VIN, with push and pull whose rest currents cancel. At 2 mA the
-       bias start-up capacitor collapsed the bias on a VIN fall, and it went from 0.5 to 0.25 pF.
+       bias start-up capacitor collapsed the bias on a VIN fall, and it went from 0.5 to 0.25 pF
+       (removed with the power-down, W6).
      - line_transient, a project row: the largest excursion after both edges at 10 uA and 2 mA
        at most 150 mV on the extracted core; ``make transients`` for the schematic
      - Built; met on the extracted core
@@ -320,9 +321,10 @@ it, and its status in the design as it stands. A row that is not built yet says 
        restarts it when PD falls, and both carry nothing once the bias runs (design notes, Bias).
      - line_transient at 10 uA and 2 mA, startup on the 10 us and 1 ms ramps
      - Mended. The largest excursion at slow and 2 mA was 112.4 mV before W1 and W2 (commit
-       24cb4ab) and 118.6 mV after them (CI run on commit 27a2276), and reads 30.5 mV without the
-       capacitor, 60.9 mV at 10 uA against 135.6 mV (signoff sim linestep at slow, all on the
-       extracted core). On the 1 ms ramp at ss, -20 C the output reaches 1 V at VIN of 1.499 V
+       24cb4ab) and 118.6 mV after them (CI run on commit 27a2276), and reads 30.6 mV without the
+       capacitor, 60.9 mV at 10 uA against 135.6 mV (CI run on commit 2fc7a80, all on the
+       extracted core). At every corner the largest excursion is now at most 114.6 mV (fast,
+       10 uA). On the 1 ms ramp at ss, -20 C the output reaches 1 V at VIN of 1.499 V
        against 1.436 V with the capacitor (schematic). PSR at 10 kHz loses 0.93 dB at slow, 85 C,
        3.6 V, which is listed as pending
    * - P1
@@ -359,9 +361,9 @@ it, and its status in the design as it stands. A row that is not built yet says 
      - powerdown_oxide, a project row on the largest gate-source and gate-drain voltage of the pass
        array and of every device that PD drives
      - Partly built. Every device that PD drives stays within 3.3 V. The pass array reaches VIN,
-       3.64 V at fast, and 3.33 V at tt where the gate rises above VIN for a few tens of
-       nanoseconds at the wake-up. Three attempts are in the design notes, and the row stands in
-       pending
+       3.611 V at fast, and 3.309 V at tt where the gate rises about 9 mV above VIN for a few tens
+       of nanoseconds at the wake-up (CI run on commit 2fc7a80). Three attempts are in the design
+       notes, and the row stands in pending
    * - P4
      - Lowering the light-load Gm/Cm for phase margin, a rise detector's rest current in the tail
        and a wake-up that is slew-limited near 20 us at slow all pull the light-load tail.
@@ -372,7 +374,8 @@ it, and its status in the design as it stands. A row that is not built yet says 
        run
      - Built. In the CI run on commit 27a2276 the no-load margin is at least 52.3
        degrees, the release overshoot at most 130.8 mV and the quiescent current 42.3 uA at tt
-       (26.5 uA before, 15.6 uA of it in xrmin). The light-load tail is unchanged, and f_u at tt
+       (26.5 uA before, 15.6 uA of it in xrmin). With the power-down and the current limit built,
+       the CI run on commit 2fc7a80 gives at least 52.0 degrees, at most 137.3 mV and 42.4 uA. The light-load tail is unchanged, and f_u at tt
        and 10 uA rose from about 300 to 338 kHz through the tail's share of the added pass
        current
    * - P5
