@@ -1002,3 +1002,52 @@ cut M5C off (design notes, Bias). On the extracted core the CI run of 2026-12-25
 dd39220 gives 98 to 125 mV at 10 uA and 35 to 112 mV at 2 mA. The capacitor is now removed, and
 ``signoff sim`` of linestep at slow on the extracted core reads 60.9 mV at 10 uA and 30.5 mV at
 2 mA, against 135.6 and 118.6 mV in the CI run on commit 27a2276.
+
+Power-down, the current limit and the bias changes moved the binding rows as the table shows. The
+worst figure of each row comes from the CI run on commit 27a2276, before power-down, and from the
+CI run on commit 08dd0e9, after power-down, the current limit, the removal of the bias start-up
+capacitor and the HOLD capacitor. Both runs simulated the extracted core. The runs do not separate
+which of those changes moved which figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, worst point
+     - Before
+     - After
+   * - Phase margin, no load (fast)
+     - 52.28 deg
+     - 51.99 deg
+   * - Phase margin, 10 uA to 2 mA (fast, 10 uA)
+     - 55.33 deg
+     - 55.02 deg
+   * - Phase margin at VIN 2.1 V and 85 C (fast, no load)
+     - 53.26 deg
+     - 52.97 deg
+   * - Gain margin (tt, 2 mA)
+     - 11.00 dB
+     - 10.62 dB
+   * - Undershoot, 10 uA to 2 mA (fast)
+     - 107.4 mV
+     - 111.1 mV
+   * - Release overshoot, 2 mA to 10 uA (fast)
+     - 130.8 mV
+     - 137.3 mV
+   * - Release overshoot at slow and 85 C
+     - 113.5 mV
+     - 118.3 mV
+   * - Line transient (slow, 10 uA, then fast, 10 uA)
+     - 135.6 mV
+     - 114.6 mV
+   * - PSR at 10 kHz (slow, 85 C, 3.6 V)
+     - 60.34 dB
+     - 59.00 dB
+   * - PSR at 100 kHz (slow, 85 C, 3.6 V)
+     - 35.55 dB
+     - 35.68 dB
+   * - Dropout at 2 mA (slow, 85 C)
+     - 111.08 mV
+     - 111.06 mV
+
+Every row stays met, but the phase margins, the gain margin, the undershoot, the release and the
+10 kHz PSR lost margin, which stands in the pending list.

@@ -208,7 +208,8 @@ capacitor as schematics. The bench passes its own figures to the model on every 
 
 The three defaults WAKE_TIME, PD_CURRENT and CURRENT_LIMIT come from ``signoff sim
 signoff/ldo.toml model --corner tt`` (extracted core, the bias block without its start-up
-capacitor). The model bench runs the project's powerdown bench at 10 uA and its short bench at the same
+capacitor, before HOLD had its capacitor to VIN). The model bench in the CI run on commit 08dd0e9,
+with that capacitor, gives 8.263 us, 37.60 nA and 6.679 mA. The model bench runs the project's powerdown bench at 10 uA and its short bench at the same
 corner as block simulations, passes their wake-up time, power-down current and short-circuit
 current to the model, and prints them as wake_us, pd_current_ua and short_current_ma. A run of the
 model outside the bench, such as the logic bench, uses the defaults.

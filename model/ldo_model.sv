@@ -42,7 +42,9 @@ module ldo_model #(
     parameter real COUT = 201.35e-12,
 
     // Power-down and current limit, from the model bench's runs of the powerdown and short
-    // benches at tt, 10 uA (same command as above, after the bias start-up capacitor was removed)
+    // benches at tt, 10 uA (same command as above, after the bias start-up capacitor was removed
+    // and before HOLD had its capacitor to VIN; the CI run on 08dd0e9 gives 8.263 us, 37.60 nA
+    // and 6.679 mA)
     // Wake-up from PD falling to VOUT within 1% of its set point (powerdown bench)
     parameter real WAKE_TIME = 8.194e-6,
     // VIN current in power-down (powerdown bench)
