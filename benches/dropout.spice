@@ -23,6 +23,9 @@ iload VOUT 0 2m
 * extracted core at slow and 85 C the sweep fell back to transient operating points for over
 * 15 minutes. 10 pA/V moves no node that the loop sets.
 .option rshunt=1e11
+* Keep the sparse solver, since with KLU points of the sweep fell back to transient operating
+* points, and the run at slow went past four minutes against two.
+.option sparse
 .dc vin 3.3 1.8 -5m
 .control
 * Take the operating point from a supply ramp

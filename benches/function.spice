@@ -32,10 +32,11 @@ xdut VIN 0 VOUT VREF VDD_DIG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_HALF CLK VTRIM C
 iload VOUT 0 200u
 ccmp CMP 0 10f
 
-* Hold the step to a two-thousandth of the run and at most 100 ns
-* The 1 ms ramp stopped with "timestep too small" at 220 ns. At 55 ns the 10 us ramp at slow took
-* 583 s, against 126 s at 50 ns for the same start-up to 20 ns.
-.tran {min(tstop / 2000, 100n)} {tstop}
+* Tighten the truncation error and let quiet spans take 200 ns steps
+* At the default truncation error the 1 ms ramp stopped with "timestep too small" at 220 ns
+* steps, and the 10 us ramp at slow took 583 s at 55 ns against 126 s at 50 ns.
+.option trtol=1
+.tran 20n {tstop} 0 200n
 
 .control
 save v(vin) v(vout) v(xdut.xcore.gate)
@@ -47,10 +48,14 @@ let ramp_end = t_end - 100e-6
 let t_settled = t_end - 5e-6
 meas tran vout_v avg v(vout) from=$&t_settled to=$&t_end
 
-* Start-up time and overshoot
-let outside = time * (abs(v(vout) - vout_v) gt 0.01 * vout_v)
-let late = vecmax(outside) - ramp_end
+* Start-up time: the last entry into the 1% band, interpolated between points
+* The output starts at 0 V, outside the band, so the crossing always exists.
+let excess_v = abs(v(vout) - vout_v) - 0.01 * vout_v
+meas tran entered_at when excess_v=0 cross=last
+let late = entered_at - ramp_end
 let startup_us = 1e6 * (late gt 0) * abs(late)
+
+* Overshoot and the pass array's largest source-gate voltage
 let peak_mv = 1000 * (vecmax(v(vout)) - vout_v)
 let overshoot_mv = (peak_mv gt 0) * abs(peak_mv)
 let pass_vsg_max_v = vecmax(v(vin) - v(xdut.xcore.gate))

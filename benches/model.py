@@ -452,8 +452,9 @@ destroy all""")
 xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 10u
 
-* Shunt every node with 100 GOhm, as the dropout bench does, for the current limit's LMC
+* Shunt every node with 100 GOhm and keep the sparse solver, as the dropout bench does
 .option rshunt=1e11
+.option sparse
 """ + control("".join(sweeps))
 
 
@@ -535,7 +536,8 @@ def loadstep_deck(header, netlist, ldo, vdd, vdd_dig):
 xdut VIN 0 VOUT VREF VDD_DIG LOW LOW LOW LOW TRIM4 LOW LOW VTRIM CMP LOW ldo
 iload VOUT 0 pwl(0 10u {STEP_AT:.9g} 10u {STEP_AT + STEP_EDGE:.9g} 2m)
 """ + control(f"""save v(vout)
-tran 20n {STEP_END:.9g}
+option trtol=1
+tran 20n {STEP_END:.9g} 0 200n
 let vout_step = v(vout)
 wrdata loadstep.txt vout_step""")
 

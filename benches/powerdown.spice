@@ -27,8 +27,10 @@ rload VOUT 0 {1.8 / iload}
 
 * Tighten the truncation error, since at the default trtol the run stopped with "timestep too
 * small" a few hundred picoseconds after PD rose (ff, 10 uA and tt, 2 mA)
+* Steps of at most 100 ns read the wake-up overshoot within 0.3 mV of a run at 5 ns, where
+* 200 ns read 0.8 mV high.
 .option trtol=1
-.tran 20n 140u
+.tran 20n 140u 0 100n
 .control
 save v(vin) v(vout) i(vsupply) v(vref) v(xdut.xcore.gate) v(xdut.hold) v(xdut.nbias)
 + v(xdut.xbias.holdb) v(xdut.xbias.latch) v(xdut.xbias.latchb) v(xdut.xbias.latchu)
@@ -58,15 +60,21 @@ if pd_drift_ua > 0.1
 end
 print vout_op_v pd_current_ua pd_vout_v pd_gate_v
 
-* Wake-up: last entry into the 1% band after PD falls, and the peak above the set point
+* Wake-up: last entry into the 1% band after PD falls, interpolated between points
+let excess_v = abs(v(vout) - vout_op_v) - 0.018
 let wake = time ge 110u
-let outside = wake * (abs(v(vout) - vout_op_v) gt 0.018)
+let outside = wake * (excess_v gt 0)
 if outside[length(outside) - 1] > 0
   echo Error: the output is still outside the 1% band at the end of the run
   quit 1
 end
-let t_last = vecmax(time * outside)
-let wake_us = 1e6 * (t_last gt 110e-6) * (t_last - 110e-6)
+let wake_us = 0
+if vecmax(outside) > 0
+  meas tran woke_at when excess_v=0 cross=last from=110u to=140u
+  let wake_us = 1e6 * (woke_at - 110e-6)
+end
+
+* Peak above the set point after PD falls
 let peak_mv = 1000 * (vecmax(wake * v(vout)) - vout_op_v)
 let wake_overshoot_mv = (peak_mv gt 0) * abs(peak_mv)
 print wake_us wake_overshoot_mv

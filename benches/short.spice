@@ -26,7 +26,11 @@ iload LOADNODE 0 200u
 vshort SHORTCTL 0 pwl(0 0 30u 0 30.01u 1 38u 1 38.01u 0)
 bshort LOADNODE 0 i = v(loadnode) * v(shortctl)
 
-.tran 20n 68u
+* Tighten the truncation error and let quiet spans take 200 ns steps
+* This reads the short current and the recovery time as a run at 5 ns steps does, in a fifth of
+* the time. The recovery overshoot, a fraction of a millivolt, reads up to 0.8 mV high.
+.option trtol=1
+.tran 20n 68u 0 200n
 .control
 save v(vout) i(vsense) v(vin) v(xdut.xcore.gate)
 run

@@ -44,7 +44,9 @@ ccmp CMP 0 10f
 * an earlier core, at 10 ns with the planted divider fault, at 20 ns once the release shunt was
 * built, and at 10 ns at tt with PD high and with the planted model fault once HOLD had its
 * capacitor to VIN. 20 ns ran all nine of those runs then.
+* The deck keeps the sparse solver, since with KLU it stopped the same way at tt, 65.6 us.
 .option trtol=1
+.option sparse
 .tran 20n 120u 0 20n
 .control
 save v(vout)

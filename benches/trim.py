@@ -40,10 +40,12 @@ READ_LEAD = 50e-9
 EDGE_TOLERANCE = 50e-9
 
 # Held-code transient, in seconds: supply ramp, first settling, one grid point
+# The steps between grid points take 10 us, since the points are static and a 1 us edge only
+# made the solver follow the loop's transient. The outputs read the same to 10 uV.
 RAMP = 10e-6
 FIRST_SETTLE = 60e-6
 SEGMENT = 40e-6
-STEP_EDGE = 1e-6
+STEP_EDGE = 10e-6
 WINDOW = 2e-6
 DRIFT_LAG = 10e-6
 SETTLED_V = 1e-3
@@ -54,12 +56,14 @@ DECISION_DRIFT_V = 0.25e-3
 DRIFT_WINDOW = 0.5e-6
 UNTRIMMED_RUN = 5e-6
 
-# Largest transient steps, in seconds. The search at 20 ns read the same decisions and levels
-# to 1 uV as at 5 ns in four fifths of the time, but with the release shunt built one search in
-# twenty stopped with "timestep too small" at the first comparator clock, which 10 ns ran clean.
-# The held points at 500 ns give the same output to 10 uV as at 50 ns, in a sixth of the time.
-SEARCH_STEP = 10e-9
-HELD_STEP = 500e-9
+# Largest transient steps, in seconds. The comparator's regeneration and each code step set
+# their own steps, so the largest step only bounds the quiet cycles between them. With the
+# release shunt built one search in twenty stopped with "timestep too small" at 20 ns, before
+# the operating point ran without alternations. At 100 ns all 30 samples of a CI run read the same
+# decisions and levels to 10 uV as at 10 ns. The held points at 1 us read the same outputs to
+# 10 uV as at 500 ns, and at 2 us the 2 us windows of the measures hold too few points.
+SEARCH_STEP = 100e-9
+HELD_STEP = 1e-6
 
 # Logic levels as fractions of VDD_DIG: below LOW_LEVEL reads 0, above HIGH_LEVEL reads 1
 LOW_LEVEL = 0.25

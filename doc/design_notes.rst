@@ -498,6 +498,31 @@ Benches
      - The search ran with steps of up to 20 ns, chosen before the release shunt existed.
      - The search's steps are held to 10 ns, which ran that deck clean. A gmin of 1e-11 did not.
        The search takes about a fifth longer.
+   * - A whole CI run took 38 min 31 s against the 30 minutes that the architecture budgets
+       (CI run on commit 08dd0e9). Runs at the slow corner took three to four times as long as at
+       tt, for example 111 s against 27 s for the loop-gain bench at 10 uA.
+     - At -20 C the sparse solver refactored the matrix at nearly every Newton iteration. The
+       supply ramp of that loop-gain run spent 24 s of its 38 s factoring, against 1.6 s of 10 s
+       at 85 C. The transient benches also held every step to 20 ns (ngspice's default largest
+       step is the print step) through long settled spans, the trim search held 10 ns through
+       its quiet clock cycles, and the held decks followed 1 us edges between static points.
+     - KLU in the sign-off options, which took that supply ramp to 20 s with 1.9 s of factoring
+       and read the same figures. The noise deck keeps the sparse solver for its noise analysis,
+       and supply_order keeps it too, since with KLU it stopped with "timestep too small" at tt.
+       The line, load, short and start-up decks run at a truncation error of 1 with steps of up
+       to 200 ns, and powerdown up to 100 ns. Against a run at 5 ns steps the load step's peaks
+       read within 0.7 mV (20 ns at the default, 2.0 mV) and the line step's within 0.2 mV. The
+       trim search takes steps of up to 100 ns and the held decks 10 us edges and 1 us steps.
+       All 30 samples of the CI run read the same decisions, levels and held outputs to 10 uV
+       (scratch reruns of that run's decks).
+   * - With steps of up to 200 ns the start-up time at tt read 0.716 us, against 0.774 us in a
+       run at 5 ns steps (scratch reruns of the CI run's function deck).
+     - The start-up and wake-up times were the time of the last point outside the 1% band, which
+       lies up to one step before the output enters it.
+     - Both benches interpolate the last crossing of the band with ``meas``, as the short's
+       recovery does. The start-up reads 0.773 us at tt and the wake-up at 10 uA 8.278 us, against
+       8.277 us at 5 ns steps (``signoff sim`` at tt). A test with 1 us steps reads the entry
+       between two points.
 
 Comparator
 ----------

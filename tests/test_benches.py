@@ -36,11 +36,11 @@ def simulate(folder, bench, circuit):
 
 
 # Start-up and overshoot
-def function_circuit(vout_pwl, tstop="110u"):
+def function_circuit(vout_pwl, tstop="110u", step="10n"):
     return f"""vin VIN 0 pwl(0 0 10u 3.3)
 vout VOUT 0 pwl({vout_pwl})
 vgate xdut.xcore.gate 0 pwl(0 0 10u 2.0)
-.tran 10n {tstop}"""
+.tran {step} {tstop} 0 {step}"""
 
 
 def test_function_overshoot_and_startup(tmp_path):
@@ -50,6 +50,14 @@ def test_function_overshoot_and_startup(tmp_path):
     assert figures["overshoot_mv"] == pytest.approx(100, abs=0.5)
     assert figures["startup_us"] == pytest.approx(8.56, abs=0.05)
     assert figures["pass_vsg_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_function_startup_between_coarse_points(tmp_path):
+    print("checking that 1 us steps still read the band entry at 8.56 us, between two points")
+    signal = "0 0 5u 1.0 12u 1.9 20u 1.8 110u 1.8"
+    figures, errors = simulate(tmp_path, "function", function_circuit(signal, step="1u"))
+    assert not errors
+    assert figures["startup_us"] == pytest.approx(8.56, abs=0.01)
 
 
 def test_function_slow_start_without_overshoot(tmp_path):
@@ -559,6 +567,14 @@ def test_powerdown_wake_without_overshoot(tmp_path):
     assert not errors
     assert figures["wake_overshoot_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["wake_us"] == pytest.approx(9.9, abs=0.05)
+
+
+def test_powerdown_output_that_never_leaves_the_band(tmp_path):
+    print("checking a wake-up time of zero when the output stays within 18 mV after PD falls")
+    signal = "0 1.8 30u 1.8 40u 0.002 109u 0.002 109.9u 1.79 140u 1.8"
+    figures, errors = simulate(tmp_path, "powerdown", powerdown_circuit(signal, DRAW))
+    assert not errors
+    assert figures["wake_us"] == pytest.approx(0, abs=1e-9)
 
 
 def test_powerdown_unsettled_output_fails(tmp_path):

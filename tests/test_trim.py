@@ -364,8 +364,8 @@ def test_schedule_visits_each_supply_and_load_once():
 def test_stepped_pwl_known_text():
     print("checking the PWL of a two-step schedule")
     schedule = [(2.1, 10e-6, 70e-6), (2.4, 10e-6, 110e-6)]
-    assert trim.stepped_pwl(schedule, 0, 10e-6) == "pwl(0 0 1e-05 2.1 7e-05 2.1 7.1e-05 2.4)"
-    assert trim.stepped_pwl(schedule, 1, 10e-6) == "pwl(0 0 1e-05 1e-05 7e-05 1e-05 7.1e-05 1e-05)"
+    assert trim.stepped_pwl(schedule, 0, 10e-6) == "pwl(0 0 1e-05 2.1 7e-05 2.1 8e-05 2.4)"
+    assert trim.stepped_pwl(schedule, 1, 10e-6) == "pwl(0 0 1e-05 1e-05 7e-05 1e-05 8e-05 1e-05)"
 
 
 # Deck text
@@ -381,7 +381,7 @@ def test_held_deck_loads_the_code():
     assert "option temp=-20.0" in text
     assert text.count("echo point ") == len(trim.HELD_VIN) * len(trim.HELD_LOAD)
     assert text.count("echo pins -20.0 ") == 1
-    assert "tran 100n 0.00051 0 5e-07" in text
+    assert "tran 100n 0.00051 0 1e-06" in text
     assert "xtrtol" not in text
     assert "vcode0 CODE0" not in text and "rhalf" not in text
 
@@ -404,7 +404,7 @@ def test_search_deck_runs_one_transient_from_reset():
     print("checking that the search deck runs one bounded transient from a supply ramp, with the clock, reset and start")
     text = trim.deck("header.spice", "cells.spice", "* ldo", "sar.vvp", 1.2, 1.755, trim.SEARCH_STEP, "w.data")
     assert sum(line.startswith("tran ") for line in text.splitlines()) == 1
-    assert "tran 10n 3.65e-05 0 1e-08" in text
+    assert "tran 10n 3.65e-05 0 1e-07" in text
     assert "optran 0 0 0 200n 150u 50u\n" in text
     assert "vclock CLKSRC 0 pulse(0 1.2 5e-07 5e-09 5e-09 4.95e-07 1e-06)" in text
     assert "vstart STARTSRC 0 pwl(0 0 5.2e-06 0 5.205e-06 1.2)" in text

@@ -44,7 +44,7 @@ name = "ldo_core"
 layout = "build/layout/ldo_core.gds"
 
 [spice]
-options = "method=gear reltol=1e-4 rshunt=1e14"
+options = "method=gear reltol=1e-4 rshunt=1e14 klu"
 {benches}"""
 
 
