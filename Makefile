@@ -51,12 +51,20 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout rules layout-plot
 
+# Draw every block that has a layout script
+BLOCKS := $(sort $(basename $(notdir $(wildcard layout/ldo_*.py))))
+
 layout:
 	mkdir -p $(BUILD)/layout
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/ldo_core.py -rd output=$(BUILD)/layout/ldo_core.gds
+	for block in $(BLOCKS); do \
+		echo "layout: drawing $$block"; \
+		$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/$$block.py -rd output=$(BUILD)/layout/$$block.gds || exit 1; \
+	done
 
 rules:
-	$(PYTHON) layout/rules.py $(BUILD)/layout/ldo_core.gds --cell ldo_core
+	for block in $(BLOCKS); do \
+		$(PYTHON) layout/rules.py $(BUILD)/layout/$$block.gds --cell $$block || exit 1; \
+	done
 
 layout-plot:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$(BUILD)/layout/ldo_core.gds -rd png=doc/ldo_core_layout.png
