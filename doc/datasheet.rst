@@ -245,7 +245,7 @@ You trim each part once, at VIN 3.3 V, 200 uA and 27 C, with the tester's 1.8 V 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI sign-off run of 2026-12-26 on commit 08dd0e9 (``signoff run
+Every figure below comes from the CI sign-off run of 2026-12-26 on commit 7d91974 (``signoff run
 signoff/ldo.toml``), except where the source says otherwise. Minimum and maximum are
 taken over the tt, slow and fast corners and the conditions of each row, and the typical figure is
 the tt corner at 3.3 V and 27 C. The source column says where a figure comes from:
@@ -351,30 +351,30 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - model bench at tt
      - (3)
    * - Undershoot, 10 uA to 2 mA in 1 us
-     - 103.5
-     - 103.8
-     - 111.1
+     - 104.3
+     - 105.3
+     - 112.6
      - mV
      - at most 150
      - (2)
    * - Overshoot on a release, 2 mA to 10 uA in 1 us
-     - 114.2
-     - 135.5
-     - 137.3
+     - 113.6
+     - 134.8
+     - 136.8
      - mV
-     - at most 150, also at slow and 85 C (118.3)
+     - at most 150, also at slow and 85 C (117.9)
      - (2)
    * - Largest output excursion after VIN steps of 1.2 V in 1 us, 10 uA
      -
-     - 87.3
-     - 114.6
+     - 87.5
+     - 114.8
      - mV
      - 3.6 to 2.4 V and back, at most 150
      - (2)
    * - Largest output excursion after VIN steps of 1.2 V in 1 us, 2 mA
      -
-     - 32.1
-     - 34.4
+     - 32.9
+     - 34.8
      - mV
      - 3.6 to 2.4 V and back, at most 150
      - (2)
@@ -442,9 +442,9 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - tt, at most 120, 15.6 of it in the minimum load
      - (1)
    * - Start-up after a 10 us VIN ramp, to within 1%
-     - 0.61
+     - 0.63
      - 0.77
-     - 3.73
+     - 3.76
      - us
      - at most 100
      - (1)
@@ -484,23 +484,23 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - output discharged, also at 3.6 V and 85 C, at most 1
      - (2)
    * - Wake-up from PD falling to within 1%, 10 uA
-     - 4.87
-     - 8.26
+     - 4.89
+     - 8.28
      - 14.74
      - us
      - at most 20, aim 10 missed at slow
      - (2)
    * - Wake-up from PD falling to within 1%, 2 mA
-     - 2.57
-     - 3.69
+     - 2.58
+     - 3.70
      - 6.39
      - us
      - at most 20
      - (2)
    * - Wake-up overshoot
      -
-     - 3.9
-     - 34.5
+     - 4.2
+     - 34.3
      - mV
      - at most 54, largest at slow and 2 mA
      - (2)
@@ -520,21 +520,21 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - (2)
    * - Recovery after the short, to within 18 mV
      - 1.69
-     - 2.42
-     - 3.14
+     - 2.41
+     - 3.13
      - us
      - at most 20
      - (2)
    * - Overshoot after the short
      -
-     - 0.09
-     - 0.49
+     - 0.27
+     - 0.88
      - mV
      - at most 54
      - (2)
    * - Model undershoot against the transistors
      -
-     - 12.3
+     - 13.5
      -
      - %
      - tt, at most 15

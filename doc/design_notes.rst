@@ -514,7 +514,8 @@ Benches
        read within 0.7 mV (20 ns at the default, 2.0 mV) and the line step's within 0.2 mV. The
        trim search takes steps of up to 100 ns and the held decks 10 us edges and 1 us steps.
        All 30 samples of the CI run read the same decisions, levels and held outputs to 10 uV
-       (scratch reruns of that run's decks).
+       (scratch reruns of that run's decks). The CI run on commit 7d91974 took 22 min 14 s, with
+       a summed bench time of 7084 s against 13347 s and 105 s a trim sample against 204 s.
    * - With steps of up to 200 ns the start-up time at tt read 0.716 us, against 0.774 us in a
        run at 5 ns steps (scratch reruns of the CI run's function deck).
      - The start-up and wake-up times were the time of the last point outside the 1% band, which

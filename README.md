@@ -41,7 +41,7 @@ netlist. The bias, the divider, the comparator and the 200 pF output capacitor s
 
 ## Results
 
-The table below is `spec/table.md` as the CI sign-off run of 2026-12-26 on commit 08dd0e9 wrote it
+The table below is `spec/table.md` as the CI sign-off run of 2026-12-26 on commit 7d91974 wrote it
 for `signoff/ldo.toml`. It ended in SIGNOFF OPEN, since the one row that failed, the pass array's
 oxide voltage in power-down, stands in `signoff/pending`. In that run every bench simulated the core
 (ldo_ea and ldo_pass) from the netlist extracted from its layout, with the bias, the divider, the
@@ -51,12 +51,12 @@ extracted core's figures in the whole regulator. The model row compares the mode
 regulator, and the logic and flow rows come from Icarus and the OpenROAD flow. Items still open
 are listed in `signoff/pending`, each with its reason, among them the pass array's oxide voltage in
 power-down, the PSR margin that the minimum load, the release shunt and the power-down did not
-keep, the missed noise and wake-up aims, and the CI time.
+keep, and the missed noise and wake-up aims.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Phase margin at 10 uA, 200 uA and 2 mA load (extracted core) | at least 45 | 55.023 | deg | fast iload=10u | 55.023 | 85.164 | met on the schematic |
-| Undershoot for a 10 uA to 2 mA step with a 1 us edge (extracted core) | at most 150 | 111.1 | mV | fast | 103.49 | 111.1 | met on the schematic |
+| Undershoot for a 10 uA to 2 mA step with a 1 us edge (extracted core) | at most 150 | 112.64 | mV | fast | 104.27 | 112.64 | met on the schematic |
 | Dropout at 2 mA, output 18 mV below its value at 3.3 V (transistors) | at most 250 | 111.06 | mV | slow temp=85 | 89.253 | 111.06 | met on the schematic |
 | PSR at 10 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 40 | 58.999 | dB | slow temp=85 vdd=3.6 | 58.999 | 64.209 | met on the schematic |
 | PSR at 100 kHz, 2 mA, VIN 2.4 to 3.6 V (transistors) | at least 20 | 35.681 | dB | slow temp=85 vdd=3.6 | 35.681 | 42.054 | met on the schematic |
@@ -68,8 +68,8 @@ keep, the missed noise and wake-up aims, and the CI time.
 | Quiescent current, stretch goal (transistors) | at most 60 | 42.438 | uA | tt | 42.438 | 42.438 | met on the schematic (stretch) |
 | Output at 200 uA with the default trim code, whole regulator (transistors) | at least 1.782, at most 1.818 | 1.7996 | V | tt | 1.7996 | 1.7996 | met on the schematic |
 | Output at 200 uA with the default trim code after a fast and a slow VIN ramp, inside the trim span (transistors) | at least 1.746, at most 1.854 | 1.7983 | V | slow tramp=1m | 1.7983 | 1.8012 | met on the schematic |
-| Start-up: from the end of a 10 us VIN ramp until the output stays within 1% (transistors) | at most 100 | 3.7298 | us | slow | 0.60609 | 3.7298 | met on the schematic |
-| Model load-step undershoot against the transistors' (model) | at most 15 | 12.277 | % | tt | 12.277 | 12.277 | met on the schematic |
+| Start-up: from the end of a 10 us VIN ramp until the output stays within 1% (transistors) | at most 100 | 3.7579 | us | slow | 0.6261 | 3.7579 | met on the schematic |
+| Model load-step undershoot against the transistors' (model) | at most 15 | 13.524 | % | tt | 13.524 | 13.524 | met on the schematic |
 | Self-checking trim-search bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic through the kit's OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -85,12 +85,12 @@ keep, the missed noise and wake-up aims, and the CI time.
 | Comparator latch outputs apart by at least 1.6 V at the loop-gain bench's operating point, VIN 2.1 V and 85 C (transistors) | at least 1.6 | 1.8002 | V | slow iload=10u temp=85 vdd=2.1 | 1.8002 | 1.8013 | met on the schematic |
 | Comparator latch outputs apart by at least 1.6 V at the PSR bench's operating point (transistors) | at least 1.6 | 1.7978 | V | slow temp=-20 vdd=2.4 | 1.7978 | 1.7999 | met on the schematic |
 | Comparator latch outputs apart by at least 1.6 V at the dropout bench's first point (transistors) | at least 1.6 | 1.7984 | V | slow temp=-20 | 1.7984 | 1.7995 | met on the schematic |
-| Largest output excursion after VIN steps from 3.6 to 2.4 V and back in 1 us, at 10 uA and 2 mA (extracted core) | at most 150 | 114.61 | mV | fast iload=10u | 30.571 | 114.61 | met on the schematic |
+| Largest output excursion after VIN steps from 3.6 to 2.4 V and back in 1 us, at 10 uA and 2 mA (extracted core) | at most 150 | 114.81 | mV | fast iload=10u | 31.788 | 114.81 | met on the schematic |
 | Phase margin at no external load and 10 uA, VIN 2.1 V and 85 C, fast and slow (transistors) | at least 45 | 52.97 | deg | fast iload=0 temp=85 vdd=2.1 | 52.97 | 59.809 | met on the schematic |
 | Phase margin at no external load (extracted core) | at least 45 | 51.987 | deg | fast iload=0 | 51.987 | 61.892 | met on the schematic |
 | Gain margin at no load, 10 uA, 200 uA and 2 mA, from voltage and current injection (extracted core) | at least 10 | 10.621 | dB | tt iload=2m | 10.621 | 32.765 | met on the schematic |
-| Overshoot for a 2 mA to 10 uA release with a 1 us edge (extracted core) | at most 150 | 137.28 | mV | fast | 114.16 | 137.28 | met on the schematic |
-| Overshoot for a 2 mA to 10 uA release with a 1 us edge, slow at 85 C (extracted core) | at most 150 | 118.31 | mV | slow temp=85 | 118.31 | 118.31 | met on the schematic |
+| Overshoot for a 2 mA to 10 uA release with a 1 us edge (extracted core) | at most 150 | 136.79 | mV | fast | 113.64 | 136.79 | met on the schematic |
+| Overshoot for a 2 mA to 10 uA release with a 1 us edge, slow at 85 C (extracted core) | at most 150 | 117.87 | mV | slow temp=85 | 117.87 | 117.87 | met on the schematic |
 | Output noise from 10 Hz to 100 kHz at 10 uA, 200 uA and 2 mA, VREF noiseless (extracted core) | no limit | 71.82 | uV | tt iload=10u | 42.877 | 75.053 | measured on the schematic (stretch) |
 | Output noise from 10 Hz to 100 kHz at 200 uA, design aim (extracted core) | at most 40 | 62.835 | uV | fast iload=200u | 54.359 | 62.835 | missed on the schematic (stretch) |
 | Output noise density at 1 kHz (extracted core) | no limit | 546.68 | nV/rtHz | tt iload=10u | 382.62 | 578.27 | measured on the schematic (stretch) |
@@ -98,11 +98,11 @@ keep, the missed noise and wake-up aims, and the CI time.
 | Output noise density at 100 kHz (extracted core) | no limit | 172.55 | nV/rtHz | tt iload=10u | 80.356 | 178.2 | measured on the schematic (stretch) |
 | Output at the noise bench's operating point, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7978 | V | slow iload=2m | 1.7978 | 1.8018 | met on the schematic |
 | Output of the powerdown bench before PD rises, within 1% of 1.8 V (transistors) | at least 1.782, at most 1.818 | 1.7978 | V | slow iload=2m | 1.7978 | 1.8018 | met on the schematic |
-| Current from VIN in power-down, settled, output discharged (transistors) | at most 1 | 0.044069 | uA | slow iload=10u | 0.004544 | 0.044069 | met on the schematic |
-| Current from VIN in power-down at VIN 3.6 V and 85 C, where the pass array leaks most (transistors) | at most 1 | 0.065883 | uA | slow iload=10u temp=85 vdd=3.6 | 0.037885 | 0.065883 | met on the schematic |
-| From PD falling until the output stays within 1% (transistors) | at most 20 | 14.74 | us | slow iload=10u | 2.5658 | 14.74 | met on the schematic |
-| From PD falling until the output stays within 1%, design aim (transistors) | at most 10 | 14.74 | us | slow iload=10u | 2.5658 | 14.74 | missed on the schematic (stretch) |
-| Output overshoot at wake-up, above its value before power-down (transistors) | at most 54 | 34.505 | mV | slow iload=2m | 0.071724 | 34.505 | met on the schematic |
+| Current from VIN in power-down, settled, output discharged (transistors) | at most 1 | 0.044043 | uA | slow iload=10u | 0.0045424 | 0.044043 | met on the schematic |
+| Current from VIN in power-down at VIN 3.6 V and 85 C, where the pass array leaks most (transistors) | at most 1 | 0.065885 | uA | slow iload=10u temp=85 vdd=3.6 | 0.037874 | 0.065885 | met on the schematic |
+| From PD falling until the output stays within 1% (transistors) | at most 20 | 14.74 | us | slow iload=10u | 2.5776 | 14.74 | met on the schematic |
+| From PD falling until the output stays within 1%, design aim (transistors) | at most 10 | 14.74 | us | slow iload=10u | 2.5776 | 14.74 | missed on the schematic (stretch) |
+| Output overshoot at wake-up, above its value before power-down (transistors) | at most 54 | 34.331 | mV | slow iload=2m | 0.075909 | 34.331 | met on the schematic |
 | Largest gate-source or gate-drain voltage of the pass array and of every device that PD drives, over power-down and wake-up (transistors) | at most 3.3 | 3.6113 | V | fast iload=2m | 2.0998 | 3.6113 | missed on the schematic |
 | Output with PD high and VDD_DIG at 0 V, which must read as run, at the default code (transistors) | at least 1.746, at most 1.854 | 1.8014 | V | slow pd=1 | 1.7996 | 1.8014 | met on the schematic |
 | Output 40 us after VDD_DIG has risen with PD high, far below any threshold on VOUT (transistors) | at most 0.1 | 5.9726e-05 | V | fast pd=1 | 1.4656e-05 | 5.9726e-05 | met on the schematic |
@@ -110,9 +110,9 @@ keep, the missed noise and wake-up aims, and the CI time.
 | Code found by trim_sar against the predicted code, VTRIM 2.5% below and above 1.8 V, search only (transistors) | at most 1 | 0 | steps | tt vtrim=1.755 | 0 | 0 | met on the schematic |
 | Code found by trim_sar with VTRIM 2.5% below 1.8 V, near code 3 (transistors) | at least 0, at most 6 | 3 |  | tt vtrim=1.755 | 3 | 3 | met on the schematic |
 | Code found by trim_sar with VTRIM 2.5% above 1.8 V, near code 29 (transistors) | at least 26, at most 31 | 29 |  | tt vtrim=1.845 | 29 | 29 | met on the schematic |
-| Settled current into a 1 Ohm short and the 200 uA load, at least 2.5 times the largest load (transistors) | at least 5, at most 10 | 6.6794 | mA | tt | 6.6794 | 7.31 | met on the schematic |
-| From the end of the short until the output stays within 18 mV of its level before the short (transistors) | at most 20 | 3.1375 | us | slow | 1.6899 | 3.1375 | met on the schematic |
-| Output overshoot after the short ends, above its level before the short (transistors) | at most 54 | 0.494 | mV | fast | 0.01 | 0.494 | met on the schematic |
+| Settled current into a 1 Ohm short and the 200 uA load, at least 2.5 times the largest load (transistors) | at least 5, at most 10 | 6.6792 | mA | tt | 6.6792 | 7.31 | met on the schematic |
+| From the end of the short until the output stays within 18 mV of its level before the short (transistors) | at most 20 | 3.1312 | us | slow | 1.6882 | 3.1312 | met on the schematic |
+| Output overshoot after the short ends, above its level before the short (transistors) | at most 54 | 0.879 | mV | fast | 0.083 | 0.879 | met on the schematic |
 
 The loop-gain, PSR, dropout and noise benches take their operating point from a supply ramp rather
 than from Newton, so sign-off notes for each that "an operating point converged only by ngspice's
@@ -165,19 +165,19 @@ The `powerdown` bench regulates from a supply ramp, raises PD at 30 us, holds it
 lowers it at 110 us, with a resistive load of 10 uA or 2 mA at 1.8 V. It prints the supply current
 over the last 5 us of power-down, the wake-up time to within 1% of the output before power-down,
 the wake-up overshoot and the largest gate oxide voltage of the pass array and of every device that
-PD drives. The figures below come from the CI run of 2026-12-26 on commit 08dd0e9, on the
+PD drives. The figures below come from the CI run of 2026-12-26 on commit 7d91974, on the
 extracted core. The fast corner is itself at 3.6 V and 85 C, so it has no row of its own there.
 
 | Corner | Load | Current in power-down (uA) | Wake-up (us) | Overshoot (mV) | Largest oxide voltage (V) |
 |---|---|---|---|---|---|
-| tt | 10 uA | 0.038 | 8.26 | 3.9 | 3.309 |
-| tt | 2 mA | 0.006 | 3.69 | 0.1 | 3.309 |
-| slow | 10 uA | 0.044 | 14.74 | 1.6 | 2.100 |
-| slow | 2 mA | 0.005 | 6.39 | 34.5 | 2.101 |
-| fast | 10 uA | 0.038 | 4.87 | 9.1 | 3.611 |
-| fast | 2 mA | 0.013 | 2.57 | 0.1 | 3.611 |
-| tt, 3.6 V, 85 C | 10 uA | 0.046 | 6.41 | 6.3 | 3.610 |
-| slow, 3.6 V, 85 C | 10 uA | 0.066 | 8.33 | 4.4 | 3.608 |
+| tt | 10 uA | 0.038 | 8.28 | 4.2 | 3.309 |
+| tt | 2 mA | 0.006 | 3.70 | 0.1 | 3.309 |
+| slow | 10 uA | 0.044 | 14.74 | 1.7 | 2.100 |
+| slow | 2 mA | 0.005 | 6.39 | 34.3 | 2.101 |
+| fast | 10 uA | 0.038 | 4.89 | 9.5 | 3.611 |
+| fast | 2 mA | 0.013 | 2.58 | 0.1 | 3.611 |
+| tt, 3.6 V, 85 C | 10 uA | 0.046 | 6.42 | 6.6 | 3.610 |
+| slow, 3.6 V, 85 C | 10 uA | 0.066 | 8.32 | 4.6 | 3.608 |
 
 The `short` bench shorts VOUT to VSS through 1 Ohm while the part regulates at 200 uA, holds the
 short for 8 us and ends it. It prints the settled short-circuit current, the time until VOUT is back
@@ -185,9 +185,9 @@ within 18 mV and the overshoot after the short, from the same run.
 
 | Corner | Short current (mA) | Recovery (us) | Overshoot (mV) |
 |---|---|---|---|
-| tt | 6.68 | 2.42 | 0.09 |
-| slow | 6.74 | 3.14 | 0.01 |
-| fast | 7.31 | 1.69 | 0.49 |
+| tt | 6.68 | 2.41 | 0.27 |
+| slow | 6.74 | 3.13 | 0.08 |
+| fast | 7.31 | 1.69 | 0.88 |
 
 Two items stay open. The pass array's gate-drain voltage reaches VIN in power-down, 3.6 V at the
 fast corner, because the hold keeps the gate at VIN and VOUT falls to 0 V. A gate held low enough to
@@ -289,32 +289,34 @@ recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (reco
 datasheet's curves), `make model` (the model bench at tt) and `make flow` (the trim search through
 the flow into `build/flow`).
 
-A whole CI run took 38 min 31 s on 8 cores (run of 2026-12-26 on commit 08dd0e9, 187 tests
-passed), with nothing else on the machine. That is over the 30 minutes that the architecture budgets, and the overrun stands in
-`signoff/pending`. The sign-off of `signoff/ldo.toml` took 1749 s for its benches and 439 s for its
-four planted faults, with the runs eight at a time for all but the last minutes of each. The table
-gives each bench's share of the summed wall time of all its runs in that run (13347 s), read from the
-run folders. A trim sample took 204 s on average, against 169 s in the run on commit 27a2276, before
-the power-down, and a budget of 2 CPU-minutes.
+A whole CI run took 22 min 14 s on 8 cores (run of 2026-12-26 on commit 7d91974, 189 tests passed),
+with nothing else on the machine, within the 30 minutes that the architecture budgets. The sign-off
+of `signoff/ldo.toml` took 1020 s for its benches and 247 s for its four planted faults, and that of
+`signoff/ldo_core.toml` 46 s for its benches. The runs went eight at a time for all but the last two
+minutes of the benches, where the supply_order runs at slow finished alone. The table gives each
+bench's share of the summed wall time of all its runs in that run (7084 s), read from the run
+folders. A trim sample took 105 s on average, against 204 s in the run on commit 08dd0e9 and a
+budget of 2 CPU-minutes. The benches run on KLU with steps set by the truncation error (design
+notes, section Benches).
 
 | Bench | Runs | Summed wall time (s) | Share |
 |---|---|---|---|
-| trim | 32 | 6308 | 47.3% |
-| powerdown | 9 | 1085 | 8.1% |
-| function | 9 | 879 | 6.6% |
-| loopgain | 16 | 826 | 6.2% |
-| supply_order | 6 | 763 | 5.7% |
-| linestep | 6 | 726 | 5.4% |
-| psr | 18 | 585 | 4.4% |
-| loadstep | 4 | 456 | 3.4% |
-| model | 1 | 427 | 3.2% |
-| noise | 9 | 395 | 3.0% |
-| offset | 30 | 342 | 2.6% |
-| short | 3 | 266 | 2.0% |
-| dropout | 2 | 149 | 1.1% |
-| flow | 1 | 67 | 0.5% |
-| logic | 1 | 54 | 0.4% |
-| iq | 1 | 19 | 0.1% |
+| trim | 32 | 3298 | 46.6% |
+| supply_order | 6 | 809 | 11.4% |
+| loopgain | 16 | 582 | 8.2% |
+| psr | 18 | 430 | 6.1% |
+| powerdown | 9 | 325 | 4.6% |
+| noise | 9 | 295 | 4.2% |
+| model | 1 | 292 | 4.1% |
+| offset | 30 | 271 | 3.8% |
+| function | 9 | 229 | 3.2% |
+| dropout | 2 | 188 | 2.7% |
+| linestep | 6 | 93 | 1.3% |
+| short | 3 | 75 | 1.1% |
+| loadstep | 4 | 74 | 1.1% |
+| flow | 1 | 61 | 0.9% |
+| logic | 1 | 47 | 0.7% |
+| iq | 1 | 16 | 0.2% |
 
 ## Files
 
