@@ -93,7 +93,7 @@ plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
 
-# Trim logic through the kit's flow, stopped after detailed routing
+# Trim logic through the kit's flow to its final GDS, checked in the kit's DRC deck
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run.py $(BUILD)/flow

@@ -768,8 +768,9 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
 Flow
 ----
 
-The trim logic goes through the kit's OpenROAD flow with ``flow/run.py``, which stops after
-detailed routing and reads the routing step's reports.
+The trim logic goes through the kit's OpenROAD flow with ``flow/run.py``, which takes it to its
+final GDS, patches minimum area, runs the kit's KLayout DRC deck on one thread and reads the
+routing step's reports and the deck's report.
 
 .. list-table::
    :header-rows: 1
@@ -792,10 +793,15 @@ detailed routing and reads the routing step's reports.
      - All 100 sit where the routed DEF stacks two vias with no wire between them, so the layer
        between holds only the 0.21 by 0.29 um landing. The router places such stacks without a
        patch and its own check does not flag them, although the technology LEF gives the area.
-     - Not found. A run-time copy of the technology LEF with an area of 0.2 um2 on Metal2 to
-       Metal5 gave 109 and 4, and vias in pins on Metal1 alone left a pin without an access
-       point (DRT-0073). The flow stops after detailed routing and its figure counts what the
-       router and the timing reports count, so these faults are outside it.
+     - A run-time copy of the technology LEF with an area of 0.2 um2 on Metal2 to Metal5 gave
+       109 and 4, and vias in pins on Metal1 alone left a pin without an access point
+       (DRT-0073). The flow now runs on to ``make finish``, and a short step stretches every
+       Metal2 to Metal5 shape under 0.144 um2 along its layer's routing direction, centred or to
+       one side, and across it where both are blocked, keeping 0.21 um from every other shape.
+       On the GDS of a scratch run on commit 176c19c it patched all 136 landings (131 on Metal2,
+       5 on Metal3), and the kit's deck (``run_drc.py --no_density --mp=1``) then found none.
+       The flow's figure adds the deck's count. A test patches four landings of a small layout
+       with known answers. The density rules stay out, since the chip's fill sets density.
 
 Model
 -----

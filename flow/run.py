@@ -12,9 +12,9 @@ import time
 from pathlib import Path
 
 FLOW_DIR = Path(__file__).resolve().parent
-STAGES = ["synth", "floorplan", "place", "cts", "route"]
+STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ["slow", "fast"]
-FLOW_FOLDERS = ["results", "logs", "reports", "objects", "hooks"]
+FLOW_FOLDERS = ["results", "logs", "reports", "objects", "hooks", "kit_drc"]
 
 # Put the routing tracks on the cells' grid
 # The platform's own tracks run at 0.48 um across the 3.78 um rows on some layers and at
@@ -175,6 +175,119 @@ def worst(slacks, side):
     return min(value for (corner, path_side), value in slacks.items() if path_side == side)
 
 
+# Minimum area of Metal2 to Metal5 (M2.d to M5.d), in um2, and each layer's routing direction
+MIN_AREA_UM2 = 0.144
+ROUTING_LAYERS = {"Metal2": ((10, 0), "x"), "Metal3": ((30, 0), "y"), "Metal4": ((50, 0), "x"),
+                  "Metal5": ((67, 0), "y")}
+METAL_SPACING_UM = 0.21
+GRID_UM = 0.005
+FINAL_GDS = "trim_sar.gds"
+DRC_FOLDER = FLOW_FOLDERS[-1]
+
+
+def stretched(db, box, area, grid, direction):
+    """Boxes of an area that stretch a landing along one direction, centred and then to either side"""
+    if direction == "x":
+        length = -(-area // box.height() // grid) * grid
+        grow = length - box.width()
+        low = grow // grid // 2 * grid
+        return [db.Box(box.left - low, box.bottom, box.right + grow - low, box.top),
+                db.Box(box.left - grow, box.bottom, box.right, box.top),
+                db.Box(box.left, box.bottom, box.right + grow, box.top)]
+    length = -(-area // box.width() // grid) * grid
+    grow = length - box.height()
+    low = grow // grid // 2 * grid
+    return [db.Box(box.left, box.bottom - low, box.right, box.top + grow - low),
+            db.Box(box.left, box.bottom - grow, box.right, box.top),
+            db.Box(box.left, box.bottom, box.right, box.top + grow)]
+
+
+def patch_candidates(db, box, area, grid, direction):
+    """Patches for a landing, along the routing direction first and across it last"""
+    across = "y" if direction == "x" else "x"
+    return stretched(db, box, area, grid, direction) + stretched(db, box, area, grid, across)
+
+
+def klayout_db():
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        raise FlowError("the klayout Python module is missing") from error
+    return db
+
+
+def patch_min_area(source, target, cell_name="trim_sar"):
+    """Stretch every Metal2 to Metal5 shape under the minimum area along its routing direction.
+
+    The detailed router leaves the bare landing between two stacked vias. A patch goes on the
+    top cell only where it keeps the metal spacing to every other shape, first centred on the
+    landing and then to either side. Returns the numbers of patched and unpatched shapes.
+    """
+    db = klayout_db()
+    layout = db.Layout()
+    layout.read(str(source))
+    cells = [cell for cell in layout.each_cell() if cell.name == cell_name]
+    if len(cells) != 1:
+        raise FlowError(f"{source} holds {len(cells)} cells named {cell_name}")
+    top = cells[0]
+    dbu = layout.dbu
+    grid = round(GRID_UM / dbu)
+    spacing = round(METAL_SPACING_UM / dbu)
+    area = round(MIN_AREA_UM2 / dbu ** 2)
+    patched = unpatched = 0
+    for name, ((number, datatype), direction) in ROUTING_LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(index)).merged()
+        small = metal.with_area(None, area, False)
+        for polygon in small.each():
+            others = metal - db.Region(polygon)
+            for candidate in patch_candidates(db, polygon.bbox(), area, grid, direction):
+                if others.interacting(db.Region(candidate).sized(spacing - 1)).is_empty():
+                    top.shapes(index).insert(candidate)
+                    metal.insert(candidate)
+                    patched += 1
+                    break
+            else:
+                unpatched += 1
+    layout.write(str(target))
+    return patched, unpatched
+
+
+def count_kit_drc(text):
+    """Violations per rule in the kit's KLayout DRC report"""
+    import xml.etree.ElementTree as ElementTree
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"kit DRC report unparsed: {error}") from error
+    items = root.find("items")
+    if root.tag != "report-database" or items is None or root.find("categories") is None:
+        raise ReportError("kit DRC report holds no categories and items")
+    counts = {}
+    for item in items:
+        rule = (item.findtext("category") or "").strip("'")
+        if not rule:
+            raise ReportError("kit DRC report has an item without a rule")
+        counts[rule] = counts.get(rule, 0) + 1
+    return counts
+
+
+def run_kit_drc(gds, drc_dir):
+    """The kit's KLayout DRC deck on one thread, density left to the chip's fill"""
+    deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    if not deck.exists():
+        raise FlowError(f"the kit's DRC script {deck} is missing")
+    shutil.rmtree(drc_dir, ignore_errors=True)
+    drc_dir.mkdir(parents=True)
+    command = [sys.executable, str(deck), f"--path={gds}", "--topcell=trim_sar", f"--run_dir={drc_dir}",
+               "--no_density", "--mp=1"]
+    with open(drc_dir / "drc.log", "w") as log:
+        subprocess.run(command, cwd=drc_dir, stdout=log, stderr=subprocess.STDOUT)
+    # The deck exits nonzero on violations too, so only its report tells.
+
+
 def read_figures(run_dir):
     """Violations and worst slacks of a routed run"""
     base = Path(run_dir)
@@ -187,6 +300,10 @@ def read_figures(run_dir):
         raise ReportError(f"DRC report lists {listed} violations and the routing metrics "
                           f"count {counts['routing DRC']}")
     slacks = read_slacks(read_text(reports / "5_route_timing.rpt"))
+    databases = sorted((base / DRC_FOLDER).glob("*_full.lyrdb"))
+    if len(databases) != 1:
+        raise ReportError(f"{len(databases)} kit DRC reports in {base / DRC_FOLDER}, expected 1")
+    counts["kit DRC"] = sum(count_kit_drc(read_text(databases[0])).values())
 
     return {
         "counts": counts,
@@ -206,6 +323,7 @@ def run_flow(run_dir, cores):
     # make would otherwise keep stages whose inputs it does not track, such as the hooks.
     for folder in FLOW_FOLDERS:
         shutil.rmtree(run_dir / folder, ignore_errors=True)
+    (run_dir / FINAL_GDS).unlink(missing_ok=True)
 
     hooks = run_dir / "hooks"
     hooks.mkdir(parents=True, exist_ok=True)
@@ -233,6 +351,16 @@ def run_flow(run_dir, cores):
                                 f"the end of {run_dir / 'flow.log'}:\n" + "\n".join(tail))
             print(f"flow: {stage} took {time.monotonic() - stage_start:.0f} s", flush=True)
     print(f"flow: all stages took {time.monotonic() - start:.0f} s", flush=True)
+
+    # Patch minimum area, then check the final GDS in the kit's deck
+    final = run_dir / "results" / "ihp-sg13g2" / "trim_sar" / "base" / "6_final.gds"
+    if not final.exists():
+        raise FlowError(f"the flow wrote no {final}")
+    patched, unpatched = patch_min_area(final, run_dir / FINAL_GDS)
+    print(f"flow: {patched} minimum-area patches, {unpatched} shapes left under the minimum", flush=True)
+    drc_start = time.monotonic()
+    run_kit_drc(run_dir / FINAL_GDS, run_dir / DRC_FOLDER)
+    print(f"flow: kit DRC took {time.monotonic() - drc_start:.0f} s", flush=True)
 
 
 def main():

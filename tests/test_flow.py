@@ -21,7 +21,8 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def make_run(tmp_path, drc="clean_drc.rpt", metrics="clean_metrics.json", timing="met_timing.rpt"):
+def make_run(tmp_path, drc="clean_drc.rpt", metrics="clean_metrics.json", timing="met_timing.rpt",
+             kit_drc="clean_kit_drc.lyrdb"):
     reports = tmp_path / "reports" / "ihp-sg13g2" / "trim_sar" / "base"
     logs = tmp_path / "logs" / "ihp-sg13g2" / "trim_sar" / "base"
     reports.mkdir(parents=True)
@@ -29,6 +30,9 @@ def make_run(tmp_path, drc="clean_drc.rpt", metrics="clean_metrics.json", timing
     shutil.copy(CASES / drc, reports / "5_route_drc.rpt")
     shutil.copy(CASES / metrics, logs / "5_2_route.json")
     shutil.copy(CASES / timing, reports / "5_route_timing.rpt")
+    if kit_drc:
+        (tmp_path / run.DRC_FOLDER).mkdir()
+        shutil.copy(CASES / kit_drc, tmp_path / run.DRC_FOLDER / "trim_sar_trim_sar_full.lyrdb")
     return reports, logs
 
 
@@ -225,3 +229,89 @@ def test_missing_flow_home_exits_nonzero(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     monkeypatch.setattr("sys.argv", ["run.py", str(tmp_path)])
     assert run.main() == 1
+
+
+# Final GDS: kit DRC report and minimum-area patches
+def test_kit_drc_violations_counted(tmp_path):
+    print("reading a kit DRC report with two M2.d and one M3.d violations")
+    make_run(tmp_path, kit_drc="min_area_kit_drc.lyrdb")
+    figures = run.read_figures(tmp_path)
+    assert figures["counts"]["kit DRC"] == 3
+    assert figures["violations"] == 3
+    assert run.count_kit_drc(case("min_area_kit_drc.lyrdb")) == {"M2.d": 2, "M3.d": 1}
+
+
+def test_clean_kit_drc_counts_nothing():
+    print("reading a clean kit DRC report")
+    assert run.count_kit_drc(case("clean_kit_drc.lyrdb")) == {}
+
+
+def test_missing_kit_drc_fails(tmp_path):
+    print("checking that a run without a kit DRC report fails")
+    make_run(tmp_path, kit_drc=None)
+    with pytest.raises(run.ReportError, match="0 kit DRC reports"):
+        run.read_figures(tmp_path)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace("<items>", "<entries>").replace("</items>", "</entries>"),
+    lambda text: text.replace("<category>'M3.d'</category>", "<category></category>"),
+])
+def test_garbled_kit_drc_fails(edit):
+    print("checking that a truncated or garbled kit DRC report fails")
+    with pytest.raises(run.ReportError):
+        run.count_kit_drc(edit(case("min_area_kit_drc.lyrdb")))
+
+
+def landing_layout(path, shapes):
+    """A trim_sar cell of boxes in um, each (layer, datatype, left, bottom, right, top)"""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("trim_sar")
+    for number, datatype, *corners in shapes:
+        top.shapes(layout.layer(number, datatype)).insert(db.DBox(*corners))
+    layout.write(str(path))
+
+
+def read_metal(path, number):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return db.Region(top.begin_shapes_rec(layout.find_layer(number, 0))).merged(), layout.dbu
+
+
+def test_min_area_patches(tmp_path):
+    print("patching four landings: free, blocked on the right, boxed in, and one on Metal3")
+    shapes = [
+        (10, 0, 0.0, 0.0, 0.21, 0.29),
+        (10, 0, 5.0, 0.0, 5.21, 0.29), (10, 0, 5.51, 0.0, 7.0, 0.2),
+        (10, 0, 10.0, 0.0, 10.21, 0.29), (10, 0, 9.0, 0.0, 9.79, 0.29), (10, 0, 10.42, 0.0, 11.2, 0.29),
+        (10, 0, 9.0, 0.5, 11.2, 0.71), (10, 0, 9.0, -0.42, 11.2, -0.21),
+        (30, 0, 20.0, 0.0, 20.29, 0.21),
+    ]
+    landing_layout(tmp_path / "in.gds", shapes)
+    patched, unpatched = run.patch_min_area(tmp_path / "in.gds", tmp_path / "out.gds")
+    assert (patched, unpatched) == (3, 1)
+
+    metal2, dbu = read_metal(tmp_path / "out.gds", 10)
+    boxes = sorted((round(p.bbox().left * dbu, 3), round(p.bbox().right * dbu, 3), round(p.bbox().bottom * dbu, 3),
+                    round(p.bbox().top * dbu, 3)) for p in metal2.each())
+    assert (-0.145, 0.355, 0.0, 0.29) in boxes
+    assert (4.71, 5.21, 0.0, 0.29) in boxes
+    assert (10.0, 10.21, 0.0, 0.29) in boxes
+    assert metal2.space_check(round(0.21 / dbu)).is_empty()
+
+    metal3, _ = read_metal(tmp_path / "out.gds", 30)
+    box = next(metal3.each()).bbox()
+    assert (box.width() * dbu, box.height() * dbu) == pytest.approx((0.29, 0.5))
+    assert box.bottom * dbu == pytest.approx(-0.145)
+
+
+def test_min_area_wrong_cell_fails(tmp_path):
+    print("checking that a GDS without a trim_sar cell fails")
+    landing_layout(tmp_path / "in.gds", [(10, 0, 0.0, 0.0, 0.21, 0.29)])
+    with pytest.raises(run.FlowError, match="0 cells named other"):
+        run.patch_min_area(tmp_path / "in.gds", tmp_path / "out.gds", cell_name="other")

@@ -249,9 +249,12 @@ and that a start during power-down or within 25 cycles after it is ignored and P
 aborts it.
 It prints `failures`. `benches/trim_sar_reset_tb.sv` prints how many outputs are unknown after an
 asynchronous reset. `flow/run.py` takes trim_sar through the kit's OpenROAD flow at the slow and
-fast corners with a 5% derate and stops after detailed routing, since the flow's `make lvs` fails as
-installed. It prints the router's and the timing reports' violations and the worst setup and hold
-slack.
+fast corners with a 5% derate to its final GDS, `build/flow/trim_sar.gds`. The router leaves bare
+landings between stacked vias under the minimum metal area, so a short step stretches each one
+along its layer's routing direction before the kit's KLayout DRC deck runs on the GDS (density
+left out, since the chip's fill sets it). The flow's `make lvs` fails as installed and is not run.
+The script prints the router's, the timing reports' and the deck's violations and the worst setup
+and hold slack.
 
 ## Model
 
