@@ -79,6 +79,13 @@ def mos(kind, x, w, l, ng, drain, gate, source, row):
     pitch = l + 0.38
     # The kit's PCell drops the contacts of a finger off the 10 nm grid
     assert abs(finger * 100 - round(finger * 100)) < 1e-6, f"finger {finger} um is off the 10 nm grid"
+    odd = [0.15 + k * pitch for k in range(1, ng + 1, 2)]
+    even = [0.15 + k * pitch for k in range(0, ng + 1, 2)]
+    row["pins"] += [(gate, x + 0.15, y + sign * (finger + 0.38), sign),
+                    (drain, x + odd[0], y + sign * finger / 2, sign),
+                    (source, x + 0.15, y - sign * 0.77, -sign)]
+    if not row["draw"]:
+        return 0.68 + ng * pitch - 0.38
     place("pmosHV" if kind == "p" else "nmosHV", x, y, flip, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
 
     def local(name, x1, y1, x2, y2, net):
@@ -91,8 +98,6 @@ def mos(kind, x, w, l, ng, drain, gate, source, row):
         local("Cont", centre - 0.08, finger + 0.3, centre + 0.08, finger + 0.46, None)
     local("Metal1", 0.0, finger + 0.23, gate_end, finger + 0.53, gate)
 
-    odd = [0.15 + k * pitch for k in range(1, ng + 1, 2)]
-    even = [0.15 + k * pitch for k in range(0, ng + 1, 2)]
     for centre in odd:
         local("Metal1", centre - 0.145, 0, centre + 0.145, finger, drain)
         via("Via1", x + centre, y + sign * finger / 2, drain)
@@ -102,18 +107,18 @@ def mos(kind, x, w, l, ng, drain, gate, source, row):
     local("Metal1", -0.05, -0.92, max(even[-1] + 0.08, 0.35), -0.62, source)
     via("Via1", x + 0.15, y - sign * 0.77, source)
     via("Via1", x + 0.15, y + sign * (finger + 0.38), gate)
-
-    row["pins"] += [(gate, x + 0.15, y + sign * (finger + 0.38), sign),
-                    (drain, x + odd[0], y + sign * finger / 2, sign),
-                    (source, x + 0.15, y - sign * 0.77, -sign)]
     return 0.68 + ng * pitch - 0.38
 
 
 # Place a row of devices, left to right, in groups that each share one well or the substrate
-def place_row(row, groups):
+# Without drawing, the row only lists its pins, whose places along the row set the tracks.
+def place_row(row, groups, draw):
+    row.update(pins=[], groups=[], draw=draw)
+    sign = -1 if row["flip"] else 1
     x = row["x"]
     for body, entries in groups:
         start = x
+        row["pins"].append((body, start - 1.1, row["y"] - sign * 2.1, -sign))
         for entry in entries:
             if entry[0] == "gap":
                 x += entry[1]
@@ -133,7 +138,6 @@ def tie_groups(row):
         x1 -= 1.6
         place("ptap1" if row["flip"] else "ntap1", x1, centre - 0.5, w=f"{x2 - x1:.2f}u", l="1u")
         via("Via1", x1 + 0.5, centre, body)
-        row["pins"].append((body, x1 + 0.5, centre, -sign))
         if not row["flip"]:
             box("NWell", x1 - 0.8, centre - 1.2, x2 + 0.8, row["y"] + row["height"] + 0.8)
     box("ThickGateOx", row["x"] - 2.6, centre - sign * 1.4, row["right"] + 0.8,
@@ -244,7 +248,7 @@ LOWER = [
 ]
 
 TRACK = 0.8
-PITCH_R = 1.5
+PITCH_R = 1.35
 
 
 def tallest(groups):
@@ -253,32 +257,30 @@ def tallest(groups):
 
 
 # Set the rows' heights before placing them
-lower = {"x": 4.0, "flip": True, "pins": [], "groups": [], "space": 1.2, "well_space": 3.6,
-         "height": tallest(LOWER)}
-upper = {"x": 4.0, "flip": False, "pins": [], "groups": [], "space": 1.2, "well_space": 3.6,
-         "height": tallest(UPPER)}
+lower = {"x": 4.0, "y": 0.0, "flip": True, "space": 1.2, "well_space": 3.6, "height": tallest(LOWER)}
+upper = {"x": 4.0, "y": 0.0, "flip": False, "space": 1.2, "well_space": 3.6, "height": tallest(UPPER)}
 
 # Draw the resistors below channel C: the NCASC string, RS between dummies, the PCASC string
 risers = []
 res_bottom = 0.0
 x = 4.0
-heads = dummy_resistor(x, res_bottom, 47)
+heads = dummy_resistor(x, res_bottom, 39.17)
 x += PITCH_R
-heads += resistor(x, res_bottom, 940, 20, "NSHIFT", "NCASC")
-x += 20 * PITCH_R
-heads += resistor(x, res_bottom, 500, 10, "NCASC", "NREPLICA")
-x += 10 * PITCH_R
+heads += resistor(x, res_bottom, 940, 24, "NSHIFT", "NCASC")
+x += 24 * PITCH_R
+heads += resistor(x, res_bottom, 500, 14, "NCASC", "NREPLICA")
+x += 14 * PITCH_R
 heads += dummy_resistor(x, res_bottom, 40.5)
 x += PITCH_R
 heads += resistor(x, res_bottom, 243, 6, "NSOURCE", "VSS")
 x += 6 * PITCH_R
 heads += dummy_resistor(x, res_bottom, 40.5)
 x += PITCH_R
-heads += resistor(x, res_bottom, 340, 8, "PREPLICA", "PCASC")
+heads += resistor(x, res_bottom, 340, 10, "PREPLICA", "PCASC")
+x += 10 * PITCH_R
+heads += resistor(x, res_bottom, 290, 8, "PCASC", "PSHIFT")
 x += 8 * PITCH_R
-heads += resistor(x, res_bottom, 290, 6, "PCASC", "PSHIFT")
-x += 6 * PITCH_R
-heads += dummy_resistor(x, res_bottom, 48.35)
+heads += dummy_resistor(x, res_bottom, 36.25)
 res_right = x + 0.5
 for net, head_x, head_y in heads:
     head_riser(net, head_x, head_y)
@@ -291,69 +293,26 @@ for size, top_net, bottom_net in ((16, "HOLD", "VIN"), (11.5, "PDB_DIG", "KICK")
                                   (6, "LATCHB", "VSS"), (6, "HOLDB", "VREF")):
     x = capacitor(x, size, top_net, bottom_net)
 
-# Order each channel's tracks from the nets that reach it
-def terminals(groups, which):
-    found = []
-    for body, entries in groups:
-        found += [body] if which == "source" else []
-        for entry in entries:
-            if entry[0] != "gap":
-                found += [entry[7]] if which == "source" else [entry[5], entry[6]]
-    return list(dict.fromkeys(found))
+# List the pins that reach each channel, from the rows' places along x
+def reach(pins, above, below):
+    return [(above if direction > 0 else below, net, x) for net, x, _, direction in pins]
 
 
-# Channel B takes the NMOS sources below the PMOS sources, so that no riser from one row
-# crosses a riser from the other
-CHANNEL_C = list(dict.fromkeys(terminals(LOWER, "gate") + [net for net, _, _ in risers]))
-CHANNEL_B = terminals(LOWER, "source") + terminals(UPPER, "source")
-CHANNEL_A = terminals(UPPER, "gate")
-assert len(CHANNEL_B) == len(set(CHANNEL_B)), "a net leaves both rows' sources"
-
-# Stack channel C, the NMOS row, channel B, the PMOS row and channel A
-channel_c_bottom = max(res_top, caps_top + 3.4) + 0.6
-channel_c_top = channel_c_bottom + len(CHANNEL_C) * TRACK
-lower["y"] = channel_c_top + lower["height"] + 1.0
-place_row(lower, LOWER)
-tie_groups(lower)
-channel_b_bottom = lower["y"] + 3.2
-channel_b_top = channel_b_bottom + len(CHANNEL_B) * TRACK
-upper["y"] = channel_b_top + 3.6
-place_row(upper, UPPER)
-tie_groups(upper)
-channel_a_bottom = upper["y"] + upper["height"] + 1.0
-channel_a_top = channel_a_bottom + len(CHANNEL_A) * TRACK
-channels = {"A": (CHANNEL_A, channel_a_bottom), "B": (CHANNEL_B, channel_b_bottom),
-            "C": (CHANNEL_C, channel_c_bottom)}
-
-
-def track_y(channel, net):
-    names, bottom = channels[channel]
-    return bottom + (names.index(net) + 0.5) * TRACK
-
-
-# Raise each pin to its track on Metal2
+place_row(lower, LOWER, draw=False)
+place_row(upper, UPPER, draw=False)
 ends = {}
-for row, above, below in ((lower, "B", "C"), (upper, "A", "B")):
-    for net, x, y, direction in row["pins"]:
-        channel = above if direction > 0 else below
-        y_track = track_y(channel, net)
-        box("Metal2", x - 0.15, y - direction * 0.15, x + 0.15, y_track + direction * 0.15, net)
-        via("Via2", x, y_track, net)
-        ends.setdefault((channel, net), []).append(x)
-
-# Raise the resistor heads and capacitor plates on Metal4
-for net, x, y in risers:
-    y_track = track_y("C", net)
-    box("Metal4", x - 0.25, y, x + 0.25, y_track + 0.25, net)
-    via("Via3", x, y_track, net)
-    ends.setdefault(("C", net), []).append(x)
+for channel, net, x in (reach(lower["pins"], "B", "C") + reach(upper["pins"], "A", "B") +
+                        [("C", net, x) for net, x, _ in risers]):
+    ends.setdefault((channel, net), []).append(x)
 
 # Join nets that reach more than one channel by Metal4 columns near their pins
-shared = [net for net in dict.fromkeys(CHANNEL_A + CHANNEL_B + CHANNEL_C)
-          if sum(net in names for names, _ in channels.values()) > 1]
+counts = {}
+for channel, net in ends:
+    counts[net] = counts.get(net, 0) + 1
 taken = [x for _, x, _ in risers]
 columns = {}
-for net in sorted(shared, key=lambda net: -len([1 for (_, name) in ends if name == net])):
+for net in sorted((net for net, count in counts.items() if count > 1),
+                  key=lambda net: -sum(len(xs) for (_, name), xs in ends.items() if name == net)):
     xs = sorted(x for (_, name), pins in ends.items() if name == net for x in pins)
     middle = round(xs[len(xs) // 2], 1)
     offsets = [0.0] + [sign * 0.1 * k for k in range(1, 2000) for sign in (1, -1)]
@@ -361,24 +320,75 @@ for net in sorted(shared, key=lambda net: -len([1 for (_, name) in ends if name 
                         if all(abs(middle + offset - x) >= 1.2 for x in taken))
     taken.append(columns[net])
 
+
+# Share tracks between nets whose spans leave 1 um between them, widest span first
+def pack(channel, names, first=0):
+    spans = {net: (min(ends[(channel, net)] + [columns.get(net, 1e9)]) - 0.4,
+                   max(ends[(channel, net)] + [columns.get(net, -1e9)]) + 0.4) for net in names}
+    tracks = []
+    for net in sorted(names, key=lambda net: spans[net][0] - spans[net][1]):
+        left, right = spans[net]
+        index = next((k for k, used in enumerate(tracks)
+                      if all(right + 1.0 < a or left > b + 1.0 for a, b in used)), len(tracks))
+        if index == len(tracks):
+            tracks.append([])
+        tracks[index].append((left, right))
+        placed[(channel, net)] = (first + index, left, right)
+    return first + len(tracks)
+
+
+# Channel B takes the NMOS sources below the PMOS sources, so that no riser from one row
+# crosses a riser from the other
+placed = {}
+lower_sources = {net for channel, net, _ in reach(lower["pins"], "B", "C") if channel == "B"}
+upper_sources = {net for channel, net, _ in reach(upper["pins"], "A", "B") if channel == "B"}
+assert not lower_sources & upper_sources, f"{lower_sources & upper_sources} leave both rows' sources"
+size = {"C": pack("C", [net for channel, net in ends if channel == "C"]),
+        "B": pack("B", sorted(upper_sources), pack("B", sorted(lower_sources))),
+        "A": pack("A", [net for channel, net in ends if channel == "A"])}
+
+# Stack channel C, the NMOS row, channel B, the PMOS row and channel A
+bottoms = {"C": max(res_top, caps_top + 3.4) + 0.6}
+lower["y"] = bottoms["C"] + size["C"] * TRACK + lower["height"] + 1.0
+place_row(lower, LOWER, draw=True)
+tie_groups(lower)
+bottoms["B"] = lower["y"] + 3.2
+upper["y"] = bottoms["B"] + size["B"] * TRACK + 3.6
+place_row(upper, UPPER, draw=True)
+tie_groups(upper)
+bottoms["A"] = upper["y"] + upper["height"] + 1.0
+
+
+def track_y(channel, net):
+    return bottoms[channel] + (placed[(channel, net)][0] + 0.5) * TRACK
+
+
+# Raise each pin to its track on Metal2
+for row, above, below in ((lower, "B", "C"), (upper, "A", "B")):
+    for net, x, y, direction in row["pins"]:
+        y_track = track_y(above if direction > 0 else below, net)
+        box("Metal2", x - 0.15, y - direction * 0.15, x + 0.15, y_track + direction * 0.15, net)
+        via("Via2", x, y_track, net)
+
+# Raise the resistor heads and capacitor plates on Metal4
+for net, x, y in risers:
+    y_track = track_y("C", net)
+    box("Metal4", x - 0.25, y, x + 0.25, y_track + 0.25, net)
+    via("Via3", x, y_track, net)
+
 # Draw the tracks and the columns
-for channel, (names, bottom) in channels.items():
-    for net in names:
-        xs = ends.get((channel, net), [])
-        assert xs, f"track {net} in channel {channel} has no pin"
-        y_track = track_y(channel, net)
-        left = min(xs + [columns.get(net, min(xs))]) - 0.4
-        right = max(xs + [columns.get(net, max(xs))]) + 0.4
-        box("Metal3", left, y_track - 0.2, right, y_track + 0.2, net)
-        if net in columns:
-            via("Via3", columns[net], y_track, net)
+for (channel, net), (_, left, right) in placed.items():
+    y_track = track_y(channel, net)
+    box("Metal3", left, y_track - 0.2, right, y_track + 0.2, net)
+    if net in columns:
+        via("Via3", columns[net], y_track, net)
 for net, x in columns.items():
-    ys = [track_y(channel, net) for channel, (names, _) in channels.items() if net in names]
+    ys = [track_y(channel, name) for channel, name in placed if name == net]
     box("Metal4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25, net)
 
 # Label the ports in the schematic's order
 for port in ["VIN", "VSS", "NBIAS", "NCASC", "PCASC", "PD", "VDD_DIG", "VREF", "HOLD"]:
-    channel = next(channel for channel in "CBA" if port in channels[channel][0])
+    channel = next(channel for channel in "CBA" if (channel, port) in placed)
     label("Metal3", min(ends[(channel, port)]), track_y(channel, port), port)
 
 # Close gaps under the minimum space between pieces of one net (M1.b, M2.b)
