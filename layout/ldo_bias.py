@@ -119,11 +119,7 @@ def place_row(row, groups, draw):
     for body, entries in groups:
         start = x
         row["pins"].append((body, start - 1.1, row["y"] - sign * 2.1, -sign))
-        for entry in entries:
-            if entry[0] == "gap":
-                x += entry[1]
-                continue
-            kind, _, w, l, ng, drain, gate, source = entry
+        for kind, _, w, l, ng, drain, gate, source in entries:
             x += mos(kind, x, w, l, ng, drain, gate, source, row) + row["space"]
         row["groups"].append((body, start, x - row["space"]))
         x += row["well_space"]
@@ -218,10 +214,12 @@ UPPER = [
 ]
 
 # List the NMOS row, mirrored: MN1 at the centre of the MN2 array, then the rest
-MIRROR_N = ["dummy"] + [f"xmn2{unit}" for unit in "abcd"] + ["xmn1"] + [f"xmn2{unit}" for unit in "efgh"] + ["dummy"]
+MIRROR_N = ["dummy", "xmn2a", "xmn2b", "xmn2c", "xmn2d", "xmn1",
+            "xmn2e", "xmn2f", "xmn2g", "xmn2h", "dummy"]
+MIRROR_TERMINALS = {"dummy": ("VSS", "VSS", "VSS"), "xmn1": ("NGATE", "NGATE", "VSS")}
 LOWER = [
-    ("VSS", [("n", name, 10, 2, 1, *{"dummy": ("VSS", "VSS", "VSS"), "xmn1": ("NGATE", "NGATE", "VSS")}.get(
-        name, ("NDRAIN", "NGATE", "NSOURCE"))) for name in MIRROR_N] + [
+    ("VSS", [("n", name, 10, 2, 1, *MIRROR_TERMINALS.get(name, ("NDRAIN", "NGATE", "NSOURCE")))
+             for name in MIRROR_N] + [
         ("n", "xmnc2", 10, 2, 1, "PGATE", "NCASC", "NDRAIN"),
         ("n", "xmst", 10, 1, 2, "PGATE", "PSHIFT", "NSHIFT"),
         ("n", "xmnb", 2, 4, 1, "NBIAS", "NBIAS", "VSS"),
@@ -252,8 +250,8 @@ PITCH_R = 1.35
 
 
 def tallest(groups):
-    return max(w / ng for _, entries in groups for entry in entries if entry[0] != "gap"
-               for w, ng in [(entry[2], entry[4])]) + 0.6
+    fingers = [entry[2] / entry[4] for _, entries in groups for entry in entries]
+    return max(fingers) + 0.6
 
 
 # Set the rows' heights before placing them
@@ -292,6 +290,7 @@ x = res_right + 4.0
 for size, top_net, bottom_net in ((16, "HOLD", "VIN"), (11.5, "PDB_DIG", "KICK"),
                                   (6, "LATCHB", "VSS"), (6, "HOLDB", "VREF")):
     x = capacitor(x, size, top_net, bottom_net)
+
 
 # List the pins that reach each channel, from the rows' places along x
 def reach(pins, above, below):
