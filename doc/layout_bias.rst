@@ -53,8 +53,8 @@ along their source side, which keeps every device within the 20 um of LU.a and L
 
 LVS merges each pair of halves and each string of segments back into the schematic's device, so
 ``circuits/ldo_bias.spice`` is unchanged. The extracted netlist keeps the halves as two 4 um
-devices and adds the resistance of the rppd heads between segments, which lowers the NBIAS current
-by about 0.6 % against the schematic.
+devices and adds the resistance of the rppd heads between segments. Together they put the NBIAS
+current about 0.6 % below the schematic's at every corner.
 
 .. list-table:: Ports of ldo_bias, in the schematic's order
    :header-rows: 1
