@@ -1,6 +1,8 @@
 # ldo_divider layout
 
+import itertools
 import os
+
 import pya
 
 output = globals().get("output", "build/layout/ldo_divider.gds")
@@ -132,8 +134,8 @@ def numbered(prefix, count, last):
     yield last
 
 
-# Tap rows: one unit of every step per row, T1 and T3 mirrored, so every step's four units
-# share one centroid in both directions
+# Lay one unit of every tap step in each tap row
+# T1 and T3 run the other way, so that every step's four units share one centroid.
 for k in range(4):
     row = ROW_T + k
     for step in range(TAPS - 1):
@@ -141,7 +143,7 @@ for k in range(4):
         lower, upper = tap_node(step), tap_node(step + 1)
         heads[(row, column)] = [lower, upper] if step % 2 == 0 else [upper, lower]
 
-# Section above the taps: the double-width step as two units in parallel, then 120 in series to VOUT
+# Lay the section above the taps: the double step as two units in parallel, then 120 in series
 heads[(ROW_S1, 61)] = [tap_node(63), "STR1065"]
 heads[(ROW_S1, 62)] = [tap_node(63), "STR1065"]
 names = numbered("UPPER", 120, "VOUT")
@@ -151,7 +153,7 @@ net, side = serpentine(ROW_S0, range(0, 59), net, 1, names)
 assert (net, side) == ("VOUT", 0)
 vout_head = (ROW_S0, 58)
 
-# Section below the taps: 250 in series from STR1000 up to VSS
+# Lay the section below the taps, 250 units in series from STR1000 to VSS
 names = numbered("LOWER", 250, "VSS")
 net = tap_node(0)
 for k, columns in enumerate([range(0, 63), range(62, -1, -1), range(0, 63), range(62, 1, -1)]):
@@ -160,9 +162,13 @@ for k, columns in enumerate([range(0, 63), range(62, -1, -1), range(0, 63), rang
     net, side = serpentine(ROW_U0 + k, columns, net, 0, names)
 assert (net, side) == ("VSS", 1)
 
+# Place the units
 for row in range(ROWS):
     for column in range(-1, COLUMNS + 1):
         place("rppd", column * PITCH_X, row * PITCH_Y, w="2.5u", l="2u", b=0)
+
+dummies = sum(1 for pair in heads.values() if pair[0] == pair[1])
+print(f"ldo_divider: string of {len(heads) - dummies} units and {dummies} dummies in {ROWS} rows")
 
 # Merge each row's implant and blocking layers across the gaps between units (pSD.b, EXTB.b, Sal.b)
 for row in range(ROWS):
@@ -177,16 +183,16 @@ def head_y(row, side):
 
 
 # Strap neighbouring heads of one net
+straps = []
 for row in range(ROWS):
     for side in (0, 1):
-        run = [-1]
-        for column in range(0, COLUMNS + 2):
-            net = heads[(row, run[0])][side]
-            if column <= COLUMNS and heads[(row, column)][side] == net:
-                continue
-            y = head_y(row, side)
-            box("Metal1", run[0] * PITCH_X + 0.02, y - 0.15, (column - 1) * PITCH_X + 2.48, y + 0.15, net)
-            run = [column]
+        column = -1
+        for net, run in itertools.groupby(range(-1, COLUMNS + 1), key=lambda c: heads[(row, c)][side]):
+            count = len(list(run))
+            x1, x2 = column * PITCH_X + 0.02, (column + count - 1) * PITCH_X + 2.48
+            box("Metal1", x1, head_y(row, side) - 0.15, x2, head_y(row, side) + 0.15, net)
+            straps.append((row, side, net, x1, x2))
+            column += count
 
 # Join the string from row to row at the row ends
 for row, column, net in links:
@@ -205,8 +211,9 @@ for row in range(ROWS):
         box("Metal1", COLUMNS * PITCH_X + 2.0, y - 0.15, ring_right, y + 0.15, "VSS")
 
 
-# Place the risers of each tap node: A from the normal tap rows at its own boundary,
-# B from the mirrored rows at the mirrored boundary
+# Place each tap node's two risers: A at its own boundary from T0 and T2, B at the mirrored
+# boundary from T1 and T3. The end boundaries have no unit beyond them, so their risers stand
+# over the end units.
 def boundary_x(boundary, which):
     if boundary == 0:
         return {"A": 0.45, "B": 1.25}[which]
@@ -215,7 +222,7 @@ def boundary_x(boundary, which):
     return boundary * PITCH_X - 0.25 + (-0.4 if which == "A" else 0.4)
 
 
-TRACK = 0.6
+TRACK = 0.52
 channel_top = -1.6
 
 
@@ -224,33 +231,11 @@ def channel_y(index):
 
 
 VOUT_TRACK = TAPS
-verticals = []
-for step in range(TAPS):
-    verticals.append((tap_node(step), boundary_x(step, "A"), step, "A"))
-    verticals.append((tap_node(step), boundary_x(TAPS - 1 - step, "B"), step, "B"))
-
-
-# Via down from every head of the vertical's net that it crosses
-def tap_vias(net, x, highest_row):
-    for (row, column), (lower, upper) in heads.items():
-        if row > highest_row:
-            continue
-        for side, head in ((0, lower), (1, upper)):
-            if head != net:
-                continue
-            left = column
-            while (row, left - 1) in heads and heads[(row, left - 1)][side] == net:
-                left -= 1
-            right = column
-            while (row, right + 1) in heads and heads[(row, right + 1)][side] == net:
-                right += 1
-            if left * PITCH_X + 0.2 <= x <= right * PITCH_X + 2.3 and column == left:
-                via("Via1", x, head_y(row, side), net)
 
 
 # Draw the tree of switches below the channel, level 0 first
 BITS = ["TRIM_HALF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
-TREE_ROW = 6.0
+TREE_ROW = 5.4
 py0 = channel_y(VOUT_TRACK) - 4.6
 positions = [boundary_x(step, "A") - 0.15 for step in range(TAPS)]
 sources = [tap_node(step) for step in range(TAPS)]
@@ -282,7 +267,7 @@ for level, bit in enumerate(BITS):
         drains.append(dx)
         via("Via2", dx, out_y, out)
         tree_tracks.setdefault(gate, []).append(gx)
-        # The end pairs' children sit closer, so their drain via already lands under this riser
+        # Leave out the via where a child's drain via already lands under the riser, as at the end pairs
         if level:
             riser("Metal2", px + 0.15, py + 1.0, py + TREE_ROW - 2.6, sources[m])
             if min(abs(px + 0.15 - x) for x in previous_drains) > 0.45:
@@ -297,20 +282,26 @@ for level, bit in enumerate(BITS):
     strips.append(py + 3.5)
     positions = [round((positions[2 * k] + positions[2 * k + 1]) / 2, 2) for k in range(count // 2)]
     sources = outputs
-vfb_y, vfb_x = out_y, (positions[0] if positions else 0)
+vfb_y, vfb_x = out_y, positions[0]
+print(f"ldo_divider: tree of {2 * TAPS - 2} switches in {len(BITS)} levels")
 tree_bottom = py0 - (len(BITS) - 1) * TREE_ROW - 1.4
 box("NWell", tree_left - 0.8, tree_bottom, tree_right + 0.8, py0 + 4.8)
 box("ThickGateOx", tree_left - 0.8, tree_bottom, tree_right + 0.8, py0 + 4.8)
 
-# Run the tap nodes' risers down to the channel, and the A risers on to level 0
-for net, x, step, which in verticals:
-    is_a = which == "A"
-    highest = ROW_U0 if (is_a and step == 0) else ROW_T + 3
-    top_y = head_y(highest, 0 if highest == ROW_U0 else 1)
-    bottom_y = py0 + 1.0 if is_a else channel_y(step)
-    riser("Metal2", x, top_y, bottom_y, net)
-    tap_vias(net, x, highest)
-    via("Via2", x, channel_y(step), net)
+# Run each node's risers from its straps down to its track, and riser A on to level 0
+# Riser A also takes STR1000 from the section below and STR1063 from the double step.
+for step in range(TAPS):
+    net = tap_node(step)
+    rows_a = [ROW_T, ROW_T + 2] + ([ROW_U0] if step == 0 else []) + ([ROW_S1] if step == TAPS - 1 else [])
+    for x, rows, bottom in ((boundary_x(step, "A"), rows_a, py0 + 1.0),
+                            (boundary_x(TAPS - 1 - step, "B"), [ROW_T + 1, ROW_T + 3], channel_y(step))):
+        landings = [head_y(row, side) for row, side, strap_net, x1, x2 in straps
+                    if row in rows and strap_net == net and x1 + 0.2 <= x <= x2 - 0.2]
+        assert len(landings) == len(rows), f"{net} riser at {x} lands on {len(landings)} straps"
+        for y in landings:
+            via("Via1", x, y, net)
+        riser("Metal2", x, max(landings), bottom, net)
+        via("Via2", x, channel_y(step), net)
 
 # Draw the channel's tracks
 for step in range(TAPS):
@@ -410,12 +401,10 @@ for net, px, py in upper_pins + lower_pins:
     ends.setdefault(net, []).append(px)
 
 # Carry each bit's two gate nets up to its tree level on Metal4
-column_x = {}
 for k, bit in enumerate(BITS):
     for j, suffix in enumerate(("_V", "_VN")):
         net = bit + suffix
         x = 1.0 + 2 * k + j
-        column_x[net] = x
         ends[net].append(x)
         tree_y, tree_xs = tree_tracks[net]
         via("Via3", x, periphery_y(net), net)
