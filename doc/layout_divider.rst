@@ -95,8 +95,9 @@ sections' unit. The layout serves this in three ways:
   them and dummies at both ends of every row and in a row at the top and bottom. No tap unit
   lies at the edge of the array, where etch and implant differ.
 
-Each interior tap unit carries two of the Metal2 risers, one over each long edge. The units at
-the row ends carry three, since the risers of the end boundaries stand over them.
+Each interior tap unit carries two of the Metal2 risers, one over its left and one over its right
+edge. The units at the row ends carry three, since the risers of the end boundaries stand over
+them.
 
 The units of the outer sections are not interleaved with the taps. A gradient between the two
 outer sections shifts the untrimmed ratio, which the trim corrects, but not the step size.
