@@ -5,7 +5,8 @@ BUILD := build
 
 .PHONY: all netlists check-netlists test signoff bench sensitivity transients clean
 
-all: check-netlists
+# Build every view: netlists, each block's GDS, the macro's GDS and LEF, and the trim logic's GDS
+all: check-netlists layout macro flow
 
 # Regenerate the generated netlists in place
 netlists:
@@ -49,7 +50,7 @@ clean:
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout rules layout-plot
+.PHONY: layout rules macro layout-plot
 
 # Draw every block that has a layout script
 BLOCKS := $(sort $(basename $(notdir $(wildcard layout/ldo_*.py))))
@@ -65,6 +66,10 @@ rules:
 	for block in $(BLOCKS); do \
 		$(PYTHON) layout/rules.py $(BUILD)/layout/$$block.gds --cell $$block || exit 1; \
 	done
+
+# Place the drawn blocks into the macro, with its LEF abstract beside it
+macro:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/ldo.py -rd output=$(BUILD)/layout/ldo.gds -rd leaves=$(BUILD)/layout
 
 layout-plot:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$(BUILD)/layout/ldo_core.gds -rd png=doc/ldo_core_layout.png

@@ -20,16 +20,7 @@ xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF HOLD ldo_bias
 xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
 xcomparator VOUT 0 VDD_DIG LOW VTRIM CMP ldo_comparator
-xcout0 VOUT 0 cap_cmim w=183u l=183u
-xcout1 VOUT 0 cap_cmim w=183u l=183u
-xcout2 VOUT 0 cap_cmim w=183u l=183u
-xcout3 VOUT 0 cap_cmim w=183u l=183u
-cvfb VFB 0 15f
-cnbias NBIAS 0 30f
-cncasc NCASC 0 30f
-cpcasc PCASC 0 30f
-chold HOLD 0 30f
-cvout VOUT 0 300f
+xcout VOUT 0 ldo_cout
 
 * Probe: a series source between the divider and the amplifier's gate, and a shunt source at VFB
 * The voltage loop gain alone is wrong above about 1 MHz, where the gate's capacitance loads the
