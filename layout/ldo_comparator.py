@@ -24,9 +24,13 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 # Every drawn conductor keeps its net, so that a short shows before LVS
 nets = {}
+# A dry pass places nothing and only finds the pins
+dry = False
 
 
 def box(name, x1, y1, x2, y2, net=None):
+    if dry:
+        return
     shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
     top.shapes(layer[name]).insert(shape)
     if net is not None:
@@ -59,6 +63,8 @@ def stack(x1, y1, x2, y2, lowest, highest, net):
 
 def place(pcell, x, y, mirror=False, **parameters):
     # mirror turns the PCell about its origin's vertical axis
+    if dry:
+        return
     cell = layout.cell(layout.add_pcell_variant(kit, kit.layout().pcell_id(pcell), parameters))
     trans = pya.DTrans(2, True, x, y) if mirror else pya.DTrans(0, False, x, y)
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
@@ -132,12 +138,12 @@ def cap(entry, x0, y):
     stack(px + 2.18, y - 1.6, px + 3.82, y + 0.24, "Metal2", "TopMetal1", top_net)
     box("Metal5", px - 0.6, y - 1.6, px + 1.04, y + 2.0, bottom_net)
     stack(px - 0.6, y - 1.6, px + 1.04, y + 0.24, "Metal2", "Metal5", bottom_net)
-    m4.extend([(px - 0.6, px + 1.04), (px + 2.18, px + 3.82)])
+    m4.update({(px - 0.6, px + 1.04), (px + 2.18, px + 3.82)})
     return [(top_net, px + 3.0, y - 0.68, -1), (bottom_net, px + 0.22, y - 0.68, -1)]
 
 
 # Metal4 that a column must keep clear of, as x intervals
-m4 = []
+m4 = set()
 
 
 def symmetric(left, centre, right, extra_left=(), extra_right=()):
@@ -179,14 +185,15 @@ ROWS = [
     symmetric(*FILTER_CAP),
     # The input pair, common centroid ABBAABBA in units of two fingers, a dummy at each end
     symmetric([], [D, A, B, B, A, A, B, B, A, D], []),
-    # Integration caps, latch NMOS and the tail on the axis, the power-up caps at the ends
+    # Integration caps, latch NMOS and the tail in two mirrored halves, the power-up caps at the ends
     symmetric([("cap", "xhnc", "held_n", "VOUT"), ("gap", 2.0),
                ("n", "xcp", 100, 2, 10, "VSS", "drain_p", "VSS"),
                ("n", "xnp", 3, 1, 1, "out_m", "out_p", "drain_p")],
-              [("n", "xtail", 1, 2, 1, "tail", "clk_h", "VSS")],
+              [("n", "xtail", 0.5, 2, 1, "tail", "clk_h", "VSS")],
               [("cap", "xhc", "held", "VSS"), ("gap", 2.0),
                ("n", "xcn", 100, 2, 10, "VSS", "drain_n", "VSS"),
-               ("n", "xnn", 3, 1, 1, "out_p", "out_m", "drain_n")]),
+               ("n", "xnn", 3, 1, 1, "out_p", "out_m", "drain_n"),
+               ("n", "xtail", 0.5, 2, 1, "tail", "clk_h", "VSS")]),
     # PMOS: the filters' resistors in wells of their own, the NOR pull-ups, the output
     # inverters, the latch and the reset devices; then the clock shifter and the output driver
     symmetric([("p", "xfrp", 3, 1, 1, "sense_p", "VSS", "VOUT", "VOUT"), ("gap", 5.4),
@@ -234,47 +241,18 @@ ROWS = [
 TRACK = 0.7
 BELOW = 3.3   # from a row's baseline to the bottom of its tie and well
 
-
-def row_nets(row):
-    up, down = [], []
-    for entry, _ in [item for run in row for item in run]:
-        if entry[0] in ("n", "p"):
-            _, _, _, _, _, drain, gate, source = entry[:8]
-            up += [gate] + ([drain] if drain != source else [])
-            down.append(source)
-            down.append(entry[8] if len(entry) > 8 else ("VOUT" if entry[0] == "p" else "VSS"))
-        elif entry[0] == "cap":
-            down += [entry[2], entry[3]]
-    return list(dict.fromkeys(up)), list(dict.fromkeys(down))
+# Nets of the two halves, p side left of the axis
+MIRROR = {"sense_p": "sense_n", "drain_p": "drain_n", "out_m": "out_p", "set_in": "reset_in",
+          "held_n": "held", "set_mid": "reset_mid"}
 
 
-# Stack the rows: each row's down channel, the row, its up channel
-channels = []   # (nets, y of the first track, step)
-row_y = []
-y = 0.0
-for row in ROWS:
-    up, down = row_nets(row)
-    height = max(height_of(e) for e, _ in [item for run in row for item in run] if e[0] != "gap")
-    base = y + 0.6 + len(down) * TRACK + BELOW
-    channels.append((down, base - BELOW - 0.6 - TRACK / 2, -TRACK))
-    channels.append((up, base + height + 0.6 + TRACK / 2, TRACK))
-    row_y.append(base)
-    y = base + height + 0.6 + len(up) * TRACK
-block_top = y
-
-
-def track_y(index, net):
-    nets_in, first, step = channels[index]
-    return first + nets_in.index(net) * step
-
-
-ends = {}   # (channel index, net) -> x of its pins
-rows_drawn = []
-for r, (row, y) in enumerate(zip(ROWS, row_y)):
+def draw_row(row, y, tracks):
+    # Place a row at baseline y; return its pins as (channel, net, x, y), channel 0 below, 1 above.
+    # With tracks, a function (channel, net) -> track y, each pin also rises to its track.
     extra_left, sym, extra_right = row
     x = -run_width(sym) / 2
     start = x - run_width(extra_left) - (1.0 if extra_left else 0.0)
-    placed = []
+    placed, pins = [], []
     for run, x in ((extra_left, start), (sym, x), (extra_right, x + run_width(sym) + 1.0)):
         previous = None
         for entry, mirror in run:
@@ -283,16 +261,9 @@ for r, (row, y) in enumerate(zip(ROWS, row_y)):
             if entry[0] == "gap":
                 x += entry[1]
                 continue
-            pins = cap(entry, x, y) if entry[0] == "cap" else mos(entry, x, y, mirror)
+            pins += cap(entry, x, y) if entry[0] == "cap" else mos(entry, x, y, mirror)
             placed.append((entry, x, x + width_of(entry)))
-            for net, px, py, direction in pins:
-                index = 2 * r + (1 if direction > 0 else 0)
-                ty = track_y(index, net)
-                box("Metal2", px - 0.15, py - direction * 0.15, px + 0.15, ty + direction * 0.15, net)
-                via("Via2", px, ty, net)
-                ends.setdefault((index, net), []).append(px)
             x += width_of(entry)
-    rows_drawn.append(placed)
 
     # Tie the substrate under the NMOS, and each well under its PMOS group
     groups = []
@@ -309,48 +280,190 @@ for r, (row, y) in enumerate(zip(ROWS, row_y)):
         tie_x = x1 - 1.4
         place("ntap1" if kind == "p" else "ptap1", tie_x, y - 2.6, w=f"{x2 - tie_x:.2f}u", l="1u")
         via("Via1", tie_x + 0.5, y - 2.1, bulk)
-        ty = track_y(2 * r, bulk)
-        box("Metal2", tie_x + 0.35, y - 1.95, tie_x + 0.65, ty - 0.15, bulk)
-        via("Via2", tie_x + 0.5, ty, bulk)
-        ends.setdefault((2 * r, bulk), []).append(tie_x + 0.5)
+        pins.append((bulk, tie_x + 0.5, y - 2.1, -1))
         if kind == "p":
             height = max(height_of(e) for e, a, b in placed if a >= x1 and b <= x2)
             box("NWell", tie_x - 0.8, y - BELOW, x2 + 0.8, y + height + 0.2)
+
+    found = []
+    for net, px, py, direction in pins:
+        channel = 1 if direction > 0 else 0
+        found.append((channel, net, px, py))
+        if tracks:
+            # A mirrored net's riser runs on to its partner's track where that lies farther,
+            # so that the risers of both nets are mirror images of each other
+            ty = tracks(channel, net)
+            reach = max(ty, tracks(channel, mirror_of.get(net, net)), key=lambda t: direction * t)
+            box("Metal2", px - 0.15, py - direction * 0.15, px + 0.15, reach + direction * 0.15, net)
+            via("Via2", px, ty, net)
+    return found, placed
+
+
+# Find every row's pins in a dry pass, at baseline 0
+dry = True
+found = [draw_row(row, 0.0, None)[0] for row in ROWS]
+dry = False
+ends = {}   # (channel index, net) -> x of its pins; channel 2r below row r, 2r + 1 above it
+for r, pins in enumerate(found):
+    for channel, net, x, _ in pins:
+        ends.setdefault((2 * r + channel, net), []).append(x)
+channel_nets = [list(dict.fromkeys(net for (i, net) in ends if i == index))
+                for index in range(2 * len(ROWS))]
+for index, names in enumerate(channel_nets):
+    names.sort(key=lambda net: min(ends[(index, net)]))
+mirror_of = dict(MIRROR, **{n: p for p, n in MIRROR.items()})
+# Join each net's tracks with Metal4 columns. The two nets of a mirrored pair get columns at
+# mirrored places, the p side's left of the axis. The tail's column lies on the axis, and the
+# clock and supplies that reach both halves get one column on each side, so that each half sees
+# the same; other columns keep away from all of these.
+BALANCED = ["tail", "clk_h", "VSS", "VOUT"]
+
+
+def used(net):
+    return [i for i, names in enumerate(channel_nets) if net in names]
+
+
+columns = {}
+OFFSETS = [0.0] + [sign * 0.1 * k for k in range(1, 3000) for sign in (1, -1)]
+
+
+def free(x, clearance, taken=None):
+    return all(x - 0.15 > b + clearance or x + 0.15 < a - clearance for a, b in (taken or m4))
+
+
+def pins_of(net):
+    return sorted(x for i in used(net) for x in ends[(i, net)])
+
+
+def take(net, xs):
+    columns[net] = xs
+    m4.update((x - 0.15, x + 0.15) for x in xs)
+
+
+take("tail", [0.0])
+for p_net, n_net in list(MIRROR.items()) + [(net, net) for net in BALANCED[1:]]:
+    if len(used(p_net)) < 2 and len(used(n_net)) < 2:
+        continue
+    xs = pins_of(p_net) + [-x for x in pins_of(n_net)]
+    left = [x for x in xs if x < -2.0] or [-2.0]
+    middle = round(left[len(left) // 2], 1)
+    x = next(middle + o for o in OFFSETS if middle + o < -2.0
+             and free(middle + o, 2.0) and free(-(middle + o), 2.0))
+    if p_net == n_net:
+        take(p_net, [x, -x])
+    else:
+        take(p_net, [x])
+        take(n_net, [-x])
+balanced_columns = set(m4)
+for net in dict.fromkeys(net for names in channel_nets for net in names):
+    if net in columns or len(used(net)) < 2:
+        continue
+    xs = pins_of(net)
+    middle = round(xs[len(xs) // 2], 1)
+    take(net, [next(middle + o for o in OFFSETS if free(middle + o, 0.3)
+                    and free(middle + o, 2.0, balanced_columns))])
+for net, xs in columns.items():
+    for i in used(net):
+        ends[(i, net)] += xs
+
+
+# Order each channel's tracks: plain nets next to the row, the balanced ones last, then mirrored
+# pairs whose pins cross the axis, each pair on two tracks between shields of VSS, then, past
+# another shield, mirrored pairs that stay on their own sides, each pair sharing one track split
+# at the axis, and a last shield. A mirrored pair's tracks, and a balanced net's track, span the
+# same length on both sides, and a mirrored net's risers run to the farther track of its pair.
+SHIELD = "shield"
+
+
+def spans(index, net):
+    xs = ends[(index, net)]
+    return min(xs), max(xs)
+
+
+slots = []   # per channel: list of slots, each a list of nets sharing its y
+for index, names in enumerate(channel_nets):
+    plain = [[net] for net in names if net not in mirror_of or mirror_of[net] not in names]
+    plain.sort(key=lambda slot: slot[0] in BALANCED)
+    crossing, split = [], []
+    for p_net, n_net in MIRROR.items():
+        if p_net in names and n_net in names:
+            p_lo, p_hi = spans(index, p_net)
+            n_lo, n_hi = spans(index, n_net)
+            (split if p_hi < -0.6 and n_lo > 0.6 else crossing).append((p_net, n_net))
+    order = list(plain)
+    for p_net, n_net in crossing:
+        order += [[SHIELD], [p_net], [n_net]]
+    if split:
+        order += [[SHIELD]] + [[p, n] for p, n in split]
+    if crossing or split:
+        order.append([SHIELD])
+    slots.append(order)
+    for p_net, n_net in crossing + split + [(net, net) for net in BALANCED if net in names]:
+        p_lo, p_hi = spans(index, p_net)
+        n_lo, n_hi = spans(index, n_net)
+        lo, hi = min(p_lo, -n_hi), max(p_hi, -n_lo)
+        ends[(index, p_net)] += [lo, hi]
+        ends[(index, n_net)] += [-hi, -lo]
+
+
+# Stack the rows: each row's down channel, the row, its up channel
+row_y = []
+y = 0.0
+for r, row in enumerate(ROWS):
+    height = max(height_of(e) for e, _ in [item for run in row for item in run] if e[0] != "gap")
+    base = y + 0.6 + len(slots[2 * r]) * TRACK + BELOW
+    row_y.append(base)
+    y = base + height + 0.6 + len(slots[2 * r + 1]) * TRACK
+block_top = y
+channel_first = []
+for r, base in enumerate(row_y):
+    height = max(height_of(e) for e, _ in [item for run in ROWS[r] for item in run] if e[0] != "gap")
+    channel_first += [(base - BELOW - 0.6 - TRACK / 2, -TRACK), (base + height + 0.6 + TRACK / 2, TRACK)]
+
+
+def track_y(index, net):
+    first, step = channel_first[index]
+    return first + next(k for k, slot in enumerate(slots[index]) if net in slot) * step
+
+
+rows_drawn = []
+for r, (row, y) in enumerate(zip(ROWS, row_y)):
+    _, placed = draw_row(row, y, lambda channel, net, r=r: track_y(2 * r + channel, net))
+    rows_drawn.append(placed)
 
 # Cover every row with thick oxide
 xs = [x for placed in rows_drawn for _, x1, x2 in placed for x in (x1, x2)]
 box("ThickGateOx", min(xs) - 2.4, row_y[0] - BELOW, max(xs) + 0.8, block_top)
 
-# Join each net's tracks with a Metal4 column near the middle of its pins
-columns = {}
-for net in dict.fromkeys(net for nets_in, _, _ in channels for net in nets_in):
-    used = [i for i, (nets_in, _, _) in enumerate(channels) if net in nets_in]
-    if len(used) < 2:
-        continue
-    xs = sorted(x for i in used for x in ends[(i, net)])
-    middle = round(xs[len(xs) // 2], 1)
-    offsets = [0.0] + [sign * 0.1 * k for k in range(1, 2000) for sign in (1, -1)]
-    columns[net] = next(middle + o for o in offsets
-                        if all(middle + o - 0.15 > b + 0.3 or middle + o + 0.15 < a - 0.3
-                               for a, b in m4))
-    m4.append((columns[net] - 0.15, columns[net] + 0.15))
-    ys = [track_y(i, net) for i in used]
-    box("Metal4", columns[net] - 0.15, min(ys) - 0.15, columns[net] + 0.15, max(ys) + 0.15, net)
-    for i in used:
-        via("Via3", columns[net], track_y(i, net), net)
-        ends[(i, net)].append(columns[net])
+# Draw the columns and the tracks
+# Each shield spans the mirrored tracks of its channel and meets both VSS columns
+shields = []
+for index, order in enumerate(slots):
+    width = max([abs(x) for net in channel_nets[index] if net in mirror_of
+                 for x in spans(index, net)] + [abs(x) for x in columns["VSS"]])
+    first, step = channel_first[index]
+    shields += [(first + k * step, width) for k, slot in enumerate(order) if slot == [SHIELD]]
+for ty, width in shields:
+    box("Metal3", -width - 0.4, ty - 0.15, width + 0.4, ty + 0.15, "VSS")
+    for x in columns["VSS"]:
+        via("Via3", x, ty, "VSS")
 
-# Draw the tracks
-for i, (nets_in, _, _) in enumerate(channels):
-    for net in nets_in:
-        xs = ends[(i, net)]
-        ty = track_y(i, net)
-        box("Metal3", min(xs) - 0.4, ty - 0.15, max(xs) + 0.4, ty + 0.15, net)
+for net, xs in columns.items():
+    ys = [track_y(i, net) for i in used(net)] + ([ty for ty, _ in shields] if net == "VSS" else [])
+    for x in xs:
+        box("Metal4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15, net)
+        for i in used(net):
+            via("Via3", x, track_y(i, net), net)
+for index, names in enumerate(channel_nets):
+    for net in names:
+        lo, hi = spans(index, net)
+        ty = track_y(index, net)
+        box("Metal3", lo - 0.4, ty - 0.15, hi + 0.4, ty + 0.15, net)
 
 # Label the ports in the schematic's order, each on the first track of its net
 for port in ["VOUT", "VSS", "VDD_DIG", "CLK", "VTRIM", "CMP"]:
-    i = next(i for i, (nets_in, _, _) in enumerate(channels) if port in nets_in)
-    label("Metal3", min(ends[(i, port)]), track_y(i, port), port)
+    i = next(i for i, names in enumerate(channel_nets) if port in names)
+    label("Metal3", spans(i, port)[0], track_y(i, port), port)
 
 # Close gaps under the minimum space between pieces of one net (M1.b, M2.b)
 for (name, net), region in nets.items():
