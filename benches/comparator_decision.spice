@@ -33,14 +33,14 @@ meas tran cmp_below_v find v(cmp) at=1.45u
 meas tran cmp_above_v find v(cmp) at=3.45u
 meas tran dig_v find v(vdd_dig) at=3.45u
 
-* A decision is wrong unless CMP stands within 20% of its rail: high for VTRIM below VOUT,
-* low for VTRIM above it. An undecided CMP counts as wrong.
-let wrong_decisions = 0
-if cmp_below_v < 0.8 * dig_v
-  let wrong_decisions = wrong_decisions + 1
+* A decision is right only where CMP stands within 20% of its rail: high for VTRIM below VOUT,
+* low for VTRIM above it. An undecided CMP, or one that the measures could not read, is wrong.
+let wrong_decisions = 2
+if cmp_below_v >= 0.8 * dig_v
+  let wrong_decisions = wrong_decisions - 1
 end
-if cmp_above_v > 0.2 * dig_v
-  let wrong_decisions = wrong_decisions + 1
+if cmp_above_v <= 0.2 * dig_v
+  let wrong_decisions = wrong_decisions - 1
 end
 print wrong_decisions
 .endc
