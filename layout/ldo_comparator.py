@@ -147,8 +147,9 @@ m4 = set()
 
 
 def symmetric(left, centre, right, extra_left=(), extra_right=()):
-    # Lay out the left half, the centre and the mirror of the right half, centred on x = 0.
-    # Each half is written outward from the axis's far side: right is given as left's mirror.
+    # Lay out the left half, the centre and the right half, centred on x = 0. Both halves are
+    # listed from the block's edge toward the axis; the right half is laid reversed, and each
+    # of its transistors mirrored.
     sym = [(e, False) for e in left] + [(e, False) for e in centre] + \
           [(e, e[0] in ("n", "p")) for e in reversed(right)]
     return [(e, False) for e in extra_left], sym, [(e, False) for e in extra_right]
