@@ -20,6 +20,8 @@ VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0
 PAD = {"Metal2": 0.39, "Metal3": 0.39, "Metal4": 0.39, "Metal5": 0.62, "TopMetal1": 1.9, "TopMetal2": 2.0}
 SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
            "TopMetal1": 1.64, "TopMetal2": 2.0}
+ENCLOSURE = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.1, "TopVia2": 0.5}
+VIA_SPACING = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42, "TopVia2": 1.06}
 WIRE = 2.0
 
 layout = pya.Layout()
@@ -134,39 +136,54 @@ def own_shapes(metal, x, y):
 
 
 def stack_fits(metal, x, y, own):
-    # Pads from the port's metal up must clear every leaf shape but the port's own net
+    # Pads from the port's metal up must clear every leaf shape, or lie wholly on the port's own
+    # net, since a pad beside its own net's shape leaves a notch. Vias clear the leaf's vias.
     first = METALS.index(metal)
-    landing = square(x, y, VIA_SIZE[VIAS[first]] + 0.1)
+    landing = square(x, y, VIA_SIZE[VIAS[first]] + 2 * ENCLOSURE[VIAS[first]])
     if pya.Region(landing).inside(own[metal]).is_empty():
         return False
+    for via in VIAS[first:]:
+        keep = square(x, y, VIA_SIZE[via]).enlarged(um(VIA_SPACING[via]) - 1, um(VIA_SPACING[via]) - 1)
+        if not cuts[via].interacting(pya.Region(keep)).is_empty():
+            return False
     for upper in METALS[first + 1:]:
         if upper == "TopMetal2":
             break
+        pad = pya.Region(square(x, y, PAD[upper]))
         keep = square(x, y, PAD[upper]).enlarged(um(SPACING[upper]) - 1, um(SPACING[upper]) - 1)
-        foreign = obstacles[upper] - own[upper]
-        if not foreign.interacting(pya.Region(keep)).is_empty():
-            return False
+        near = obstacles[upper].interacting(pya.Region(keep))
+        if near.is_empty():
+            continue
+        if (near - own[upper]).is_empty() and not pad.inside(own[upper]).is_empty():
+            continue
+        return False
     return True
 
 
 def tap(block, port, net, near=None):
     """A via stack from a leaf's port up to TopMetal2, at the free spot of its shape nearest near."""
-    metal, x, y = leaf_ports[block][port]
-    own = own_shapes(metal, x, y)
-    if own[metal].is_empty():
-        raise RuntimeError(f"{block} port {port} has no {metal} shape under its label")
-    box = own[metal].bbox().to_dtype(layout.dbu)
+    label_metal, x, y = leaf_ports[block][port]
+    own = own_shapes(label_metal, x, y)
+    if own[label_metal].is_empty():
+        raise RuntimeError(f"{block} port {port} has no {label_metal} shape under its label")
     target = near or (x, y)
 
-    # Sample the shape every 0.25 um, and along the middle of a narrow one
+    # Sample the port's own shapes on every metal every 0.25 um, and along the middle of a
+    # narrow one, since a stack may start higher up on a column that the leaf already joins
     def spots(low, high):
         if high - low < 2.0:
             return [round((low + high) / 2, 3)]
         return [low + 0.25 * k for k in range(int((high - low) / 0.25) + 1)]
 
-    candidates = [((cx - target[0]) ** 2 + (cy - target[1]) ** 2, cx, cy)
-                  for cx in spots(box.left, box.right) for cy in spots(box.bottom, box.top)]
-    for _, cx, cy in sorted(candidates):
+    candidates = []
+    for level, region in own.items():
+        if level == "TopMetal2" or region.is_empty():
+            continue
+        for polygon in region.each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            candidates += [((cx - target[0]) ** 2 + (cy - target[1]) ** 2, cx, cy, level)
+                           for cx in spots(box.left, box.right) for cy in spots(box.bottom, box.top)]
+    for _, cx, cy, metal in sorted(candidates):
         if stack_fits(metal, cx, cy, own):
             break
     else:
@@ -195,10 +212,13 @@ def join(x, y, net):
 
 
 def connect(net, taps, track):
-    """Risers from each tap to a TopMetal1 track, joined there by TopVia2."""
+    """Risers from each tap to a TopMetal1 track, joined there by TopVia2, one via for close risers."""
+    joined = []
     for x, y in taps:
         riser(x, min(y, track), max(y, track), net)
-        join(x, track, net)
+        if all(abs(x - other) >= WIRE for other in joined):
+            join(x, track, net)
+            joined.append(x)
     xs = [x for x, _ in taps]
     trunk(track, min(xs), max(xs), net)
 
