@@ -48,7 +48,10 @@ clean:
 
 # Drawn core: layout, own rule checks and its picture
 KLAYOUT ?= klayout
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# Give each KLayout run its own temporary folder
+# The kit's PCell library writes a preprocessed module under a fixed name in the temporary folder
+# and deletes it, so two runs at once, as in parallel fault builds, break each other.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$(mktemp -d)
 
 .PHONY: layout rules macro layout-plot
 

@@ -288,12 +288,18 @@ for net, track, ends, side in plan:
         trunk(channel_b[track], max(xs), right - WIRE / 2, net)
         edge_pin(net, right - WIRE / 2, channel_b[track], "TopMetal1")
 
-# Trim code and power-down up to the top edge
-for net, block, near in [("PD", "ldo_bias", (122, 705.1)), ("TRIM_HALF", "ldo_divider", (205, 673.6)),
-                         ("TRIM0", "ldo_divider", (211, 671.6)), ("TRIM1", "ldo_divider", (217, 669.5)),
-                         ("TRIM2", "ldo_divider", (223, 667.4)), ("TRIM3", "ldo_divider", (229, 665.3)),
-                         ("TRIM4", "ldo_divider", (235, 663.2))]:
-    x, y = tap(block, net, net, near)
+# Trim code and power-down up to the top edge, each macro port from its block's port
+TOP_EDGE = [
+    ("PD", "ldo_bias", "PD", (122, 705.1)),
+    ("TRIM_HALF", "ldo_divider", "TRIM_HALF", (205, 673.6)),
+    ("TRIM0", "ldo_divider", "TRIM0", (211, 671.6)),
+    ("TRIM1", "ldo_divider", "TRIM1", (217, 669.5)),
+    ("TRIM2", "ldo_divider", "TRIM2", (223, 667.4)),
+    ("TRIM3", "ldo_divider", "TRIM3", (229, 665.3)),
+    ("TRIM4", "ldo_divider", "TRIM4", (235, 663.2)),
+]
+for net, block, port, near in TOP_EDGE:
+    x, y = tap(block, port, net, near)
     riser(x, y, height - WIRE / 2, net)
     edge_pin(net, x, height - WIRE / 2, "TopMetal2")
 
