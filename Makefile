@@ -76,6 +76,7 @@ macro:
 
 layout-plot:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$(BUILD)/layout/ldo_core.gds -rd png=doc/ldo_core_layout.png
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$(BUILD)/layout/ldo.gds -rd png=doc/ldo_layout.png
 
 # Shortest bench of each block at the crossings, outside CI
 # Every run goes ahead when one fails, and the target fails at the end. The offset bench runs

@@ -22,6 +22,14 @@ xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
 xcomparator VOUT 0 VDD_DIG LOW VTRIM CMP ldo_comparator
 xcout VOUT 0 ldo_cout
 
+* Wiring between the blocks, estimated
+cvfb VFB 0 15f
+cnbias NBIAS 0 30f
+cncasc NCASC 0 30f
+cpcasc PCASC 0 30f
+chold HOLD 0 30f
+cvout VOUT 0 300f
+
 * Probe: a series source between the divider and the amplifier's gate, and a shunt source at VFB
 * The voltage loop gain alone is wrong above about 1 MHz, where the gate's capacitance loads the
 * divider's tap tree, so the bench injects a current too and combines the two.

@@ -414,6 +414,11 @@ xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
 xcomparator VOUT 0 VDD_DIG LOW VTRIM CMP ldo_comparator
 xcout VOUT 0 ldo_cout
+cvfb VFB 0 15f
+cnbias NBIAS 0 30f
+cncasc NCASC 0 30f
+cpcasc PCASC 0 30f
+cvout VOUT 0 300f
 
 * Probe: series source between the divider and the amplifier's gate, and a shunt source at VFB
 * The loop gain combines both injections (Tian), as in the loop-gain bench. A series source alone
@@ -474,11 +479,13 @@ vt3 T3 0 0
 vt4 T4 0 0
 vhalf HALF 0 0
 xdivider VOUT 0 VFB VDD_DIG T0 T1 T2 T3 T4 HALF ldo_divider
+cvfb VFB 0 15f
 
-* Output capacitor alone
+* Output capacitor and its wire load alone
 vcap CAPSRC 0 dc 1.8 ac 1
 rcap CAPSRC CAP 1
 xcout CAP 0 ldo_cout
+cvout CAP 0 300f
 """ + control("\n".join(readings) + """
 ac lin 1 100k 100k
 let capacitance = abs(imag(i(vcap))) / (2 * pi * 100k)

@@ -548,10 +548,11 @@ slow and fast corners with a 5% derate, from the same run.
 Curves
 ------
 
-The curves come from ``make plots``, which runs copies of the sign-off benches with the core
-extracted from its layout and the other blocks as schematics. ``tools/plots.py`` generates the
-pictures, and they were last made on 2026-12-26 from the circuits of this release (commit
-9066b2e, the same circuits as the CI run on commit 27a2276).
+The curves come from ``make plots``, which runs copies of the sign-off benches. ``tools/plots.py``
+generates the pictures. They were last made on 2026-12-26 on commit 9066b2e, the same circuits as
+the CI run on commit 27a2276, with the core extracted from its layout and the other blocks as
+schematics, before the power-down, the current limit and the other blocks' layouts. They were not
+remade since.
 
 .. figure:: datasheet_loopgain.png
 
@@ -587,6 +588,21 @@ pictures, and they were last made on 2026-12-26 from the circuits of this releas
 
    Output against VIN at 2 mA, slow corner, -20 and 85 C. Near dropout the output rises by up to
    24 mV at -20 C before it falls, as the pass array leaves saturation.
+
+Layout
+------
+
+The macro ``ldo`` measures 382.6 by 793.4 um. The 200 pF capacitor fills its lower half, the core
+and the comparator sit above it, and the bias block and the divider form the top row. Its pins are
+2 by 2 um squares, VIN, VSS, VOUT and VREF on TopMetal1 at the left edge, VDD_DIG, CLK, VTRIM
+and CMP on TopMetal1 at the right edge, and PD, TRIM_HALF and TRIM0 to TRIM4 on TopMetal2 at the
+top edge. ``make layout macro`` writes the GDS and a LEF abstract into ``build/layout``, and the
+macro's layout guide gives every pin's place.
+
+.. figure:: ldo_layout.png
+   :width: 60%
+
+   The macro as drawn by ``layout/ldo.py`` (``make layout-plot``).
 
 Known limits
 ------------
@@ -624,9 +640,12 @@ before you place the regulator.
   point, which draws about 20 uA from VOUT. The sign-off benches take their operating point from a
   supply ramp (``optran 0 0 0 200n 150u 50u``), and you should do the same in your own
   simulations, or start the regulator with a supply ramp in a transient.
-* The routed trim logic is clean in the flow's own reports, but the kit's full DRC deck finds 100
-  minimum-area faults on Metal2 and Metal3 where the router stacks two vias. Run the kit's DRC on
-  the logic in your top level and patch those landings.
+* The trim logic's final GDS passes the kit's DRC deck after the flow stretches the bare
+  landings that the router leaves between stacked vias. The density rules were not run on it,
+  since your top level's fill sets density.
+* The macro's supply straps are narrow for a first cut. VIN and VSS run on 2 um lines and VOUT on
+  a 6 um line, each joined to its blocks by single vias, and the wiring between the blocks is
+  simulated only in the macro's own configuration.
 * Before its first reset, trim_sar's cmp_clk and done are unknown. Hold rst_n low while VDD_DIG
   comes up.
 * The 100 ns release figures come from the schematic (release study bench, commit b881065). The

@@ -764,6 +764,24 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
        xhold (drain on GATE) sat right of the release shunt, so those tracks ran across the core.
      - xlmc and xle sit beside xm6c, and xhold beside xm5c. OUT2, OUT3 and GATE now carry 52, 45
        and 80 fF.
+   * - The first macro had six DRC faults in the kit's deck (V3.a, V3.b, V4.a, V4.b, TV1.b and
+       M4.b), all at its via stacks (``signoff run signoff/ldo_macro.toml``).
+     - A stack's vias landed beside or half over the block's own vias at the port, and a Metal4
+       pad beside the port's own Metal4 left a notch.
+     - A stack's vias keep their spacing to every via of the block, and a pad either clears the
+       block's metal or lies wholly on the port's own shape. A stack may start on the port's own
+       upper metal, which gave the bias block's PCASC port a spot.
+   * - Two more faults, TV2.a where the core's and the bias block's PCASC risers met their track
+       0.075 um apart, and TV2.c where a stack started on the divider's own TopMetal1.
+     - Each riser got its own TopVia2, and a stack's landing kept only 0.05 um of enclosure.
+     - Risers closer than their width share one TopVia2, and a landing keeps each via's own
+       enclosure (0.5 um of TopMetal1 round TopVia2). The macro then passed DRC, LVS and the LEF
+       check.
+   * - The macro's planted fault stopped in its build with ``FileNotFoundError`` for
+       ``/tmp/bondpad_code_pre.py`` while two other faults drew their blocks at the same time.
+     - The kit's PCell library writes a preprocessed module under a fixed name in the temporary
+       folder and deletes it once loaded, so parallel KLayout runs remove each other's file.
+     - Every KLayout run of the Makefile gets its own temporary folder (``TMPDIR``).
 
 Flow
 ----

@@ -1,4 +1,4 @@
-# ldo_core layout picture
+# Layout picture
 
 import os
 import pya
@@ -8,7 +8,7 @@ png = globals().get("png", "doc/ldo_core_layout.png")
 pixels = int(globals().get("pixels", "900"))
 
 if not os.path.isfile(gds):
-    raise RuntimeError(f"no layout at {gds}; run make layout first")
+    raise RuntimeError(f"no layout at {gds}; run make layout macro first")
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

@@ -22,22 +22,9 @@ drives 10 uA to 2 mA into 200 pF of on-chip cap_cmim, and is trimmed once in pro
                           │ CMP
 ```
 
-The error amplifier is a weak-inversion NMOS pair with diode loads and a cascoded second stage that
-drives the gate of the PMOS pass array. Cm (5 pF) in series with R_Z (15 kOhm) runs from VOUT to the
-gate. The amplifier's tail has a fixed part, a part that tracks the load through a sense unit of the
-pass array, and a transient part from a detector coupled to VOUT, so the loop gets faster as the load
-rises and during a fast fall of VOUT. A feedforward of VIN's slew drives the pass gate with VIN
-during supply edges, which the light-load second stage cannot slew on its own. An rppd resistor of
-about 115 kOhm from VOUT to VSS keeps 15.6 uA in the pass array with no external load, which lifts
-the output pole, and a shunt driven by the input pair drains VOUT after a load release while VOUT
-stands more than about 35 mV above its set point. The shunt carries nothing at rest. A current
-limit holds the pass current near 7 mA while VOUT is shorted. It acts only while VOUT is below
-about 0.7 V, so it never clamps the gate near dropout.
-`doc/loop_design.rst` gives the loop equations and sizes.
-
-The core (ldo_ea and ldo_pass) is drawn by `layout/ldo_core.py` with the kit's PCells, about 241 by
-169 um. It passes the kit's DRC and LVS, and every bench of the regulator simulates its extracted
-netlist. The bias, the divider, the comparator and the 200 pF output capacitor stay schematic.
+Run `make` to build every view into `build/`: the checked netlists, each block's GDS, the macro's
+GDS and LEF, and the trim logic's GDS from the kit's flow. Run `bash .ci/run` to set up the
+machine and test everything (section Setting up and testing).
 
 ## Results
 
@@ -113,6 +100,31 @@ keep, and the missed noise and wake-up aims.
 | Settled current into a 1 Ohm short and the 200 uA load, at least 2.5 times the largest load (transistors) | at least 5, at most 10 | 6.6792 | mA | tt | 6.6792 | 7.31 | met on the schematic |
 | From the end of the short until the output stays within 18 mV of its level before the short (transistors) | at most 20 | 3.1312 | us | slow | 1.6882 | 3.1312 | met on the schematic |
 | Output overshoot after the short ends, above its level before the short (transistors) | at most 54 | 0.879 | mV | fast | 0.083 | 0.879 | met on the schematic |
+
+## Design
+
+The error amplifier is a weak-inversion NMOS pair with diode loads and a cascoded second stage that
+drives the gate of the PMOS pass array. Cm (5 pF) in series with R_Z (15 kOhm) runs from VOUT to the
+gate. The amplifier's tail has a fixed part, a part that tracks the load through a sense unit of the
+pass array, and a transient part from a detector coupled to VOUT, so the loop gets faster as the load
+rises and during a fast fall of VOUT. A feedforward of VIN's slew drives the pass gate with VIN
+during supply edges, which the light-load second stage cannot slew on its own. An rppd resistor of
+about 115 kOhm from VOUT to VSS keeps 15.6 uA in the pass array with no external load, which lifts
+the output pole, and a shunt driven by the input pair drains VOUT after a load release while VOUT
+stands more than about 35 mV above its set point. The shunt carries nothing at rest. A current
+limit holds the pass current near 7 mA while VOUT is shorted. It acts only while VOUT is below
+about 0.7 V, so it never clamps the gate near dropout.
+`doc/loop_design.rst` gives the loop equations and sizes.
+
+Every block is drawn by its own script in `layout/` with the kit's PCells: the core (ldo_ea and
+ldo_pass, 241 by 169 um), the bias block, the divider, the comparator and the 200 pF output
+capacitor. Each passes the kit's DRC and LVS in its own configuration, which simulates its
+extraction in one row. The regulator's benches simulate the core from its extraction and the other
+blocks from their schematics, since with every block extracted their supply-ramp operating points
+stopped on a singular matrix (`signoff/pending`). `layout/ldo.py` places the blocks into the macro
+`ldo`, 382.6 by 793.4 um, which passes DRC and LVS with its LEF abstract (`doc/layout_macro.rst`).
+
+![The ldo macro](doc/ldo_layout.png)
 
 The loop-gain, PSR, dropout and noise benches take their operating point from a supply ramp rather
 than from Newton, so sign-off notes for each that "an operating point converged only by ngspice's
@@ -276,9 +288,10 @@ On a fresh machine, set up and test with:
 bash .ci/run
 ```
 
-which installs what it uses, checks the divider's generated netlist, draws the core
-(`make layout`), checks two of the kit's rules on it with the project's own script (`make rules`),
-runs `signoff run` on every configuration in `signoff/` and runs the project's tests with:
+which installs what it uses, checks the divider's generated netlist, draws every block and the
+macro (`make layout macro`), checks two of the kit's rules on each block with the project's own
+script (`make rules`), runs `signoff run` on every configuration in `signoff/` and runs the
+project's tests with:
 
 ```
 make test
@@ -288,7 +301,7 @@ While you work, run one bench at one corner, for example
 `signoff sim signoff/ldo.toml loadstep --corner tt`. Runs outside CI have their own targets:
 `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
 recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (recorded in
-`doc/loop_design.rst`), `make layout-plot` (the layout picture in `doc/`), `make plots` (the
+`doc/loop_design.rst`), `make layout-plot` (the core's and the macro's layout pictures in `doc/`), `make plots` (the
 datasheet's curves), `make model` (the model bench at tt) and `make flow` (the trim search through
 the flow into `build/flow`).
 
@@ -330,10 +343,10 @@ notes, section Benches).
 | `model/` | `ldo_model.sv`, the real-number model |
 | `flow/` | The trim search's flow settings, constraints and run script |
 | `benches/` | ngspice decks for the sign-off, the trim bench `trim.py`, the model bench `model.py`, and the logic bench `logic.py` with its Icarus testbenches |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (the regulator, each drawn block and the macro), the locked limits and the pending list |
 | `tests/` | Tests of the project's own measurement code and rule script; `faults/` holds the planted faults |
-| `doc/` | Datasheet with its plots, loop design, model guide, crossings, design review, design notes and the layout picture |
-| `layout/` | `ldo_core.py`, the core's layout script; `rules.py`, the own check of LU.b and the wide-line spacing rules; `plot.py`, the layout picture |
+| `doc/` | Datasheet with its plots, loop design, model guide, crossings, design review, design notes, the layout guides of the blocks and the macro, and the layout pictures |
+| `layout/` | One layout script a block (`ldo_core.py`, `ldo_bias.py`, `ldo_divider.py`, `ldo_comparator.py`, `ldo_cout.py`) and `ldo.py`, the macro with its LEF; `rules.py`, the own check of LU.b and the wide-line spacing rules; `plot.py`, the layout pictures |
 | `crossings/` | Configuration for the crossings, run outside CI |
 | `studies/` | Configuration for the sensitivity sweep and the transients, run outside CI |
 | `tools/` | `loop_prediction.py`, the loop equations evaluated for the sizes in `doc/loop_design.rst`; `sensitivity.py`, the sensitivity sweep; `plots.py`, the datasheet's plots (`make plots`) |
