@@ -782,6 +782,21 @@ TopMetal2. It reads the layer numbers from the kit's layer properties.
      - The kit's PCell library writes a preprocessed module under a fixed name in the temporary
        folder and deletes it once loaded, so parallel KLayout runs remove each other's file.
      - Every KLayout run of the Makefile gets its own temporary folder (``TMPDIR``).
+   * - With every block simulated from its extraction and the estimated wire loads out of the
+       top level, a CI run on commit 43482a6 was stopped after 27 minutes. The loop-gain bench at
+       fast (4 runs) and the PSR bench at fast and at tt, -20 C, 3.6 V (6 runs) stopped in their
+       supply ramps with "timestep too small" after singular-matrix warnings at the internal node
+       of an rppd (the divider's x347, or the core's x107 with the divider as schematic), and the
+       noise and supply_order runs on the sparse solver ran past ten minutes.
+     - Not found. The 15 fF load on VFB alone cleared the loop-gain run at fast, but the PSR runs
+       stopped with all the loads back. On the sparse solver the rshunt of 1e14 Ohm made every
+       Newton step refactor the matrix: with 1e11 Ohm the noise deck ran in 67 s, and
+       supply_order on KLU with 100 ns steps passed all six runs in 55 to 80 s, but PSR runs at
+       fast on sparse still went past 400 s.
+     - The regulator's benches keep the extracted core with the other blocks as schematics and the
+       estimated loads, as before. The macro's LVS reads ``circuits/ldo_macro.spice``, which has no
+       ideal capacitor, and each block's own configuration simulates its extraction. The gap
+       stands in ``signoff/pending``.
 
 Flow
 ----
