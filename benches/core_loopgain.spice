@@ -21,7 +21,11 @@ vcode0 LOW 0 0
 xbias VIN 0 NBIAS NCASC PCASC LOW VDD_DIG VREF HOLD ldo_bias
 xcore VIN 0 VREF VFB_EA VOUT NBIAS NCASC PCASC HOLD ldo_core
 xdivider VOUT 0 VFB VDD_DIG LOW LOW LOW LOW TRIM4 LOW ldo_divider
-xcout VOUT 0 ldo_cout
+* Output capacitor, four 50 pF plates, since this configuration holds the core alone
+xcout0 VOUT 0 cap_cmim w=183u l=183u
+xcout1 VOUT 0 cap_cmim w=183u l=183u
+xcout2 VOUT 0 cap_cmim w=183u l=183u
+xcout3 VOUT 0 cap_cmim w=183u l=183u
 
 * Wiring between the blocks, estimated
 cvfb VFB 0 15f

@@ -28,7 +28,7 @@ machine and test everything (section Setting up and testing).
 
 ## Results
 
-The table below is `spec/table.md` as the CI sign-off run of 2026-12-26 on commit 7d91974 wrote it
+The table below is `spec/table.md` as the CI sign-off run of 2026-12-26 on commit 73e03e3 wrote it
 for `signoff/ldo.toml`. It ended in SIGNOFF OPEN, since the one row that failed, the pass array's
 oxide voltage in power-down, stands in `signoff/pending`. In that run every bench simulated the core
 (ldo_ea and ldo_pass) from the netlist extracted from its layout, with the bias, the divider, the
@@ -305,34 +305,38 @@ recorded in `doc/crossings.rst`), `make sensitivity` and `make transients` (reco
 datasheet's curves), `make model` (the model bench at tt) and `make flow` (the trim search through
 the flow into `build/flow`).
 
-A whole CI run took 22 min 14 s on 8 cores (run of 2026-12-26 on commit 7d91974, 189 tests passed),
-with nothing else on the machine, within the 30 minutes that the architecture budgets. The sign-off
-of `signoff/ldo.toml` took 1020 s for its benches and 247 s for its four planted faults, and that of
-`signoff/ldo_core.toml` 46 s for its benches. The runs went eight at a time for all but the last two
-minutes of the benches, where the supply_order runs at slow finished alone. The table gives each
-bench's share of the summed wall time of all its runs in that run (7084 s), read from the run
-folders. A trim sample took 105 s on average, against 204 s in the run on commit 08dd0e9 and a
-budget of 2 CPU-minutes. The benches run on KLU with steps set by the truncation error (design
-notes, section Benches).
+The last whole CI run, on commit 73e03e3 (2026-12-26, 8 cores, nothing else on the machine), did
+not end green. `signoff/ldo.toml` ended in SIGNOFF OPEN (48 of 49 rows, the open one in
+`signoff/pending`, and its 3 planted faults caught), `signoff/ldo_bias.toml` and
+`signoff/ldo_comparator.toml` in SIGNOFF PASS, and `signoff/ldo_core.toml` failed, since its
+loop-gain deck named the output capacitor's new cell, which that configuration does not hold. The
+run stopped there, about 24 minutes in, before the remaining configurations and the tests. The
+deck was mended afterwards, and `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_cout.toml`,
+`signoff/ldo_divider.toml` and `signoff/ldo_macro.toml` each ended in SIGNOFF PASS on that fix,
+with `make test` passing, but a whole CI run was not repeated. The sign-off of `signoff/ldo.toml`
+took 1085 s for its benches and 244 s for its faults in that run. Each block's configuration
+takes 6 to 20 s, the core's about 80 s and the macro's about 2 minutes (runs of the same day). The
+table gives each bench's share of the summed wall time of all its runs in that run, read from the
+run folders.
 
 | Bench | Runs | Summed wall time (s) | Share |
 |---|---|---|---|
-| trim | 32 | 3298 | 46.6% |
-| supply_order | 6 | 809 | 11.4% |
-| loopgain | 16 | 582 | 8.2% |
-| psr | 18 | 430 | 6.1% |
-| powerdown | 9 | 325 | 4.6% |
-| noise | 9 | 295 | 4.2% |
-| model | 1 | 292 | 4.1% |
-| offset | 30 | 271 | 3.8% |
-| function | 9 | 229 | 3.2% |
-| dropout | 2 | 188 | 2.7% |
-| linestep | 6 | 93 | 1.3% |
-| short | 3 | 75 | 1.1% |
-| loadstep | 4 | 74 | 1.1% |
-| flow | 1 | 61 | 0.9% |
-| logic | 1 | 47 | 0.7% |
-| iq | 1 | 16 | 0.2% |
+| trim | 32 | 3175 | 48.0% |
+| supply_order | 6 | 716 | 10.8% |
+| loopgain | 16 | 509 | 7.7% |
+| psr | 18 | 382 | 5.8% |
+| offset | 30 | 292 | 4.4% |
+| noise | 9 | 267 | 4.0% |
+| model | 1 | 243 | 3.7% |
+| function | 9 | 240 | 3.6% |
+| powerdown | 9 | 238 | 3.6% |
+| dropout | 2 | 139 | 2.1% |
+| flow | 1 | 122 | 1.8% |
+| linestep | 6 | 93 | 1.4% |
+| short | 3 | 64 | 1.0% |
+| loadstep | 4 | 61 | 0.9% |
+| logic | 1 | 51 | 0.8% |
+| iq | 1 | 17 | 0.3% |
 
 ## Files
 
