@@ -246,7 +246,6 @@ left, right = 0.0, width
 vout_taps = [tap("ldo_cout", "VOUT", "VOUT", (100, 391)), tap("ldo_core", "VOUT", "VOUT", (30, 440)),
              tap("ldo_comparator", "VOUT", "VOUT", (285, 532)), tap("ldo_divider", "VOUT", "VOUT", (253, 715.4))]
 connect("VOUT", vout_taps, channel_a[1])
-trunk(channel_a[1], left + WIRE / 2, min(x for x, _ in vout_taps), "VOUT")
 draw("TopMetal1", dbox(left, channel_a[1] - 3, max(x for x, _ in vout_taps), channel_a[1] + 3), "VOUT")
 edge_pin("VOUT", left + WIRE / 2, channel_a[1], "TopMetal1")
 
