@@ -67,7 +67,8 @@ Ports
      - input
      - 1.2 V
      - Reference for the input pair's gate, and the low level of the power-down drive, which draws
-       current from it only while PD changes
+       current from it only while PD changes, and while VIN is below VREF, when VREF forward-biases
+       the wells of the pull-downs to VREF
    * - VDD_DIG
      - supply
      - 1.08 to 1.32 V
@@ -182,13 +183,15 @@ Operating conditions
 Normal operation
 ----------------
 
-You can bring up VIN and VDD_DIG in either order. While VDD_DIG is absent the divider's level
-shifters hold code 10000 with TRIM_HALF low, so the output regulates near 1.8 V. Once VDD_DIG is up,
-hold ``load`` high with the stored code on ``code_in``. TRIM takes the code at once, without a clock
-edge, and keeps it through every reset of trim_sar. If trim_sar is in reset when VDD_DIG rises and
-``load`` comes later, TRIM first holds the reset code 10000, the divider's default too. Raising
-``load`` then moves the output by the difference between 10000 and the stored code, at most 16 trim
-steps. The supply-order bench measures 27.6 mV for eight steps (code 01000).
+You can bring up VIN and VDD_DIG in either order. With VDD_DIG already up when VIN ramps, the bias
+starts on its start-up device alone, and the start-up takes several times longer, most at the slow
+corner. While VDD_DIG is absent the divider's level shifters hold code 10000 with TRIM_HALF low,
+so the output regulates near 1.8 V. Once VDD_DIG is up, hold ``load`` high with the stored code on
+``code_in``. TRIM takes the code at once, without a clock edge, and keeps it through every reset of
+trim_sar. If trim_sar is in reset when VDD_DIG rises and ``load`` comes later, TRIM first holds the
+reset code 10000, the divider's default too. Raising ``load`` then moves the output by the
+difference between 10000 and the stored code, at most 16 trim steps. The supply-order bench
+measures 27.6 mV for eight steps (code 01000).
 
 CLK stays low outside trim. The comparator is then reset and draws no current.
 
@@ -204,9 +207,10 @@ There is no switch in the divider's string, since any device there would sit ins
 ratio.
 
 Lower PD to wake the regulator. A short kick restarts the bias, and the loop brings VOUT back at
-the slew of the amplifier's light-load tail, with at most 35 mV of overshoot (slow, 2 mA). Start
-a trim search only once the output is back. trim_sar ignores ``start`` while PD is high and for 25
-clock cycles after it falls, and PD rising during a search aborts it with ``done`` low and TRIM at
+the slew of the amplifier's light-load tail, with at most 35 mV of overshoot (slow, 2 mA) with a
+resistive load, on the netlist with the bias block and the divider as schematics. Start a trim
+search only once the output is back. trim_sar ignores ``start`` while PD is high and for 25 clock
+cycles after it falls, and PD rising during a search aborts it with ``done`` low and TRIM at
 code_in (``load`` high) or 10000.
 
 Supply order with PD
@@ -446,7 +450,7 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - 0.77
      - 3.76
      - us
-     - at most 100
+     - VDD_DIG rising with VIN, at most 100
      - (1)
    * - Output with the default code, after VIN ramps
      - 1.798
@@ -502,7 +506,7 @@ the tt corner at 3.3 V and 27 C. The source column says where a figure comes fro
      - 4.2
      - 34.3
      - mV
-     - at most 54, largest at slow and 2 mA
+     - resistive load, at most 54, largest at slow and 2 mA
      - (2)
    * - Pass array gate-drain voltage in power-down
      -
@@ -621,20 +625,26 @@ before you place the regulator.
   line transients).
 * A VIN edge of 1.2 V in 1 us moves the output by at most 115 mV (above), at 10 uA and the fast
   corner. How slow a VIN edge keeps the excursions small has not been simulated.
-* In power-down the pass array's gate-drain voltage reaches VIN, 3.6 V at the top of the supply
-  range, against the 3.3 V that every other device keeps in every mode. The gate is held at VIN
-  while VOUT falls to 0 V, and a gate held lower leaks up to about 1.1 uA through the W/L 500 array
-  at 85 C, more than the power-down current allows. When PD falls the gate also rises about 9 mV
-  above VIN for a few tens of nanoseconds.
+* In power-down the devices whose gates are held at VIN, the pass array with its sense unit and the
+  bias block's PMOS mirror, see nearly VIN between gate and drain, more than 3.3 V when VIN is above
+  3.3 V. The pass gate is held at VIN while VOUT falls to 0 V, and a gate held lower leaks up to
+  about 1.1 uA through the W/L 500 array at 85 C, more than the power-down current allows. When PD
+  falls the gate also rises about 9 mV above VIN for a few tens of nanoseconds.
 * The wake-up takes up to about 15 us at the slow corner and 10 uA, against a design aim of 10 us,
   since the amplifier's light-load tail slews the pass gate slowly there.
+* The start-up and wake-up figures come from the netlist with the bias block and the divider as
+  schematics. On the drawn macro, extracted whole, both take longer, and the wake-up with a
+  constant-current load of 2 mA overshoots by more than the 54 mV of the wake-up overshoot row at
+  tt and at slow.
 * The output noise from 10 Hz to 100 kHz is 54 to 63 uV rms at 200 uA with a noiseless reference,
   mostly the input pair's thermal noise at its light-load tail times 1/beta. Add your reference's
   noise times 1.5.
 * With a 10 us VIN ramp at slow the output overshoots its final level by 12.1 mV, where it did not
   before the release shunt was built. Why the shunt shortens the start-up and adds this overshoot
   has not been traced.
-* With a 1 ms VIN ramp at ss and -20 C the output reaches 1 V at VIN of 1.50 V (schematic).
+* With a 1 ms VIN ramp at ss and -20 C the output reaches 1 V at VIN of 1.50 V (schematic), with
+  VREF and VDD_DIG rising with VIN. With them up before VIN, the output reaches 1 V only near the
+  bottom of the VIN range.
 * Near dropout at -20 C the output rises by up to 24 mV before it falls (dropout curve above).
 * ngspice's DC solver can fail on the divider's tree or land on the comparator latch's metastable
   point, which draws about 20 uA from VOUT. The sign-off benches take their operating point from a

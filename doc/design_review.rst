@@ -324,9 +324,9 @@ it, and its status in the design as it stands. A row that is not built yet says 
        24cb4ab) and 118.6 mV after them (CI run on commit 27a2276), and reads 30.6 mV without the
        capacitor, 60.9 mV at 10 uA against 135.6 mV (CI run on commit 2fc7a80, all on the
        extracted core). At every corner the largest excursion is now at most 114.6 mV (fast,
-       10 uA). On the 1 ms ramp at ss, -20 C the output reaches 1 V at VIN of 1.499 V
-       against 1.436 V with the capacitor (schematic). PSR at 10 kHz loses 0.93 dB at slow, 85 C,
-       3.6 V, which is listed as pending
+       10 uA). On the 1 ms ramp at ss, -20 C, with VREF and VDD_DIG rising with VIN, the output
+       reaches 1 V at VIN of 1.499 V against 1.436 V with the capacitor (schematic). PSR at
+       10 kHz loses 0.93 dB at slow, 85 C, 3.6 V, which is listed as pending
    * - P1
      - A current limit that reads a saturated copy of the pass device while the array is in triode
        clamps the gate near dropout, about 250 mV of dropout at slow and 2 mA with a 3 mA limit.
@@ -360,9 +360,11 @@ it, and its status in the design as it stands. A row that is not built yet says 
        limit of the whole part.
      - powerdown_oxide, a project row on the largest gate-source and gate-drain voltage of the pass
        array and of every device that PD drives
-     - Partly built. Every device that PD drives stays within 3.3 V. The pass array reaches VIN,
-       3.611 V at fast, and 3.309 V at tt where the gate rises about 9 mV above VIN for a few tens
-       of nanoseconds at the wake-up (CI run on commit 2fc7a80). Three attempts are in the design
+     - Partly built. In power-down the devices whose gates are held at VIN, the pass array with
+       its sense unit and the bias block's PMOS mirror, see nearly VIN between gate and drain, more
+       than 3.3 V when VIN is above 3.3 V. Of these the row reads only the pass array, 3.611 V at
+       fast, and 3.309 V at tt where the gate rises about 9 mV above VIN for a few tens of
+       nanoseconds at the wake-up (CI run on commit 2fc7a80). Three attempts are in the design
        notes, and the row stands in pending
    * - P4
      - Lowering the light-load Gm/Cm for phase margin, a rise detector's rest current in the tail

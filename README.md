@@ -148,7 +148,7 @@ at least 10.4 dB (tt, 2 mA) and an operating point of 1.7978 to 1.8018 V. It end
 | VIN | supply | 2.1 to 3.6 V | Input rail of ldo_bias and ldo_core |
 | VSS | ground | 0 V | |
 | VOUT | output | 1.8 V | 10 uA to 2 mA; also supplies the divider's switches and the comparator |
-| VREF | input | 1.2 V | Reference for the gate of M1; also the low level of the power-down drive, which draws current from it only while PD changes |
+| VREF | input | 1.2 V | Reference for the gate of M1; also the low level of the power-down drive, which draws current from it only while PD changes, and while VIN is below VREF, when VREF forward-biases the wells of the pull-downs to VREF |
 | VDD_DIG | supply | 1.08 to 1.32 V | Trim logic and level-shifter inputs; may come up after VIN |
 | TRIM[4:0] | input | VDD_DIG logic | Tap code, 10000 nominal, a higher code gives a higher VOUT |
 | TRIM_HALF | input | VDD_DIG logic | High while the comparator decides; selects the tap half a step lower |
@@ -177,8 +177,11 @@ The `powerdown` bench regulates from a supply ramp, raises PD at 30 us, holds it
 lowers it at 110 us, with a resistive load of 10 uA or 2 mA at 1.8 V. It prints the supply current
 over the last 5 us of power-down, the wake-up time to within 1% of the output before power-down,
 the wake-up overshoot and the largest gate oxide voltage of the pass array and of every device that
-PD drives. The figures below come from the CI run of 2026-12-26 on commit 7d91974, on the
-extracted core. The fast corner is itself at 3.6 V and 85 C, so it has no row of its own there.
+PD drives. The figures below come from the CI run of 2026-12-26 on commit 7d91974, on the netlist
+with the extracted core and with the bias block and the divider as schematics. On the drawn macro,
+extracted whole, the wake-up takes longer, and with a constant-current load of 2 mA it overshoots
+by more than the 54 mV of the wake-up overshoot row at tt and at slow. The fast corner is itself at
+3.6 V and 85 C, so it has no row of its own there.
 
 | Corner | Load | Current in power-down (uA) | Wake-up (us) | Overshoot (mV) | Largest oxide voltage (V) |
 |---|---|---|---|---|---|
@@ -201,7 +204,9 @@ within 18 mV and the overshoot after the short, from the same run.
 | slow | 6.74 | 3.13 | 0.08 |
 | fast | 7.31 | 1.69 | 0.88 |
 
-Two items stay open. The pass array's gate-drain voltage reaches VIN in power-down, 3.6 V at the
+Two items stay open. In power-down the devices whose gates are held at VIN, the pass array with its
+sense unit and the bias block's PMOS mirror, see nearly VIN between gate and drain, more than 3.3 V
+when VIN is above 3.3 V. Of these the bench's oxide list reads only the pass array, 3.6 V at the
 fast corner, because the hold keeps the gate at VIN and VOUT falls to 0 V. A gate held low enough to
 keep it at 3.3 V makes the W/L 500 array leak 0.7 to 1.1 uA at ff, 85 C, against the 1 uA limit on
 the whole part (design notes, section Power-down). The pass gate also rises about 9 mV above VIN
